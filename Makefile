@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile                    segrid build, tests and benches
+# ============================================================================
+
+PYTHON  ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+JOBS    ?= $(shell nproc)
+CONFIG  := signoff/segrid.toml
+
+ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
+
+.PHONY: all netlist test whole bench signoff clean
+
+all: netlist
+
+# ---------------------------------------------------------------- python
+$(VENV)/.ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------- array netlist
+# The committed cells/segrid_array.spice is checked against this rebuild.
+build/cells/segrid_array.spice: $(ARRAY_INPUTS) $(VENV)/.ready
+	mkdir -p build/cells
+	$(PY) layout/make_array_netlist.py --output $@
+
+netlist: build/cells/segrid_array.spice
+
+# ---------------------------------------------------------------- tests
+test: $(VENV)/.ready netlist
+	$(PY) -m pytest -q tests
+
+# ---------------------------------------------------------------- benches
+# The whole-circuit bench at typical, with every figure it prints.
+whole: netlist
+	signoff sim $(CONFIG) whole --corner tt
+
+# One bench at one corner: make bench BENCH=settle CORNER=ss_hot
+BENCH  ?= whole
+CORNER ?= tt
+bench: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlist
+	signoff run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+* ============================================================================
+* amplify.inc                 segrid loop circuit with switch gates held
+* ============================================================================
+* The deck sets range_x4 (0 or 1).  The switch gates start in phase 2.
+
+* ---------------------------------------------------------------- supplies and reference
+vvdd   vdd     0 {vdd}
+vvref  vdd_ref 0 {vdd}
+iref   vdd_ref iref 10u
+rref   vdd_ref iref 10meg
+
+* ---------------------------------------------------------------- inputs at common mode
+vinp   inp_src 0 dc 0.02
+vinn   inn_src 0 dc 0.02
+rinp   inp_src inp 50
+rinn   inn_src inn 50
+
+* ---------------------------------------------------------------- switch gates
+vp1    p1     0 dc 0
+vp1b   p1b    0 dc {vdd}
+vp1d   p1d    0 dc 0
+vp1db  p1db   0 dc {vdd}
+vp2    p2     0 dc {vdd}
+vp2b   p2b    0 dc 0
+vx4    x4     0 dc {vdd*range_x4}
+vx4b   x4b    0 dc {vdd*(1-range_x4)}
+vtrack track  0 dc {vdd}
+vtrackb trackb 0 dc 0
+
+* ---------------------------------------------------------------- blocks
+xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm segrid_bias
+xarray vdd 0 inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
++      segrid_array
+xota   vdd 0 sn sp ota_p ota_n cmfb vbp vbpc vbn vbnc segrid_ota
+xcmfb  vdd 0 outp outn cmfb vocm vbcm p1 p1b p2 p2b segrid_cmfb
+.include benches/adc_load.inc
+
+* ---------------------------------------------------------------- loop break
+* Series voltage and shunt current injection at the OTA outputs, driver on
+* ota_p and ota_n, load on outp and outn.
+vzp    outp ota_p dc 0 ac 0
+vzn    outn ota_n dc 0 ac 0
+izp    0 outp dc 0 ac 0
+izn    0 outn dc 0 ac 0
+
+* ---------------------------------------------------------------- summing-node probes
+isp    0 sp dc 0 ac 0
+isn    0 sn dc 0 ac 0
+
+* ---------------------------------------------------------------- ties
+* Nodes held only by capacitors are tied through 1e12 H.  A 1 TOhm resistor
+* loses to the off switches' junction leakage (10 fA to 1 pA), so the operating
+* point drifts, while the inductor is exact at DC, above 6 TOhm from 1 Hz and
+* noiseless.
+.param l_tie = 1e12
+ltsp   sp   vicm     {l_tie}
+ltsn   sn   vicm     {l_tie}
+ltcm   cmfb cmfb_tie {l_tie}
+
+* The CMFB tie level is searched at DC by a servo on the output common mode,
+* which the inductor hides from every AC run.  vservo = 0 turns it into a
+* fixed tie at VBCM for comparison.
+vservo servo_on 0 dc 1
+bservo cmfb_tie 0 v = min(max(v(vbcm) + v(servo_on)*1000*((v(outp) + v(outn))/2 - v(vocm)), 0), {vdd})
+* The ADC plates float only in phase 1, when their switch is open, so they take
+* a 1 TOhm resistor: an inductor would pin the outputs to VOCM in phase 2.
+rtap   adcp vocm     1e12 noisy=0
+rtan   adcn vocm     1e12 noisy=0
+
+* ---------------------------------------------------------------- noise input
+* .noise wants an input source.  Nothing is referred to it.
+vnoise nsrc 0 dc 0 ac 1
+rnoise nsrc 0 1k noisy=0
+
+* ---------------------------------------------------------------- unit capacitor probe
+* A lone unit gives the corner's unit capacitance for the noise estimate.
+vcu    cu_probe 0 dc 0 ac 0
+xcu    cu_probe 0 cap_cmim w=6.4u l=6.4u

@@ -1,0 +1,19 @@
+* ============================================================================
+* fixture.inc                 segrid sources, loads and device under test
+* ============================================================================
+* The deck defines vdd, vdd_ref, clk_src, gain_src, inp_src and inn_src.
+
+* ---------------------------------------------------------------- source impedances
+rclk   clk_src  clk   100
+rgain  gain_src gain  100
+rinp   inp_src  inp   50
+rinn   inn_src  inn   50
+
+* ---------------------------------------------------------------- reference current
+iref   vdd_ref  iref  10u
+rref   vdd_ref  iref  10meg
+
+* ---------------------------------------------------------------- device under test
+xdut   vdd 0 inp inn outp outn clk gain iref track trackb segrid
+
+.include benches/adc_load.inc

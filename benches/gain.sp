@@ -1,0 +1,72 @@
+* segrid gain testbench: gain error from two input levels per range
+* ============================================================================
+* gain.sp                     untrimmed gain error at x16 and x4
+* ============================================================================
+
+.include cells/segrid.spice
+.include benches/fixture.inc
+.include benches/initial_state.inc
+
+* ---------------------------------------------------------------- supplies
+vvdd   vdd     0 {vdd}
+vvref  vdd_ref 0 {vdd}
+
+* ---------------------------------------------------------------- clock and range
+vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
+* GAIN falls at the start of phase 1 of period 2, so periods 3 and 4 are x4.
+vgain  gain_src 0 pwl(0 {vdd} 4.01u {vdd} 4.012u 0)
+
+* ---------------------------------------------------------------- input
+* Periods 1 and 2 at x16, 3 and 4 at x4, each at +-0.8 V of output.
+.param vcm_in = 0.02
+.param d0 = 0.020 d1 = 0.050 d2 = -0.050 d3 = 0.200 d4 = -0.200
+vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
++   1.5u {vcm_in+d0/2} 1.52u {vcm_in+d1/2} 3.5u {vcm_in+d1/2} 3.52u {vcm_in+d2/2}
++   5.5u {vcm_in+d2/2} 5.52u {vcm_in+d3/2} 7.5u {vcm_in+d3/2} 7.52u {vcm_in+d4/2})
+vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
++   1.5u {vcm_in-d0/2} 1.52u {vcm_in-d1/2} 3.5u {vcm_in-d1/2} 3.52u {vcm_in-d2/2}
++   5.5u {vcm_in-d2/2} 5.52u {vcm_in-d3/2} 7.5u {vcm_in-d3/2} 7.52u {vcm_in-d4/2})
+
+.csparam vocm_ideal = {vdd/2}
+.tran 2n 10.05u 0 10n
+
+.control
+save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)
+run
+
+* ---------------------------------------------------------------- samples
+* Period k takes its input at 2k+0.9 us and its output at the rising CLK
+* edge at 2k+2 us, where the ADC samples it.
+let vin  = vector(5)
+let vout = vector(5)
+let k = 1
+while k < 5
+  let t_in  = 2e-6*k + 0.9e-6
+  let t_out = 2e-6*(k+1)
+  let t_held = 2e-6*(k+1) + 40e-9
+  meas tran vi_p find v(inp)  at=$&t_in
+  meas tran vi_n find v(inn)  at=$&t_in
+  meas tran vo_p find v(outp) at=$&t_out
+  meas tran vo_n find v(outn) at=$&t_out
+  meas tran va_p find v(adcp) at=$&t_held
+  meas tran va_n find v(adcn) at=$&t_held
+  let vin[k]  = vi_p - vi_n
+  let vout[k] = vo_p - vo_n
+  if k = 1
+    let cm_err_first_mv = 1000*((vo_p + vo_n)/2 - vocm_ideal)
+  end
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------- gain error
+let g16 = (vout[2] - vout[1])/(vin[2] - vin[1])
+let g4  = (vout[4] - vout[3])/(vin[4] - vin[3])
+let err_x16 = 100*(g16/16 - 1)
+let err_x4  = 100*(g4/4 - 1)
+echo "cm_err_first_mv = $&cm_err_first_mv"
+echo "gain_x16 = $&g16"
+echo "gain_x4 = $&g4"
+echo "err_x16_pct = $&err_x16"
+echo "err_x4_pct = $&err_x4"
+.endc
+.end

@@ -1,0 +1,31 @@
+* ============================================================================
+* initial_state.inc           stated start: phase 1, x16, CMFB at balance
+* ============================================================================
+* The switched CMFB has no DC path, so its sense node and plates start at the
+* bias's VBCM (cmfb_start).  Outputs start at VOCM, summing nodes at VICM
+* (vicm_start), and both range flip-flops hold x16.
+
+.param cmfb_start = 1.0
+.param vicm_start = 0.9
+.csparam vocm_start = {vdd/2}
+
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(adcp)={vdd/2} v(adcn)={vdd/2}
+.ic v(xdut.sp)={vicm_start} v(xdut.sn)={vicm_start}
+.ic v(xdut.cmfb)={cmfb_start} v(xdut.xcmfb.btop)={cmfb_start} v(xdut.xcmfb.atop)={cmfb_start}
+.ic v(xdut.xcmfb.aoutp)={vdd/2} v(xdut.xcmfb.aoutn)={vdd/2}
+.ic v(xdut.xcmfb.boutp)={vdd/2} v(xdut.xcmfb.boutn)={vdd/2}
+.ic v(xdut.xclk.xcapture.master)={vdd} v(xdut.xclk.xcapture.slave)=0
+.ic v(xdut.xclk.xrange.master)={vdd} v(xdut.xclk.xrange.slave)=0
+
+* ---------------------------------------------------------------- balance levels
+* A one-step transient from the stated state gives the corner's VBCM and
+* VICM, and the run proper starts the CMFB and summing nodes there.
+.control
+tran 1n 1n
+let vbcm_found = v(xdut.vbcm)[0]
+let vicm_found = v(xdut.vicm)[0]
+alterparam cmfb_start = $&vbcm_found
+alterparam vicm_start = $&vicm_found
+reset
+echo "start levels: cmfb $&vbcm_found V, summing nodes $&vicm_found V"
+.endc

@@ -1,0 +1,10 @@
+* segrid loop testbench at x4: differential and common-mode margins
+* ============================================================================
+* loop_x4.sp                differential and common-mode loop gain, x4
+* ============================================================================
+
+.param write_spectra = 0
+.param range_x4 = 1
+.include benches/amplify.inc
+.include benches/amplify_runs.inc
+.end

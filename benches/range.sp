@@ -1,0 +1,65 @@
+* segrid range-change testbench: X4 and X4B move only in phase 1
+* ============================================================================
+* range.sp                    range edges against P1, x16 to x4 and back
+* ============================================================================
+
+.include cells/segrid.spice
+.include benches/fixture.inc
+.include benches/initial_state.inc
+
+* ---------------------------------------------------------------- supplies
+vvdd   vdd     0 {vdd}
+vvref  vdd_ref 0 {vdd}
+
+* ---------------------------------------------------------------- clock and range
+* GAIN falls at the start of phase 1 of period 1 and rises at the start of
+* phase 1 of period 2, so the range moves to x4 in phase 1 of period 2 and
+* back to x16 in phase 1 of period 3.
+vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
+vgain  gain_src 0 pwl(0 {vdd} 2.01u {vdd} 2.012u 0 4.01u 0 4.012u {vdd})
+
+* ---------------------------------------------------------------- input
+.param vcm_in = 0.02
+.param d0 = 0.020 d1 = 0.055 d2 = -0.220 d3 = 0.050
+vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
++   1.5u {vcm_in+d0/2} 1.52u {vcm_in+d1/2} 3.5u {vcm_in+d1/2} 3.52u {vcm_in+d2/2}
++   5.5u {vcm_in+d2/2} 5.52u {vcm_in+d3/2})
+vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
++   1.5u {vcm_in-d0/2} 1.52u {vcm_in-d1/2} 3.5u {vcm_in-d1/2} 3.52u {vcm_in-d2/2}
++   5.5u {vcm_in-d2/2} 5.52u {vcm_in-d3/2})
+
+.csparam vhalf = {vdd/2}
+.tran 0.5n 8.05u 0 2n
+
+.control
+save v(xdut.p1) v(xdut.x4) v(xdut.x4b)
+run
+
+* ---------------------------------------------------------------- range edges
+* Each change must start after P1 has risen and end before P1 falls, while
+* the summing nodes sit at VICM and the outputs are shorted.  Times are at
+* mid-supply.
+let margin_worst = 1e3
+let k = 2
+while k < 4
+  let t_from = 2e-6*k - 200e-9
+  let t_to = 2e-6*k + 1.2e-6
+  meas tran p1_rise when v(xdut.p1)=vhalf rise=1 from=$&t_from to=$&t_to
+  meas tran p1_fall when v(xdut.p1)=vhalf fall=1 from=$&t_from to=$&t_to
+  meas tran x4_edge when v(xdut.x4)=vhalf cross=1 from=$&t_from to=$&t_to
+  meas tran x4b_edge when v(xdut.x4b)=vhalf cross=1 from=$&t_from to=$&t_to
+  let first = min(x4_edge, x4b_edge)
+  let last = max(x4_edge, x4b_edge)
+  let lead_ns = 1e9*(first - p1_rise)
+  let tail_ns = 1e9*(p1_fall - last)
+  let gap_ns = 1e9*(last - first)
+  echo "change $&k: first edge $&lead_ns ns after P1 rises, gap $&gap_ns ns, last edge $&tail_ns ns before P1 falls"
+  let margin = min(lead_ns, tail_ns)
+  if margin < margin_worst
+    let margin_worst = margin
+  end
+  let k = k + 1
+end
+echo "edge_margin_ns = $&margin_worst"
+.endc
+.end

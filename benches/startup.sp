@@ -1,0 +1,70 @@
+* segrid start-up testbench: 10 us supply ramp from zero
+* ============================================================================
+* startup.sp                  time to the first good sample after power-up
+* ============================================================================
+
+.include cells/segrid.spice
+.include benches/fixture.inc
+
+* ---------------------------------------------------------------- supplies
+* Every node starts at 0 V.  The reference current's source ramps with VDD.
+vvdd   vdd     0 pwl(0 0 10u {vdd})
+vvref  vdd_ref 0 pwl(0 0 10u {vdd})
+
+* ---------------------------------------------------------------- clock and range
+* The clock comes from an inverter on the ramping supply, as from on-chip
+* logic, and GAIN is tied to that supply (x16).
+vclkin clk_in   0 pulse(0 {vdd} 999n 2n 2n 998n 2u)
+xdrvp  clk_src  clk_in vdd vdd sg13_hv_pmos w=8u l=0.40u
+xdrvn  clk_src  clk_in 0   0   sg13_hv_nmos w=4u l=0.45u
+vgain  gain_src vdd dc 0
+
+* ---------------------------------------------------------------- input
+* 40 mV at x16, 0.64 V of output.
+vinp   inp_src  0 dc 0.040
+vinn   inn_src  0 dc 0.000
+
+.csparam vocm_ideal = {vdd/2}
+.tran 5n 60.05u 0 10n uic
+
+.control
+save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)
+run
+
+* ---------------------------------------------------------------- first good sample
+* Period k's output is taken at the rising CLK edge at 2k+2 us, where the
+* ADC samples it.  It is good within 1% of full scale with the output common
+* mode within 50 mV.
+let t_ready = 0
+let k = 1
+while k < 30
+  let t_in  = 2e-6*k + 0.9e-6
+  let t_out = 2e-6*(k+1)
+  let t_held = 2e-6*(k+1) + 40e-9
+  meas tran vi_p find v(inp)  at=$&t_in
+  meas tran vi_n find v(inn)  at=$&t_in
+  meas tran vo_p find v(outp) at=$&t_out
+  meas tran vo_n find v(outn) at=$&t_out
+  meas tran va_p find v(adcp) at=$&t_held
+  meas tran va_n find v(adcn) at=$&t_held
+  let err = 100*abs((vo_p - vo_n) - 16*(vi_p - vi_n))/2.0
+  let cm  = 1000*abs((vo_p + vo_n)/2 - vocm_ideal)
+  if t_ready = 0
+    if err < 1
+      if cm < 50
+        let t_ready = 2*(k+1)
+        echo "first good sample $&k err_pct $&err cm_mv $&cm"
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* No good sample within the run is reported beyond the run's end.
+if t_ready = 0
+  echo "no good sample within 60 us"
+  let t_ready = 1000
+end
+echo "t_ready_us = $&t_ready"
+.endc
+.end

@@ -1,0 +1,107 @@
+* segrid whole-circuit testbench: both ranges and three range changes
+* ============================================================================
+* whole.sp                    every ADC sample against G times the input
+* ============================================================================
+
+.include cells/segrid.spice
+.include benches/fixture.inc
+.include benches/initial_state.inc
+
+* ---------------------------------------------------------------- supplies
+vvdd   vdd     0 {vdd}
+vvref  vdd_ref 0 {vdd}
+
+* ---------------------------------------------------------------- clock
+* CLK starts high (phase 1) and rises at every multiple of 2 us.
+vclk   clk_src 0 pulse({vdd} 0 999n 2n 2n 998n 2u)
+
+* ---------------------------------------------------------------- range
+* GAIN falls at the start of phase 1 (10.01 us), rises in mid phase 2
+* (19.5 us) and falls 50 ns before a rising CLK edge (25.95 us).
+vgain  gain_src 0 pwl(0 {vdd} 10.01u {vdd} 10.012u 0 19.5u 0 19.502u {vdd}
++                     25.95u {vdd} 25.952u 0)
+
+* ---------------------------------------------------------------- input
+* One differential level a period, changed in mid phase 2 of the period
+* before, common mode 20 mV.
+.param vcm_in = 0.02
+.param d0  =  0.040  d1  =  0.060  d2  = -0.060  d3  =  0.030
+.param d4  = -0.015  d5  =  0.050  d6  =  0.240  d7  = -0.200
+.param d8  =  0.100  d9  = -0.245  d10 =  0.150  d11 = -0.055
+.param d12 =  0.045  d13 = -0.030  d14 =  0.220  d15 = -0.180
+vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
++   1.5u {vcm_in+d0/2}   1.52u {vcm_in+d1/2}   3.5u {vcm_in+d1/2}   3.52u {vcm_in+d2/2}
++   5.5u {vcm_in+d2/2}   5.52u {vcm_in+d3/2}   7.5u {vcm_in+d3/2}   7.52u {vcm_in+d4/2}
++   9.5u {vcm_in+d4/2}   9.52u {vcm_in+d5/2}  11.5u {vcm_in+d5/2}  11.52u {vcm_in+d6/2}
++  13.5u {vcm_in+d6/2}  13.52u {vcm_in+d7/2}  15.5u {vcm_in+d7/2}  15.52u {vcm_in+d8/2}
++  17.5u {vcm_in+d8/2}  17.52u {vcm_in+d9/2}  19.5u {vcm_in+d9/2}  19.52u {vcm_in+d10/2}
++  21.5u {vcm_in+d10/2} 21.52u {vcm_in+d11/2} 23.5u {vcm_in+d11/2} 23.52u {vcm_in+d12/2}
++  25.5u {vcm_in+d12/2} 25.52u {vcm_in+d13/2} 27.5u {vcm_in+d13/2} 27.52u {vcm_in+d14/2}
++  29.5u {vcm_in+d14/2} 29.52u {vcm_in+d15/2})
+vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
++   1.5u {vcm_in-d0/2}   1.52u {vcm_in-d1/2}   3.5u {vcm_in-d1/2}   3.52u {vcm_in-d2/2}
++   5.5u {vcm_in-d2/2}   5.52u {vcm_in-d3/2}   7.5u {vcm_in-d3/2}   7.52u {vcm_in-d4/2}
++   9.5u {vcm_in-d4/2}   9.52u {vcm_in-d5/2}  11.5u {vcm_in-d5/2}  11.52u {vcm_in-d6/2}
++  13.5u {vcm_in-d6/2}  13.52u {vcm_in-d7/2}  15.5u {vcm_in-d7/2}  15.52u {vcm_in-d8/2}
++  17.5u {vcm_in-d8/2}  17.52u {vcm_in-d9/2}  19.5u {vcm_in-d9/2}  19.52u {vcm_in-d10/2}
++  21.5u {vcm_in-d10/2} 21.52u {vcm_in-d11/2} 23.5u {vcm_in-d11/2} 23.52u {vcm_in-d12/2}
++  25.5u {vcm_in-d12/2} 25.52u {vcm_in-d13/2} 27.5u {vcm_in-d13/2} 27.52u {vcm_in-d14/2}
++  29.5u {vcm_in-d14/2} 29.52u {vcm_in-d15/2})
+
+.csparam vocm_ideal = {vdd/2}
+.tran 2n 32.05u 0 10n
+
+.control
+save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)
+run
+
+* ---------------------------------------------------------------- judge samples
+* The range of the amplify phase of period k is GAIN at the falling CLK edge
+* of period k-1.  Period k takes its input at 2k+0.9 us, and its output is
+* judged at the rising CLK edge at 2k+2 us, where the ADC samples it.  TRACK
+* opens the ADC switch about 1 ns later, and the charge that this switch
+* injects into its own 1 pF is the ADC's error, so the held value is printed,
+* not judged.
+* Period 0 is not judged.
+compose expected_gain values 16 16 16 16 16 16 4 4 4 4 4 16 16 16 4 4
+let k = 1
+let err_worst = 0
+let k_worst = 0
+let gain_k = 0
+let err = 0
+let err_held = 0
+let held_worst = 0
+let cm_err_first_mv = 0
+while k < 16
+  let t_in  = 2e-6*k + 0.9e-6
+  let t_out = 2e-6*(k+1)
+  let t_held = 2e-6*(k+1) + 40e-9
+  meas tran vi_p find v(inp)  at=$&t_in
+  meas tran vi_n find v(inn)  at=$&t_in
+  meas tran vo_p find v(outp) at=$&t_out
+  meas tran vo_n find v(outn) at=$&t_out
+  meas tran va_p find v(adcp) at=$&t_held
+  meas tran va_n find v(adcn) at=$&t_held
+  let gain_k = expected_gain[k]
+  let err = 100*abs((vo_p - vo_n) - gain_k*(vi_p - vi_n))/2.0
+  let err_held = 100*abs((va_p - va_n) - gain_k*(vi_p - vi_n))/2.0
+  echo "sample $&k x$&gain_k input $&vi_p $&vi_n output $&vo_p $&vo_n error $&err %FS, held by the ADC $&err_held %FS"
+  if err_held > held_worst
+    let held_worst = err_held
+  end
+  if k = 1
+    let cm_err_first_mv = 1000*((vo_p + vo_n)/2 - vocm_ideal)
+  end
+  if err > err_worst
+    let err_worst = err
+    let k_worst = k
+  end
+  let k = k + 1
+end
+
+echo "cm_err_first_mv = $&cm_err_first_mv"
+echo "worst_sample = $&k_worst"
+echo "adc_held_err_fs_pct = $&held_worst"
+echo "err_fs_pct = $&err_worst"
+.endc
+.end

@@ -1,0 +1,18 @@
+* ============================================================================
+* segrid.spice                x4/x16 switched-capacitor PGA, top cell
+* ============================================================================
+
+.subckt segrid vdd vss inp inn outp outn clk gain iref track trackb
+
+* ---------------------------------------------------------------- blocks
+xbias  vdd vss iref vbp vbpc vbn vbnc vbcm vicm vocm segrid_bias
+xclk   vdd vss clk gain p1 p1b p1d p1db p2 p2b x4 x4b track trackb segrid_clkgen
+xarray vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
++      segrid_array
+
+* The summing node SP takes the samples of INP and closes the loop through
+* the OTA's inverting input, so the OTA sees SN on inp and SP on inn.
+xota   vdd vss sn sp outp outn cmfb vbp vbpc vbn vbnc segrid_ota
+xcmfb  vdd vss outp outn cmfb vocm vbcm p1 p1b p2 p2b segrid_cmfb
+
+.ends segrid

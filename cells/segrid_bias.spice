@@ -1,0 +1,50 @@
+* ============================================================================
+* segrid_bias.spice           OTA biases, VICM and VOCM from IREF
+* ============================================================================
+
+.subckt segrid_bias vdd vss iref vbp vbpc vbn vbnc vbcm vicm vocm
+
+* ---------------------------------------------------------------- reference
+xref     iref   iref   vss    vss  sg13_hv_nmos w=5.75u  l=5.0u ng=2  $ two nmos units take IREF
+xrbn     iref   vbn    vss         rhigh        w=0.5u   l=20u        $ 60 kOhm, keeps sink kickback off the pin
+xcbn     vbn    vss                cap_cmim     w=10u    l=10u        $ 0.15 pF
+
+* ---------------------------------------------------------------- pmos bias
+* The copy is cascoded so that its drain sits at the fold level, like the
+* OTA sinks, and the pmos currents track the nmos currents.
+xpcopy   pcopy  vbn    vss    vss  sg13_hv_nmos w=5.75u  l=5.0u ng=2  $ two nmos units, 10 uA
+xpcopyc  vbp    vbnc   pcopy  vss  sg13_hv_nmos w=9u     l=1.0u ng=1  $ OTA cascode at a quarter
+xpdiode  vbp    vbp    vdd    vdd  sg13_hv_pmos w=11.55u l=3.0u ng=1  $ one pmos unit
+
+* vbnc is fed from this second diode rather than vbp, because vbp needs vbnc
+* through xpcopyc and the two could otherwise rest at zero current.
+xacopy   vbpa   vbn    vss    vss  sg13_hv_nmos w=5.75u  l=5.0u ng=2  $ two nmos units, 10 uA
+xadiode  vbpa   vbpa   vdd    vdd  sg13_hv_pmos w=11.55u l=3.0u ng=1  $ one pmos unit
+
+* ---------------------------------------------------------------- nmos cascode bias
+xncfeed  vbnc   vbpa   vdd    vdd  sg13_hv_pmos w=11.55u l=3.0u ng=1  $ one pmos unit, 10 uA
+xncrep   vbnc   vbnc   nfold  vss  sg13_hv_nmos w=9u     l=1.0u ng=1  $ OTA cascode at a quarter
+xncset   nfold  vbnc   vss    vss  sg13_hv_nmos w=1u     l=3.0u ng=1  $ triode, puts the fold nodes near 0.5 V
+
+* ---------------------------------------------------------------- pmos cascode bias
+xpcfeed  vbpc   vbn    vss    vss  sg13_hv_nmos w=5.75u  l=5.0u ng=2  $ two nmos units, 10 uA
+xpcrep   vbpc   vbpc   pfold  vdd  sg13_hv_pmos w=10u    l=0.8u ng=1  $ OTA cascode at a quarter
+xpcset   pfold  vbpc   vdd    vdd  sg13_hv_pmos w=2u     l=2.0u ng=1  $ triode, about 0.45 V across the sources
+
+* ---------------------------------------------------------------- input common mode
+xicfeed  vicm   vbp    vdd    vdd  sg13_hv_pmos w=23.1u  l=3.0u ng=2  $ two pmos units, 20 uA
+xicdiode vicm   vicm   vss    vss  sg13_hv_nmos w=5u     l=1.0u ng=1  $ 0.9 V at 20 uA, 7 kOhm
+xcicm    vicm   vss                cap_cmim     w=36u    l=36u        $ 2 pF takes the reset charge
+
+* ---------------------------------------------------------------- CMFB reference
+* vbcm is vbn through an RC with no DC load, so the two are equal while the
+* CMFB refresh kicks stay off the sink gates.
+xrcm     vbn    vbcm   vss         rhigh        w=0.5u   l=20u        $ 60 kOhm
+xccm     vbcm   vss                cap_cmim     w=18u    l=18u        $ 0.5 pF, 30 ns
+
+* ---------------------------------------------------------------- output common mode
+xrtop    vdd    vocm   vss         rhigh        w=0.5u   l=85u        $ 250 kOhm, 7 uA at 3.6 V
+xrbot    vocm   vss    vss         rhigh        w=0.5u   l=85u        $ 250 kOhm, equal to xrtop
+xcocm    vocm   vss                cap_cmim     w=36u    l=36u        $ 2 pF, 0.25 us
+
+.ends segrid_bias

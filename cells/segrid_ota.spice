@@ -1,0 +1,31 @@
+* ============================================================================
+* segrid_ota.spice            folded-cascode OTA with PMOS input pair
+* ============================================================================
+
+* Current sources are built from units shared with segrid_bias: an nmos unit
+* is 2.875 um / 5 um at 5 uA, a pmos unit 11.55 um / 3 um at 10 uA.
+
+.subckt segrid_ota vdd vss inp inn outp outn cmfb vbp vbpc vbn vbnc
+
+* ---------------------------------------------------------------- input pair
+xtail   tail   vbp   vdd    vdd   sg13_hv_pmos w=138.6u  l=3.0u ng=12  $ twelve pmos units, 120 uA
+xinp    foldn  inp   tail   tail  sg13_hv_pmos w=72u     l=0.5u ng=8   $ 0.63 mS, gate area for flicker, 0.14 pF
+xinn    foldp  inn   tail   tail  sg13_hv_pmos w=72u     l=0.5u ng=8   $ 0.63 mS, gate area for flicker, 0.14 pF
+
+* ---------------------------------------------------------------- folding sinks
+* The cmfb devices have the length and current density of the fixed sinks,
+* so the outputs sit at VOCM when cmfb equals vbn, which is also vbcm.
+xsinkp  foldp  vbn   vss    vss   sg13_hv_nmos w=43.125u l=5.0u ng=15  $ fifteen nmos units, long for low flicker
+xsinkn  foldn  vbn   vss    vss   sg13_hv_nmos w=43.125u l=5.0u ng=15  $ fifteen nmos units, long for low flicker
+xcmfbp  foldp  cmfb  vss    vss   sg13_hv_nmos w=14.375u l=5.0u ng=5   $ five nmos units, a quarter of the sink
+xcmfbn  foldn  cmfb  vss    vss   sg13_hv_nmos w=14.375u l=5.0u ng=5   $ five nmos units, a quarter of the sink
+
+* ---------------------------------------------------------------- output branches
+xncasp  outp   vbnc  foldp  vss   sg13_hv_nmos w=36u     l=1.0u ng=6   $ low vdsat for the 1.0 V output at 3.0 V
+xncasn  outn   vbnc  foldn  vss   sg13_hv_nmos w=36u     l=1.0u ng=6   $ low vdsat for the 1.0 V output at 3.0 V
+xpcasp  outp   vbpc  srcp   vdd   sg13_hv_pmos w=40u     l=0.8u ng=4   $ low vdsat for the 2.0 V output at 3.0 V
+xpcasn  outn   vbpc  srcn   vdd   sg13_hv_pmos w=40u     l=0.8u ng=4   $ low vdsat for the 2.0 V output at 3.0 V
+xsrcp   srcp   vbp   vdd    vdd   sg13_hv_pmos w=46.2u   l=3.0u ng=4   $ four pmos units, 40 uA
+xsrcn   srcn   vbp   vdd    vdd   sg13_hv_pmos w=46.2u   l=3.0u ng=4   $ four pmos units, 40 uA
+
+.ends segrid_ota

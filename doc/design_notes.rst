@@ -1,0 +1,135 @@
+===================
+segrid design notes
+===================
+
+1 Design failures
+=================
+
+Each failure met while the blocks were brought up is kept here with its cause
+and its fix. Block figures come from the block's own testbench at the corner
+named, on the schematic netlist.
+
+1.1 OTA and bias
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - DC gain 75.2 dB at ss_hot at the low end of the output swing, 1.2 dB
+       over the 74 dB target.
+     - The NMOS cascode had only 0.34 V across it with the output at 1.0 V.
+     - Cascode widened from 24 um to 36 um for a lower vdsat, 78.2 dB.
+   * - Flicker noise 32.9 uV from 1 Hz at ss_hot against the 30 uV budget.
+     - A 60 um / 0.5 um input pair with short sinks and sources.
+     - 72 um pair, sinks from 4 um to 5 um and PMOS sources from 2 um to 3 um
+       long, 28.6 uV. Each OTA input is now 0.135 pF.
+   * - In the loop benches the operating point left SP near 2.0 V and railed
+       the outputs, and repeated operating points gave different levels.
+     - Junction leakage of the off switches (10 fA to 1 pA) outweighs a
+       1 TOhm tie, and ngspice accepts an unconverged operating point on such
+       nodes.
+     - Capacitor-only nodes are tied through 1e12 H, exact at DC, above
+       6 TOhm from 1 Hz and noiseless. The ADC plates keep 1 TOhm resistors,
+       since an inductor there pinned the outputs to VOCM in phase 2.
+   * - A bisection of the CMFB tie level stalled 25 mV away from VOCM.
+     - The outputs have a common-mode gain of some thousands from the CMFB
+       node, which is more than the operating point's tolerances resolve.
+     - A DC servo on the output common mode drives the tie, hidden from the
+       AC runs by the inductor. The error is now below 1 uV.
+   * - .noise rose as 1/f^2 below about 100 Hz and added 58 uV at ss_hot.
+     - Junction shot noise of the switches integrates on the summing nodes
+       and CS bottom plates, which a stationary .noise holds only by
+       capacitors while the circuit resets them every period.
+     - The noise bench sums the spectra source by source and prints the
+       junction shot part apart.
+   * - A transient ignored its .ic lines and gmin stepping failed.
+     - The clocks started with P1 and P2 both low, so every switch was open at
+       the operating point.
+     - Benches start in phase 1 with the ADC plates also set.
+
+1.2 Clock generator
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - P1B fell in 3.1 ns with 0.29 ns of skew at tt.
+     - Weak series PMOS in the non-overlap NOR fed a slow ramp into the
+       complement split.
+     - Strong NOR gates, with the delay moved into the feedback path as a slow
+       inverter on a MIM load.
+   * - TRACK fell only 0.55 ns before P2 at tt.
+     - Both came from the same CLK edge through the same depth of logic.
+     - Phase 2 is ended by a slow copy of CLK (PMOS 8 um long), 2.06 ns at
+       ff_cold.
+   * - P1D and P1DB made through matched slow inverters skewed by 0.72 ns.
+     - The turn-off edge of each half was set by a different device type.
+     - One delay path, sharpened, then the split matched by a transmission
+       gate, at most 0.06 ns.
+   * - Non-overlap 4.8 ns and P1D delay 1.82 ns at ff_cold, under the 5 ns
+       and 2 ns limits.
+     - The delay loads were sized at tt.
+     - Larger MIM loads, 19 fF more on the P1D delay node and longer devices
+       in the break-before-make stage.
+
+1.3 Capacitor array
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The x16 ratio error reached -0.36% with the Metal5 shield cut to strips
+       under the Metal4 tracks.
+     - Fringe from the Metal4 edges reached the unshielded TopMetal1 track,
+       162 aF to OUTP.
+     - A full Metal5 floor. The rule check now needs the shield to span both
+       wires and catches the strip version.
+   * - Differential summing-node parasitic of 181 fF, 41 fF of it from SP to
+       SN.
+     - 5.8 um pads, and SP beside SN in every channel.
+     - 2.4 um by 2.0 um pads, SP and SN on the outer tracks.
+   * - 5.1 mV output offset with an ideal amplifier.
+     - The header bus order left SN 9.3 fF heavier than SP, so a common-mode
+       step became differential.
+     - Bus order cfbp_top, cfbn_top, sp, sn, 0.2 fF apart.
+   * - The sg13_hv PMOS does not conduct below about 1.2 V.
+     - The device's threshold.
+     - PMOS halves at minimum width where a switch sits at 0 V or VICM, and
+       the output-side CFB switch sized on its PMOS.
+
+1.4 Whole circuit
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - Every sample in ``whole`` and both gains in ``gain`` read about 3% high
+       at tt.
+     - The samples were read from the ADC's 1 pF after its switch opened. The
+       kit transmission gate of the ADC model injects charge that follows the
+       output level, 3.4% of a 0.88 V output, and kicks the OTA output by
+       10%.
+     - The output is judged at the instant TRACK opens the ADC switch. The
+       held value is printed beside it, since its error belongs to the ADC.
+   * - A planted range flip-flop clocked from CLK left every output sample
+       and the output hold until P1 unchanged.
+     - With TRACK the ADC has sampled before the range moves, and the x4 units
+       join in the non-overlap gap, so the slip shows only as range edges
+       outside phase 1.
+     - ``range`` checks that X4 and X4B move only while P1 is high.

@@ -1,0 +1,122 @@
+====================
+segrid design review
+====================
+
+1 Scope
+=======
+
+The plan of segrid was reviewed against the specification before design work
+started, by readers who had no part in the plan and who worked concrete cases
+through it by hand. A second reading of the plan added two cases on the ADC
+interface and the range input. Every finding below changed the plan or the
+testbenches. No limit of the specification was eased.
+
+2 Findings
+==========
+
+The table gives each failing case, its severity, the fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The range flip-flop took GAIN at the rising CLK edge while P2 was still
+       high, so the parked CFB joined the feedback path at the end of the
+       amplify phase and a held 1 V output fell to 0.25 V.
+     - high
+     - The output flip-flop of the range logic is clocked by the rising edge
+       of P1, and X4 and X4B switch break-before-make.
+     - ``whole`` changes GAIN at the start of phase 1, in mid phase 2 and
+       50 ns before a rising CLK edge at every corner. ``range`` holds the
+       output from the rising CLK edge until P2 falls across a range change,
+       and the planted fault that clocks the flip-flop from CLK must fail it.
+   * - 2
+     - The switched CMFB sense node has no DC path, so the transient benches
+       started near a rail and settle and gain were judged on a railed
+       amplifier.
+     - high
+     - Every transient bench but ``startup`` starts from a stated state
+       (outputs, summing nodes, CMFB plates, range flip-flops), starts in
+       phase 1, judges nothing in its first period and prints the output
+       common-mode error of its first judged sample.
+     - ``benches/initial_state.inc`` in ``whole``, ``settle``, ``gain`` and
+       ``supply``. The run of ``settle`` at ss_cold with the CMFB node forced
+       to 0 V and to VDD is pending.
+   * - 3
+     - A fixed 1 TOhm tie on the CMFB node leaves the common-mode loop open at
+       DC, so the AC benches ran at a railed operating point.
+     - high
+     - The loop and noise benches search the tie level until the output common
+       mode is at VOCM within 1 mV and print it with the least vds - vdsat of
+       the OTA devices.
+     - ``loop_x16``, ``loop_x4`` and ``noise`` print the fixed-tie common mode
+       beside the searched one, in both phases, at every corner.
+   * - 4
+     - With the ADC switch open in phase 1 each output carries about 0.2 pF,
+       and the common-mode loop lost its margin there.
+     - high
+     - The common-mode loop is budgeted at its lightest load, and the ADC is
+       modelled as 1 pF behind a kit transmission gate that tracks in phase 2.
+     - ``loop_x16`` and ``loop_x4`` solve both phases and report the lower
+       common-mode margin as ``pm_cm_deg``.
+   * - 5
+     - A summing-node route over an output wire adds about 0.16 fF of coupling
+       per crossing, which is the whole routing budget at x16, and coupling to
+       the other output moves the ratio the opposite way.
+     - high
+     - Summing nodes run on TopMetal1 and never cross or run beside an output
+       or CFB net without Metal5 tied to VSS between. The estimator computes
+       every net pair on both sides and the effective CF and CS.
+     - The estimator's pytest cases (a single crossing, a crossing to the other
+       output). The ratio against Magic's extraction and ``gain`` on the
+       extracted array are pending with the drawn array.
+   * - 6
+     - The noise estimate used 2kT/CS for the sampled term and noisy bias ties,
+       and referred the noise by a near-zero phase-2 gain.
+     - medium
+     - The sampled term is 2kT(CS + CF + Cp)/CS^2 from the corner's measured
+       summing-node load, the ties are noiseless and the output noise is
+       referred by CS/CF.
+     - ``tests/test_noise_total.py`` (113.9 uV and 99.4 uV). ``noise`` prints
+       each part at every corner and the output noise with 1 TOhm and 1 POhm
+       ties.
+   * - 7
+     - The first set of benches would have taken about 60 minutes of CI on
+       two cores.
+     - medium
+     - Benches start from a stated state, set a maximum time step and save only
+       the nodes they measure.
+     - CI times on 8 cores and with ``-j 2`` are recorded in the README.
+   * - 8
+     - segrid_cmfb had no vdd port, so its switches could not be transmission
+       gates and an NMOS switch at a 2.0 V output had too little drive.
+     - low
+     - vdd is the first port of segrid_cmfb.
+     - LVS of the drawn block is pending. The sense switches at full swing are
+       shown by ``whole`` at ss_cold.
+   * - 9
+     - The top cell had no phase-2 port, so an ADC closing its switch at the
+       falling CLK edge, before P1 opens, put its previous sample on the
+       shorted outputs and about 9% of it remained in the next output.
+     - high
+     - segrid_clkgen drives a TRACK output (and TRACKB) that rises with P2 and
+       falls at the rising CLK edge, before P2 falls. It is the ADC switch's
+       control.
+     - Every transient bench drives its ADC switch from TRACK.
+   * - 10
+     - GAIN launched by the rising CLK edge raced the P1 edge that took it, so
+       the range could act in one period at the slow corner and the next at
+       the fast corner.
+     - high
+     - GAIN is taken at the falling CLK edge and passed to the P1 flip-flop,
+       so a change made at a rising CLK edge acts from the next period.
+       Setup and hold are stated to the falling CLK edge.
+     - ``whole`` judges every sample against that latency, with one change
+       50 ns before a rising CLK edge.

@@ -1,0 +1,271 @@
+# ============================================================================
+# test_estimator.py           routing capacitance estimator against known answers
+# ============================================================================
+
+import math
+import tomllib
+
+import pytest
+
+from conftest import CASES
+from layout import estimator, geometry, routing
+from layout.geometry import Shape
+
+UNIT = 1.5 * 6.4 * 6.4 + 0.04 * 4 * 6.4      # fF, 62.464
+
+
+def effective_of(layout):
+    results = estimator.effective(estimator.extract(layout.shapes), layout)
+    return {r.side: r for r in results}
+
+
+# ---------------------------------------------------------------- (a) small array by hand
+
+
+def test_small_array_by_hand():
+    # The sp wire (1.64 um wide) crosses the whole 7.6 um plate of site p_a
+    # (CSP), reaching 10 um beyond it on either side. Magic's fringe fraction
+    # is (2/pi) atan(m d) with m = 0.02 * 42.708 = 0.85416 per um.
+    #   overlap           1.64 * 7.6 * 42.708                       = 532.31 aF
+    #   wire edges down   2 * 7.6 * 65.859 * (2/pi) atan(m * 2.98)   = 762.47 aF
+    #                     (the plate reaches 2.98 um past each edge, fraction 0.76166)
+    #   plate edges up    2 * 1.64 * 36.377 * (2/pi) atan(m * 8)     = 108.28 aF
+    #                     (cut at the 8 um halo, fraction 0.90746)
+    #   C(sp, csp_bot)                                              = 1403.06 aF
+    # CS_eff = 2 * 62.464 + 1.40306 = 126.331 fF, CF_eff = 62.464 fF, so the
+    # x16-style ratio CS/CFA is 2.02246 (+1.123 % from 2). At x4 the CFB unit
+    # joins CFA: 126.331 / 124.928 = 1.01123. Magic 8.3.629 gives 1403.06 aF
+    # for the same crossing.
+    layout = geometry.load_layout(CASES / "hand_array.toml")
+    extraction = estimator.extract(layout.shapes)
+    assert extraction.between("sp", "csp_bot") == pytest.approx(1403.06, rel=2e-3)
+    assert extraction.between("sp", "outp") == 0.0
+    sides = effective_of(layout)
+    for side in ("p", "n"):
+        assert sides[side].cs_eff_x16 == pytest.approx(126.331, rel=1e-4)
+        assert sides[side].cf_eff_x16 == pytest.approx(62.464, rel=1e-6)
+        assert sides[side].ratio_x16 == pytest.approx(2.02246, rel=1e-4)
+        assert sides[side].error_x16_pct == pytest.approx(1.123, abs=0.005)
+        assert sides[side].ratio_x4 == pytest.approx(1.01123, rel=1e-4)
+
+
+def test_unit_capacitance_from_area_and_edge():
+    layout = geometry.load_layout(CASES / "hand_array.toml")
+    assert layout.unit_capacitance == pytest.approx(UNIT, rel=1e-12)
+
+
+# ---------------------------------------------------------------- (b) swapped assignment
+
+
+def test_swapped_sites_move_the_ratio_down():
+    # Swapping CSP at p_a with CFAP at p_c moves the 1403 aF crossing from
+    # CS to CF: 124.928 / (62.464 + 1.40306) = 1.95606, below 2.02246.
+    before = effective_of(geometry.load_layout(CASES / "hand_array.toml"))["p"]
+    after = effective_of(geometry.swap_sites(CASES / "hand_array.toml", "p_a", "p_c"))["p"]
+    assert after.ratio_x16 < before.ratio_x16
+    assert after.ratio_x16 == pytest.approx(1.95606, rel=1e-4)
+    assert after.cf_eff_x16 == pytest.approx(63.867, rel=1e-4)
+
+
+def test_swapping_back_restores_the_ratio():
+    path = CASES / "hand_array.toml"
+    twice = geometry.swap_sites(geometry.swap_sites(path, "p_a", "p_c"), "p_a", "p_c")
+    assert effective_of(twice)["p"].ratio_x16 == pytest.approx(
+        effective_of(geometry.load_layout(path))["p"].ratio_x16, rel=1e-12)
+
+
+def test_swap_leaves_the_other_side_alone():
+    after = effective_of(geometry.swap_sites(CASES / "hand_array.toml", "p_a", "p_c"))
+    assert after["n"].ratio_x16 == pytest.approx(2.02246, rel=1e-4)
+
+
+# ---------------------------------------------------------------- (c) malformed inputs
+
+
+def test_garbled_layout_file_fails(tmp_path):
+    broken = tmp_path / "broken.toml"
+    broken.write_text("[unit\nwidth = 6.4\n")
+    with pytest.raises(geometry.LayoutFileError, match="not valid TOML"):
+        geometry.load_layout(broken)
+
+
+def test_missing_layout_file_fails(tmp_path):
+    with pytest.raises(geometry.LayoutFileError, match="not found"):
+        geometry.load_layout(tmp_path / "absent.toml")
+
+
+def test_shape_without_a_net_fails(tmp_path):
+    text = (CASES / "crossing_m5.toml").read_text().replace('net   = "outp"\n', "", 1)
+    case = tmp_path / "no_net.toml"
+    case.write_text(text)
+    with pytest.raises(geometry.LayoutFileError, match="net"):
+        geometry.load_layout(case)
+
+
+def test_overlapping_nets_on_one_layer_fail():
+    shapes = [Shape("Metal4", "a", 0, 0, 10, 1), Shape("Metal4", "b", 5, 0, 15, 1)]
+    with pytest.raises(estimator.ShortError):
+        estimator.extract(shapes)
+
+
+def test_touching_nets_on_one_layer_fail():
+    shapes = [Shape("Metal4", "a", 0, 0, 10, 1), Shape("Metal4", "b", 10, 0, 15, 1)]
+    with pytest.raises(estimator.ShortError):
+        estimator.extract(shapes)
+
+
+def test_empty_layout_fails():
+    with pytest.raises(ValueError):
+        estimator.extract([])
+
+
+# ---------------------------------------------------------------- (d) one crossing
+
+
+def test_one_crossing_over_minimum_metal5():
+    # TopMetal1 1.64 um over Metal5 0.2 um, Magic's SG13G2 coefficients:
+    #   overlap          1.64 * 0.2 * 42.708               =  14.01 aF
+    #   TopMetal1 edges  2 * 0.2 * 65.859  = 26.34 aF
+    #   Metal5 edges     2 * 1.64 * 36.377 = 119.32 aF
+    # With the fringe taken in full this is 159.7 aF, the "about 0.16 fF" of
+    # the budget. Magic cuts the fringe at its 8 um halo, where the fraction
+    # is (2/pi) atan(0.85416 * 8) = 0.90746, so 14.01 + 145.66 * 0.90746 =
+    # 146.19 aF, which Magic 8.3.629 reports for this geometry.
+    layout = geometry.load_layout(CASES / "crossing_m5.toml")
+    coupling = estimator.extract(layout.shapes).between("sp", "outp")
+    fraction = 0.6366 * math.atan(0.02 * 42.708 * 8.0)
+    by_hand = 1.64 * 0.2 * 42.708 + (2 * 0.2 * 65.859 + 2 * 1.64 * 36.377) * fraction
+    assert by_hand == pytest.approx(146.19, abs=0.05)
+    assert coupling == pytest.approx(by_hand, rel=1e-3)
+    assert 140.0 < coupling < 160.0
+
+
+def test_crossing_is_0_26_percent_of_cfa():
+    layout = geometry.load_layout(CASES / "crossing_m5.toml")
+    coupling = estimator.extract(layout.shapes).between("sp", "outp") / 1000.0
+    assert 100.0 * coupling / UNIT == pytest.approx(0.234, abs=0.005)
+
+
+def test_shield_between_removes_the_crossing():
+    layout = geometry.load_layout(CASES / "crossing_m5.toml")
+    over_metal4 = [Shape("Metal4", s.net, s.x0, s.y0, s.x1, s.y1) if s.layer == "Metal5" else s
+                   for s in layout.shapes]
+    bare = estimator.extract(over_metal4).between("sp", "outp")
+    shield = Shape("Metal5", "vss", -12.0, -12.0, 32.0, 14.0)
+    shielded = estimator.extract(over_metal4 + [shield]).between("sp", "outp")
+    assert bare > 50.0
+    assert shielded == 0.0
+
+
+# ---------------------------------------------------------------- (e) crossing to the other output
+
+
+def _with_crossing(net):
+    """The hand array plus a second sp wire, clear of everything, crossed as in crossing_m5."""
+    layout = geometry.load_layout(CASES / "hand_array.toml")
+    layout.add(Shape("TopMetal1", "sp", 100.0, 40.0, 120.0, 41.64),
+               Shape("Metal5", net, 109.9, 30.0, 110.1, 51.64))
+    return layout
+
+
+def _plain_with_wire():
+    layout = geometry.load_layout(CASES / "hand_array.toml")
+    layout.add(Shape("TopMetal1", "sp", 100.0, 40.0, 120.0, 41.64))
+    return layout
+
+
+def test_crossing_own_output_lowers_the_ratio():
+    # One 146.19 aF crossing onto outp adds to CF_eff of side p:
+    # 126.331 / (62.464 + 0.14619) = 2.01774, down from 2.02246.
+    base = effective_of(_plain_with_wire())["p"]
+    own = effective_of(_with_crossing("outp"))["p"]
+    assert own.cf_eff_x16 - base.cf_eff_x16 == pytest.approx(0.14619, rel=2e-3)
+    assert own.ratio_x16 == pytest.approx(2.01774, rel=1e-4)
+    assert own.ratio_x16 < base.ratio_x16
+
+
+def test_crossing_other_output_raises_the_ratio():
+    # The same crossing onto outn comes off CF_eff of side p:
+    # 126.331 / (62.464 - 0.14619) = 2.02720.
+    base = effective_of(_plain_with_wire())["p"]
+    own = effective_of(_with_crossing("outp"))["p"]
+    other = effective_of(_with_crossing("outn"))["p"]
+    assert other.cf_eff_x16 - base.cf_eff_x16 == pytest.approx(-0.14619, rel=2e-3)
+    assert other.ratio_x16 == pytest.approx(2.02720, rel=1e-4)
+    assert other.ratio_x16 > base.ratio_x16 > own.ratio_x16
+
+
+def test_crossing_other_sampling_plate_lowers_cs():
+    base = effective_of(_plain_with_wire())["p"]
+    other = effective_of(_with_crossing("csn_bot"))["p"]
+    assert other.cs_eff_x16 - base.cs_eff_x16 == pytest.approx(-0.14619, rel=2e-3)
+    assert other.ratio_x16 < base.ratio_x16
+
+
+def test_range_bottom_plate_counts_only_at_x4():
+    base = effective_of(_plain_with_wire())["p"]
+    crossed = effective_of(_with_crossing("cfbp_bot"))["p"]
+    assert crossed.cf_eff_x16 == pytest.approx(base.cf_eff_x16, rel=1e-9)
+    assert crossed.cf_eff_x4 - base.cf_eff_x4 == pytest.approx(0.14619, rel=2e-3)
+
+
+# ---------------------------------------------------------------- against Magic
+
+
+def _magic_cases():
+    data = tomllib.loads((CASES / "magic_reference.toml").read_text())
+    return [pytest.param(case, id=case["name"]) for case in data["case"]]
+
+
+@pytest.mark.parametrize("case", _magic_cases())
+def test_matches_magic(case):
+    shapes = [Shape(layer, net, x0, y0, x1, y1) for layer, net, x0, y0, x1, y1 in case["shapes"]]
+    extraction = estimator.extract(shapes)
+    for first, second, value in case["coupling"]:
+        assert extraction.between(first, second) == pytest.approx(value, rel=0.01)
+    for net, value in case["ground"]:
+        assert extraction.to_ground(net) == pytest.approx(value, rel=0.01)
+
+
+# ---------------------------------------------------------------- real array
+
+
+def test_real_array_is_symmetric(real_extraction):
+    # Couplings that set the ratio mirror exactly. Couplings among the top
+    # plates differ because the header buses lie at different depths.
+    pairs = [(("sp", "outp"), ("sn", "outn")), (("sp", "outn"), ("sn", "outp")),
+             (("sp", "csp_bot"), ("sn", "csn_bot")), (("sp", "csn_bot"), ("sn", "csp_bot")),
+             (("sp", "cfbp_bot"), ("sn", "cfbn_bot")), (("sp", "cfbn_bot"), ("sn", "cfbp_bot")),
+             (("cfbp_top", "cfbp_bot"), ("cfbn_top", "cfbn_bot"))]
+    for (a, b), (c, d) in pairs:
+        assert real_extraction.between(a, b) == pytest.approx(real_extraction.between(c, d),
+                                                              rel=1e-6, abs=1e-6)
+
+
+def test_real_array_common_mode_loads_match(real_extraction):
+    # A common-mode step on the summing nodes turns into a differential
+    # output through any difference of their loads, so keep it below 1 fF.
+    mutual = real_extraction.between("sp", "sn")
+    load_p = real_extraction.total("sp") - mutual
+    load_n = real_extraction.total("sn") - mutual
+    assert abs(load_p - load_n) < 1000.0
+
+
+def test_real_array_ratio_within_budget(real_plan, real_extraction):
+    for result in estimator.effective(real_extraction, real_plan.layout):
+        assert abs(result.error_x16_pct) < 0.25
+        assert abs(result.error_x4_pct) < 0.25
+
+
+def test_real_array_net_coupling_within_budget(real_plan, real_extraction):
+    own = sum(estimator.unit_coupling(real_plan.layout, routing.site_name(r, c))
+              for r, c in real_plan.assignment.sites("CFAP"))
+    net = (real_extraction.between("sp", "outp") - own - real_extraction.between("sp", "outn"))
+    assert abs(net) < 156.0
+
+
+def test_extraction_lists_ground_folded():
+    shapes = [Shape("Metal4", "a", 0, 0, 20, 0.3), Shape("Metal5", "vss", -5, -5, 25, 5.3)]
+    extraction = estimator.extract(shapes)
+    assert extraction.nets == ["a"]
+    assert extraction.total("a") == extraction.to_ground("a")
