@@ -9,6 +9,12 @@ rgain  gain_src gain  100
 rinp   inp_src  inp   50
 rinn   inn_src  inn   50
 
+* ---------------------------------------------------------------- pin loads
+* Pad and route of each logic pin, which also keeps the 100 ohm source from
+* driving a bare gate.
+xpclk  clk  0 cparasitic c=200f
+xpgain gain 0 cparasitic c=200f
+
 * ---------------------------------------------------------------- reference current
 iref   vdd_ref  iref  10u
 rref   vdd_ref  iref  10meg

@@ -1,4 +1,4 @@
-* segrid range-change testbench: X4 and X4B move only in phase 1
+* segrid range-change testbench: range edges and ADC track window
 * ============================================================================
 * range.sp                    range edges against P1, x16 to x4 and back
 * ============================================================================
@@ -32,7 +32,7 @@ vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 .tran 0.5n 8.05u 0 2n
 
 .control
-save v(xdut.p1) v(xdut.x4) v(xdut.x4b)
+save v(xdut.p1) v(xdut.p2) v(xdut.x4) v(xdut.x4b) v(track)
 run
 
 * ---------------------------------------------------------------- range edges
@@ -61,5 +61,28 @@ while k < 4
   let k = k + 1
 end
 echo "edge_margin_ns = $&margin_worst"
+
+* ---------------------------------------------------------------- ADC track window
+* TRACK must rise only after P1 has fallen, so the ADC never meets the shorted
+* outputs, and fall before P2 does, so it holds a finished output.
+let track_worst = 1e3
+let k = 1
+while k < 4
+  let t_from = 2e-6*k + 0.9e-6
+  let t_to = 2e-6*(k+1) + 0.1e-6
+  meas tran p1_off when v(xdut.p1)=vhalf fall=1 from=$&t_from to=$&t_to
+  meas tran track_on when v(track)=vhalf rise=1 from=$&t_from to=$&t_to
+  meas tran track_off when v(track)=vhalf fall=1 from=$&t_from to=$&t_to
+  meas tran p2_off when v(xdut.p2)=vhalf fall=1 from=$&t_from to=$&t_to
+  let opens_ns = 1e9*(track_on - p1_off)
+  let closes_ns = 1e9*(p2_off - track_off)
+  echo "period $&k: TRACK rises $&opens_ns ns after P1 falls and falls $&closes_ns ns before P2"
+  let track_margin = min(opens_ns, closes_ns)
+  if track_margin < track_worst
+    let track_worst = track_margin
+  end
+  let k = k + 1
+end
+echo "track_margin_ns = $&track_worst"
 .endc
 .end

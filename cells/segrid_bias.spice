@@ -47,4 +47,14 @@ xrtop    vdd    vocm   vss         rhigh        w=0.5u   l=85u        $ 250 kOhm
 xrbot    vocm   vss    vss         rhigh        w=0.5u   l=85u        $ 250 kOhm, equal to xrtop
 xcocm    vocm   vss                cap_cmim     w=36u    l=36u        $ 2 pF, 0.25 us
 
+* ---------------------------------------------------------------- wire loads
+* Bias routes to the OTA and CMFB, and the VICM and VOCM routes to the array.
+xw_vbp   vbp   vss cparasitic c=10f
+xw_vbpc  vbpc  vss cparasitic c=10f
+xw_vbn   vbn   vss cparasitic c=10f
+xw_vbnc  vbnc  vss cparasitic c=10f
+xw_vbcm  vbcm  vss cparasitic c=10f
+xw_vicm  vicm  vss cparasitic c=20f
+xw_vocm  vocm  vss cparasitic c=20f
+
 .ends segrid_bias

@@ -34,9 +34,9 @@ that covers it.
      - The output flip-flop of the range logic is clocked by the rising edge
        of P1, and X4 and X4B switch break-before-make.
      - ``whole`` changes GAIN at the start of phase 1, in mid phase 2 and
-       50 ns before a rising CLK edge at every corner. ``range`` holds the
-       output from the rising CLK edge until P2 falls across a range change,
-       and the planted fault that clocks the flip-flop from CLK must fail it.
+       50 ns before a rising CLK edge at every corner. ``range`` checks that
+       X4 and X4B move only while P1 is high (row ``range_in_phase1``), and
+       the planted fault that clocks the flip-flop from CLK fails it.
    * - 2
      - The switched CMFB sense node has no DC path, so the transient benches
        started near a rail and settle and gain were judged on a railed
@@ -46,18 +46,23 @@ that covers it.
        (outputs, summing nodes, CMFB plates, range flip-flops), starts in
        phase 1, judges nothing in its first period and prints the output
        common-mode error of its first judged sample.
-     - ``benches/initial_state.inc`` in ``whole``, ``settle``, ``gain`` and
-       ``supply``. The run of ``settle`` at ss_cold with the CMFB node forced
-       to 0 V and to VDD is pending.
+     - ``benches/initial_state.inc`` in ``whole``, ``settle``, ``gain``,
+       ``range`` and ``supply``. The run of ``settle`` at ss_cold with the
+       CMFB node forced to 0 V and to VDD is pending. From VDD the CMFB needs
+       about 11 periods to recover, so that case cannot settle in its first
+       judged period with a switched-capacitor CMFB.
    * - 3
      - A fixed 1 TOhm tie on the CMFB node leaves the common-mode loop open at
        DC, so the AC benches ran at a railed operating point.
      - high
-     - The loop and noise benches search the tie level until the output common
-       mode is at VOCM within 1 mV and print it with the least vds - vdsat of
-       the OTA devices.
+     - The loop and noise benches find the tie level with a DC servo on the
+       output common mode, behind a 1e12 H tie that the AC runs do not see,
+       and print the operating point's common mode and the least vds - vdsat
+       of the OTA devices. A 1 TOhm resistor tie lost to the switches'
+       junction leakage, and a bisection stalled 25 mV away.
      - ``loop_x16``, ``loop_x4`` and ``noise`` print the fixed-tie common mode
-       beside the searched one, in both phases, at every corner.
+       (about 1 V off) beside the searched one (under 1 uV), in both phases,
+       at every corner.
    * - 4
      - With the ADC switch open in phase 1 each output carries about 0.2 pF,
        and the common-mode loop lost its margin there.
@@ -85,8 +90,8 @@ that covers it.
        summing-node load, the ties are noiseless and the output noise is
        referred by CS/CF.
      - ``tests/test_noise_total.py`` (113.9 uV and 99.4 uV). ``noise`` prints
-       each part at every corner and the output noise with 1 TOhm and 1 POhm
-       ties.
+       each part at every corner and the output noise with 1e12 H and 1e15 H
+       ties, which stand in for 1 TOhm and 1 POhm.
    * - 7
      - The first set of benches would have taken about 60 minutes of CI on
        two cores.
@@ -109,7 +114,9 @@ that covers it.
      - segrid_clkgen drives a TRACK output (and TRACKB) that rises with P2 and
        falls at the rising CLK edge, before P2 falls. It is the ADC switch's
        control.
-     - Every transient bench drives its ADC switch from TRACK.
+     - Every transient bench drives its ADC switch from TRACK. ``range``
+       checks that TRACK rises after P1 falls and falls before P2 does (row
+       ``adc_track_window``).
    * - 10
      - GAIN launched by the rising CLK edge raced the P1 edge that took it, so
        the range could act in one period at the slow corner and the next at
@@ -118,5 +125,6 @@ that covers it.
      - GAIN is taken at the falling CLK edge and passed to the P1 flip-flop,
        so a change made at a rising CLK edge acts from the next period.
        Setup and hold are stated to the falling CLK edge.
-     - ``whole`` judges every sample against that latency, with one change
-       50 ns before a rising CLK edge.
+     - ``whole`` judges every sample against that latency at every corner,
+       with changes 10 ns after a rising CLK edge, in mid phase 2 and 50 ns
+       before a rising CLK edge.
