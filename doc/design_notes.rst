@@ -133,3 +133,10 @@ named, on the schematic netlist.
        join in the non-overlap gap, so the slip shows only as range edges
        outside phase 1.
      - ``range`` checks that X4 and X4B move only while P1 is high.
+   * - The first run of ``capture`` missed every GAIN pulse at tt, even at
+       4 ns of setup and hold.
+     - In the ngspice control language ``>`` in a ``let`` line redirects
+       output to a file, so the comparison wrote a file and every capture was
+       judged wrong. The flip-flop itself had taken every pulse.
+     - The comparison uses ``gt``. The window is 0.25 ns or less at tt
+       (``signoff sim signoff/segrid.toml capture --corner tt``, schematic).

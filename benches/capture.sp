@@ -1,0 +1,93 @@
+* segrid GAIN capture testbench: setup and hold window to falling CLK
+* ============================================================================
+* capture.sp                  least GAIN window around falling CLK, clkgen
+* ============================================================================
+* GAIN is taken at the falling CLK edge.  In period k GAIN sits at one level
+* and carries a pulse of the other level from tf - w to tf + w around the
+* falling edge tf = 1 + 2k us, so the pulse is captured only if GAIN meets
+* setup w and hold w.  The pulse is high in even periods and low in odd ones,
+* and each half width is used for both: 4, 3, 2, 1.5, 1, 0.75, 0.5, 0.25 ns.
+* The captured level reaches X4 at the next rising P1 and is read in the
+* middle of that phase 1.  The block runs alone: the capture flip-flop sees
+* only CLK, which comes through the fixture's source impedance and pin load.
+
+* ---------------------------------------------------------------- supplies and pins
+vvdd   vdd      0 {vdd}
+rclk   clk_src  clk   100
+rgain  gain_src gain  100
+xpclk  clk  0 cparasitic c=200f
+xpgain gain 0 cparasitic c=200f
+
+* ---------------------------------------------------------------- clock
+* CLK high is phase 1; its falling edge crosses VDD/2 at 1 + 2k us.
+vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
+
+* ---------------------------------------------------------------- GAIN
+* Level changes in mid phase 1 (tf - 500 ns); pulse edges take 0.2 ns.
+vgain  gain_src 0 pwl(
++ 0n 0 995.9n 0 996.1n {vdd} 1003.9n {vdd} 1004.1n 0 2499.9n 0
++ 2500.1n {vdd} 2995.9n {vdd} 2996.1n 0 3003.9n 0 3004.1n {vdd}
++ 4499.9n {vdd} 4500.1n 0 4996.9n 0 4997.1n {vdd} 5002.9n {vdd} 5003.1n 0
++ 6499.9n 0 6500.1n {vdd} 6996.9n {vdd} 6997.1n 0 7002.9n 0 7003.1n {vdd}
++ 8499.9n {vdd} 8500.1n 0 8997.9n 0 8998.1n {vdd} 9001.9n {vdd} 9002.1n 0
++ 10499.9n 0 10500.1n {vdd} 10997.9n {vdd} 10998.1n 0 11001.9n 0
++ 11002.1n {vdd} 12499.9n {vdd} 12500.1n 0 12998.4n 0 12998.6n {vdd}
++ 13001.4n {vdd} 13001.6n 0 14499.9n 0 14500.1n {vdd} 14998.4n {vdd}
++ 14998.6n 0 15001.4n 0 15001.6n {vdd} 16499.9n {vdd} 16500.1n 0 16998.9n 0
++ 16999.1n {vdd} 17000.9n {vdd} 17001.1n 0 18499.9n 0 18500.1n {vdd}
++ 18998.9n {vdd} 18999.1n 0 19000.9n 0 19001.1n {vdd} 20499.9n {vdd}
++ 20500.1n 0 20999.15n 0 20999.35n {vdd} 21000.65n {vdd} 21000.85n 0
++ 22499.9n 0 22500.1n {vdd} 22999.15n {vdd} 22999.35n 0 23000.65n 0
++ 23000.85n {vdd} 24499.9n {vdd} 24500.1n 0 24999.4n 0 24999.6n {vdd}
++ 25000.4n {vdd} 25000.6n 0 26499.9n 0 26500.1n {vdd} 26999.4n {vdd}
++ 26999.6n 0 27000.4n 0 27000.6n {vdd} 28499.9n {vdd} 28500.1n 0
++ 28999.65n 0 28999.85n {vdd} 29000.15n {vdd} 29000.35n 0 30499.9n 0
++ 30500.1n {vdd} 30999.65n {vdd} 30999.85n 0 31000.15n 0 31000.35n {vdd}
++ )
+
+* ---------------------------------------------------------------- block
+* The array's switch gates load the phases in the product; here only the
+* block's own wire loads do, which leaves the capture flip-flop unchanged.
+xclk   vdd 0 clk gain p1 p1b p1d p1db p2 p2b x4 x4b track trackb segrid_clkgen
+
+.ic v(xclk.xcapture.master)={vdd} v(xclk.xcapture.slave)=0
+.ic v(xclk.xrange.master)={vdd} v(xclk.xrange.slave)=0
+
+.csparam vhalf = {vdd/2}
+.tran 0.5n 32.6u 0 0.5n
+
+.control
+save v(x4) v(clk) v(gain)
+run
+
+* ---------------------------------------------------------------- judge captures
+* Pulse k is high (x16, X4 low) for even k and low (x4, X4 high) for odd k.
+* The window is the least half width at which this and every wider pulse
+* was taken; a miss at the widest pulse gives 1000 ns.
+compose half_width values 4 3 2 1.5 1 0.75 0.5 0.25
+let window = 0
+let widest_ok = 1
+let k = 0
+while k < 16
+  let t_read = 2e-6*(k+1) + 0.5e-6
+  meas tran x4_read find v(x4) at=$&t_read
+  let w = half_width[floor(k/2)]
+  let want_x4 = k - 2*floor(k/2)
+  let got_x4 = x4_read gt vhalf
+  if got_x4 = want_x4
+    echo "period $&k: pulse of +-$&w ns taken"
+    if widest_ok = 1
+      let window = w
+    end
+  else
+    echo "period $&k: pulse of +-$&w ns missed"
+    let widest_ok = 0
+  end
+  let k = k + 1
+end
+if window = 0
+  let window = 1000
+end
+echo "window_ns = $&window"
+.endc
+.end
