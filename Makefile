@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test whole bench signoff clean
+.PHONY: all netlist test whole bench signoff crossings clean FORCE
 
 all: netlist
 
@@ -45,6 +45,23 @@ bench: netlist
 
 signoff: netlist
 	signoff run $(CONFIG) -j $(JOBS)
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI.  Each bench runs its corners in turn in its own run folder.
+CROSSING_BENCHES := loop_x4 loop_x16 startup range capture gain
+CROSSING_CORNERS := ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log)
+
+build/crossings/%.log: FORCE
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSING_CORNERS); do \
+	    signoff sim sweeps/crossings.toml $* --corner $$corner || status=1; \
+	done > $@ 2>&1; exit $$status
+
+crossings: netlist
+	status=0; $(MAKE) -k -j 3 $(CROSSING_LOGS) || status=1; \
+	grep -h "^row" $(CROSSING_LOGS); exit $$status
 
 clean:
 	rm -rf build

@@ -3,6 +3,11 @@
 * ============================================================================
 * The deck sets range_x4 (0 or 1).  The switch gates start in phase 2.
 
+* The default gmin of 1e-12 S kept the phase-1 operating point at ff_cold
+* from converging, and ngspice's transient fallback then left the 1e12 H ties
+* unsettled.
+.option gmin=1e-15
+
 * ---------------------------------------------------------------- supplies and reference
 vvdd   vdd     0 {vdd}
 vvref  vdd_ref 0 {vdd}

@@ -47,11 +47,15 @@ while phase > 0
   end
 
   * ------------------------------------------------------------ fixed tie
-  * For comparison only: the CMFB node tied at VBCM with no search.
-  alter vservo dc = 0
-  op
-  let cm_fixed_mv = 1000*((v(outp) + v(outn))/2 - v(vocm))
-  echo "phase $&phase fixed tie at VBCM: output common mode error $&cm_fixed_mv mV"
+  * For comparison only: the CMFB node tied at VBCM with no search.  Phase 1
+  * is left out, since with shorted outputs and a fixed tie its operating
+  * point rails and does not converge at every corner.
+  if phase = 2
+    alter vservo dc = 0
+    op
+    let cm_fixed_mv = 1000*((v(outp) + v(outn))/2 - v(vocm))
+    echo "phase 2 fixed tie at VBCM: output common mode error $&cm_fixed_mv mV"
+  end
 
   * ------------------------------------------------------------ CMFB level search
   alter vservo dc = 1

@@ -7,9 +7,8 @@
 * falling edge tf = 1 + 2k us, so the pulse is captured only if GAIN meets
 * setup w and hold w.  The pulse is high in even periods and low in odd ones,
 * and each half width is used for both: 4, 3, 2, 1.5, 1, 0.75, 0.5, 0.25 ns.
-* The captured level reaches X4 at the next rising P1 and is read in the
-* middle of that phase 1.  The block runs alone: the capture flip-flop sees
-* only CLK, which comes through the fixture's source impedance and pin load.
+* The block runs alone: the capture flip-flop sees only CLK, which comes
+* through the fixture's source impedance and pin load.
 
 * ---------------------------------------------------------------- supplies and pins
 vvdd   vdd      0 {vdd}
@@ -59,35 +58,7 @@ xclk   vdd 0 clk gain p1 p1b p1d p1db p2 p2b x4 x4b track trackb segrid_clkgen
 .control
 save v(x4) v(clk) v(gain)
 run
-
-* ---------------------------------------------------------------- judge captures
-* Pulse k is high (x16, X4 low) for even k and low (x4, X4 high) for odd k.
-* The window is the least half width at which this and every wider pulse
-* was taken; a miss at the widest pulse gives 1000 ns.
-compose half_width values 4 3 2 1.5 1 0.75 0.5 0.25
-let window = 0
-let widest_ok = 1
-let k = 0
-while k < 16
-  let t_read = 2e-6*(k+1) + 0.5e-6
-  meas tran x4_read find v(x4) at=$&t_read
-  let w = half_width[floor(k/2)]
-  let want_x4 = k - 2*floor(k/2)
-  let got_x4 = x4_read gt vhalf
-  if got_x4 = want_x4
-    echo "period $&k: pulse of +-$&w ns taken"
-    if widest_ok = 1
-      let window = w
-    end
-  else
-    echo "period $&k: pulse of +-$&w ns missed"
-    let widest_ok = 0
-  end
-  let k = k + 1
-end
-if window = 0
-  let window = 1000
-end
-echo "window_ns = $&window"
 .endc
+
+.include benches/capture_judge.inc
 .end

@@ -17,6 +17,11 @@
 .ic v(xdut.xclk.xcapture.master)={vdd} v(xdut.xclk.xcapture.slave)=0
 .ic v(xdut.xclk.xrange.master)={vdd} v(xdut.xclk.xrange.slave)=0
 
+* Guesses for the bias nodes, since with some mismatch draws the operating
+* point of the start ran away on the reference node.
+.nodeset v(xdut.vbn)=1.0 v(xdut.vbcm)=1.0 v(xdut.vbnc)=1.4 v(xdut.vicm)=0.9
+.nodeset v(xdut.vbp)={vdd-1.1} v(xdut.vbpc)={vdd-1.5} v(xdut.vocm)={vdd/2}
+
 * ---------------------------------------------------------------- balance levels
 * A one-step transient from the stated state gives the corner's VBCM and
 * VICM, and the run proper starts the CMFB and summing nodes there.

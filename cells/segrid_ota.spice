@@ -13,12 +13,14 @@ xinp    foldn  inp   tail   tail  sg13_hv_pmos w=72u     l=0.5u ng=8   $ 0.63 mS
 xinn    foldp  inn   tail   tail  sg13_hv_pmos w=72u     l=0.5u ng=8   $ 0.63 mS, gate area for flicker, 0.14 pF
 
 * ---------------------------------------------------------------- folding sinks
-* The cmfb devices have the length and current density of the fixed sinks,
-* so the outputs sit at VOCM when cmfb equals vbn, which is also vbcm.
-xsinkp  foldp  vbn   vss    vss   sg13_hv_nmos w=43.125u l=5.0u ng=15  $ fifteen nmos units, long for low flicker
-xsinkn  foldn  vbn   vss    vss   sg13_hv_nmos w=43.125u l=5.0u ng=15  $ fifteen nmos units, long for low flicker
-xcmfbp  foldp  cmfb  vss    vss   sg13_hv_nmos w=14.375u l=5.0u ng=5   $ five nmos units, a quarter of the sink
-xcmfbn  foldn  cmfb  vss    vss   sg13_hv_nmos w=14.375u l=5.0u ng=5   $ five nmos units, a quarter of the sink
+* The cmfb gate is the memory of the switched CMFB, so the cmfb devices are
+* kept small against its 150 fF refresh bank.  They carry a tenth of each
+* sink at the unit's current density, so the outputs sit near VOCM when cmfb
+* equals vbn, which is also vbcm.
+xsinkp  foldp  vbn   vss    vss   sg13_hv_nmos w=51.75u  l=5.0u ng=18  $ eighteen nmos units, long for low flicker
+xsinkn  foldn  vbn   vss    vss   sg13_hv_nmos w=51.75u  l=5.0u ng=18  $ eighteen nmos units, long for low flicker
+xcmfbp  foldp  cmfb  vss    vss   sg13_hv_nmos w=2.3u    l=2.0u ng=1   $ 10 uA, 18 fF of gate on cmfb
+xcmfbn  foldn  cmfb  vss    vss   sg13_hv_nmos w=2.3u    l=2.0u ng=1   $ 10 uA, 18 fF of gate on cmfb
 
 * ---------------------------------------------------------------- output branches
 xncasp  outp   vbnc  foldp  vss   sg13_hv_nmos w=36u     l=1.0u ng=6   $ low vdsat for the 1.0 V output at 3.0 V

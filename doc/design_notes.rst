@@ -50,6 +50,38 @@ named, on the schematic netlist.
      - The clocks started with P1 and P2 both low, so every switch was open at
        the operating point.
      - Benches start in phase 1 with the ADC plates also set.
+   * - With the CMFB node started at 0 V or at VDD, ``settle_forced`` at
+       ss_cold railed the outputs for 2 and 6 periods, and no step of the
+       first two judged periods settled.
+     - The cmfb gates (two 14.4 um / 5 um devices, about 0.57 pF) and a
+       permanent 50 fF sense pair held the node's charge, and each half
+       period a 50 fF refresh bank removed only a tenth of the error.
+     - The permanent sense pair is gone, so the two banks take turns as the
+       sense capacitors, now 75 fF each. The cmfb devices are 2.3 um / 2 um at
+       a tenth of the sink current, and the sinks grew from 15 to 18 units.
+       The cmfb node now holds about 40 fF against a 150 fF bank, and both
+       starts settle in 0.346 us at ss_cold, against 0.346 us from the stated
+       start (``signoff sim signoff/segrid.toml settle_forced --corner
+       ss_cold``, schematic).
+   * - After that change the operating point of the fixed CMFB tie in phase 1
+       did not converge at ss_hot in ``loop_x16``, ``loop_x4`` and ``noise``.
+     - With the outputs shorted and the tie fixed, the outputs rail, and
+       ngspice's gmin and source stepping both failed.
+     - The fixed tie, which is printed for comparison only, is solved in
+       phase 2 alone.
+   * - The searched phase-1 operating point of ``loop_x16`` and ``noise`` at
+       ff_cold came from ngspice's transient fallback, with the CMFB tie at
+       0 V, the 1e12 H tie carrying 0.98 V and the outputs 0.84 V low, and
+       its common-mode margin of 83.6 deg was read there.
+     - Newton failed with the default gmin of 1e-12 S, and the transient
+       fallback cannot settle a 1e12 H tie.
+     - The loop benches set gmin to 1e-15 S. The operating point converges
+       at every corner in both phases, and the margin is 84.3 deg.
+   * - Sample 4 of the mismatch run of ``gain`` stopped at its first time
+       point with the reference node at -2e14 V.
+     - The operating point of the stated start ran away on vbn, the
+       reference node behind a 60 kOhm resistor.
+     - The stated start gives node guesses (.nodeset) for the bias nodes.
 
 1.2 Clock generator
 -------------------

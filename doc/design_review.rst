@@ -47,10 +47,11 @@ that covers it.
        phase 1, judges nothing in its first period and prints the output
        common-mode error of its first judged sample.
      - ``benches/initial_state.inc`` in ``whole``, ``settle``, ``gain``,
-       ``range`` and ``supply``. The run of ``settle`` at ss_cold with the
-       CMFB node forced to 0 V and to VDD is pending. From VDD the CMFB needs
-       about 11 periods to recover, so that case cannot settle in its first
-       judged period with a switched-capacitor CMFB.
+       ``range`` and ``supply``. ``settle_forced`` starts the CMFB node at
+       0 V and at VDD at ss_cold, and both must settle with final values
+       within 1% (row ``settling_cmfb_forced``). The first run of it railed
+       the outputs for up to 6 periods, and the CMFB was changed so that its
+       node holds little charge against the refresh bank.
    * - 3
      - A fixed 1 TOhm tie on the CMFB node leaves the common-mode loop open at
        DC, so the AC benches ran at a railed operating point.

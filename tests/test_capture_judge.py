@@ -1,0 +1,83 @@
+# ============================================================================
+# test_capture_judge.py       known answers for the GAIN capture window
+# ============================================================================
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+JUDGE = ROOT / "benches" / "capture_judge.inc"
+VDD = 3.3
+
+
+# ---------------------------------------------------------------- helpers
+def x4_levels(missed=()):
+    """X4 read after each pulse: high after odd pulses, flipped where missed."""
+    return [(k % 2 == 1) != (k in missed) for k in range(16)]
+
+
+def run_judge(tmp_path, levels, node="x4"):
+    points = ["0 0"]
+    for k, high in enumerate(levels):
+        start = 2.0 * (k + 1) + 0.01
+        value = VDD if high else 0.0
+        points.append(f"{start:.2f}u {points[-1].split()[1]}")
+        points.append(f"{start + 0.01:.2f}u {value}")
+    deck = tmp_path / "judge.sp"
+    deck.write_text(
+        "* capture judge on a known X4\n"
+        f"vx4 {node} 0 pwl({' '.join(points)})\n"
+        f"rx4 {node} 0 1k\n"
+        f".csparam vhalf = {VDD / 2}\n"
+        ".tran 10n 34u\n"
+        ".control\nsave all\nrun\n.endc\n"
+        f".include {JUDGE}\n"
+        ".end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    return result.stdout + result.stderr
+
+
+def window(output):
+    lines = [line for line in output.splitlines() if line.startswith("window_ns =")]
+    assert len(lines) == 1, output
+    return float(lines[0].split("=")[1])
+
+
+# ---------------------------------------------------------------- known answers
+def test_every_pulse_taken(tmp_path):
+    assert window(run_judge(tmp_path, x4_levels())) == 0.25
+
+
+def test_low_pulse_missed_at_one_ns(tmp_path):
+    # the 1 ns high pulse is taken, its low partner is not
+    assert window(run_judge(tmp_path, x4_levels(missed={9}))) == 1.5
+
+
+def test_high_pulse_missed_at_one_ns(tmp_path):
+    assert window(run_judge(tmp_path, x4_levels(missed={8}))) == 1.5
+
+
+def test_narrow_miss_after_a_wider_one(tmp_path):
+    # the first miss sets the window, whatever follows
+    output = run_judge(tmp_path, x4_levels(missed={5, 13}))
+    assert window(output) == 3
+
+
+def test_widest_pair_missed(tmp_path):
+    assert window(run_judge(tmp_path, x4_levels(missed={0}))) == 1000
+
+
+def test_inverted_range_output(tmp_path):
+    inverted = [not level for level in x4_levels()]
+    assert window(run_judge(tmp_path, inverted)) == 1000
+
+
+# ---------------------------------------------------------------- bad input
+def test_missing_x4_fails(tmp_path):
+    output = run_judge(tmp_path, x4_levels(), node="x4_elsewhere")
+    assert "Error" in output
+    lines = [line for line in output.splitlines() if line.startswith("window_ns =")]
+    assert not lines or float(lines[0].split("=")[1]) >= 1000
