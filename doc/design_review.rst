@@ -128,4 +128,7 @@ that covers it.
        Setup and hold are stated to the falling CLK edge.
      - ``whole`` judges every sample against that latency at every corner,
        with changes 10 ns after a rising CLK edge, in mid phase 2 and 50 ns
-       before a rising CLK edge.
+       before a rising CLK edge. ``capture`` moves GAIN pulses of shrinking
+       width across the falling CLK edge at every corner and finds the
+       narrowest window that is still taken (row ``gain_capture_window``, at
+       most 2 ns).
