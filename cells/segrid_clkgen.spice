@@ -37,33 +37,34 @@ xclkb_p   clkb        clk         vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u
 
 * Phase 2 is ended by a slow copy of CLK to make TRACK fall before P2.
 xclkd_n   clkd        clkb        vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xclkd_p   clkd_r      clkb        vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum logic, RC sets the edge
-xclkd_r   clkd_r      clkd        vss              rhigh         w=0.5u  l=33u    $ 100 kOhm, with 38 fF holds P2 about 3 to 6 ns behind TRACK
-xclkd_c   clkd        vss                          cap_cmim      w=5.0u  l=5.0u   $ 38 fF, with the resistor
+xclkd_p   clkd        clkb        clkd_lim    vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum switch, the limiter sets the edge
+xclkd_l   clkd_lim    vss         vdd         vdd  sg13_hv_pmos  w=0.6u  l=2.5u ng=1  $ gate at vss, limits the pull-up: P2 ends 2.7 to 5.8 ns after TRACK
+xclkd_c   clkd        vss                          cap_cmim      w=5.0u  l=5.0u     $ 38 fF, with the limiter
 
 * ---------------------------------------------------------------- non-overlap
 * Each phase starts only after the other has ended, through an inverter whose
-* slow edge sets the non-overlap time.  Every slow edge in this block is an RC
-* of rhigh and cap_cmim behind a minimum switch: long-channel devices driven by
-* fast gates pushed their own nodes as far as 6 V past the rails, and the RC
-* spreads less over the corners.
+* slow edge sets the non-overlap time.  Every slow edge in this block is a
+* starved inverter into cap_cmim: a minimum switch behind a long device whose
+* gate sits at a rail.  Long devices driven by fast gates pushed their own
+* nodes as far as 6 V past the rails, and rhigh in their place made the
+* operating point fail.
 xnor1_na  p1_nor      clkb        vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast phase 1 turn-off
 xnor1_nb  p1_nor      p2_late     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, never the first to act
 xnor1_pa  p1_nor      p2_late     p1_stack    vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P1 start
 xnor1_pb  p1_stack    clkb        vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P1 start
-xp2dl_n   p2dl_r      p2b         vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic, RC sets the edge
-xp2dl_r   p2_late     p2dl_r      vss              rhigh         w=0.5u  l=42u    $ 126 kOhm, with 79 fF sets the P2 to P1 non-overlap, 7 ns or more
+xp2dl_n   p2_late     p2b         p2dl_lim    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum switch, the limiter sets the edge
+xp2dl_l   p2dl_lim    vdd         vss         vss  sg13_hv_nmos  w=0.6u  l=11u  ng=1  $ gate at vdd, limits the pull-down: P1 starts 6 ns or more after P2
 xp2dl_p   p2_late     p2b         vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum logic
-xp2dl_c   p2_late     vss                          cap_cmim      w=7.2u  l=7.2u   $ 79 fF, with the resistor
+xp2dl_c   p2_late     vss                          cap_cmim      w=7.2u  l=7.2u     $ 79 fF, with the limiter
 
 xnor2_na  p2_nor      clkd        vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast phase 2 turn-off
 xnor2_nb  p2_nor      p1d_late    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, never the first to act
 xnor2_pa  p2_nor      p1d_late    p2_stack    vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P2 start
 xnor2_pb  p2_stack    clkd        vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P2 start
-xp1dl_n   p1dl_r      p1db        vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic, RC sets the edge
-xp1dl_r   p1d_late    p1dl_r      vss              rhigh         w=0.5u  l=30u    $ 90 kOhm, with 79 fF sets the P1D to P2 non-overlap, 5 ns or more
+xp1dl_n   p1d_late    p1db        p1dl_lim    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum switch, the limiter sets the edge
+xp1dl_l   p1dl_lim    vdd         vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u ng=1  $ gate at vdd, limits the pull-down: P2 starts 4 ns or more after P1D
 xp1dl_p   p1d_late    p1db        vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum logic
-xp1dl_c   p1d_late    vss                          cap_cmim      w=7.2u  l=7.2u   $ 79 fF, with the resistor
+xp1dl_c   p1d_late    vss                          cap_cmim      w=7.2u  l=7.2u     $ 79 fF, with the limiter
 
 * ---------------------------------------------------------------- P1 drivers
 xp1i_n    p1_inv      p1_nor      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ small, one stage of skew
@@ -77,9 +78,9 @@ xp1b_p    p1b         p1_pass     vdd         vdd  sg13_hv_pmos  w=6.4u  l=0.40u
 
 * ---------------------------------------------------------------- P1D drivers
 xp1dd_n   p1d_slow    p1_nor      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xp1dd_p   p1dd_r      p1_nor      vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ minimum logic, RC sets the edge
-xp1dd_r   p1dd_r      p1d_slow    vss              rhigh         w=0.5u  l=37u    $ 111 kOhm, with 38 fF P1D trails P1 by 3 ns or more
-xp1dd_c   p1d_slow    vss                          cap_cmim      w=5.0u  l=5.0u   $ 38 fF, with the resistor
+xp1dd_p   p1d_slow    p1_nor      p1dd_lim    vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ minimum switch, the limiter sets the edge
+xp1dd_l   p1dd_lim    vss         vdd         vdd  sg13_hv_pmos  w=1.2u  l=5.0u ng=1  $ gate at vss, limits the pull-up: P1D trails P1 by 2.5 ns or more
+xp1dd_c   p1d_slow    vss                          cap_cmim      w=5.0u  l=5.0u     $ 38 fF, with the limiter
 xp1dr_n   p1d_fast    p1d_slow    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
 xp1dr_p   p1d_fast    p1d_slow    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 xp1di_n   p1d_inv     p1d_fast    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ small, one stage of skew
@@ -123,17 +124,17 @@ xcapture  vdd  vss  gain       clkb  clk   gain_held  gain_held_b  segrid_clkgen
 xrange    vdd  vss  gain_held  p1    p1b   range      range_b      segrid_clkgen_flop
 
 * ---------------------------------------------------------------- break-before-make
-* Each output waits for the other's nand, whose RC pull-down sets the gap.
-xx4nd_r   x4_nand     x4_r        vss              rhigh         w=0.5u  l=37u    $ 111 kOhm, with 38 fF sets the gap, 4 ns or more
-xx4nd_na  x4_r        range_b     x4_stack    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xx4nd_nb  x4_stack    x4b_nand    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xx4nd_c   x4_nand     vss                          cap_cmim      w=5.0u  l=5.0u   $ 38 fF, with the resistor
+* Each output waits for the other's nand, whose starved pull-down sets the gap.
+xx4nd_l   x4_lim      vdd         vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u ng=1  $ gate at vdd, limits the pull-down: sets the gap, 2.4 ns or more
+xx4nd_na  x4_nand     range_b     x4_stack    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
+xx4nd_nb  x4_stack    x4b_nand    x4_lim      vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
+xx4nd_c   x4_nand     vss                          cap_cmim      w=5.0u  l=5.0u     $ 38 fF, with the limiter
 xx4nd_pa  x4_nand     range_b     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
 xx4nd_pb  x4_nand     x4b_nand    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4bnd_r  x4b_nand    x4b_r       vss              rhigh         w=0.5u  l=37u    $ 111 kOhm, equal to xx4nd_r
-xx4bnd_na x4b_r       range       x4b_stack   vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xx4bnd_nb x4b_stack   x4_nand     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xx4bnd_c  x4b_nand    vss                          cap_cmim      w=5.0u  l=5.0u   $ 38 fF, equal to xx4nd_c
+xx4bnd_l  x4b_lim     vdd         vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u ng=1  $ equal to xx4nd_l
+xx4bnd_na x4b_nand    range       x4b_stack   vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
+xx4bnd_nb x4b_stack   x4_nand     x4b_lim     vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
+xx4bnd_c  x4b_nand    vss                          cap_cmim      w=5.0u  l=5.0u     $ 38 fF, equal to xx4nd_c
 xx4bnd_pa x4b_nand    range       vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
 xx4bnd_pb x4b_nand    x4_nand     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
 xx4_n     x4          x4_nand     vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1

@@ -116,9 +116,9 @@ named, on the schematic netlist.
        the CLK inverter output.
      - The 8 um PMOS of the slow CLK copy was driven by that inverter. Its
        gate charge kicked the small CLKD node 0.5 V above VDD as CLK fell.
-     - The slow edge became an RC of rhigh and cap_cmim behind a minimum
-       switch. All 30 draws run (``signoff sim sweeps/crossings.toml gain
-       --corner ff_cold_wcs``, schematic).
+     - The slow edge became a starved inverter (see the next two notes). All
+       30 draws run (``signoff sim sweeps/crossings.toml gain --corner
+       ff_cold_wcs``, schematic).
    * - The extremes of every node of the block, run alone with 0.35 pF on
        each phase (a one-off ngspice deck, not kept, schematic, tt), put the
        node between the two 6 um NMOS of the break-before-make NAND at
@@ -126,17 +126,18 @@ named, on the schematic netlist.
      - Long-channel devices driven by fast gates: each edge moves a channel
        charge that is large against the small nodes around the device.
      - Every slow edge of the block (CLK copy, both non-overlap delays, the
-       P1D delay, both NANDs) is an RC of rhigh and cap_cmim behind a
-       minimum switch. In the same deck the worst node is 0.36 V outside the
-       rails at ff_cold_wcs, P1D trails P1 by 3.1 ns to 6.5 ns and P2 starts
-       5.5 ns to 11.8 ns after P1D ends over tt, ss_cold, ss_hot, ff_cold and
-       the three crossing corners.
-   * - After that change the operating point of ``range`` at ff_cold failed:
-       gmin and source stepping gave NaN.
-     - The start state was found by Newton from no guess for the clock
-       generator. The same deck converged with start levels 16 mV different.
-     - ``benches/initial_state.inc`` states the phases at the start (CLK
-       high) as node guesses.
+       P1D delay, both NANDs) is a starved inverter into cap_cmim: a minimum
+       switch behind a long device whose gate sits at a rail, so no long gate
+       moves. In the same deck the worst node is 0.19 V outside the rails,
+       P1 and P2 stay 6.3 ns to 15.5 ns apart and P1D trails P1 by 2.6 ns or
+       more over tt, ss_cold, ss_hot, ff_cold and the three crossing corners.
+   * - A first fix with rhigh resistors as the slow elements made the
+       operating point of ``range`` and ``capture`` fail at ff_cold: gmin and
+       source stepping ended in NaN.
+     - The kit's resistor model warned that a terminal voltage passed its
+       vmax during gmin stepping, then returned NaN.
+     - The starved inverters above. Both benches converge at ff_cold without
+       any guess for the clock generator.
 
 1.3 Capacitor array
 -------------------

@@ -113,10 +113,10 @@ netlist. Every row is met at every crossing corner.
 | Phase margin, common-mode loop, x16 | at least 55 deg | 83.7 deg | ss_hot_bcs |
 | Phase margin, common-mode loop, x4 | at least 55 deg | 88.6 deg | ff_cold_wcs |
 | Untrimmed gain error, x16 | within 1 % | -0.407 % | ff_hot_low |
-| Untrimmed gain error, x4 | within 1 % | -0.170 % | ff_hot_low |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.106 % | ff_cold_wcs |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.598 ns | ff_cold_wcs |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.62 ns | ff_hot_low |
+| Untrimmed gain error, x4 | within 1 % | -0.169 % | ff_hot_low |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.086 % | ff_cold_wcs |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.607 ns | ff_cold_wcs |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.83 ns | ff_cold_wcs |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | all three |
 
 ## 4 Use
