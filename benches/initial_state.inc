@@ -22,6 +22,13 @@
 .nodeset v(xdut.vbn)=1.0 v(xdut.vbcm)=1.0 v(xdut.vbnc)=1.4 v(xdut.vicm)=0.9
 .nodeset v(xdut.vbp)={vdd-1.1} v(xdut.vbpc)={vdd-1.5} v(xdut.vocm)={vdd/2}
 
+* Guesses for the phases at the start, CLK high.  With a clock generator of
+* starved inverters, tried and set aside (design notes, clock generator), the
+* operating point of one mismatch draw failed without them.
+.nodeset v(xdut.xclk.clkb)=0 v(xdut.xclk.p1_nor)={vdd} v(xdut.xclk.p2_nor)=0
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0
+.nodeset v(xdut.p2)=0 v(xdut.p2b)={vdd}
+
 * ---------------------------------------------------------------- balance levels
 * A one-step transient from the stated state gives the corner's VBCM and
 * VICM, and the run proper starts the CMFB and summing nodes there.

@@ -37,34 +37,26 @@ xclkb_p   clkb        clk         vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u
 
 * Phase 2 is ended by a slow copy of CLK to make TRACK fall before P2.
 xclkd_n   clkd        clkb        vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xclkd_p   clkd        clkb        clkd_lim    vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum switch, the limiter sets the edge
-xclkd_l   clkd_lim    vss         vdd         vdd  sg13_hv_pmos  w=0.6u  l=2.5u ng=1  $ gate at vss, limits the pull-up: P2 ends 2.7 to 5.8 ns after TRACK
-xclkd_c   clkd        vss                          cap_cmim      w=5.0u  l=5.0u     $ 38 fF, with the limiter
+xclkd_p   clkd        clkb        vdd         vdd  sg13_hv_pmos  w=0.6u  l=8.0u  ng=1  $ long, holds P2 behind TRACK
 
 * ---------------------------------------------------------------- non-overlap
-* Each phase starts only after the other has ended, through an inverter whose
-* slow edge sets the non-overlap time.  Every slow edge in this block is a
-* starved inverter into cap_cmim: a minimum switch behind a long device whose
-* gate sits at a rail.  Long devices driven by fast gates pushed their own
-* nodes as far as 6 V past the rails, and rhigh in their place made the
-* operating point fail.
+* Each phase starts only after the other has ended, through a slow inverter
+* on a MIM load.  The nmos of that inverter sets the non-overlap time.
 xnor1_na  p1_nor      clkb        vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast phase 1 turn-off
 xnor1_nb  p1_nor      p2_late     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, never the first to act
 xnor1_pa  p1_nor      p2_late     p1_stack    vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P1 start
 xnor1_pb  p1_stack    clkb        vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P1 start
-xp2dl_n   p2_late     p2b         p2dl_lim    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum switch, the limiter sets the edge
-xp2dl_l   p2dl_lim    vdd         vss         vss  sg13_hv_nmos  w=0.6u  l=11u  ng=1  $ gate at vdd, limits the pull-down: P1 starts 6 ns or more after P2
+xp2dl_n   p2_late     p2b         vss         vss  sg13_hv_nmos  w=0.6u  l=10u   ng=1  $ long, sets the P2 to P1 non-overlap
 xp2dl_p   p2_late     p2b         vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum logic
-xp2dl_c   p2_late     vss                          cap_cmim      w=7.2u  l=7.2u     $ 79 fF, with the limiter
+xp2dl_c   p2_late     vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF, with the nmos sets the delay
 
 xnor2_na  p2_nor      clkd        vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast phase 2 turn-off
 xnor2_nb  p2_nor      p1d_late    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, never the first to act
 xnor2_pa  p2_nor      p1d_late    p2_stack    vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P2 start
 xnor2_pb  p2_stack    clkd        vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P2 start
-xp1dl_n   p1d_late    p1db        p1dl_lim    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum switch, the limiter sets the edge
-xp1dl_l   p1dl_lim    vdd         vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u ng=1  $ gate at vdd, limits the pull-down: P2 starts 4 ns or more after P1D
+xp1dl_n   p1d_late    p1db        vss         vss  sg13_hv_nmos  w=0.6u  l=10u   ng=1  $ long, sets the P1D to P2 non-overlap
 xp1dl_p   p1d_late    p1db        vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum logic
-xp1dl_c   p1d_late    vss                          cap_cmim      w=7.2u  l=7.2u     $ 79 fF, with the limiter
+xp1dl_c   p1d_late    vss                          cap_cmim      w=5.0u  l=5.0u        $ 38 fF, with the nmos sets the delay
 
 * ---------------------------------------------------------------- P1 drivers
 xp1i_n    p1_inv      p1_nor      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ small, one stage of skew
@@ -78,9 +70,8 @@ xp1b_p    p1b         p1_pass     vdd         vdd  sg13_hv_pmos  w=6.4u  l=0.40u
 
 * ---------------------------------------------------------------- P1D drivers
 xp1dd_n   p1d_slow    p1_nor      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xp1dd_p   p1d_slow    p1_nor      p1dd_lim    vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ minimum switch, the limiter sets the edge
-xp1dd_l   p1dd_lim    vss         vdd         vdd  sg13_hv_pmos  w=1.2u  l=5.0u ng=1  $ gate at vss, limits the pull-up: P1D trails P1 by 2.5 ns or more
-xp1dd_c   p1d_slow    vss                          cap_cmim      w=5.0u  l=5.0u     $ 38 fF, with the limiter
+xp1dd_p   p1d_slow    p1_nor      vdd         vdd  sg13_hv_pmos  w=1.2u  l=6.0u  ng=1  $ long, P1D trails P1 by 2 ns or more
+xp1dd_c   p1d_slow    vss                          cap_cmim      w=3.5u  l=3.5u        $ 19 fF, with the pmos sets the delay
 xp1dr_n   p1d_fast    p1d_slow    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
 xp1dr_p   p1d_fast    p1d_slow    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 xp1di_n   p1d_inv     p1d_fast    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ small, one stage of skew
@@ -124,17 +115,13 @@ xcapture  vdd  vss  gain       clkb  clk   gain_held  gain_held_b  segrid_clkgen
 xrange    vdd  vss  gain_held  p1    p1b   range      range_b      segrid_clkgen_flop
 
 * ---------------------------------------------------------------- break-before-make
-* Each output waits for the other's nand, whose starved pull-down sets the gap.
-xx4nd_l   x4_lim      vdd         vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u ng=1  $ gate at vdd, limits the pull-down: sets the gap, 2.4 ns or more
-xx4nd_na  x4_nand     range_b     x4_stack    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xx4nd_nb  x4_stack    x4b_nand    x4_lim      vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xx4nd_c   x4_nand     vss                          cap_cmim      w=5.0u  l=5.0u     $ 38 fF, with the limiter
+* Each output waits for the other's nand, whose slow pull-down sets the gap.
+xx4nd_na  x4_nand     range_b     x4_stack    vss  sg13_hv_nmos  w=0.6u  l=6.0u  ng=1  $ long, sets the gap
+xx4nd_nb  x4_stack    x4b_nand    vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u  ng=1  $ long, sets the gap
 xx4nd_pa  x4_nand     range_b     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
 xx4nd_pb  x4_nand     x4b_nand    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4bnd_l  x4b_lim     vdd         vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u ng=1  $ equal to xx4nd_l
-xx4bnd_na x4b_nand    range       x4b_stack   vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xx4bnd_nb x4b_stack   x4_nand     x4b_lim     vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xx4bnd_c  x4b_nand    vss                          cap_cmim      w=5.0u  l=5.0u     $ 38 fF, equal to xx4nd_c
+xx4bnd_na x4b_nand    range       x4b_stack   vss  sg13_hv_nmos  w=0.6u  l=6.0u  ng=1  $ long, sets the gap
+xx4bnd_nb x4b_stack   x4_nand     vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u  ng=1  $ long, sets the gap
 xx4bnd_pa x4b_nand    range       vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
 xx4bnd_pb x4b_nand    x4_nand     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
 xx4_n     x4          x4_nand     vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1

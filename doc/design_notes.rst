@@ -113,31 +113,38 @@ named, on the schematic netlist.
        in the break-before-make stage.
    * - 4 of the 30 mismatch draws of ``gain`` at the crossing corner
        ff_cold_wcs stopped at a falling CLK edge with "timestep too small" on
-       the CLK inverter output.
-     - The 8 um PMOS of the slow CLK copy was driven by that inverter. Its
-       gate charge kicked the small CLKD node 0.5 V above VDD as CLK fell.
-     - The slow edge became a starved inverter (see the next two notes). All
-       30 draws run (``signoff sim sweeps/crossings.toml gain --corner
-       ff_cold_wcs``, schematic).
-   * - The extremes of every node of the block, run alone with 0.35 pF on
-       each phase (a one-off ngspice deck, not kept, schematic, tt), put the
+       the CLK inverter output (``make crossings``, schematic), 3 of 30 with
+       the phase guesses of ``benches/initial_state.inc``. Open.
+     - The 8 um PMOS of the slow CLK copy is driven by that inverter. Its gate
+       charge kicks the small CLKD node 0.5 V above VDD as CLK falls. The
+       extremes of every node of the block, run alone with 0.35 pF on each
+       phase (a one-off ngspice deck, not kept, schematic, tt), also put the
        node between the two 6 um NMOS of the break-before-make NAND at
-       8.6 V, and other slow nodes up to 0.5 V outside the rails.
-     - Long-channel devices driven by fast gates: each edge moves a channel
-       charge that is large against the small nodes around the device.
-     - Every slow edge of the block (CLK copy, both non-overlap delays, the
-       P1D delay, both NANDs) is a starved inverter into cap_cmim: a minimum
-       switch behind a long device whose gate sits at a rail, so no long gate
-       moves. In the same deck the worst node is 0.19 V outside the rails,
-       P1 and P2 stay 6.3 ns to 15.5 ns apart and P1D trails P1 by 2.6 ns or
-       more over tt, ss_cold, ss_hot, ff_cold and the three crossing corners.
-   * - A first fix with rhigh resistors as the slow elements made the
-       operating point of ``range`` and ``capture`` fail at ff_cold: gmin and
-       source stepping ended in NaN.
-     - The kit's resistor model warned that a terminal voltage passed its
-       vmax during gmin stepping, then returned NaN.
-     - The starved inverters above. Both benches converge at ff_cold without
-       any guess for the clock generator.
+       8.6 V: long-channel devices driven by fast gates move a channel charge
+       that is large against the small nodes around them.
+     - Three attempts, each reverted; the clock generator is the first one
+       and the item stays in ``signoff/pending``. (1) Every slow edge an RC
+       of rhigh and cap_cmim behind a minimum switch: nodes within 0.36 V of
+       the rails, but the operating point of ``range`` and ``capture`` at
+       ff_cold failed, gmin and source stepping ending in NaN after the
+       kit's resistor model warned of a terminal voltage past its vmax.
+       (2) Every slow edge a starved inverter into cap_cmim, the long
+       device's gate at a rail: nodes within 0.2 V of the rails and all 30
+       draws run, but ``startup`` stopped at tt in CI. (3) The same with the
+       CLK copy a 4 um PMOS driven from CLKB into 10 fF: the first 3 us of
+       the ramp at ff_cold_wcs stopped ngspice in 13 of 48 runs whose clock
+       driver was widened in 0.01 um steps (8 of 48 with the first NANDs, 9
+       with the first delays, 6 with the first CLK copy), each time while
+       the range flip-flop resolved from its power-up state at 0.83 V. The
+       first clock generator stopped in none of the 48.
+   * - One of 144 mismatch draws at tt failed its operating point with
+       attempt (2) above: gmin and source stepping ended in NaN after the
+       kit's resistor model warned of a terminal voltage past its vmax.
+     - Newton steps from no guess for the clock generator.
+     - ``benches/initial_state.inc`` states the phases at the start (CLK
+       high) as node guesses. With them the operating point of draws 1 to 144
+       at tt converged with that clock generator (a one-off ngspice loop over
+       seeds, not kept).
 
 1.3 Capacitor array
 -------------------

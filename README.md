@@ -103,7 +103,9 @@ passives (ss_hot_bcs) and fast devices cold at 3.6 V with worst-case passives
 (ff_cold_wcs). Slow devices cold is the sign-off corner ss_cold. The figures
 below are the worst of the three, from `make crossings` (each bench runs as
 `signoff sim sweeps/crossings.toml BENCH --corner CORNER`) on the schematic
-netlist. Every row is met at every crossing corner.
+netlist. One row is not measured: at ff_cold_wcs 3 of the 30 mismatch draws
+of `gain` stopped ngspice at a falling CLK edge. The cause is in the clock
+generator and is open in `signoff/pending` (design notes, clock generator).
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -114,9 +116,9 @@ netlist. Every row is met at every crossing corner.
 | Phase margin, common-mode loop, x4 | at least 55 deg | 88.6 deg | ff_cold_wcs |
 | Untrimmed gain error, x16 | within 1 % | -0.407 % | ff_hot_low |
 | Untrimmed gain error, x4 | within 1 % | -0.169 % | ff_hot_low |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.086 % | ff_cold_wcs |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.607 ns | ff_cold_wcs |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.83 ns | ff_cold_wcs |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.098 % | ss_hot_bcs; not measured at ff_cold_wcs |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.551 ns | ff_cold_wcs |
+| TRACK inside phase 2 (own row) | at least 0 ns | 1.95 ns | ff_cold_wcs |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | all three |
 
 ## 4 Use
@@ -148,5 +150,7 @@ CI_TIMES
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. It holds the real-number model and its row, the drawn array with its
-extraction and its layout checks, the model and layout faults and the
-datasheet.
+extraction and its layout checks, the model and layout faults, the datasheet
+and the clock generator's slow edges, which overshoot the rails and stop
+ngspice in some mismatch draws at one crossing corner (design notes, clock
+generator).
