@@ -63,36 +63,41 @@ The table gives every row of the specification and the project's own rows on
 the schematic netlist, with the array's estimated routing capacitance as its
 wire load. Each figure is the worst over the corners tt, ss_cold, ss_hot and
 ff_cold unless a corner is named, and was made by `signoff run
-signoff/segrid.toml` (the same benches run alone with `signoff sim
-signoff/segrid.toml BENCH --corner CORNER`).
+signoff/segrid.toml -j 8` in the CI run recorded below (the same benches
+run alone with `signoff sim signoff/segrid.toml BENCH --corner CORNER`).
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.162 %FS | tt |
-| Sampled output error, both ranges and range changes | at most 1 %FS | 0.172 %FS | ss_hot |
-| Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 14 us | every corner |
-| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.424 us | ss_hot |
+| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.167 %FS | tt |
+| Sampled output error, both ranges and range changes | at most 1 %FS | 0.178 %FS | ss_hot |
+| Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 12 us | every corner |
+| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.432 us | ss_hot |
 | Phase margin, amplification loop, x16 | at least 60 deg | 90.2 deg | ff_cold |
 | Phase margin, amplification loop, x4 | at least 60 deg | 89.4 deg | ff_cold |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 84.5 deg | ss_cold |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 89.8 deg | ff_cold |
-| Untrimmed gain error, x16 | within 1 % | -0.344 % | ss_hot |
-| Untrimmed gain error, x4 | within 1 % | -0.152 % | ss_hot |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 84.1 deg | ss_hot |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 88.9 deg | ff_cold |
+| Untrimmed gain error, x16 | within 1 % | -0.356 % | ss_hot |
+| Untrimmed gain error, x4 | within 1 % | -0.156 % | ss_hot |
 | Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt |
-| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 119.6 uV rms | ss_hot |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 119.7 uV rms | ss_hot |
 | Supply current, reference excluded | at most 1.5 mA | 0.272 mA | tt, 3.3 V, 27 C |
 | Model x16 gain against the transistors | within 0.2 % | not built | |
 | THD at 2 V peak-to-peak, x16 and x4, model (stretch) | at most -70 dBc | not built | |
 | Area of the drawn array (reported) | none | not drawn | |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.513 ns | ff_cold |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.514 ns | ff_cold |
 | TRACK inside phase 2 (own row) | at least 0 ns | 1.96 ns | ff_cold |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner |
+| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.346 us | ss_cold |
 
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The settling
 and gain-error rows ask for the extracted array, which is not drawn yet, so
-their figures stand on the estimated wire loads.
+their figures stand on the estimated wire loads. The samples are judged at
+the instant TRACK opens the ADC switch; the value held on the ADC's 1 pF is
+printed beside each one and not judged, since its error, 1.1 to 1.9 %FS over
+the corners of that run (adc_held_err_fs_pct), is the charge of the ADC
+model's own transmission gate.
 
 ### Crossings of the ranges
 
@@ -146,7 +151,11 @@ the committed copy against a rebuild.
 
 ## 5 Continuous integration
 
-CI_TIMES
+`.ci/run` on a clean clone with an empty HOME took 5 min 42 s of wall time
+with `JOBS=8` on the 8-core machine (`signoff run` spent 289 s on the rows
+and 29 s on the planted fault), and J2_TIME with `JOBS=2` (`-j 2`). It ended
+with SIGNOFF OPEN and exit status 0: every row is met but the model's, which
+is not built.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. It holds the real-number model and its row, the drawn array with its
