@@ -153,7 +153,7 @@ the committed copy against a rebuild.
 
 `.ci/run` on a clean clone with an empty HOME took 5 min 42 s of wall time
 with `JOBS=8` on the 8-core machine (`signoff run` spent 289 s on the rows
-and 29 s on the planted fault), and J2_TIME with `JOBS=2` (`-j 2`). It ended
+and 29 s on the planted fault), and 17 min 20 s with `JOBS=2` (`-j 2`) on the same machine. Both ended
 with SIGNOFF OPEN and exit status 0: every row is met but the model's, which
 is not built.
 
