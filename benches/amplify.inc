@@ -71,6 +71,8 @@ bservo cmfb_tie 0 v = min(max(v(vbcm) + v(servo_on)*1000*((v(outp) + v(outn))/2 
 * a 1 TOhm resistor: an inductor would pin the outputs to VOCM in phase 2.
 rtap   adcp vocm     1e12 noisy=0
 rtan   adcn vocm     1e12 noisy=0
+rtbp   adcp_bot 0    1e12 noisy=0
+rtbn   adcn_bot 0    1e12 noisy=0
 
 * ---------------------------------------------------------------- noise input
 * .noise wants an input source.  Nothing is referred to it.

@@ -31,29 +31,44 @@ vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 .tran 2n 10.05u 0 10n
 
 .control
-save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)
+save v(outp) v(outn) v(adcp) v(adcn) v(adcp_bot) v(adcn_bot) v(inp) v(inn)
 run
+let held_p = v(adcp) - v(adcp_bot)
+let held_n = v(adcn) - v(adcn_bot)
 
 * ---------------------------------------------------------------- samples
-* Period k takes its input at 2k+0.9 us and its output at the rising CLK
-* edge at 2k+2 us, where the ADC samples it.
+* Period k takes its input at 2k+0.9 us.  The ADC samples its output as
+* TRACK falls just after the rising CLK edge at 2k+2 us, and the charge held
+* on each 1 pF is read 40 ns later.  The output common mode is read at the
+* CLK edge, and the one furthest from VDD/2 is kept with its sign.
 let vin  = vector(5)
 let vout = vector(5)
+let vedge = vector(5)
+let cm_err_mv = 0
 let k = 1
 while k < 5
   let t_in  = 2e-6*k + 0.9e-6
-  let t_out = 2e-6*(k+1)
+  let t_edge = 2e-6*(k+1)
   let t_held = 2e-6*(k+1) + 40e-9
   meas tran vi_p find v(inp)  at=$&t_in
   meas tran vi_n find v(inn)  at=$&t_in
-  meas tran vo_p find v(outp) at=$&t_out
-  meas tran vo_n find v(outn) at=$&t_out
-  meas tran va_p find v(adcp) at=$&t_held
-  meas tran va_n find v(adcn) at=$&t_held
-  let vin[k]  = vi_p - vi_n
-  let vout[k] = vo_p - vo_n
+  meas tran vo_p find v(outp) at=$&t_edge
+  meas tran vo_n find v(outn) at=$&t_edge
+  meas tran vh_p find held_p at=$&t_held
+  meas tran vh_n find held_n at=$&t_held
+  let vi_k = vi_p - vi_n
+  let vh_k = vh_p - vh_n
+  let vo_k = vo_p - vo_n
+  let cm_k = 1000*((vo_p + vo_n)/2 - vocm_ideal)
+  let vin[k]  = vi_k
+  let vout[k] = vh_k
+  let vedge[k] = vo_k
+  echo "sample $&k input $&vi_k held $&vh_k output at the CLK edge $&vo_k common mode $&cm_k mV"
   if k = 1
-    let cm_err_first_mv = 1000*((vo_p + vo_n)/2 - vocm_ideal)
+    let cm_err_first_mv = cm_k
+  end
+  if abs(cm_k) > abs(cm_err_mv)
+    let cm_err_mv = cm_k
   end
   let k = k + 1
 end
@@ -63,9 +78,14 @@ let g16 = (vout[2] - vout[1])/(vin[2] - vin[1])
 let g4  = (vout[4] - vout[3])/(vin[4] - vin[3])
 let err_x16 = 100*(g16/16 - 1)
 let err_x4  = 100*(g4/4 - 1)
+let edge_x16 = 100*((vedge[2] - vedge[1])/(vin[2] - vin[1])/16 - 1)
+let edge_x4  = 100*((vedge[4] - vedge[3])/(vin[4] - vin[3])/4 - 1)
 echo "cm_err_first_mv = $&cm_err_first_mv"
+echo "cm_err_mv = $&cm_err_mv"
 echo "gain_x16 = $&g16"
 echo "gain_x4 = $&g4"
+echo "edge_err_x16_pct = $&edge_x16"
+echo "edge_err_x4_pct = $&edge_x4"
 echo "err_x16_pct = $&err_x16"
 echo "err_x4_pct = $&err_x4"
 .endc

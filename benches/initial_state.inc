@@ -3,15 +3,17 @@
 * ============================================================================
 * The switched CMFB has no DC path, so its sense node and the refresh plate
 * joined to it in phase 1 start at the bias's VBCM (cmfb_start).  Outputs and
-* ADC plates start at VOCM, summing nodes at VICM (vicm_start), and both range
-* flip-flops hold x16.  Plates that a phase-1 switch ties to VBCM, VOCM or an
-* output are left to the operating point, since forcing them pulls the bias.
+* the ADC's top plates start at VOCM, its bottom plates at VSS, summing nodes
+* at VICM (vicm_start), and both range flip-flops hold x16.  Plates that a
+* phase-1 switch ties to VBCM, VOCM or an output are left to the operating
+* point, since forcing them pulls the bias.
 
 .param cmfb_start = 1.0
 .param vicm_start = 0.9
 .csparam vocm_start = {vdd/2}
 
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(adcp)={vdd/2} v(adcn)={vdd/2}
+.ic v(adcp_bot)=0 v(adcn_bot)=0
 .ic v(xdut.sp)={vicm_start} v(xdut.sn)={vicm_start}
 .ic v(xdut.cmfb)={cmfb_start} v(xdut.xcmfb.btop)={cmfb_start}
 .ic v(xdut.xclk.xcapture.master)={vdd} v(xdut.xclk.xcapture.slave)=0

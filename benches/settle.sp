@@ -25,28 +25,41 @@ vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
 vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 +   1.5u {vcm_in-d0/2} 1.52u {vcm_in-d1/2} 3.5u {vcm_in-d1/2} 3.52u {vcm_in-d2/2})
 
-.tran 1n 6.01u 0 2n
+.csparam vhalf = {vdd/2}
+.tran 1n 6.05u 0 2n
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(adcp) v(adcn) v(adcp_bot) v(adcn_bot) v(track)
 run
 
 * ---------------------------------------------------------------- settling
-* Each step is timed from the falling CLK edge that starts the amplify
-* phase to the last time the output leaves a 1 mV band about its value
-* 5 ns before the phase ends.
+* Each step is timed from the falling CLK edge that starts the amplify phase
+* to the last time the voltage across the ADC's capacitors leaves a 1 mV band
+* about its value as TRACK falls, when the bottom-plate switches fix the
+* charge.  The charge held 40 ns later, with both switches open, is printed
+* beside it with the output's own settling; the difference is the kick of
+* the ADC's top-plate gate on its floating plates.
+let across = (v(adcp) - v(adcp_bot)) - (v(adcn) - v(adcn_bot))
 let vod = v(outp) - v(outn)
 let t_worst = 0
 let k = 1
 while k < 3
   let t_start = 2e-6*k + 1e-6
-  let t_final = 2e-6*(k+1) - 5e-9
-  meas tran v_final find vod at=$&t_final
-  let band = abs(vod - v_final)
+  let t_edge = 2e-6*(k+1)
+  let t_held = 2e-6*(k+1) + 40e-9
+  meas tran t_sample when v(track)=vhalf fall=1 from=$&t_start to=$&t_held
+  meas tran v_sample find across at=$&t_sample
+  meas tran v_held find across at=$&t_held
+  let band = abs(across - v_sample)
   let t_leave = 1
-  meas tran t_leave when band=1m cross=last from=$&t_start to=$&t_final
+  meas tran t_leave when band=1m cross=last from=$&t_start to=$&t_sample
   let t_settle = (t_leave - t_start)*1e6
-  echo "step $&k final $&v_final settle_us $&t_settle"
+  meas tran v_edge find vod at=$&t_edge
+  let band_out = abs(vod - v_edge)
+  let t_out = 1
+  meas tran t_out when band_out=1m cross=last from=$&t_start to=$&t_edge
+  let t_settle_out = (t_out - t_start)*1e6
+  echo "step $&k sampled $&v_sample settle_us $&t_settle, held $&v_held, output $&v_edge at the CLK edge settles in $&t_settle_out us"
   if t_settle > t_worst
     let t_worst = t_settle
   end

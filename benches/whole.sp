@@ -52,16 +52,17 @@ vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 .tran 2n 32.05u 0 10n
 
 .control
-save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)
+save v(outp) v(outn) v(adcp) v(adcn) v(adcp_bot) v(adcn_bot) v(inp) v(inn)
 run
+let held_p = v(adcp) - v(adcp_bot)
+let held_n = v(adcn) - v(adcn_bot)
 
 * ---------------------------------------------------------------- judge samples
 * The range of the amplify phase of period k is GAIN at the falling CLK edge
-* of period k-1.  Period k takes its input at 2k+0.9 us, and its output is
-* judged at the rising CLK edge at 2k+2 us, where the ADC samples it.  TRACK
-* opens the ADC switch about 1 ns later, and the charge that this switch
-* injects into its own 1 pF is the ADC's error, so the held value is printed,
-* not judged.
+* of period k-1.  Period k takes its input at 2k+0.9 us, and the ADC samples
+* its output as TRACK falls just after the rising CLK edge at 2k+2 us.  The
+* charge held on each 1 pF is read 40 ns later, with both of the ADC's
+* switches open, and judged; the output at the CLK edge is printed beside it.
 * Period 0 is not judged.
 compose expected_gain values 16 16 16 16 16 16 4 4 4 4 4 16 16 16 4 4
 let k = 1
@@ -69,25 +70,27 @@ let err_worst = 0
 let k_worst = 0
 let gain_k = 0
 let err = 0
-let err_held = 0
-let held_worst = 0
+let err_edge = 0
+let edge_worst = 0
 let cm_err_first_mv = 0
 while k < 16
   let t_in  = 2e-6*k + 0.9e-6
-  let t_out = 2e-6*(k+1)
+  let t_edge = 2e-6*(k+1)
   let t_held = 2e-6*(k+1) + 40e-9
   meas tran vi_p find v(inp)  at=$&t_in
   meas tran vi_n find v(inn)  at=$&t_in
-  meas tran vo_p find v(outp) at=$&t_out
-  meas tran vo_n find v(outn) at=$&t_out
-  meas tran va_p find v(adcp) at=$&t_held
-  meas tran va_n find v(adcn) at=$&t_held
+  meas tran vo_p find v(outp) at=$&t_edge
+  meas tran vo_n find v(outn) at=$&t_edge
+  meas tran vh_p find held_p at=$&t_held
+  meas tran vh_n find held_n at=$&t_held
   let gain_k = expected_gain[k]
-  let err = 100*abs((vo_p - vo_n) - gain_k*(vi_p - vi_n))/2.0
-  let err_held = 100*abs((va_p - va_n) - gain_k*(vi_p - vi_n))/2.0
-  echo "sample $&k x$&gain_k input $&vi_p $&vi_n output $&vo_p $&vo_n error $&err %FS, held by the ADC $&err_held %FS"
-  if err_held > held_worst
-    let held_worst = err_held
+  let ideal = gain_k*(vi_p - vi_n)
+  let held = vh_p - vh_n
+  let err = 100*abs(held - ideal)/2.0
+  let err_edge = 100*abs((vo_p - vo_n) - ideal)/2.0
+  echo "sample $&k x$&gain_k input $&vi_p $&vi_n ideal $&ideal held $&held error $&err %FS, output at the CLK edge off by $&err_edge %FS"
+  if err_edge > edge_worst
+    let edge_worst = err_edge
   end
   if k = 1
     let cm_err_first_mv = 1000*((vo_p + vo_n)/2 - vocm_ideal)
@@ -101,7 +104,7 @@ end
 
 echo "cm_err_first_mv = $&cm_err_first_mv"
 echo "worst_sample = $&k_worst"
-echo "adc_held_err_fs_pct = $&held_worst"
+echo "edge_err_fs_pct = $&edge_worst"
 echo "err_fs_pct = $&err_worst"
 .endc
 .end
