@@ -52,6 +52,22 @@ xclk   vdd 0 clk gain p1 p1b p1d p1db p2 p2b x4 x4b track trackb segrid_clkgen
 .ic v(xclk.xcapture.master)={vdd} v(xclk.xcapture.slave)=0
 .ic v(xclk.xrange.master)={vdd} v(xclk.xrange.slave)=0
 
+* Guesses for the clock generator in phase 1 at x16, as in initial_state.inc:
+* with its delay chains the operating point finds no solution from no guess.
+.nodeset v(xclk.clkb)=0 v(xclk.p1_nor)={vdd} v(xclk.p2_nor)=0
+.nodeset v(p1)={vdd} v(p1b)=0 v(p1d)={vdd} v(p1db)=0 v(p2)=0 v(p2b)={vdd}
+.nodeset v(xclk.clkd_1)={vdd} v(xclk.clkd_2)=0 v(xclk.clkd)={vdd}
+.nodeset v(xclk.p2_d1)=0 v(xclk.p2_d2)={vdd} v(xclk.p2_d3)=0
+.nodeset v(xclk.p2_d4)={vdd} v(xclk.p2_late)=0
+.nodeset v(xclk.p1d_d1)=0 v(xclk.p1d_d2)={vdd} v(xclk.p1d_d3)=0
+.nodeset v(xclk.p1d_fast)={vdd}
+.nodeset v(xclk.p1d_l1)={vdd} v(xclk.p1d_l2)=0 v(xclk.p1d_late)={vdd}
+.nodeset v(x4)=0 v(x4b)={vdd} v(xclk.x4_nand)={vdd} v(xclk.x4b_nand)=0
+.nodeset v(xclk.x4_d1)=0 v(xclk.x4_d2)={vdd} v(xclk.x4_d3)=0
+.nodeset v(xclk.x4_late)={vdd}
+.nodeset v(xclk.x4b_d1)={vdd} v(xclk.x4b_d2)=0 v(xclk.x4b_d3)={vdd}
+.nodeset v(xclk.x4b_late)=0
+
 .csparam vhalf = {vdd/2}
 .tran 0.5n 32.6u 0 0.5n
 

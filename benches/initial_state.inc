@@ -24,12 +24,25 @@
 .nodeset v(xdut.vbn)=1.0 v(xdut.vbcm)=1.0 v(xdut.vbnc)=1.4 v(xdut.vicm)=0.9
 .nodeset v(xdut.vbp)={vdd-1.1} v(xdut.vbpc)={vdd-1.5} v(xdut.vocm)={vdd/2}
 
-* Guesses for the phases at the start, CLK high.  With a clock generator of
-* starved inverters, tried and set aside (design notes, clock generator), the
+* Guesses for the phases at the start, CLK high, and for every node of the
+* clock generator's delay chains and break-before-make stage at x16, so that
+* the operating point lands in phase 1.  With a clock generator of starved
+* inverters, tried and set aside (design notes, clock generator), the
 * operating point of one mismatch draw failed without them.
 .nodeset v(xdut.xclk.clkb)=0 v(xdut.xclk.p1_nor)={vdd} v(xdut.xclk.p2_nor)=0
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0
 .nodeset v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.nodeset v(xdut.xclk.clkd_1)={vdd} v(xdut.xclk.clkd_2)=0 v(xdut.xclk.clkd)={vdd}
+.nodeset v(xdut.xclk.p2_d1)=0 v(xdut.xclk.p2_d2)={vdd} v(xdut.xclk.p2_d3)=0
+.nodeset v(xdut.xclk.p2_d4)={vdd} v(xdut.xclk.p2_late)=0
+.nodeset v(xdut.xclk.p1d_d1)=0 v(xdut.xclk.p1d_d2)={vdd} v(xdut.xclk.p1d_d3)=0
+.nodeset v(xdut.xclk.p1d_fast)={vdd}
+.nodeset v(xdut.xclk.p1d_l1)={vdd} v(xdut.xclk.p1d_l2)=0 v(xdut.xclk.p1d_late)={vdd}
+.nodeset v(xdut.x4)=0 v(xdut.x4b)={vdd} v(xdut.xclk.x4_nand)={vdd} v(xdut.xclk.x4b_nand)=0
+.nodeset v(xdut.xclk.x4_d1)=0 v(xdut.xclk.x4_d2)={vdd} v(xdut.xclk.x4_d3)=0
+.nodeset v(xdut.xclk.x4_late)={vdd}
+.nodeset v(xdut.xclk.x4b_d1)={vdd} v(xdut.xclk.x4b_d2)=0 v(xdut.xclk.x4b_d3)={vdd}
+.nodeset v(xdut.xclk.x4b_late)=0
 
 * ---------------------------------------------------------------- balance levels
 * A one-step transient from the stated state gives the corner's VBCM and

@@ -35,28 +35,52 @@ xshold_p  qb          ck          slave       vdd  sg13_hv_pmos  w=0.6u  l=0.40u
 xclkb_n   clkb        clk         vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast, drives nor and flip-flop gates
 xclkb_p   clkb        clk         vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ fast, drives nor and flip-flop gates
 
-* Phase 2 is ended by a slow copy of CLK to make TRACK fall before P2.
-xclkd_n   clkd        clkb        vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xclkd_p   clkd        clkb        vdd         vdd  sg13_hv_pmos  w=0.6u  l=8.0u  ng=1  $ long, holds P2 behind TRACK
+* Phase 2 is ended by a delayed copy of CLK to make TRACK fall before P2:
+* two short inverters into MIM loads and a restoring inverter.
+xclkd1_n  clkd_1      clkb        vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xclkd1_p  clkd_1      clkb        vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xclkd1_c  clkd_1      vss                          cap_cmim      w=10u   l=10u         $ 152 fF with 2 stages, TRACK 2.0 ns before P2 at ff_cold
+xclkd2_n  clkd_2      clkd_1      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xclkd2_p  clkd_2      clkd_1      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xclkd2_c  clkd_2      vss                          cap_cmim      w=10u   l=10u         $ 152 fF with 2 stages, TRACK 2.0 ns before P2 at ff_cold
+xclkdr_n  clkd        clkd_2      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xclkdr_p  clkd        clkd_2      vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 
 * ---------------------------------------------------------------- non-overlap
-* Each phase starts only after the other has ended, through a slow inverter
-* on a MIM load.  The nmos of that inverter sets the non-overlap time.
+* Each phase starts only after the other has ended, through a chain of short
+* inverters into MIM loads and a restoring inverter, so every edge runs rail
+* to rail.  The chains set the non-overlap time.
 xnor1_na  p1_nor      clkb        vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast phase 1 turn-off
 xnor1_nb  p1_nor      p2_late     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, never the first to act
 xnor1_pa  p1_nor      p2_late     p1_stack    vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P1 start
 xnor1_pb  p1_stack    clkb        vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P1 start
-xp2dl_n   p2_late     p2b         vss         vss  sg13_hv_nmos  w=0.6u  l=10u   ng=1  $ long, sets the P2 to P1 non-overlap
-xp2dl_p   p2_late     p2b         vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum logic
-xp2dl_c   p2_late     vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF, with the nmos sets the delay
+xp2d1_n   p2_d1       p2b         vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp2d1_p   p2_d1       p2b         vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp2d1_c   p2_d1       vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 4 stages, P2 to P1 6.7 ns at ff_cold
+xp2d2_n   p2_d2       p2_d1       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp2d2_p   p2_d2       p2_d1       vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp2d2_c   p2_d2       vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 4 stages, P2 to P1 6.7 ns at ff_cold
+xp2d3_n   p2_d3       p2_d2       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp2d3_p   p2_d3       p2_d2       vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp2d3_c   p2_d3       vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 4 stages, P2 to P1 6.7 ns at ff_cold
+xp2d4_n   p2_d4       p2_d3       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp2d4_p   p2_d4       p2_d3       vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp2d4_c   p2_d4       vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 4 stages, P2 to P1 6.7 ns at ff_cold
+xp2dr_n   p2_late     p2_d4       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xp2dr_p   p2_late     p2_d4       vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 
 xnor2_na  p2_nor      clkd        vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast phase 2 turn-off
 xnor2_nb  p2_nor      p1d_late    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, never the first to act
 xnor2_pa  p2_nor      p1d_late    p2_stack    vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P2 start
 xnor2_pb  p2_stack    clkd        vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ series pair, clean P2 start
-xp1dl_n   p1d_late    p1db        vss         vss  sg13_hv_nmos  w=0.6u  l=10u   ng=1  $ long, sets the P1D to P2 non-overlap
-xp1dl_p   p1d_late    p1db        vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum logic
-xp1dl_c   p1d_late    vss                          cap_cmim      w=5.0u  l=5.0u        $ 38 fF, with the nmos sets the delay
+xp1dl1_n  p1d_l1      p1db        vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp1dl1_p  p1d_l1      p1db        vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp1dl1_c  p1d_l1      vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 2 stages, P1 to P2 7.2 ns at ff_cold
+xp1dl2_n  p1d_l2      p1d_l1      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp1dl2_p  p1d_l2      p1d_l1      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp1dl2_c  p1d_l2      vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 2 stages, P1 to P2 7.2 ns at ff_cold
+xp1dlr_n  p1d_late    p1d_l2      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xp1dlr_p  p1d_late    p1d_l2      vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 
 * ---------------------------------------------------------------- P1 drivers
 xp1i_n    p1_inv      p1_nor      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ small, one stage of skew
@@ -69,11 +93,19 @@ xp1b_n    p1b         p1_pass     vss         vss  sg13_hv_nmos  w=3.0u  l=0.45u
 xp1b_p    p1b         p1_pass     vdd         vdd  sg13_hv_pmos  w=6.4u  l=0.40u ng=2  $ 0.4 pF in about 1 ns
 
 * ---------------------------------------------------------------- P1D drivers
-xp1dd_n   p1d_slow    p1_nor      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum logic
-xp1dd_p   p1d_slow    p1_nor      vdd         vdd  sg13_hv_pmos  w=1.2u  l=6.0u  ng=1  $ long, P1D trails P1 by 2 ns or more
-xp1dd_c   p1d_slow    vss                          cap_cmim      w=3.5u  l=3.5u        $ 19 fF, with the pmos sets the delay
-xp1dr_n   p1d_fast    p1d_slow    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
-xp1dr_p   p1d_fast    p1d_slow    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
+* P1 delayed, on both edges, by three short inverters into MIM loads and a
+* restoring inverter.
+xp1dd1_n  p1d_d1      p1_nor      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp1dd1_p  p1d_d1      p1_nor      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp1dd1_c  p1d_d1      vss                          cap_cmim      w=10u   l=10u         $ 152 fF with 3 stages, P1D 3.9 ns after P1 at ff_cold
+xp1dd2_n  p1d_d2      p1d_d1      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp1dd2_p  p1d_d2      p1d_d1      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp1dd2_c  p1d_d2      vss                          cap_cmim      w=10u   l=10u         $ 152 fF with 3 stages, P1D 3.9 ns after P1 at ff_cold
+xp1dd3_n  p1d_d3      p1d_d2      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xp1dd3_p  p1d_d3      p1d_d2      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xp1dd3_c  p1d_d3      vss                          cap_cmim      w=10u   l=10u         $ 152 fF with 3 stages, P1D 3.9 ns after P1 at ff_cold
+xp1dr_n   p1d_fast    p1d_d3      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xp1dr_p   p1d_fast    p1d_d3      vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 xp1di_n   p1d_inv     p1d_fast    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ small, one stage of skew
 xp1di_p   p1d_inv     p1d_fast    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ small, one stage of skew
 xp1dt_n   p1d_fast    vdd         p1d_pass    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ matches the inverter delay
@@ -115,15 +147,38 @@ xcapture  vdd  vss  gain       clkb  clk   gain_held  gain_held_b  segrid_clkgen
 xrange    vdd  vss  gain_held  p1    p1b   range      range_b      segrid_clkgen_flop
 
 * ---------------------------------------------------------------- break-before-make
-* Each output waits for the other's nand, whose slow pull-down sets the gap.
-xx4nd_na  x4_nand     range_b     x4_stack    vss  sg13_hv_nmos  w=0.6u  l=6.0u  ng=1  $ long, sets the gap
-xx4nd_nb  x4_stack    x4b_nand    vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u  ng=1  $ long, sets the gap
+* Each output waits for the other's nand, delayed by three short inverters
+* into MIM loads and a restoring inverter, which set the gap.
+xx4nd_na  x4_nand     x4b_late    x4_stack    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, on top: it turns off last
+xx4nd_nb  x4_stack    range_b     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
 xx4nd_pa  x4_nand     range_b     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4nd_pb  x4_nand     x4b_nand    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4bnd_na x4b_nand    range       x4b_stack   vss  sg13_hv_nmos  w=0.6u  l=6.0u  ng=1  $ long, sets the gap
-xx4bnd_nb x4b_stack   x4_nand     vss         vss  sg13_hv_nmos  w=0.6u  l=6.0u  ng=1  $ long, sets the gap
+xx4nd_pb  x4_nand     x4b_late    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xx4bnd_na x4b_nand    x4_late     x4b_stack   vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, on top: it turns off last
+xx4bnd_nb x4b_stack   range       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
 xx4bnd_pa x4b_nand    range       vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4bnd_pb x4b_nand    x4_nand     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xx4bnd_pb x4b_nand    x4_late     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xx4d1_n   x4_d1       x4_nand     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xx4d1_p   x4_d1       x4_nand     vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xx4d1_c   x4_d1       vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xx4d2_n   x4_d2       x4_d1       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xx4d2_p   x4_d2       x4_d1       vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xx4d2_c   x4_d2       vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xx4d3_n   x4_d3       x4_d2       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xx4d3_p   x4_d3       x4_d2       vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xx4d3_c   x4_d3       vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xx4dr_n   x4_late     x4_d3       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xx4dr_p   x4_late     x4_d3       vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
+xx4bd1_n  x4b_d1      x4b_nand    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xx4bd1_p  x4b_d1      x4b_nand    vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xx4bd1_c  x4b_d1      vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xx4bd2_n  x4b_d2      x4b_d1      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xx4bd2_p  x4b_d2      x4b_d1      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xx4bd2_c  x4b_d2      vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xx4bd3_n  x4b_d3      x4b_d2      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xx4bd3_p  x4b_d3      x4b_d2      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xx4bd3_c  x4b_d3      vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xx4bdr_n  x4b_late    x4b_d3      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xx4bdr_p  x4b_late    x4b_d3      vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 xx4_n     x4          x4_nand     vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
 xx4_p     x4          x4_nand     vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ 0.1 pF, settles well inside phase 1
 xx4b_n    x4b         x4b_nand    vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
