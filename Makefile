@@ -26,7 +26,12 @@ build/cells/segrid_array.spice: $(ARRAY_INPUTS) $(VENV)/.ready
 	mkdir -p build/cells
 	$(PY) layout/make_array_netlist.py --output $@
 
-netlist: build/cells/segrid_array.spice
+# The committed benches/clkgen_nodes.inc is checked against this rebuild.
+build/benches/clkgen_nodes.inc: benches/clkgen_nodes.py $(wildcard cells/*.spice) benches/fixture.inc $(VENV)/.ready
+	mkdir -p build/benches
+	$(PY) benches/clkgen_nodes.py --output $@
+
+netlist: build/cells/segrid_array.spice build/benches/clkgen_nodes.inc
 
 # ---------------------------------------------------------------- tests
 test: $(VENV)/.ready netlist
@@ -34,8 +39,13 @@ test: $(VENV)/.ready netlist
 
 # ---------------------------------------------------------------- benches
 # The whole-circuit bench at typical, with every figure it prints.
+# signoff prints the figures only, so the judged samples come from the log.
+WHOLE_LOG := build/signoff/segrid.sim.whole/spec/whole/tt/run.log
+
 whole: netlist
+	rm -f $(WHOLE_LOG)
 	signoff sim $(CONFIG) whole --corner tt
+	grep '^sample' $(WHOLE_LOG)
 
 # One bench at one corner: make bench BENCH=settle CORNER=ss_hot
 BENCH  ?= whole

@@ -6,6 +6,7 @@
 .include cells/segrid.spice
 .include benches/fixture.inc
 .include benches/initial_state.inc
+.include benches/clkgen_nodes.inc
 
 * ---------------------------------------------------------------- supplies
 vvdd   vdd     0 {vdd}
@@ -32,7 +33,10 @@ vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 .tran 0.5n 8.05u 0 2n
 
 .control
-save v(xdut.p1) v(xdut.p2) v(xdut.x4) v(xdut.x4b) v(track)
+save v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.x4) v(xdut.x4b) v(track)
+foreach node $clkgen_nodes
+  save v($node)
+end
 run
 
 * ---------------------------------------------------------------- range edges
@@ -84,5 +88,8 @@ while k < 4
   let k = k + 1
 end
 echo "track_margin_ns = $&track_worst"
+
+* ---------------------------------------------------------------- clock generator extremes
+.include benches/excursion.inc
 .endc
 .end

@@ -1,0 +1,58 @@
+* ============================================================================
+* clkgen_nodes.inc            clock generator nets in testbench names
+* ============================================================================
+* Typed out by benches/clkgen_nodes.py from the cell netlists and
+* benches/fixture.inc (make netlist).  Edit those, not this file.
+
+.control
+set clkgen_nodes = (
++ clk
++ gain
++ xdut.p1
++ xdut.p1b
++ xdut.p1d
++ xdut.p1db
++ xdut.p2
++ xdut.p2b
++ xdut.x4
++ xdut.x4b
++ track
++ trackb
++ xdut.xclk.clkb
++ xdut.xclk.clkd
++ xdut.xclk.p1_nor
++ xdut.xclk.p2_late
++ xdut.xclk.p1_stack
++ xdut.xclk.p2_nor
++ xdut.xclk.p1d_late
++ xdut.xclk.p2_stack
++ xdut.xclk.p1_inv
++ xdut.xclk.p1_pass
++ xdut.xclk.p1d_slow
++ xdut.xclk.p1d_fast
++ xdut.xclk.p1d_inv
++ xdut.xclk.p1d_pass
++ xdut.xclk.p2_inv
++ xdut.xclk.p2_pass
++ xdut.xclk.track_nand
++ xdut.xclk.track_stack
++ xdut.xclk.track_inv
++ xdut.xclk.track_pass
++ xdut.xclk.gain_held
++ xdut.xclk.gain_held_b
++ xdut.xclk.range
++ xdut.xclk.range_b
++ xdut.xclk.x4_nand
++ xdut.xclk.x4_stack
++ xdut.xclk.x4b_nand
++ xdut.xclk.x4b_stack
++ xdut.xclk.xcapture.master
++ xdut.xclk.xcapture.master_out
++ xdut.xclk.xcapture.master_fb
++ xdut.xclk.xcapture.slave
++ xdut.xclk.xrange.master
++ xdut.xclk.xrange.master_out
++ xdut.xclk.xrange.master_fb
++ xdut.xclk.xrange.slave
++ )
+.endc
