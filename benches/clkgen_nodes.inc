@@ -19,16 +19,26 @@ set clkgen_nodes = (
 + track
 + trackb
 + xdut.xclk.clkb
++ xdut.xclk.clkd_1
++ xdut.xclk.clkd_2
 + xdut.xclk.clkd
 + xdut.xclk.p1_nor
 + xdut.xclk.p2_late
 + xdut.xclk.p1_stack
++ xdut.xclk.p2_d1
++ xdut.xclk.p2_d2
++ xdut.xclk.p2_d3
++ xdut.xclk.p2_d4
 + xdut.xclk.p2_nor
 + xdut.xclk.p1d_late
 + xdut.xclk.p2_stack
++ xdut.xclk.p1d_l1
++ xdut.xclk.p1d_l2
 + xdut.xclk.p1_inv
 + xdut.xclk.p1_pass
-+ xdut.xclk.p1d_slow
++ xdut.xclk.p1d_d1
++ xdut.xclk.p1d_d2
++ xdut.xclk.p1d_d3
 + xdut.xclk.p1d_fast
 + xdut.xclk.p1d_inv
 + xdut.xclk.p1d_pass
@@ -43,9 +53,17 @@ set clkgen_nodes = (
 + xdut.xclk.range
 + xdut.xclk.range_b
 + xdut.xclk.x4_nand
++ xdut.xclk.x4b_late
 + xdut.xclk.x4_stack
 + xdut.xclk.x4b_nand
++ xdut.xclk.x4_late
 + xdut.xclk.x4b_stack
++ xdut.xclk.x4_d1
++ xdut.xclk.x4_d2
++ xdut.xclk.x4_d3
++ xdut.xclk.x4b_d1
++ xdut.xclk.x4b_d2
++ xdut.xclk.x4b_d3
 + xdut.xclk.xcapture.master
 + xdut.xclk.xcapture.master_out
 + xdut.xclk.xcapture.master_fb

@@ -136,7 +136,8 @@ named, on the schematic netlist.
        driver was widened in 0.01 um steps (8 of 48 with the first NANDs, 9
        with the first delays, 6 with the first CLK copy), each time while
        the range flip-flop resolved from its power-up state at 0.83 V. The
-       first clock generator stopped in none of the 48.
+       first clock generator stopped in none of the 48. Closed by the chains
+       of short inverters two rows below.
    * - One of 144 mismatch draws at tt failed its operating point with
        attempt (2) above: gmin and source stepping ended in NaN after the
        kit's resistor model warned of a terminal voltage past its vmax.
@@ -145,6 +146,51 @@ named, on the schematic netlist.
        high) as node guesses. With them the operating point of draws 1 to 144
        at tt converged with that clock generator (a one-off ngspice loop over
        seeds, not kept).
+   * - The first cut's long-channel delays (8 um PMOS of the CLK copy, 10 um
+       NMOS of P2 and P1D late, 6 um PMOS of P1D, 6 um NMOS stacks of the
+       break-before-make NANDs) took x4_stack 5.3 V above VDD and CLKD
+       0.59 V above VDD in ``range`` at tt, and stopped ngspice in 3 of 30
+       draws of ``gain`` at ff_cold_wcs.
+     - A long device driven by a fast gate moves a channel charge that is
+       large against the small nodes around it, and a floating stack node
+       keeps what it is given.
+     - Every delay is a chain of short inverters (0.6 um wide, 0.45 um and
+       0.40 um long) into cap_cmim loads, then a restoring inverter: CLK copy
+       2 x 152 fF, P2 to P1 4 x 218 fF, P1D 3 x 152 fF, P1D to P2
+       2 x 218 fF, break-before-make 3 x 79 fF a side. No device of the
+       block is longer than 0.45 um. ``range.clkgen_excursion_mv`` is at
+       most 161.5 mV (p1d_late below VSS, ff_cold) over the four corners and
+       the three crossings; all 30 draws of ``gain`` at ff_cold_wcs ran
+       (``signoff sim sweeps/crossings.toml gain --corner ff_cold_wcs -j 3``,
+       schematic).
+   * - First sizing of the chains (P2 to P1 4 x 152 fF, P1D 3 x 110 fF, P1D
+       to P2 2 x 152 fF, CLK copy 2 x 79 fF, break-before-make 1 x 152 fF):
+       P2 to P1 non-overlap 4.86 ns at ff_cold, under the 5 ns limit, with
+       P1 to P2 at 5.35 ns, TRACK 0.99 ns before P2 and a 0.8 ns
+       break-before-make gap there.
+     - The loads were sized from a stage delay of about 1 ns at tt; a stage
+       is 2.4 times faster at ff_cold than at ss_hot.
+     - 218 fF in the P2 to P1 and P1D to P2 chains, 152 fF in the P1D chain
+       and the CLK copy, three 79 fF stages in the break-before-make stage:
+       6.72 ns and 7.17 ns at ff_cold, at most 17.6 ns at ss_hot, TRACK
+       2.0 ns before P2 and a 1.75 ns gap at ff_cold.
+   * - With the delayed input at the bottom of each break-before-make NAND
+       stack, x4_stack went 279 mV below VSS at tt.
+     - The bottom device turned off last, with the top one already off, so
+       the stack node floated while its channel charge was shared onto it.
+     - The delayed input drives the top device and the range the bottom one,
+       which turns off first while the top still ties the node to the output:
+       75 mV below VSS at ff_cold.
+   * - The operating point of ``capture``, which runs the block alone with no
+       node guesses, failed at tt: gmin stepping, source stepping and the
+       transient operating point all stopped.
+     - The delay chains lengthen the loop through both non-overlap NORs,
+       which is positive feedback, to 16 gates, and only CLKD, three stages
+       from CLKB, breaks it at DC. The continuation loses the solution.
+     - ``capture.sp`` states the phase-1 level of every node of the block as a
+       guess (.nodeset), as ``benches/initial_state.inc`` does for the whole
+       circuit. The operating point then converges at the first Newton step,
+       and the window is 0.25 ns at every corner and crossing.
 
 1.3 Capacitor array
 -------------------
