@@ -11,10 +11,12 @@ xcbn     vbn    vss                cap_cmim     w=10u    l=10u        $ 0.15 pF
 
 * ---------------------------------------------------------------- pmos bias
 * The copy is cascoded so that its drain sits at the fold level, like the
-* OTA sinks, and the pmos currents track the nmos currents.
-xpcopy   pcopy  vbn    vss    vss  sg13_hv_nmos w=5.75u  l=5.0u ng=2  $ two nmos units, 10 uA
-xpcopyc  vbp    vbnc   pcopy  vss  sg13_hv_nmos w=9u     l=1.0u ng=1  $ OTA cascode at a quarter
-xpdiode  vbp    vbp    vdd    vdd  sg13_hv_pmos w=11.55u l=3.0u ng=1  $ one pmos unit
+* OTA sinks, and the pmos currents track the nmos currents.  Every pmos
+* current of the OTA follows this copy and its diode, and the CMFB has to
+* absorb their mismatch, so both run at twice the reference current.
+xpcopy   pcopy  vbn    vss    vss  sg13_hv_nmos w=11.5u  l=5.0u ng=4  $ four nmos units, 20 uA
+xpcopyc  vbp    vbnc   pcopy  vss  sg13_hv_nmos w=18u    l=1.0u ng=2  $ OTA cascode at a half
+xpdiode  vbp    vbp    vdd    vdd  sg13_hv_pmos w=23.1u  l=3.0u ng=2  $ two pmos units
 
 * vbnc is fed from this second diode rather than vbp, because vbp needs vbnc
 * through xpcopyc and the two could otherwise rest at zero current.
@@ -43,8 +45,10 @@ xrcm     vbn    vbcm   vss         rhigh        w=0.5u   l=20u        $ 60 kOhm
 xccm     vbcm   vss                cap_cmim     w=18u    l=18u        $ 0.5 pF, 30 ns
 
 * ---------------------------------------------------------------- output common mode
-xrtop    vdd    vocm   vss         rhigh        w=0.5u   l=85u        $ 250 kOhm, 7 uA at 3.6 V
-xrbot    vocm   vss    vss         rhigh        w=0.5u   l=85u        $ 250 kOhm, equal to xrtop
+* The outputs follow VOCM one for one, so the divider is sized for its
+* mismatch (about 2 mV sigma) rather than its resistance.
+xrtop    vdd    vocm   vss         rhigh        w=2u     l=340u       $ 250 kOhm, 7 uA at 3.6 V
+xrbot    vocm   vss    vss         rhigh        w=2u     l=340u       $ 250 kOhm, equal to xrtop
 xcocm    vocm   vss                cap_cmim     w=36u    l=36u        $ 2 pF, 0.25 us
 
 * ---------------------------------------------------------------- wire loads

@@ -4,8 +4,9 @@
 
 * The two banks take turns as the sense capacitors, one joined between the
 * outputs and cmfb while the other is refreshed to VOCM - VBCM, so cmfb holds
-* charge only on its gate and wire load.  That memory is small against a
-* bank, and the loop recovers from any cmfb charge in one half period.
+* charge only on its gate and wire load.  That memory is about 80 fF against
+* a 150 fF bank, so each half period removes about two thirds of any error
+* on cmfb.
 * Every capacitor is 7 um square (75 fF), and each output carries one of
 * them at a time.  Top plates face cmfb, which leaves the bottom-plate
 * parasitic on the driven side.

@@ -13,14 +13,16 @@ xinp    foldn  inp   tail   tail  sg13_hv_pmos w=72u     l=0.5u ng=8   $ 0.63 mS
 xinn    foldp  inn   tail   tail  sg13_hv_pmos w=72u     l=0.5u ng=8   $ 0.63 mS, gate area for flicker, 0.14 pF
 
 * ---------------------------------------------------------------- folding sinks
-* The cmfb gate is the memory of the switched CMFB, so the cmfb devices are
-* kept small against its 150 fF refresh bank.  They carry a tenth of each
-* sink at the unit's current density, so the outputs sit near VOCM when cmfb
-* equals vbn, which is also vbcm.
-xsinkp  foldp  vbn   vss    vss   sg13_hv_nmos w=51.75u  l=5.0u ng=18  $ eighteen nmos units, long for low flicker
-xsinkn  foldn  vbn   vss    vss   sg13_hv_nmos w=51.75u  l=5.0u ng=18  $ eighteen nmos units, long for low flicker
-xcmfbp  foldp  cmfb  vss    vss   sg13_hv_nmos w=2.3u    l=2.0u ng=1   $ 10 uA, 18 fF of gate on cmfb
-xcmfbn  foldn  cmfb  vss    vss   sg13_hv_nmos w=2.3u    l=2.0u ng=1   $ 10 uA, 18 fF of gate on cmfb
+* The cmfb devices take a quarter of each fold's 100 uA at the unit's current
+* density, so the outputs sit near VOCM when cmfb equals vbn, which is also
+* vbcm.  The share is set by mismatch, because the CMFB must absorb the
+* current error of the bias copies with their transconductance.  They stay
+* 2 um long, since their gates are the memory of the switched CMFB and are
+* held against its 150 fF refresh bank.
+xsinkp  foldp  vbn   vss    vss   sg13_hv_nmos w=43.125u l=5.0u ng=15  $ fifteen nmos units, long for low flicker
+xsinkn  foldn  vbn   vss    vss   sg13_hv_nmos w=43.125u l=5.0u ng=15  $ fifteen nmos units, long for low flicker
+xcmfbp  foldp  cmfb  vss    vss   sg13_hv_nmos w=5.75u   l=2.0u ng=1   $ 25 uA, a quarter of the fold, 34 fF of gate
+xcmfbn  foldn  cmfb  vss    vss   sg13_hv_nmos w=5.75u   l=2.0u ng=1   $ 25 uA, a quarter of the fold, 34 fF of gate
 
 * ---------------------------------------------------------------- output branches
 xncasp  outp   vbnc  foldp  vss   sg13_hv_nmos w=36u     l=1.0u ng=6   $ low vdsat for the 1.0 V output at 3.0 V

@@ -82,6 +82,33 @@ named, on the schematic netlist.
      - The operating point of the stated start ran away on vbn, the
        reference node behind a 60 kOhm resistor.
      - The stated start gives node guesses (.nodeset) for the bias nodes.
+   * - In the 30 mismatch draws of ``gain`` at tt the output common mode
+       lay between -62.0 mV and +56.4 mV of VDD/2 (cm_err_mv, sigma
+       24.6 mV) and stayed there in every period (``signoff sim
+       signoff/segrid.toml gain --corner tt -j 3``, schematic).
+     - The switched CMFB holds the outputs at VOCM plus the difference
+       between the cmfb level that the fold currents need and VBCM. The cmfb
+       devices carried a tenth of each fold (10 uA), so a current error in
+       the bias copies needed tens of millivolts on cmfb. An operating point
+       with the servo of the loop benches, each device's threshold moved by
+       its own sigma in turn (one-off ngspice decks, not kept, schematic,
+       tt), put 13.1 mV on the NMOS copy that sets every PMOS current and
+       7.4 mV on its PMOS diode. In 100 draws of that operating point cmfb
+       sat 16.8 mV sigma away from VBCM, and the VOCM divider of two
+       0.5 um x 85 um rhigh added 10.1 mV sigma of its own.
+     - The cmfb devices carry a quarter of each fold (5.75 um / 2 um at
+       25 uA, 34 fF of gate each), and the sinks fall from 18 to 15 units.
+       They keep the unit's current density, so VBCM is still vbn. The NMOS
+       copy and its diode run at 20 uA on twice the units, and the divider
+       resistors are 2 um x 340 um. The same 100 draws give 4.7 mV and
+       2.3 mV sigma. The 30 draws of ``gain`` now lie between -12.8 mV
+       and +13.3 mV (sigma 5.9 mV, same command), with gain errors of
+       -0.50% to -0.12% at x16 (sigma 0.097%) and -0.26% to +0.03% at x4.
+       The cmfb node holds about 80 fF against the 150 fF bank.
+       ``settle_forced`` at ss_cold stays at 0.344 us, the lowest
+       common-mode margin of ``loop_x16`` falls from 83.8 to 73.9 deg (both
+       at ss_hot), and the supply current at tt rises from 0.273 mA to
+       0.284 mA.
 
 1.2 Clock generator
 -------------------
