@@ -233,3 +233,22 @@ named, on the schematic netlist.
        judged wrong. The flip-flop itself had taken every pulse.
      - The comparison uses ``gt``. The window is 0.25 ns or less at tt
        (``signoff sim signoff/segrid.toml capture --corner tt``, schematic).
+   * - With the ADC model sampling on its bottom plate and the bottom switch
+       driven straight from TRACK, ``gain`` read the held x16 gain 1.21% high
+       (``signoff sim signoff/segrid.toml gain --corner tt``, schematic).
+     - TRACK ramps slowly into its 0.15 pF load, so the bottom NMOS and the
+       top-plate gate opened together and the top gate's channel charge still
+       reached the capacitor.
+     - The ADC model squares TRACK in its own inverters. The bottom switch
+       opens from the second inverter and the top gate four inverter delays
+       later, and the benches judge the charge held (top plate less bottom
+       plate) rather than the output at the TRACK edge.
+   * - The held value of a 1 V step in ``settle`` stood about 1 mV above the
+       output at the CLK edge at tt (schematic).
+     - The top gate's channel charge kicks the floating bottom-plate island
+       (the n side to -0.38 V). About 0.8 mV comes through the bottom
+       switch's junction capacitance and 0.2 mV from its subthreshold leakage
+       in the 40 ns before the value is read.
+     - The top gate was cut to a 2 um NMOS and a 4 um PMOS. The remaining
+       0.1% belongs to the ADC model and is printed as ``edge_err_fs_pct``
+       beside the held figure.

@@ -132,3 +132,90 @@ that covers it.
        width across the falling CLK edge at every corner and finds the
        narrowest window that is still taken (row ``gain_capture_window``, at
        most 2 ns).
+
+3 Review of the first cut
+=========================
+
+The first cut, with every transistor row met on the schematic at every
+corner, was reviewed the same way. Its findings are given in the table below,
+each with the test or run that covers it. Findings 13 and 14 concern the
+real-number model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The clock generator made its delays with 6 um to 10 um devices driven
+       by fast gates. Their channel charge kicked CLKD 0.5 V above VDD and a
+       break-before-make stack node to 8.6 V, and 3 of 30 mismatch draws of
+       ``gain`` at ff_cold_wcs stopped ngspice at a falling CLK edge.
+     - high
+     - CLOCK_FIX
+     - ``range`` prints the largest excursion of any net of the clock
+       generator beyond the rails (row ``clkgen_excursion``, at most 400 mV
+       at every corner). CLOCK_CROSSING
+   * - 12
+     - The bench ADC opened on its top plate, so the value that it held was
+       1.1 to 1.9 %FS off the output and the function row was judged at the
+       TRACK instant rather than on what the ADC converts.
+     - high
+     - The bench ADC samples on its bottom plate. Its own inverters square
+       TRACK, open a kit NMOS from each bottom plate to VSS and open the
+       top-plate gate four inverter delays later. The charge held on each
+       1 pF (top plate less bottom plate) is judged.
+     - ``whole``, ``gain`` and ``settle`` judge the held value at every
+       corner and print the value at the TRACK edge beside it
+       (``edge_err_fs_pct``, ``edge_err_x16_pct``, ``edge_err_x4_pct``).
+   * - 13
+     - The model's seeded noise of about 2 mV rms at the output gives a gain
+       sigma of 0.14% between two levels 2 V apart, so the seed would decide
+       the 0.2% agreement row.
+     - high
+     - The agreement run has the model's noise switched off. The noise stays
+       in the THD and noise records.
+     - Pending with the model (``signoff/pending``).
+   * - 14
+     - The model takes its ratio, gain curve and bandwidth from the same
+       netlist as the transistor run, so a slip in the OTA or the array moves
+       both and the agreement row cannot see it.
+     - high
+     - The planted fault aimed at the agreement row is a slip in a part that
+       the model does not represent (TRACK falling before the output has
+       settled). An OTA slip is kept as a recorded run.
+     - Pending with the model (``signoff/pending``).
+   * - 15
+     - Budgets of 30 and 35 degrees of non-dominant lag and 74 dB of OTA gain
+       sit exactly at the phase-margin limits and just past the 0.4% finite
+       gain budget.
+     - medium
+     - The budgets are 20 and 25 degrees of lag and 75 dB.
+     - ``loop_x16``, ``loop_x4`` and ``gain`` at every corner (section 3 of
+       the README).
+   * - 16
+     - On a grid with an even count along an axis, three units per side can
+       never have their centroid on the centre.
+     - medium
+     - The core grid is 5 by 9 with dummies in its centre column. CS and CFB
+       of each side have their centroid on the centre, and CFA sits on a
+       mirror pair about it.
+     - The assignment's pytest cases check every capacitor's centroid against
+       the template. The drawn array's tests are pending with the layout.
+   * - 17
+     - In 30 mismatch draws of ``gain`` at tt the output common mode sat
+       between -62 mV and +56 mV of VDD/2 (sigma 24.7 mV), because the cmfb
+       devices carried a tenth of the folding current against the bias
+       mirrors' mismatch.
+     - high
+     - The cmfb devices carry a quarter of each fold at the unit's current
+       density, so VBCM is still vbn. The bias copy that sets every PMOS
+       current and its diode run on twice the units, and the VOCM divider's
+       resistors are sized for matching.
+     - ``gain`` prints the signed worst common-mode error of its judged
+       samples (``cm_err_mv``), held within 50 mV in each of its 30 draws at
+       tt (row ``output_common_mode``). ``settle_forced`` still holds at ss_cold.
