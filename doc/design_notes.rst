@@ -82,6 +82,33 @@ named, on the schematic netlist.
      - The operating point of the stated start ran away on vbn, the
        reference node behind a 60 kOhm resistor.
      - The stated start gives node guesses (.nodeset) for the bias nodes.
+   * - In the 30 mismatch draws of ``gain`` at tt the output common mode
+       lay between -62.0 mV and +56.4 mV of VDD/2 (cm_err_mv, sigma
+       24.6 mV) and stayed there in every period (``signoff sim
+       signoff/segrid.toml gain --corner tt -j 3``, schematic).
+     - The switched CMFB holds the outputs at VOCM plus the difference
+       between the cmfb level that the fold currents need and VBCM. The cmfb
+       devices carried a tenth of each fold (10 uA), so a current error in
+       the bias copies needed tens of millivolts on cmfb. An operating point
+       with the servo of the loop benches, each device's threshold moved by
+       its own sigma in turn (one-off ngspice decks, not kept, schematic,
+       tt), put 13.1 mV on the NMOS copy that sets every PMOS current and
+       7.4 mV on its PMOS diode. In 100 draws of that operating point cmfb
+       sat 16.8 mV sigma away from VBCM, and the VOCM divider of two
+       0.5 um x 85 um rhigh added 10.1 mV sigma of its own.
+     - The cmfb devices carry a quarter of each fold (5.75 um / 2 um at
+       25 uA, 34 fF of gate each), and the sinks fall from 18 to 15 units.
+       They keep the unit's current density, so VBCM is still vbn. The NMOS
+       copy and its diode run at 20 uA on twice the units, and the divider
+       resistors are 2 um x 340 um. The same 100 draws give 4.7 mV and
+       2.3 mV sigma. The 30 draws of ``gain`` now lie between -12.8 mV
+       and +13.3 mV (sigma 5.9 mV, same command), with gain errors of
+       -0.50% to -0.12% at x16 (sigma 0.097%) and -0.26% to +0.03% at x4.
+       The cmfb node holds about 80 fF against the 150 fF bank.
+       ``settle_forced`` at ss_cold stays at 0.344 us, the lowest
+       common-mode margin of ``loop_x16`` falls from 83.8 to 73.9 deg (both
+       at ss_hot), and the supply current at tt rises from 0.273 mA to
+       0.284 mA.
 
 1.2 Clock generator
 -------------------
@@ -252,3 +279,22 @@ named, on the schematic netlist.
        judged wrong. The flip-flop itself had taken every pulse.
      - The comparison uses ``gt``. The window is 0.25 ns or less at tt
        (``signoff sim signoff/segrid.toml capture --corner tt``, schematic).
+   * - With the ADC model sampling on its bottom plate and the bottom switch
+       driven straight from TRACK, ``gain`` read the held x16 gain 1.21% high
+       (``signoff sim signoff/segrid.toml gain --corner tt``, schematic).
+     - TRACK ramps slowly into its 0.15 pF load, so the bottom NMOS and the
+       top-plate gate opened together and the top gate's channel charge still
+       reached the capacitor.
+     - The ADC model squares TRACK in its own inverters. The bottom switch
+       opens from the second inverter and the top gate four inverter delays
+       later, and the benches judge the charge held (top plate less bottom
+       plate) rather than the output at the TRACK edge.
+   * - The held value of a 1 V step in ``settle`` stood about 1 mV above the
+       output at the CLK edge at tt (schematic).
+     - The top gate's channel charge kicks the floating bottom-plate island
+       (the n side to -0.38 V). About 0.8 mV comes through the bottom
+       switch's junction capacitance and 0.2 mV from its subthreshold leakage
+       in the 40 ns before the value is read.
+     - The top gate was cut to a 2 um NMOS and a 4 um PMOS. The remaining
+       0.1% belongs to the ADC model and is printed as ``edge_err_fs_pct``
+       beside the held figure.
