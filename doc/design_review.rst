@@ -156,10 +156,15 @@ real-number model, which is not built yet.
        break-before-make stack node to 8.6 V, and 3 of 30 mismatch draws of
        ``gain`` at ff_cold_wcs stopped ngspice at a falling CLK edge.
      - high
-     - CLOCK_FIX
+     - Every delay is a chain of short inverters (0.6 um wide, 0.45 um NMOS,
+       0.40 um PMOS) into ``cap_cmim`` loads with a restoring inverter at its
+       end, and the break-before-make NANDs take the delayed input on their
+       top device. No device of the block is longer than 0.45 um.
      - ``range`` prints the largest excursion of any net of the clock
        generator beyond the rails (row ``clkgen_excursion``, at most 400 mV
-       at every corner). CLOCK_CROSSING
+       at every corner). ``make crossings`` runs all 30 draws of ``gain`` at
+       ff_cold_wcs; the run is recorded in the README (Crossings of the
+       ranges).
    * - 12
      - The bench ADC opened on its top plate, so the value that it held was
        1.1 to 1.9 %FS off the output and the function row was judged at the
