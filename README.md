@@ -93,11 +93,14 @@ The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The settling
 and gain-error rows ask for the extracted array, which is not drawn yet, so
-their figures stand on the estimated wire loads. The samples are judged at
-the instant TRACK opens the ADC switch; the value held on the ADC's 1 pF is
-printed beside each one and not judged, since its error, 1.1 to 1.9 %FS over
-the corners of that run (adc_held_err_fs_pct), is the charge of the ADC
-model's own transmission gate.
+their figures stand on the estimated wire loads. The bench's ADC samples on its
+bottom plate, as a switched-capacitor ADC input does: a kit NMOS from each
+bottom plate to VSS opens at TRACK's falling edge and the top-plate gate opens
+four inverter delays later. Each sample is judged on the charge held on each
+1 pF (top plate less bottom plate), read 40 ns after the rising CLK edge at
+which TRACK falls, with both switches open, so the judged figure is what the ADC converts. The output at
+the TRACK edge is printed beside it and not judged (`edge_err_fs_pct`,
+`edge_err_x16_pct`, `edge_err_x4_pct`).
 
 ### Crossings of the ranges
 
@@ -108,9 +111,7 @@ passives (ss_hot_bcs) and fast devices cold at 3.6 V with worst-case passives
 (ff_cold_wcs). Slow devices cold is the sign-off corner ss_cold. The figures
 below are the worst of the three, from `make crossings` (each bench runs as
 `signoff sim sweeps/crossings.toml BENCH --corner CORNER`) on the schematic
-netlist. One row is not measured: at ff_cold_wcs 3 of the 30 mismatch draws
-of `gain` stopped ngspice at a falling CLK edge. The cause is in the clock
-generator and is open in `signoff/pending` (design notes, clock generator).
+netlist. All 30 mismatch draws of `gain` ran at each of the three.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -158,8 +159,6 @@ with SIGNOFF OPEN and exit status 0: every row is met but the model's, which
 is not built.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
-prints. It holds the real-number model and its row, the drawn array with its
-extraction and its layout checks, the model and layout faults, the datasheet
-and the clock generator's slow edges, which overshoot the rails and stop
-ngspice in some mismatch draws at one crossing corner (design notes, clock
-generator).
+prints. It holds the real-number model with its row, its command bench and its
+planted fault, the drawn array with its extraction, its layout rule script
+and its planted layout fault, and the datasheet.
