@@ -116,15 +116,17 @@ netlist. All 30 mismatch draws of `gain` ran at each of the three.
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Start-up | at most 50 us | 12 us | all three |
-| Phase margin, amplification loop, x16 | at least 60 deg | 90.3 deg | ff_cold_wcs |
-| Phase margin, amplification loop, x4 | at least 60 deg | 89.5 deg | ff_hot_low |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 83.7 deg | ss_hot_bcs |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 88.6 deg | ff_cold_wcs |
-| Untrimmed gain error, x16 | within 1 % | -0.407 % | ff_hot_low |
-| Untrimmed gain error, x4 | within 1 % | -0.169 % | ff_hot_low |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.098 % | ss_hot_bcs; not measured at ff_cold_wcs |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.551 ns | ff_cold_wcs |
-| TRACK inside phase 2 (own row) | at least 0 ns | 1.95 ns | ff_cold_wcs |
+| Phase margin, amplification loop, x16 | at least 60 deg | 91.3 deg | ff_cold_wcs |
+| Phase margin, amplification loop, x4 | at least 60 deg | 92.1 deg | ff_cold_wcs |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 73.7 deg | ss_hot_bcs |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 84.8 deg | ss_hot_bcs |
+| Untrimmed gain error, x16 | within 1 % | -0.282 % | ss_hot_bcs |
+| Untrimmed gain error, x4 | within 1 % | -0.106 % | ff_cold_wcs |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.110 % | ff_hot_low |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 17.4 mV (draws from -14.9 to 17.4 mV over the three) | ff_hot_low |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.401 ns | ff_cold_wcs |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.39 ns | ff_cold_wcs |
+| Clock generator beyond its rails (own row) | at most 400 mV | 156.6 mV | ff_hot_low |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | all three |
 
 ## 4 Use
