@@ -26,6 +26,13 @@ vinn   inn_src  0 dc 0.000
 
 .csparam vocm_ideal = {vdd/2}
 .tran 5n 60.05u 0 10n uic
+* From 0 V every device is deep in subthreshold and each node hangs on
+* junction leakage, so the matrix is near singular along the ramp: at ff_cold
+* the time step fell to 1e-20 s at 2.385 us (VDD 0.86 V) while every node
+* moved smoothly.  A 1 Tohm shunt from each node to ground (1 pA at 1 V)
+* conditions it; the first good sample at ff_cold is the same with it
+* (sample 5, 12 us, 0.116 %FS).
+.option rshunt=1e12
 
 .control
 save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)

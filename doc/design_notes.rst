@@ -298,3 +298,15 @@ named, on the schematic netlist.
      - The top gate was cut to a 2 um NMOS and a 4 um PMOS. The remaining
        0.1% belongs to the ADC model and is printed as ``edge_err_fs_pct``
        beside the held figure.
+   * - In CI's ``signoff run`` (schematic) ``startup`` at ff_cold stopped
+       ngspice at 2.385 us, VDD 0.86 V, with "timestep too small" at the
+       bench's clock driver output. Every node was moving smoothly, by at
+       most 0.4 mV a step, and the same deck ran through with a 5 ns or a
+       20 ns largest step.
+     - Along the ramp every device is deep in subthreshold and each node
+       hangs on junction leakage, so the matrix is near singular and a
+       chance step sequence fails to converge.
+     - ``startup`` puts a 1 Tohm shunt from each node to ground (``.option
+       rshunt=1e12``, 1 pA at 1 V). The first good sample at ff_cold is
+       sample 5, 12 us, 0.116 %FS, as with the 5 ns step
+       (``signoff sim signoff/segrid.toml startup --corner ff_cold``).
