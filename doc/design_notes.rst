@@ -186,10 +186,10 @@ named, on the schematic netlist.
        2 x 152 fF, P2 to P1 4 x 218 fF, P1D 3 x 152 fF, P1D to P2
        2 x 218 fF, break-before-make 3 x 79 fF a side. No device of the
        block is longer than 0.45 um. ``range.clkgen_excursion_mv`` is at
-       most 161.5 mV (p1d_late below VSS, ff_cold) over the four corners and
-       the three crossings; all 30 draws of ``gain`` at ff_cold_wcs ran
-       (``signoff sim sweeps/crossings.toml gain --corner ff_cold_wcs -j 3``,
-       schematic).
+       most 161.2 mV over the four corners (ff_cold, ``signoff run
+       signoff/segrid.toml -j 8`` in CI, schematic) and 156.6 mV over the
+       three crossings (ff_hot_low, ``make crossings``, schematic), where all
+       30 draws of ``gain`` at ff_cold_wcs ran.
    * - First sizing of the chains (P2 to P1 4 x 152 fF, P1D 3 x 110 fF, P1D
        to P2 2 x 152 fF, CLK copy 2 x 79 fF, break-before-make 1 x 152 fF):
        P2 to P1 non-overlap 4.86 ns at ff_cold, under the 5 ns limit, with

@@ -68,26 +68,28 @@ run alone with `signoff sim signoff/segrid.toml BENCH --corner CORNER`).
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.167 %FS | tt |
-| Sampled output error, both ranges and range changes | at most 1 %FS | 0.178 %FS | ss_hot |
+| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.124 %FS | tt |
+| Sampled output error, both ranges and range changes | at most 1 %FS | 0.149 %FS | ss_cold |
 | Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 12 us | every corner |
-| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.432 us | ss_hot |
-| Phase margin, amplification loop, x16 | at least 60 deg | 90.2 deg | ff_cold |
-| Phase margin, amplification loop, x4 | at least 60 deg | 89.4 deg | ff_cold |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 84.1 deg | ss_hot |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 88.9 deg | ff_cold |
-| Untrimmed gain error, x16 | within 1 % | -0.356 % | ss_hot |
-| Untrimmed gain error, x4 | within 1 % | -0.156 % | ss_hot |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt |
-| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 119.7 uV rms | ss_hot |
-| Supply current, reference excluded | at most 1.5 mA | 0.272 mA | tt, 3.3 V, 27 C |
+| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.436 us | ss_hot |
+| Phase margin, amplification loop, x16 | at least 60 deg | 91.2 deg | ff_cold |
+| Phase margin, amplification loop, x4 | at least 60 deg | 91.7 deg | ff_cold |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 73.9 deg | ss_hot |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 85.4 deg | ss_cold |
+| Untrimmed gain error, x16 | within 1 % | -0.315 % | ss_cold |
+| Untrimmed gain error, x4 | within 1 % | -0.133 % | ss_cold |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.110 % | tt |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 121.7 uV rms | ss_hot |
+| Supply current, reference excluded | at most 1.5 mA | 0.287 mA | tt, 3.3 V, 27 C |
 | Model x16 gain against the transistors | within 0.2 % | not built | |
 | THD at 2 V peak-to-peak, x16 and x4, model (stretch) | at most -70 dBc | not built | |
 | Area of the drawn array (reported) | none | not drawn | |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.514 ns | ff_cold |
-| TRACK inside phase 2 (own row) | at least 0 ns | 1.96 ns | ff_cold |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.37 ns | ff_cold |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.00 ns | ff_cold |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner |
-| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.346 us | ss_cold |
+| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.347 us | ss_cold |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 14.1 mV (draws from -12.7 to 14.1 mV) | tt |
+| Clock generator beyond its rails (own row) | at most 400 mV | 161.2 mV | ff_cold |
 
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
@@ -98,9 +100,9 @@ bottom plate, as a switched-capacitor ADC input does: a kit NMOS from each
 bottom plate to VSS opens at TRACK's falling edge and the top-plate gate opens
 four inverter delays later. Each sample is judged on the charge held on each
 1 pF (top plate less bottom plate), read 40 ns after the rising CLK edge at
-which TRACK falls, with both switches open, so the judged figure is what the ADC converts. The output at
-the TRACK edge is printed beside it and not judged (`edge_err_fs_pct`,
-`edge_err_x16_pct`, `edge_err_x4_pct`).
+which TRACK falls, with both switches open, so the judged figure is what the
+ADC converts. The output at the TRACK edge is printed beside it and not judged
+(`edge_err_fs_pct`, `edge_err_x16_pct`, `edge_err_x4_pct`).
 
 ### Crossings of the ranges
 
