@@ -156,11 +156,13 @@ the committed copy against a rebuild.
 
 ## 5 Continuous integration
 
-`.ci/run` on a clean clone with an empty HOME took 5 min 42 s of wall time
-with `JOBS=8` on the 8-core machine (`signoff run` spent 289 s on the rows
-and 29 s on the planted fault), and 17 min 20 s with `JOBS=2` (`-j 2`) on the same machine. Both ended
-with SIGNOFF OPEN and exit status 0: every row is met but the model's, which
-is not built.
+`.ci/run` on a clean clone with an empty HOME took 5 min 51 s of wall time
+with `JOBS=8` on the 8-core machine (`signoff run` spent 309 s on the rows
+and 28 s on the planted fault), and 19 min 20 s with `JOBS=2` on the same
+machine (1088 s on the rows and 54 s on the planted fault). Both ended with
+SIGNOFF OPEN and exit status 0, with every figure the same in the two runs:
+every row is met but the model's, which is not built, and the lock check
+passed on both locked limits files.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. It holds the real-number model with its row, its command bench and its
