@@ -86,17 +86,10 @@ def test_switch_devices_are_legal():
             assert length >= 0.40 and e[4] == "vdd"
 
 
-def test_wire_loads_match_the_estimate(built):
-    text, plan, extraction, _ = built
-    loads = {}
-    for e in _elements(text):
-        if "cparasitic" in e:
-            value = float(e[4].removeprefix("c=").removesuffix("f"))
-            assert value > 0.0
-            loads[(e[1], e[2])] = value
-    assert loads[("sp", "vss")] == pytest.approx(extraction.to_ground("sp") / 1000, abs=1e-4)
-    assert loads[("outp", "sp")] == pytest.approx(extraction.between("sp", "outp") / 1000,
-                                                  abs=1e-4)
+def test_no_ideal_wire_loads(built):
+    # LVS refuses ideal elements, so the wire loads come from extraction only
+    assert "cparasitic" not in built[0]
+    assert not [e for e in _elements(built[0]) if e[0][0].upper() == "C"]
 
 
 def test_small_template_builds(tmp_path):
