@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test whole bench signoff crossings clean FORCE
+.PHONY: all netlist test compare whole bench signoff crossings clean FORCE
 
 all: netlist
 
@@ -36,6 +36,11 @@ netlist: build/cells/segrid_array.spice build/benches/clkgen_nodes.inc
 # ---------------------------------------------------------------- tests
 test: $(VENV)/.ready netlist
 	$(PY) -m pytest -q tests
+
+# ---------------------------------------------------------------- extraction
+# The extracted array is written by signoff extract, which make does not run.
+compare: build/extracted/segrid_array.spice $(VENV)/.ready
+	$(PY) layout/compare_extraction.py build/extracted/segrid_array.spice
 
 # ---------------------------------------------------------------- benches
 # The whole-circuit bench at typical, with every figure it prints.

@@ -1,0 +1,9 @@
+* ============================================================================
+* extracted_other_cell.spice  a netlist without segrid_array
+* ============================================================================
+.subckt segrid_core vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
+X0 sp csp_bot cap_cmim l=6.4u w=6.4u
+C0 sp vss 1.5f
+C1 sp outp 0.1f
+C2 sn vss 1.5f
+.ends

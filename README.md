@@ -143,7 +143,8 @@ PyPI into `build/venv` on first use.
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the noise summation, the GAIN capture judge and the clock generator excursion measurement |
+| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the noise summation, the GAIN capture judge, the clock generator excursion measurement and the extraction comparison |
+| `make compare` | compares the estimate with Magic's extraction in `build/extracted/segrid_array.spice`, net by net, pair by pair and in the effective ratios |
 | `make bench BENCH=settle CORNER=ss_hot` | runs one testbench at one corner |
 | `make signoff` | runs the full sign-off |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges (outside CI) |
