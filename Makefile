@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test whole bench signoff crossings clean FORCE
+.PHONY: all netlist test rules whole bench signoff crossings clean FORCE
 
 all: netlist
 
@@ -36,6 +36,13 @@ netlist: build/cells/segrid_array.spice build/benches/clkgen_nodes.inc
 # ---------------------------------------------------------------- tests
 test: $(VENV)/.ready netlist
 	$(PY) -m pytest -q tests
+
+# ---------------------------------------------------------------- layout rules
+# LU.b and the wide-metal spacing margins of the drawn array.
+ARRAY_GDS := build/gds/segrid_array.gds
+
+rules: $(ARRAY_GDS) $(VENV)/.ready
+	$(PY) layout/rule_margins.py $(ARRAY_GDS) --cell segrid_array
 
 # ---------------------------------------------------------------- benches
 # The whole-circuit bench at typical, with every figure it prints.

@@ -137,13 +137,14 @@ segrid needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` and the
 sign-off command `signoff`, which runs every testbench at every corner and
 compares each figure with the limits in `signoff/segrid.limits.toml`. Only a
 last line of SIGNOFF PASS from it is a sign-off. Python 3.11 with `venv` builds
-the array netlist and runs the tests, and `make` fetches numpy and pytest from
-PyPI into `build/venv` on first use.
+the array netlist and runs the tests, and `make` fetches numpy, pytest and
+klayout from PyPI into `build/venv` on first use.
 
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the noise summation, the GAIN capture judge and the clock generator excursion measurement |
+| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the noise summation, the GAIN capture judge, the clock generator excursion measurement and the layout rule margins |
+| `make rules` | prints the LU.b and wide-metal spacing margins of `build/gds/segrid_array.gds` |
 | `make bench BENCH=settle CORNER=ss_hot` | runs one testbench at one corner |
 | `make signoff` | runs the full sign-off |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges (outside CI) |
