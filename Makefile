@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test compare whole bench signoff crossings clean FORCE
+.PHONY: all netlist test compare rules whole bench signoff crossings clean FORCE
 
 all: netlist
 
@@ -41,6 +41,13 @@ test: $(VENV)/.ready netlist
 # The extracted array is written by signoff extract, which make does not run.
 compare: build/extracted/segrid_array.spice $(VENV)/.ready
 	$(PY) layout/compare_extraction.py build/extracted/segrid_array.spice
+
+# ---------------------------------------------------------------- layout rules
+# LU.b and the wide-metal spacing margins of the drawn array.
+ARRAY_GDS := build/gds/segrid_array.gds
+
+rules: $(ARRAY_GDS) $(VENV)/.ready
+	$(PY) layout/rule_margins.py $(ARRAY_GDS) --cell segrid_array
 
 # ---------------------------------------------------------------- benches
 # The whole-circuit bench at typical, with every figure it prints.
