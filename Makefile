@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test whole bench signoff crossings clean FORCE
+.PHONY: all netlist test gds plot whole bench signoff crossings clean FORCE
 
 all: netlist
 
@@ -32,6 +32,22 @@ build/benches/clkgen_nodes.inc: benches/clkgen_nodes.py $(wildcard cells/*.spice
 	$(PY) benches/clkgen_nodes.py --output $@
 
 netlist: build/cells/segrid_array.spice build/benches/clkgen_nodes.inc
+
+# ---------------------------------------------------------------- array layout
+# The kit's PCells run only inside the klayout binary.
+KLAYOUT     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+ARRAY_GDS   := build/gds/segrid_array.gds
+
+$(ARRAY_GDS): $(ARRAY_INPUTS)
+	mkdir -p build/gds
+	$(KLAYOUT) -rd output=$@ -r layout/draw_array.py
+
+gds: $(ARRAY_GDS)
+
+doc/segrid_array.png: $(ARRAY_GDS) layout/plot_array.py
+	$(KLAYOUT) -rd input=$(ARRAY_GDS) -rd output=$@ -r layout/plot_array.py
+
+plot: doc/segrid_array.png
 
 # ---------------------------------------------------------------- tests
 test: $(VENV)/.ready netlist

@@ -367,9 +367,11 @@ def plan(template, assignment=None):
         layout.add(Shape(drop.layer, net, x - drop.width / 2.0, header_bottom,
                          x + drop.width / 2.0, y + drop.width / 2.0, "", "exit"),
                    _square(pad.layer, net, x, y, pad.width))
+    # A bottom-plate exit runs across its whole bus, so that a Via3 fits the overlap.
     for net, x in exits_bottom.items():
         layout.add(Shape(bottom_wire.layer, net, x - bottom_wire.width / 2.0, header_bottom,
-                         x + bottom_wire.width / 2.0, header[net].y, "", "exit"))
+                         x + bottom_wire.width / 2.0, header[net].y + stub.width / 2.0,
+                         "", "exit"))
 
     # header shield under every bus and exit
     routed = [s for s in layout.shapes if s.kind in ("header", "exit", "track")]
