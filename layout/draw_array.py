@@ -368,19 +368,28 @@ def dummy_ties(plan):
 # ---------------------------------------------------------------- switch row wiring
 
 
-def _pack(intervals):
-    """Greedy track assignment of (net, low, high) intervals; nets keep their order."""
+def _pack(intervals, order=lambda net: None):
+    """Greedy track assignment of (net, low, high) intervals in their order.
+
+    order(net) may give the track indices to try first, or None for top down.
+    """
     tracks, placed = [], {}
+
+    def free(index, low, high):
+        while index >= len(tracks):
+            tracks.append([])
+        return all(high + LINE_PITCH <= a or b + LINE_PITCH <= low for a, b in tracks[index])
+
     for net, low, high in intervals:
-        for index, used in enumerate(tracks):
-            if all(high + LINE_PITCH <= a or b + LINE_PITCH <= low for a, b in used):
-                used.append((low, high))
-                placed[net] = index
-                break
-        else:
-            tracks.append([(low, high)])
-            placed[net] = len(tracks) - 1
-    return placed, len(tracks)
+        preferred = order(net)
+        index = next((k for k in (preferred or []) if free(k, low, high)), None)
+        if index is None:
+            index = 0
+            while not free(index, low, high):
+                index += 1
+        tracks[index].append((low, high))
+        placed[net] = index
+    return placed, max(placed.values()) + 1
 
 
 def _column_width(devices, column):
@@ -417,9 +426,10 @@ def switch_row(plan, devices):
     inverter_start = top_start - 1.5 - inverter_width + COLUMN_GAP
     inverters, _ = _place_columns(devices, INVERTER_COLUMNS, inverter_start)
     middle_x = [inverter_start - 1.5 - k * LINE_PITCH for k in range(len(MIDDLE_SLOTS))]
-    summing_left = min(x + offset for column, x_nmos, x_pmos in top
-                       for name, x in zip(column, (x_nmos, x_pmos))
-                       for offset, net in devices[name].strips() if net in ("sp", "sn"))
+    summing_left = min([x + offset for column, x_nmos, x_pmos in top
+                        for name, x in zip(column, (x_nmos, x_pmos))
+                        for offset, net in devices[name].strips() if net in ("sp", "sn")]
+                       + [s.x0 for s in exits_top if s.net in ("sp", "sn")])
     bottom_width = sum(_column_width(devices, c) + COLUMN_GAP for c in BOTTOM_COLUMNS)
     bottom_end = min(middle_x[-1] - 1.5, summing_left - HALO)
     bottom, _ = _place_columns(devices, BOTTOM_COLUMNS, bottom_end - bottom_width + COLUMN_GAP)
@@ -427,7 +437,10 @@ def switch_row(plan, devices):
     right_x = [top_end + 1.5 + k * LINE_PITCH for k in range(len(RIGHT_SLOTS))]
     slot_x = dict(zip(LEFT_SLOTS, left_x)) | dict(zip(MIDDLE_SLOTS, middle_x)) \
         | dict(zip(RIGHT_SLOTS, right_x))
-    columns = bottom + inverters + top
+    tall, short = bottom, inverters + top
+    columns = tall + short
+    x_first = min(slot_x.values()) - 1.0
+    x_last = max(max(slot_x.values()), top[-1][2] + devices[top[-1][0][1]].active_width) + 1.0
 
     # terminals: source and drain go up, gates go down
     up, down = [], []
@@ -439,29 +452,44 @@ def switch_row(plan, devices):
             low, high = device.poly_span()
             down.append((device, device.gate, x + 0.5 * (low + high)))
 
-    # upper lines: staircase on TopMetal1, a halo below the header's output buses
+    # top-plate staircase on TopMetal1, a halo below the header's output buses
     forbidden = plan.template.rules["forbidden"]
     stair_top = min([header_bottom] + [s.y0 - HALO for s in layout.shapes
                                        if s.kind == "header" and s.net in forbidden])
     y_stair = {net: stair_top - k * TM1_PITCH - TM1_WIDTH / 2.0 for net, k in staircase.items()}
-    y_tracks_top = stair_top - (len(staircase) - 1) * TM1_PITCH - TM1_WIDTH - 1.2
+    stair_bottom = stair_top - (len(staircase) - 1) * TM1_PITCH - TM1_WIDTH
+
+    # Metal3 tracks from just under the header down. A track that reaches the
+    # summing-node switches keeps clear of the staircase stacks there.
     spans = {}
     for device, net, x in up:
         if net not in staircase:
             spans.setdefault(net, []).append(x)
     for exit_shape in exits_bottom:
         spans.setdefault(exit_shape.net, []).append(0.5 * (exit_shape.x0 + exit_shape.x1))
-    for net in ("x4_inv", "x4b_inv", vss, vdd, "vicm", "vocm", "inp", "inn",
-                "outp", "outn"):
-        if net in slot_x and net in spans:
+    for net in spans:
+        if net in slot_x:
             spans[net].append(slot_x[net])
-    order = sorted(spans, key=lambda net: (net not in bottom_nets, net))
-    track_of, count = _pack([(net, min(spans[net]) - 0.3, max(spans[net]) + 0.3) for net in order])
-    y_upper = {net: y_tracks_top - track_of[net] * LINE_PITCH for net in spans}
+    y_tracks_top = header_bottom - LINE_PITCH
+    track_y = lambda index: y_tracks_top - index * LINE_PITCH
+    reaches = {net for net, xs in spans.items() if max(xs) > top_start - LINE_PITCH}
+    lowest = int((y_tracks_top - stair_bottom - 0.15) / LINE_PITCH + 1e-9)
+    clear = [k for k in range(lowest, -1, -1)
+             if all(abs(track_y(k) - y) >= 0.7 for y in y_stair.values())]
+
+    def preferred(net):
+        return clear if net in reaches else None
+
+    order = sorted(spans, key=lambda net: (net not in bottom_nets, net in reaches, net))
+    track_of, count = _pack([(net, min(spans[net]) - 0.3, max(spans[net]) + 0.3) for net in order],
+                            preferred)
+    if any(track_of[net] not in clear for net in reaches):
+        raise ValueError("no track clear of the staircase stacks for " + ", ".join(sorted(reaches)))
+    y_upper = {net: track_y(track_of[net]) for net in spans}
     for net, xs in spans.items():
         rects.append(box("Metal3", net, min(xs) - 0.15, y_upper[net] - 0.15,
                          max(xs) + 0.15, y_upper[net] + 0.15))
-    y_upper_bottom = y_tracks_top - (count - 1) * LINE_PITCH - 0.15
+    y_upper_bottom = min(y_upper.values()) - 0.15
 
     # bottom-plate exits down to their tracks
     for exit_shape in exits_bottom:
@@ -485,40 +513,44 @@ def switch_row(plan, devices):
                          ends[net] + 0.85, y + TM1_WIDTH / 2.0))
 
     # zone shield between the top-plate and the bottom-plate wires near the exits,
-    # narrow so that with the header shield it stays under the slit limit (Slt.c)
+    # narrow so that with the header shield it stays under the slit limit (Slt.c).
+    # Below the bottom-plate tracks the staircase runs over bare substrate.
     shield_left = min(s.x0 for s in exits_top) - 1.0
-    rects.append(box("Metal5", vss, shield_left, y_upper_bottom - 0.6, shield_right,
-                     header_bottom))
+    shield_bottom = min(y_upper[net] for net in bottom_nets) - 0.15 - LINE_PITCH
+    rects.append(box("Metal5", vss, shield_left, shield_bottom, shield_right, header_bottom))
 
-    # rows along y
-    tallest_pmos = max(devices[c[1]].finger_width for c, _, _ in columns)
-    tallest_nmos = max(devices[c[0]].finger_width for c, _, _ in columns)
-    ntap_top = y_upper_bottom - 0.6 - 2.0
-    pmos_bottom = ntap_top - 1.0 - 1.2 - tallest_pmos
-    nwell_bottom = pmos_bottom - 1.0
-    nmos_bottom = nwell_bottom - ROW_GAP - tallest_nmos
+    # rows along y: one NWell tie on top, PMOS hung from it, NMOS under each group.
+    # The short group holds the summing-node switches, so its risers stay short.
+    ntap_top = min(y_upper_bottom, stair_bottom) - 1.2
+    pmos_top = ntap_top - 1.0 - 1.2
+    groups = []
+    for group in (tall, short):
+        pmos_height = max(devices[c[1]].finger_width for c, _, _ in group)
+        nwell_bottom = pmos_top - pmos_height - 1.0
+        nmos_top = nwell_bottom - ROW_GAP
+        groups.append((group, nwell_bottom, nmos_top))
     gate_y = -0.37
-    x_first = min(min(slot_x.values()), columns[0][1]) - 1.0
-    x_last = max(max(slot_x.values()), columns[-1][2] + devices[columns[-1][0][1]].active_width) + 1.0
 
     # devices, strip pads and gate contacts
-    for column, x_nmos, x_pmos in columns:
-        for name, x, y in zip(column, (x_nmos, x_pmos), (nmos_bottom, pmos_bottom)):
-            device = devices[name]
-            placements.append(Placement(device, snap(x), snap(y)))
-            top_y = y + device.finger_width
-            for offset, net in device.strips():
-                via_y = top_y - 0.18 if device.finger_width >= 0.36 else y + device.finger_width / 2
-                rects += [box("Metal1", net, x + offset - 0.145, via_y - 0.18, x + offset + 0.145,
-                              via_y + 0.18),
-                          cut("Via1", net, x + offset, via_y)]
-            low, high = device.poly_span()
-            xg = x + 0.5 * (low + high)
-            rects += [box("GatPoly", device.gate, x + low, y - 0.56, x + high, y - 0.18),
-                      cut("Cont", device.gate, xg, y + gate_y),
-                      box("Metal1", device.gate, xg - 0.18, y + gate_y - 0.145, xg + 0.18,
-                          y + gate_y + 0.145),
-                      cut("Via1", device.gate, xg, y + gate_y)]
+    for group, nwell_bottom, nmos_top in groups:
+        for column, x_nmos, x_pmos in group:
+            for name, x, row_top in zip(column, (x_nmos, x_pmos), (nmos_top, pmos_top)):
+                device = devices[name]
+                y = row_top - device.finger_width
+                placements.append(Placement(device, snap(x), snap(y)))
+                for offset, net in device.strips():
+                    via_y = row_top - 0.18 if device.finger_width >= 0.36 else y + device.finger_width / 2
+                    rects += [box("Metal1", net, x + offset - 0.145, via_y - 0.18,
+                                  x + offset + 0.145, via_y + 0.18),
+                              cut("Via1", net, x + offset, via_y)]
+                low, high = device.poly_span()
+                xg = x + 0.5 * (low + high)
+                rects += [box("GatPoly", device.gate, x + low, y - 0.56, x + high, y - 0.18),
+                          cut("Cont", device.gate, xg, y + gate_y),
+                          box("Metal1", device.gate, xg - 0.18, y + gate_y - 0.145, xg + 0.18,
+                              y + gate_y + 0.145),
+                          cut("Via1", device.gate, xg, y + gate_y)]
+    nmos_bottom = min(p.y for p in placements)
 
     # lower buses for the gates
     gate_spans = {}
@@ -537,7 +569,7 @@ def switch_row(plan, devices):
                          max(xs) + 0.15, y_lower[net] + 0.15))
     y_lower_bottom = y_lower_top - (bus_count - 1) * LINE_PITCH - 0.15
 
-    # drain and source wires up to their lines
+    # drain and source wires up to their lines, gate wires down to their buses
     for placement in placements:
         device, x, y = placement.device, placement.x, placement.y
         top_y = y + device.finger_width
@@ -559,9 +591,11 @@ def switch_row(plan, devices):
                   cut("Via2", device.gate, xg, target)]
 
     # wells, thick oxide and the NWell tie
+    tall_right = tall[-1][2] + devices[tall[-1][0][1]].active_width + 1.0
     row_left = columns[0][1] - 1.0
-    row_right = columns[-1][2] + devices[columns[-1][0][1]].active_width + 1.0
-    rects += [box("NWell", vdd, x_first, nwell_bottom, x_last, ntap_top + 1.0),
+    row_right = short[-1][2] + devices[short[-1][0][1]].active_width + 1.0
+    rects += [box("NWell", vdd, x_first, groups[1][1], x_last, ntap_top + 1.0),
+              box("NWell", vdd, x_first, groups[0][1], tall_right, ntap_top + 1.0),
               box("ThickGateOx", "", row_left, nmos_bottom - 0.9, row_right, ntap_top + 1.0)]
     taps = [("ntap1", {"w": f"{snap(x_last - x_first - 2.0):g}u", "l": "1u"},
              snap(x_first + 1.0), snap(ntap_top - 1.0))]
