@@ -7,7 +7,7 @@
 Run inside the klayout binary, which holds the kit's PCells:
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
     klayout -zz -rd output=build/gds/segrid_array.gds -r layout/draw_array.py
-Everything but draw() is plain Python, so the tests import it without KLayout.
+Everything but draw() runs without KLayout.
 """
 
 import re
@@ -109,10 +109,6 @@ class Rect:
     y0: float
     x1: float
     y1: float
-
-    @property
-    def centre(self):
-        return (0.5 * (self.x0 + self.x1), 0.5 * (self.y0 + self.y1))
 
 
 @dataclass(frozen=True)
@@ -267,7 +263,8 @@ def plan_vias(plan):
             region = overlap(pad, wire)
             if region is None or min(region[2] - region[0], region[3] - region[1]) < 1.9:
                 continue
-            key = (pad.net, snap(0.5 * (region[0] + region[2])), snap(0.5 * (region[1] + region[3])))
+            key = (pad.net, snap(0.5 * (region[0] + region[2])),
+                   snap(0.5 * (region[1] + region[3])))
             if key not in seen:
                 seen.add(key)
                 rects.append(cut("TopVia2", pad.net, key[1], key[2]))
@@ -400,7 +397,7 @@ def _column_width(devices, column):
 def _place_columns(devices, columns, x_start):
     placed, x = [], x_start
     for column in columns:
-        nmos, pmos = (devices[name] for name in column)
+        nmos = devices[column[0]]
         placed.append((column, x, x + nmos.active_width + PAIR_GAP))
         x += _column_width(devices, column) + COLUMN_GAP
     return placed, x - COLUMN_GAP
@@ -481,10 +478,11 @@ def switch_row(plan, devices):
         return clear if net in reaches else None
 
     order = sorted(spans, key=lambda net: (net not in bottom_nets, net in reaches, net))
-    track_of, count = _pack([(net, min(spans[net]) - 0.3, max(spans[net]) + 0.3) for net in order],
-                            preferred)
+    track_of, _ = _pack([(net, min(spans[net]) - 0.3, max(spans[net]) + 0.3) for net in order],
+                        preferred)
     if any(track_of[net] not in clear for net in reaches):
-        raise ValueError("no track clear of the staircase stacks for " + ", ".join(sorted(reaches)))
+        raise ValueError("no track clear of the staircase stacks for "
+                         + ", ".join(sorted(reaches)))
     y_upper = {net: track_y(track_of[net]) for net in spans}
     for net, xs in spans.items():
         rects.append(box("Metal3", net, min(xs) - 0.15, y_upper[net] - 0.15,
@@ -539,7 +537,8 @@ def switch_row(plan, devices):
                 y = row_top - device.finger_width
                 placements.append(Placement(device, snap(x), snap(y)))
                 for offset, net in device.strips():
-                    via_y = row_top - 0.18 if device.finger_width >= 0.36 else y + device.finger_width / 2
+                    via_y = (row_top - 0.18 if device.finger_width >= 0.36
+                             else y + device.finger_width / 2)
                     rects += [box("Metal1", net, x + offset - 0.145, via_y - 0.18,
                                   x + offset + 0.145, via_y + 0.18),
                               cut("Via1", net, x + offset, via_y)]
@@ -574,7 +573,8 @@ def switch_row(plan, devices):
         device, x, y = placement.device, placement.x, placement.y
         top_y = y + device.finger_width
         for offset, net in device.strips():
-            via_y = top_y - 0.18 if device.finger_width >= 0.36 else y + device.finger_width / 2
+            via_y = (top_y - 0.18 if device.finger_width >= 0.36
+                     else y + device.finger_width / 2)
             if net in staircase:
                 target = y_stair[net]
                 rects += stack(net, x + offset, target, "Metal2", "TopMetal1")
@@ -716,7 +716,8 @@ def draw(output):
         top.shapes(index[shape.layer]).insert(
             db.Box(um(snap(shape.x0)), um(snap(shape.y0)), um(snap(shape.x1)), um(snap(shape.y1))))
     for rect in drawing.rects:
-        top.shapes(index[rect.layer]).insert(db.Box(um(rect.x0), um(rect.y0), um(rect.x1), um(rect.y1)))
+        top.shapes(index[rect.layer]).insert(
+            db.Box(um(rect.x0), um(rect.y0), um(rect.x1), um(rect.y1)))
 
     # kit PCells, one call each
     cells = {}
@@ -726,8 +727,9 @@ def draw(output):
         if key not in cells:
             cells[key] = layout.create_cell(device.cell, "SG13_dev", device.params())
             if cells[key] is None:
-                raise RuntimeError(f"PCell {device.cell} of SG13_dev not found; is KLAYOUT_PATH set?")
-        _check_strips(db, layout, cells[key], device, index["Metal1"])
+                raise RuntimeError(f"PCell {device.cell} of SG13_dev not found; "
+                                   "is KLAYOUT_PATH set?")
+        _check_strips(cells[key], device, index["Metal1"])
         top.insert(db.CellInstArray(cells[key].cell_index(),
                                     db.Trans(um(placement.x), um(placement.y))))
     for cell, params, x, y in drawing.taps:
@@ -752,7 +754,7 @@ def draw(output):
           f"{len(drawing.placements)} devices")
 
 
-def _check_strips(db, layout, cell, device, metal1):
+def _check_strips(cell, device, metal1):
     """The PCell's source and drain strips must be where the wiring expects them."""
     strips = set()
     iterator = cell.begin_shapes_rec(metal1)

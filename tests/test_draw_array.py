@@ -6,7 +6,6 @@ import pytest
 
 from conftest import CASES, ROOT
 from layout import draw_array, routing
-from layout.geometry import Layout, Shape
 
 SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
 
@@ -103,7 +102,7 @@ def test_no_two_nets_overlap_on_one_layer(built):
     by_layer = {}
     for shape in shapes:
         by_layer.setdefault(shape.layer, []).append(shape)
-    for layer, group in by_layer.items():
+    for group in by_layer.values():
         group.sort(key=lambda s: s.x0)
         for k, first in enumerate(group):
             for second in group[k + 1:]:

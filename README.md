@@ -143,7 +143,7 @@ PyPI into `build/venv` on first use.
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the noise summation, the GAIN capture judge and the clock generator excursion measurement |
+| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN capture judge and the clock generator excursion measurement |
 | `make gds` | draws `build/gds/segrid_array.gds` with the kit's PCells in the klayout binary |
 | `make plot` | renders the drawn array to `doc/segrid_array.png` |
 | `make bench BENCH=settle CORNER=ss_hot` | runs one testbench at one corner |
