@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test compare rules whole bench signoff crossings clean FORCE
+.PHONY: all netlist test gds plot compare rules whole bench signoff crossings clean FORCE
 
 all: netlist
 
@@ -33,6 +33,22 @@ build/benches/clkgen_nodes.inc: benches/clkgen_nodes.py $(wildcard cells/*.spice
 
 netlist: build/cells/segrid_array.spice build/benches/clkgen_nodes.inc
 
+# ---------------------------------------------------------------- array layout
+# The kit's PCells run only inside the klayout binary.
+KLAYOUT     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+ARRAY_GDS   := build/gds/segrid_array.gds
+
+$(ARRAY_GDS): $(ARRAY_INPUTS)
+	mkdir -p build/gds
+	$(KLAYOUT) -rd output=$@ -r layout/draw_array.py
+
+gds: $(ARRAY_GDS)
+
+doc/segrid_array.png: $(ARRAY_GDS) layout/plot_array.py
+	$(KLAYOUT) -rd input=$(ARRAY_GDS) -rd output=$@ -r layout/plot_array.py
+
+plot: doc/segrid_array.png
+
 # ---------------------------------------------------------------- tests
 test: $(VENV)/.ready netlist
 	$(PY) -m pytest -q tests
@@ -44,7 +60,6 @@ compare: build/extracted/segrid_array.spice $(VENV)/.ready
 
 # ---------------------------------------------------------------- layout rules
 # LU.b and the wide-metal spacing margins of the drawn array.
-ARRAY_GDS := build/gds/segrid_array.gds
 
 rules: $(ARRAY_GDS) $(VENV)/.ready
 	$(PY) layout/rule_margins.py $(ARRAY_GDS) --cell segrid_array
