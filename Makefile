@@ -35,6 +35,7 @@ netlist: build/cells/segrid_array.spice build/benches/clkgen_nodes.inc
 
 # ---------------------------------------------------------------- array layout
 # The kit's PCells run only inside the klayout binary.
+PDK_ROOT    ?= /opt/pdk
 KLAYOUT     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS   := build/gds/segrid_array.gds
 

@@ -86,13 +86,15 @@ foreach gain 16 4
   let cf_n_ff = 2e15 * abs(qf_n)
   let ratio = (qs_p - qs_n) / (qf_p - qf_n)
   echo "x$gain: CS $&cs_p_ff fF and $&cs_n_ff fF, CF $&cf_p_ff fF and $&cf_n_ff fF, ratio $&ratio"
+  let err = 100 * (ratio / $gain - 1)
   set ratio_x$gain = "$&ratio"
+  set err_x$gain = "$&err"
 end
 
 let ratio_x16 = $ratio_x16
 let ratio_x4  = $ratio_x4
-let err_x16_pct = 100 * (ratio_x16 / 16 - 1)
-let err_x4_pct  = 100 * (ratio_x4 / 4 - 1)
+let err_x16_pct = $err_x16
+let err_x4_pct  = $err_x4
 echo "ratio_x16 = $&ratio_x16"
 echo "ratio_x4 = $&ratio_x4"
 echo "err_x16_pct = $&err_x16_pct"
