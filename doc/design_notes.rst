@@ -247,6 +247,18 @@ named, on the schematic netlist.
      - The device's threshold.
      - PMOS halves at minimum width where a switch sits at 0 V or VICM, and
        the output-side CFB switch sized on its PMOS.
+   * - The first drawing had no Via3 between each bottom-plate exit and its
+       header bus.
+     - The plan ended each Metal4 exit on its bus's centre line, an overlap
+       of 0.15 um, which is smaller than a cut with its enclosure.
+     - Each exit runs across the whole bus in the plan, so the estimator sees
+       the wire that is drawn.
+   * - A dummy's top plate could not leave its MIM on TopMetal1.
+     - The kit's DRC deck keeps TopMetal1 0.6 um from a MIM, and the
+       neighbouring units are 1.0 um apart.
+     - The dummies' top plates are tied on TopMetal2 over the ring rows, the
+       ring columns and the centre column, and join the VSS rails of the
+       channels.
 
 1.4 Whole circuit
 -----------------

@@ -81,8 +81,9 @@ that covers it.
        or CFB net without Metal5 tied to VSS between. The estimator computes
        every net pair on both sides and the effective CF and CS.
      - The estimator's pytest cases (a single crossing, a crossing to the other
-       output). The ratio against Magic's extraction and ``gain`` on the
-       extracted array are pending with the drawn array.
+       output). ``make compare`` on Magic's extraction of the drawn array, the
+       ``ratio`` bench on the extracted array alone, and ``gain`` with the
+       extracted array in the whole circuit.
    * - 6
      - The noise estimate used 2kT/CS for the sampled term and noisy bias ties,
        and referred the noise by a near-zero phase-2 gain.
@@ -210,7 +211,9 @@ real-number model, which is not built yet.
        of each side have their centroid on the centre, and CFA sits on a
        mirror pair about it.
      - The assignment's pytest cases check every capacitor's centroid against
-       the template. The drawn array's tests are pending with the layout.
+       the template. ``tests/test_draw_array.py`` checks that every cut of the
+       drawing sits in metal of its own net and that every stub lands on its
+       own track, and LVS of the drawn array matches the schematic.
    * - 17
      - In 30 mismatch draws of ``gain`` at tt the output common mode sat
        between -62 mV and +56 mV of VDD/2 (sigma 24.7 mV), because the cmfb

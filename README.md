@@ -11,8 +11,10 @@ current.
 The gain is a ratio of cap_cmim units: 16 sampling units per side against one
 (x16) or four (x4) feedback units. The units are placed by a declarative grid
 template in a dispersed common-centroid pattern, and the routing capacitance of
-every logical capacitor is estimated from the same template and carried into
-the array's netlist as its wire load.
+every logical capacitor is estimated from the same template. The array is drawn
+from that template, its Magic extraction agrees with the estimate on every
+summing-node coupling, and every transistor testbench simulates the extracted
+array.
 
 ## 1 Block diagram
 
@@ -59,50 +61,98 @@ the old range and every later sample the new one.
 
 ## 3 Results
 
-The table gives every row of the specification and the project's own rows on
-the schematic netlist, with the array's estimated routing capacitance as its
-wire load. Each figure is the worst over the corners tt, ss_cold, ss_hot and
-ff_cold unless a corner is named, and was made by `signoff run
-signoff/segrid.toml -j 8` in the CI run recorded below (the same benches
-run alone with `signoff sim signoff/segrid.toml BENCH --corner CORNER`).
+The table gives every row of the specification and the project's own rows.
+Every transistor figure comes from the drawn array as Magic extracts it
+(capacitance only) together with the schematic netlists of the OTA, the CMFB,
+the bias generator and the clock generator. Each figure is the worst over the
+corners tt, ss_cold, ss_hot and ff_cold unless a corner is named, and was made
+by `signoff run signoff/segrid.toml -j 8` in the CI run recorded below (the
+same benches run alone with `signoff sim signoff/segrid.toml BENCH --corner
+CORNER`). The two rows of the array alone come from `signoff run
+signoff/segrid_array.toml` at tt, ss_hot and ff_cold.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.124 %FS | tt |
-| Sampled output error, both ranges and range changes | at most 1 %FS | 0.149 %FS | ss_cold |
+| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.140 %FS | tt |
+| Sampled output error, both ranges and range changes | at most 1 %FS | 0.160 %FS | ss_cold |
 | Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 12 us | every corner |
-| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.436 us | ss_hot |
-| Phase margin, amplification loop, x16 | at least 60 deg | 91.2 deg | ff_cold |
-| Phase margin, amplification loop, x4 | at least 60 deg | 91.7 deg | ff_cold |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 73.9 deg | ss_hot |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 85.4 deg | ss_cold |
-| Untrimmed gain error, x16 | within 1 % | -0.315 % | ss_cold |
-| Untrimmed gain error, x4 | within 1 % | -0.133 % | ss_cold |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.110 % | tt |
-| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 121.7 uV rms | ss_hot |
+| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.451 us | ss_hot |
+| Phase margin, amplification loop, x16 | at least 60 deg | 91.0 deg | ff_cold |
+| Phase margin, amplification loop, x4 | at least 60 deg | 91.3 deg | ff_cold |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 74.9 deg | ss_hot |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 85.4 deg | ss_hot |
+| Untrimmed gain error, x16 | within 1 % | -0.320 % | ss_cold |
+| Untrimmed gain error, x4 | within 1 % | -0.129 % | ss_cold |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 121.2 uV rms | ss_hot |
 | Supply current, reference excluded | at most 1.5 mA | 0.287 mA | tt, 3.3 V, 27 C |
 | Model x16 gain against the transistors | within 0.2 % | not built | |
 | THD at 2 V peak-to-peak, x16 and x4, model (stretch) | at most -70 dBc | not built | |
-| Area of the drawn array (reported) | none | not drawn | |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.37 ns | ff_cold |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.00 ns | ff_cold |
+| Untrimmed x16 capacitor ratio of the array alone | within 1 % | +0.0059 % | ff_cold |
+| Area of the drawn array (reported) | none | 21918 um2 (170.96 um x 128.10 um) | |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.443 ns | ff_cold |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.02 ns | ff_cold |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner |
-| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.347 us | ss_cold |
-| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 14.1 mV (draws from -12.7 to 14.1 mV) | tt |
-| Clock generator beyond its rails (own row) | at most 400 mV | 161.2 mV | ff_cold |
+| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.359 us | ss_cold |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 15.3 mV (draws from -15.3 to 10.6 mV) | tt |
+| Clock generator beyond its rails (own row) | at most 400 mV | 161.4 mV | ff_cold |
 
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
-periodic noise analysis and its devices are silent in transient. The settling
-and gain-error rows ask for the extracted array, which is not drawn yet, so
-their figures stand on the estimated wire loads. The bench's ADC samples on its
-bottom plate, as a switched-capacitor ADC input does: a kit NMOS from each
-bottom plate to VSS opens at TRACK's falling edge and the top-plate gate opens
+periodic noise analysis and its devices are silent in transient. The bench's
+ADC samples on its bottom plate, as a switched-capacitor ADC input does: a kit
+NMOS from each bottom plate to VSS opens at TRACK's falling edge and the
+top-plate gate opens
 four inverter delays later. Each sample is judged on the charge held on each
 1 pF (top plate less bottom plate), read 40 ns after the rising CLK edge at
 which TRACK falls, with both switches open, so the judged figure is what the
 ADC converts. The output at the TRACK edge is printed beside it and not judged
 (`edge_err_fs_pct`, `edge_err_x16_pct`, `edge_err_x4_pct`).
+
+### Drawn array
+
+The array below is drawn by `make gds` from the routing plan that the
+estimator reads. Its 77 units (40 active, 37 dummies) sit in a 7 by 11 grid
+with the channels between columns and the header under them, and the 32 switch
+and inverter devices stand in a row below the header, inside a substrate-tie
+ring. `signoff run signoff/segrid_array.toml` ends in SIGNOFF PASS with no DRC
+violation, an LVS match of 109 devices and 18 ports, and the planted layout
+fault caught by LVS.
+
+![segrid_array layout](doc/segrid_array.png)
+
+The table below compares the estimate with Magic 8.3.629's extraction of the
+drawn array (`signoff extract signoff/segrid_array.toml segrid_array`, then
+`make compare`, which prints every net and every pair above 0.01 fF). The
+estimate covers the plan's shapes only, so a net's load to VSS, which also
+takes the switch row and the vias, reads 6 fF to 8 fF low on the summing nodes.
+Every coupling from a summing node to an output or a bottom plate agrees within
+8 aF, and the effective ratios agree within 0.002 %.
+
+| Quantity | Estimate | Magic | Difference |
+|---|---|---|---|
+| sp to VSS | 79.32 fF | 85.82 fF | -6.50 fF |
+| sn to VSS | 86.12 fF | 93.99 fF | -7.88 fF |
+| sp to sn | 21.54 fF | 23.29 fF | -1.75 fF |
+| sp to outp | 113.3 aF | 113.8 aF | -0.4 aF |
+| sp to outn | 31.9 aF | 33.0 aF | -1.1 aF |
+| sp to csp_bot | 1724.6 aF | 1732.2 aF | -7.6 aF |
+| sp to csn_bot | 360.1 aF | 363.3 aF | -3.2 aF |
+| CF at x16, side p | 62.5455 fF | 62.5447 fF | +0.0007 fF |
+| CS at x16, side p | 1000.789 fF | 1000.793 fF | -0.004 fF |
+| x16 ratio error, sides p and n | +0.0061 %, +0.0061 % | +0.0077 %, +0.0067 % | -0.0016 %, -0.0005 % |
+| x4 ratio error, sides p and n | -0.0553 %, -0.0553 % | -0.0478 %, -0.0531 % | -0.0075 %, -0.0022 % |
+
+The `ratio` bench drives the extracted array alone with its switches held and
+reads the charge into the held summing nodes. Its x16 ratio error is +0.0026 %
+at tt, -0.0029 % at ss_hot and +0.0059 % at ff_cold, and its x4 ratio error is
+-0.055 % at tt. The project's rule script (`make rules`) measured on the same
+GDS the largest distance from N+ active to a substrate tie, 14.02 um against
+the 20 um of LU.b, and found every wide-metal spacing met. Beside the Metal5
+shields wider than 10 um the least space is 1.0 um against 0.6 um (M5.f).
+Beside wide Metal1 and Metal5 lines no neighbour comes closer than 0.44 um and
+0.48 um over a run above 1 um, and no line on Metal2 to Metal4 or TopMetal2 is
+wide enough for its rule.
 
 ### Crossings of the ranges
 
@@ -176,5 +226,4 @@ passed on both locked limits files.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. It holds the real-number model with its row, its command bench and its
-planted fault, the drawn array with its extraction, its layout rule script
-and its planted layout fault, and the datasheet.
+planted fault, and the datasheet.
