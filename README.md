@@ -183,10 +183,12 @@ netlist. All 30 mismatch draws of `gain` ran at each of the three.
 
 ## 4 Use
 
-segrid needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` and the
-sign-off command `signoff`, which runs every testbench at every corner and
-compares each figure with the limits in `signoff/segrid.limits.toml`. Only a
-last line of SIGNOFF PASS from it is a sign-off. Python 3.11 with `venv` builds
+segrid needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, the KLayout
+binary (for the kit's PCells), Magic and Netgen, and the sign-off command
+`signoff`, which runs every testbench at every corner and compares each figure
+with the limits in `signoff/segrid.limits.toml` and
+`signoff/segrid_array.limits.toml`. Only a last line of SIGNOFF PASS from it is
+a sign-off. Python 3.11 with `venv` builds
 the array netlist and runs the tests, and `make` fetches numpy, pytest and
 klayout from PyPI into `build/venv` on first use.
 
