@@ -162,23 +162,24 @@ best-case passives (ff_hot_low), slow devices hot at 3.0 V with best-case
 passives (ss_hot_bcs) and fast devices cold at 3.6 V with worst-case passives
 (ff_cold_wcs). Slow devices cold is the sign-off corner ss_cold. The figures
 below are the worst of the three, from `make crossings` (each bench runs as
-`signoff sim sweeps/crossings.toml BENCH --corner CORNER`) on the schematic
-netlist. All 30 mismatch draws of `gain` ran at each of the three.
+`signoff sim sweeps/crossings.toml BENCH --corner CORNER`) with the extracted
+array, as in the sign-off. All 30 mismatch draws of `gain` ran at each of the
+three.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Start-up | at most 50 us | 12 us | all three |
-| Phase margin, amplification loop, x16 | at least 60 deg | 91.3 deg | ff_cold_wcs |
-| Phase margin, amplification loop, x4 | at least 60 deg | 92.1 deg | ff_cold_wcs |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 73.7 deg | ss_hot_bcs |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 84.8 deg | ss_hot_bcs |
-| Untrimmed gain error, x16 | within 1 % | -0.282 % | ss_hot_bcs |
-| Untrimmed gain error, x4 | within 1 % | -0.106 % | ff_cold_wcs |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.110 % | ff_hot_low |
-| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 17.4 mV (draws from -14.9 to 17.4 mV over the three) | ff_hot_low |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.401 ns | ff_cold_wcs |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.39 ns | ff_cold_wcs |
-| Clock generator beyond its rails (own row) | at most 400 mV | 156.6 mV | ff_hot_low |
+| Phase margin, amplification loop, x16 | at least 60 deg | 91.2 deg | ff_cold_wcs |
+| Phase margin, amplification loop, x4 | at least 60 deg | 91.8 deg | ff_cold_wcs |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 75.3 deg | ss_hot_bcs |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 85.0 deg | ss_hot_bcs |
+| Untrimmed gain error, x16 | within 1 % | -0.293 % | ss_hot_bcs |
+| Untrimmed gain error, x4 | within 1 % | -0.101 % | ff_cold_wcs |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | ff_cold_wcs |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 17.1 mV (draws from -17.1 to 14.0 mV over the three) | ff_cold_wcs |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.475 ns | ff_cold_wcs |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.41 ns | ff_cold_wcs |
+| Clock generator beyond its rails (own row) | at most 400 mV | 156.4 mV | ff_hot_low |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | all three |
 
 ## 4 Use
