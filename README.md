@@ -219,13 +219,17 @@ committed. Its picture, `doc/segrid_array.png`, is committed.
 
 ## 5 Continuous integration
 
-`.ci/run` on a clean clone with an empty HOME took 5 min 51 s of wall time
-with `JOBS=8` on the 8-core machine (`signoff run` spent 309 s on the rows
-and 28 s on the planted fault), and 19 min 20 s with `JOBS=2` on the same
-machine (1088 s on the rows and 54 s on the planted fault). Both ended with
-SIGNOFF OPEN and exit status 0, with every figure the same in the two runs:
-every row is met but the model's, which is not built, and the lock check
-passed on both locked limits files.
+`.ci/run` builds the array netlist and the GDS, runs the 200 pytest cases,
+prints the rule margins of the drawn array and its comparison with the
+estimate, and then runs `signoff run` on `signoff/segrid.toml` and
+`signoff/segrid_array.toml`. On a clean clone with an empty HOME it took
+6 min 39 s of wall time with `JOBS=8` on the 8-core machine (`signoff run
+signoff/segrid.toml` spent 330 s on the rows and 29 s on the planted fault).
+It ended with SIGNOFF OPEN for `signoff/segrid.toml`, where every row is met
+but the model's, which is not built, SIGNOFF PASS for
+`signoff/segrid_array.toml`, and exit status 0. The lock check passed on both
+locked limits files. The run with `JOBS=2` was not repeated after the array
+was drawn; before, it took 19 min 20 s against 5 min 51 s with `JOBS=8`.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. It holds the real-number model with its row, its command bench and its
