@@ -15,9 +15,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-WIDTH = 1400               # pixels
-HEIGHT = 1150
-LIMIT = 300_000            # bytes
+WIDTH = 1100               # pixels
+HEIGHT = 900
+LIMIT = 150_000            # bytes
 
 # Shown layers, bottom to top, with their fill colours and dither patterns
 #           layer      colour    pattern
