@@ -70,7 +70,7 @@ rules: $(ARRAY_GDS) $(VENV)/.ready
 # signoff prints the figures only, so the judged samples come from the log.
 WHOLE_LOG := build/signoff/segrid.sim.whole/spec/whole/tt/run.log
 
-whole: netlist
+whole: netlist gds
 	rm -f $(WHOLE_LOG)
 	signoff sim $(CONFIG) whole --corner tt
 	grep '^sample' $(WHOLE_LOG)
@@ -78,10 +78,10 @@ whole: netlist
 # One bench at one corner: make bench BENCH=settle CORNER=ss_hot
 BENCH  ?= whole
 CORNER ?= tt
-bench: netlist
+bench: netlist gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist
+signoff: netlist gds
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ---------------------------------------------------------------- crossings
@@ -97,7 +97,7 @@ build/crossings/%.log: FORCE
 	    signoff sim sweeps/crossings.toml $* --corner $$corner || status=1; \
 	done > $@ 2>&1; exit $$status
 
-crossings: netlist
+crossings: netlist gds
 	status=0; $(MAKE) -k -j 3 $(CROSSING_LOGS) || status=1; \
 	grep -h "^row" $(CROSSING_LOGS); exit $$status
 
