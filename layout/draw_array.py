@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from layout import routing, template as templates   # noqa: E402
+from layout import routing, technology, template as templates   # noqa: E402
 from layout.geometry import Layout, Shape            # noqa: E402
 
 TEMPLATE = ROOT / "layout" / "array_template.toml"
@@ -31,30 +31,12 @@ GRID = 0.005
 
 # ---------------------------------------------------------------- layers
 
-#               GDS layer, datatype
-GDS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "Metal1":      (8, 0),
-    "Metal2":      (10, 0),
-    "pSD":         (14, 0),
-    "Via1":        (19, 0),
-    "Via2":        (29, 0),
-    "Metal3":      (30, 0),
-    "NWell":       (31, 0),
-    "MIM":         (36, 0),
-    "ThickGateOx": (44, 0),
-    "Via3":        (49, 0),
-    "Metal4":      (50, 0),
-    "Via4":        (66, 0),
-    "Metal5":      (67, 0),
-    "TopVia1":     (125, 0),
-    "TopMetal1":   (126, 0),
-    "Vmim":        (129, 0),
-    "TopVia2":     (133, 0),
-    "TopMetal2":   (134, 0),
-}
+GDS = {name: technology.GDS_LAYERS[name] for name in (
+    "Activ", "GatPoly", "Cont", "Metal1", "Metal2", "pSD",
+    "Via1", "Via2", "Metal3", "NWell", "MIM", "ThickGateOx",
+    "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+    "Vmim", "TopVia2", "TopMetal2",
+)}
 PIN_DATATYPE = 2
 
 #               cut size

@@ -12,27 +12,21 @@ from pathlib import Path
 
 import klayout.db as db
 
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from layout import technology   # noqa: E402
+
 DEFAULT_CELL = "segrid_array"
 
 # ---------------------------------------------------------------- kit layers
 
-# Layer numbers as read by the SG13G2 KLayout deck (rule_decks/layers_def.drc).
-#                  layer  datatype
-LAYERS = {
-    "Activ":        (1,  0),
-    "nSD.block":    (7,  21),
-    "pSD":          (14, 0),
-    "NWell":        (31, 0),
-    "PWell.block":  (46, 21),
-    "DigiSub":      (60, 0),
-    "IND":          (27, 0),
-    "Metal1":       (8,  0),
-    "Metal2":       (10, 0),
-    "Metal3":       (30, 0),
-    "Metal4":       (50, 0),
-    "Metal5":       (67, 0),
-    "TopMetal2":    (134, 0),
-}
+LAYERS = {name: technology.GDS_LAYERS[name] for name in (
+    "Activ", "nSD.block", "pSD", "NWell", "PWell.block",
+    "DigiSub", "IND", "Metal1", "Metal2", "Metal3",
+    "Metal4", "Metal5", "TopMetal2",
+)}
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2")
 

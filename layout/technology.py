@@ -43,6 +43,38 @@ RULES = {
     "TopMetal2": DesignRule(2.00,  2.00),   # TM2.a, TM2.b
 }
 
+# ---------------------------------------------------------------- GDS layers
+
+# Layer numbers of the kit's layer map and KLayout deck (layers_def.drc)
+#                  layer  datatype
+GDS_LAYERS = {
+    "Activ":        (1,   0),
+    "GatPoly":      (5,   0),
+    "Cont":         (6,   0),
+    "nSD.block":    (7,   21),
+    "Metal1":       (8,   0),
+    "Metal2":       (10,  0),
+    "pSD":          (14,  0),
+    "Via1":         (19,  0),
+    "IND":          (27,  0),
+    "Via2":         (29,  0),
+    "Metal3":       (30,  0),
+    "NWell":        (31,  0),
+    "MIM":          (36,  0),
+    "ThickGateOx":  (44,  0),
+    "PWell.block":  (46,  21),
+    "Via3":         (49,  0),
+    "Metal4":       (50,  0),
+    "DigiSub":      (60,  0),
+    "Via4":         (66,  0),
+    "Metal5":       (67,  0),
+    "TopVia1":      (125, 0),
+    "TopMetal1":    (126, 0),
+    "Vmim":         (129, 0),
+    "TopVia2":      (133, 0),
+    "TopMetal2":    (134, 0),
+}
+
 # ---------------------------------------------------------------- Magic extraction constants
 
 SIDE_HALO = 8.0          # sidehalo, um
