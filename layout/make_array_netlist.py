@@ -34,10 +34,6 @@ def _shown(path):
         return str(path)
 
 
-def _farads(attofarads):
-    return f"{attofarads / 1000.0:.4f}f"
-
-
 def build(template_path=DEFAULT_TEMPLATE, switches_path=DEFAULT_SWITCHES):
     """Netlist text, the plan and the extraction for a template."""
     template = templates.load(template_path)
