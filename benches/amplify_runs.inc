@@ -30,6 +30,8 @@ let onoise_big_tie_uv = 0
 let c_sum_ff = 0
 let cu_ff = 0
 let pm_dm = 0
+let loop_dc_db = 0
+let loop_crossover_mhz = 0
 let margin_worst = 10
 let phase = 2
 while phase > 0
@@ -176,6 +178,8 @@ while phase > 0
       echo "phase $&phase differential loop: dc $&t_dc_db dB, crossover $&f_mhz MHz, margin $&pm deg"
       if phase = 2
         let pm_dm = pm
+        let loop_dc_db = t_dc_db
+        let loop_crossover_mhz = f_mhz
       end
     else
       echo "phase $&phase common-mode loop: dc $&t_dc_db dB, crossover $&f_mhz MHz, margin $&pm deg"
@@ -199,5 +203,7 @@ echo "onoise_big_tie_uv = $&onoise_big_tie_uv"
 echo "c_sum_ff = $&c_sum_ff"
 echo "cu_ff = $&cu_ff"
 echo "pm_dm_deg = $&pm_dm"
+echo "loop_dc_db = $&loop_dc_db"
+echo "loop_crossover_mhz = $&loop_crossover_mhz"
 echo "pm_cm_deg = $&pm_cm_worst"
 .endc
