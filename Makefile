@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test gds plot compare rules whole bench signoff crossings clean FORCE
+.PHONY: all netlist test gds plot compare rules whole bench signoff crossings model model-test clean FORCE
 
 all: netlist
 
@@ -100,6 +100,31 @@ build/crossings/%.log: FORCE
 crossings: netlist gds
 	status=0; $(MAKE) -k -j 3 $(CROSSING_LOGS) || status=1; \
 	grep -h "^row" $(CROSSING_LOGS); exit $$status
+
+# ---------------------------------------------------------------- stage model
+# Real-number model of the sampled stage in Icarus Verilog. vvp -N exits 1 on
+# $fatal, so a failed check or a rejected file fails the recipe.
+IVERILOG    ?= iverilog -g2012 -Wall
+VVP         ?= vvp -N
+MODEL_DIR   := build/model
+MODEL_RUN   := $(MODEL_DIR)/segrid_stage_run.vvp
+MODEL_TB    := $(MODEL_DIR)/segrid_stage_tb.vvp
+
+$(MODEL_RUN): model/segrid_stage.sv model/segrid_stage_run.sv
+	mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -o $@ $^
+
+$(MODEL_TB): model/segrid_stage.sv model/segrid_stage_tb.sv
+	mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -o $@ $^
+
+model: $(MODEL_RUN) $(MODEL_TB)
+
+# The testbench reads tests/cases/model_*.params; tests/model_cases.sh runs
+# the driver on good files and on every garbled one.
+model-test: model
+	$(VVP) $(MODEL_TB)
+	sh tests/model_cases.sh $(MODEL_RUN)
 
 clean:
 	rm -rf build
