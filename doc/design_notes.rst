@@ -322,3 +322,23 @@ named, on the schematic netlist.
        rshunt=1e12``, 1 pA at 1 V). The first good sample at ff_cold is
        sample 5, 12 us, 0.116 %FS, as with the 5 ns step
        (``signoff sim signoff/segrid.toml startup --corner ff_cold``).
+
+1.5 Real-number model
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The first run of ``segrid_stage_tb`` failed ``no_unknown`` at one
+       rising CLK edge in 16440, the first after a reset, while every output
+       printed at that instant was 0 or 1 and every real was finite.
+     - In Icarus Verilog 13 ``$isunknown`` of a concatenation of three or
+       more one-bit variables can return 1 with every bit known: a three-bit
+       test returns 1 for 111 and for 000, a two-bit test 0.
+     - The testbench, the driver and the model compare each bit with
+       ``=== 1'b0`` and ``=== 1'b1`` and never call ``$isunknown`` on a
+       concatenation (``make model-test``).
