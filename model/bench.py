@@ -30,8 +30,15 @@ CF_UNITS = {"x16": 1, "x4": 4}
 NOMINAL_GAIN = {"x16": 16.0, "x4": 4.0}
 
 FIT_RANGE_V = 1.2            # beyond the 2 V peak-to-peak full scale
-THD_POINTS = 16384
-THD_CYCLES = 1021            # prime, so every harmonic lands on its own bin
+# The noisy record's harmonic bins still hold noise of about a quarter of the
+# x16 distortion, so its THD moves by some dB with the seed.  The noiseless
+# record gives the distortion alone, and make model-spectrum runs records long
+# enough for two seeds to agree.
+THD_POINTS = 131072
+THD_CYCLES = 10007           # prime, so every harmonic lands on its own bin
+THD_QUIET_POINTS = 4096
+THD_QUIET_CYCLES = 313
+THD_HARMONICS = 5
 THD_PEAK_V = 1.0             # differential output, 2 V peak-to-peak
 NOISE_SEEDS = (1, 2)
 CLOCK_HZ = 500e3
@@ -222,10 +229,10 @@ def agreement_stimulus(samples):
     return [(1, v[1]), (1, v[2]), (0, v[2]), (0, v[3]), (0, v[4])]
 
 
-def sine_stimulus(range_name):
+def sine_stimulus(range_name, points, cycles):
     amplitude = THD_PEAK_V / NOMINAL_GAIN[range_name]
     gain = 1 if range_name == "x16" else 0
-    phase = 2 * math.pi * THD_CYCLES * np.arange(THD_POINTS) / THD_POINTS
+    phase = 2 * math.pi * cycles * np.arange(points) / points
     # The first two periods let a change of range take effect, and are dropped.
     return [(gain, 0.0), (gain, 0.0)] + [(gain, amplitude * math.sin(p)) for p in phase]
 
@@ -264,23 +271,26 @@ def main():
         "x16": measure.gain_from_two((samples[1][0], samples[2][0]), (samples[1][1], samples[2][1])),
         "x4": measure.gain_from_two((samples[3][0], samples[4][0]), (samples[3][1], samples[4][1])),
     }
+    # The gain bench prints six digits, so its own gain and the one from its
+    # sample lines agree to about 1e-5.
     for range_name in ("x16", "x4"):
-        if not math.isclose(gain_transistor[range_name], transistor["gain_" + range_name], rel_tol=1e-6):
+        if not math.isclose(gain_transistor[range_name], transistor["gain_" + range_name], rel_tol=1e-4):
             raise BenchError("gain at %s from the samples differs from the bench's own" % range_name)
 
-    # THD, noise on
+    # THD, noise on and off
     thd = {}
+    runs = [(seed, THD_POINTS, THD_CYCLES) for seed in NOISE_SEEDS] + [(0, THD_QUIET_POINTS, THD_QUIET_CYCLES)]
     for range_name in ("x16", "x4"):
-        for seed in NOISE_SEEDS:
-            name = "sine_%s_seed%d" % (range_name, seed)
+        for seed, points, cycles in runs:
+            name = "sine_%s_seed%d" % (range_name, seed) if seed else "sine_%s_noiseless" % range_name
             record = run_model(binary, folder / "model", name, parameters_path,
-                               sine_stimulus(range_name), noise=1, seed=seed)
+                               sine_stimulus(range_name, points, cycles), noise=int(seed > 0), seed=max(seed, 1))
             if not np.all(record[2:, 1].astype(int) == (range_name == "x16")):
                 raise BenchError("%s ran in the wrong range" % name)
             output = record[2:, 3]
-            thd[range_name, seed] = measure.thd_dbc(output, THD_CYCLES)
+            thd[range_name, seed] = measure.thd_dbc(output, cycles, THD_HARMONICS)
             if seed == NOISE_SEEDS[0]:
-                frequency, power = measure.spectrum_dbc(output, THD_CYCLES, CLOCK_HZ)
+                frequency, power = measure.spectrum_dbc(output, cycles, CLOCK_HZ)
                 np.savetxt(folder / ("spectrum_%s.csv" % range_name), np.c_[frequency, power],
                            delimiter=",", header="frequency_hz,power_dbc", comments="", fmt="%.6g")
 
@@ -302,6 +312,7 @@ def main():
         print("gain_match_%s_pct = %.4f" % (range_name, 100 * (gain_model[range_name] / gain_transistor[range_name] - 1)))
         for seed in NOISE_SEEDS[1:]:
             print("thd_%s_seed%d_dbc = %.2f" % (range_name, seed, thd[range_name, seed]))
+        print("thd_%s_noiseless_dbc = %.2f" % (range_name, thd[range_name, 0]))
         print("thd_%s_dbc = %.2f" % (range_name, thd[range_name, NOISE_SEEDS[0]]))
 
 
