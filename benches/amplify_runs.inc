@@ -5,6 +5,7 @@
 .csparam vdd_v = {vdd}
 .csparam l_tie_v = {l_tie}
 .csparam write_spectra = {write_spectra}
+.csparam write_loop = {write_loop}
 
 .control
 save all
@@ -167,6 +168,11 @@ while phase > 0
     let t_loop = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
     let t_db = db(t_loop)
     let t_deg = 180*cph(t_loop)/pi
+    if write_loop = 1 & phase = 2 & mode = 0
+      set wr_singlescale
+      set wr_vecnames
+      wrdata loop_gain.dat t_db t_deg
+    end
     let t_dc_db = t_db[0]
     meas ac f_cross when t_db=0 fall=last
     meas ac phase_cross find t_deg at=f_cross

@@ -5,6 +5,7 @@
 * The sum is made by benches/noise_total.py from the figures printed here.
 
 .param write_spectra = 1
+.param write_loop = 0
 .param range_x4 = 0
 .include benches/amplify.inc
 .include benches/amplify_runs.inc

@@ -41,6 +41,9 @@ run
 * the ADC's top-plate gate on its floating plates.
 let across = (v(adcp) - v(adcp_bot)) - (v(adcn) - v(adcn_bot))
 let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.dat vod across v(track)
 let t_worst = 0
 let k = 1
 while k < 3
