@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test gds plot compare rules whole bench signoff crossings clean FORCE
+.PHONY: all netlist test gds plot compare rules whole bench signoff crossings curves clean FORCE
 
 all: netlist
 
@@ -100,6 +100,38 @@ build/crossings/%.log: FORCE
 crossings: netlist gds
 	status=0; $(MAKE) -k -j 3 $(CROSSING_LOGS) || status=1; \
 	grep -h "^row" $(CROSSING_LOGS); exit $$status
+
+# ---------------------------------------------------------------- datasheet curves
+# Typical curves from the benches at tt.  The gain error and spectrum plots
+# need the real-number model's CSVs and its command line as MODEL_RUN, and
+# are reported as not made while a CSV is missing.
+curve_run         = build/signoff/$(basename $(notdir $(CONFIG))).sim.$(1)/spec/$(1)/tt
+PLOT_CURVES      := $(PY) doc/plot_curves.py
+GAIN_ERROR_CSV   ?= build/model/gain_error.csv
+SPECTRUM_X16_CSV ?= build/model/spectrum_x16.csv
+SPECTRUM_X4_CSV  ?= build/model/spectrum_x4.csv
+MODEL_RUN        ?=
+
+curves: netlist gds $(VENV)/.ready
+	signoff sim $(CONFIG) settle --corner tt
+	signoff sim $(CONFIG) loop_x16 --corner tt
+	signoff sim $(CONFIG) loop_x4 --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	$(PLOT_CURVES) settling $(call curve_run,settle) --config $(CONFIG)
+	$(PLOT_CURVES) loop-gain $(call curve_run,loop_x16) $(call curve_run,loop_x4) --config $(CONFIG)
+	$(PLOT_CURVES) noise $(call curve_run,noise) --config $(CONFIG)
+	@if [ -f "$(GAIN_ERROR_CSV)" ]; then \
+	    echo '$(PLOT_CURVES) gain-error $(GAIN_ERROR_CSV) --caption "$(MODEL_RUN)"'; \
+	    $(PLOT_CURVES) gain-error $(GAIN_ERROR_CSV) --caption "$(MODEL_RUN)"; \
+	else \
+	    echo "curves: doc/curve_gain_error.png was not made, there is no $(GAIN_ERROR_CSV)"; \
+	fi
+	@if [ -f "$(SPECTRUM_X16_CSV)" ] && [ -f "$(SPECTRUM_X4_CSV)" ]; then \
+	    echo '$(PLOT_CURVES) spectrum $(SPECTRUM_X16_CSV) $(SPECTRUM_X4_CSV) --caption "$(MODEL_RUN)"'; \
+	    $(PLOT_CURVES) spectrum $(SPECTRUM_X16_CSV) $(SPECTRUM_X4_CSV) --caption "$(MODEL_RUN)"; \
+	else \
+	    echo "curves: doc/curve_spectrum.png was not made, there is no $(SPECTRUM_X16_CSV) or $(SPECTRUM_X4_CSV)"; \
+	fi
 
 clean:
 	rm -rf build
