@@ -73,6 +73,7 @@ def deck_body(path):
 def amplify_body(range_name):
     return "\n".join([
         ".param write_spectra = 1",
+        ".param write_loop = 0",
         ".param range_x4 = %d" % (range_name == "x4"),
         ".include benches/amplify.inc",
         ".include benches/amplify_runs.inc",
