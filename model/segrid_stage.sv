@@ -1,48 +1,22 @@
 // ============================================================================
 // segrid_stage.sv             real-number model of the sampled stage
 // ============================================================================
-// Behavioural model of segrid for Icarus Verilog (iverilog -g2012), one held
-// differential output per CLK period. Not for synthesis.
-//
-// Timing (CLK high is phase 1, low is phase 2):
-//   falling CLK  the input is sampled with the range in use; GAIN is taken
-//                by the capture flip-flop.
-//   rising CLK   the output settled over phase 2 is held (the ADC's TRACK
-//                falls here); the range flip-flop takes the captured GAIN,
-//                so a GAIN change taken at falling edge k is used from the
-//                sample at falling edge k+1.
-//   rst_n low    both flip-flops at x16, held output 0, no sample pending;
-//                the first noisy sample after reset reloads the noise
-//                generator from seed. The model starts in this state.
-//
-// Per sample (differential volts):
-//   target   vout + e(vout)/beta = ratio * vin, solved by Newton, with
-//            e(v) = c1 v + c2 v^2 + c3 v^3 + c4 v^4 + c5 v^5 (c1 = 1/A0)
-//   settle   from 0 over the measured phase 2 time t2, single pole with
-//            tau = 1/(2 pi f_c), slewing at SR = v_linear / (beta tau)
-//            while the error exceeds SR tau = v_linear / beta
-//   noise    plus ratio * vn times a seeded unit Gaussian when noise_on
-//
-// Parameters come from a text file, one "name value" per line, "#" starts
-// a comment. The file is the string parameter PARAMS, or when PARAMS is
-// empty the plusarg +params=FILE. Every error stops the run with $fatal,
-// which makes vvp exit with status 1.
 
 `timescale 1ns/1ps
 
 module segrid_stage #(
-    parameter string PARAMS = ""      // parameter file; "" takes +params=FILE
+    parameter string PARAMS = ""      // empty: +params=FILE
 ) (
-    input  logic clk,                 // high = phase 1 (sample), low = phase 2
-    input  logic rst_n,               // asynchronous, active low
-    input  logic gain,                // high = x16, low = x4
-    input  logic noise_on,            // add the sampled noise to the output
-    input  int   seed,                // noise seed, taken at the first noisy sample
-    input  real  vin,                 // differential input, V
-    output real  vout,                // held differential output, V
-    output logic x16,                 // range flip-flop: range of the next sample
+    input  logic clk,
+    input  logic rst_n,
+    input  logic gain,
+    input  logic noise_on,
+    input  int   seed,                // taken at the first noisy sample after reset
+    input  real  vin,
+    output real  vout,                // held at the rising CLK edge
+    output logic x16,                 // range flip-flop
     output logic vout_x16,            // range of the sample that vout holds
-    output real  vout_vin             // input of the sample that vout holds, V
+    output real  vout_vin             // input of the sample that vout holds
 );
 
     localparam real PI        = 3.14159265358979323846;

@@ -1,31 +1,6 @@
 // ============================================================================
 // segrid_stage_run.sv         driver of the stage model for other programs
 // ============================================================================
-// Runs segrid_stage over a stimulus file and writes one line per period.
-//
-//   iverilog -g2012 -o build/model/segrid_stage_run.vvp \
-//       model/segrid_stage.sv model/segrid_stage_run.sv
-//   vvp -N build/model/segrid_stage_run.vvp +params=FILE +stimulus=FILE \
-//       +output=FILE [+noise=0|1] [+seed=N] [+period_ns=T] [+periods=N]
-//
-// +params     parameter file of the model (read by segrid_stage itself)
-// +stimulus   one line per CLK period, "gain vin": gain 0 (x4) or 1 (x16),
-//             vin the differential input in V; "#" starts a comment; a
-//             blank, unparsable or missing line stops the run
-// +output     one line per period, "period x16 vin_sampled vout_held",
-//             period counted from 0, numbers as %.12e
-// +noise      1 adds the model's noise (default 0)
-// +seed       noise seed (default 1); the same seed gives the same record
-// +period_ns  CLK period in ns (default 2000), 50 % duty
-// +periods    number of stimulus lines the file must hold (default: all)
-//
-// Period k starts at a rising CLK edge, where its stimulus line is applied.
-// Its input is sampled at the falling edge and its held output appears at
-// the next rising edge, where its line is written. The range of a period is
-// the gain of the line before it (x16 for period 0): GAIN is taken at the
-// falling edge and used from the next period's sample.
-//
-// Every error stops the run with $fatal, and vvp then exits with status 1.
 
 `timescale 1ns/1ps
 

@@ -1,23 +1,6 @@
 // ============================================================================
 // segrid_stage_tb.sv          self-checking testbench of the stage model
 // ============================================================================
-// Five copies of segrid_stage on one clock, each with a parameter file from
-// tests/cases/ (run from the repository root):
-//
-//   ideal      model_ideal.params        held output exactly 16 vin or 4 vin
-//   finite     model_finite_gain.params  gain error -1/(1 + A0 beta)
-//   nonlinear  model_nonlinear.params    held output solves the charge balance
-//   slew       model_slew.params         slewing on large steps
-//   noisy      model_noise.params        seeded noise, noise_on high
-//
-//   iverilog -g2012 -o build/model/segrid_stage_tb.vvp \
-//       model/segrid_stage.sv model/segrid_stage_tb.sv
-//   vvp -N build/model/segrid_stage_tb.vvp
-//
-// Run 0 plays a hand-written table of GAIN and vin with two range changes
-// each way; runs 1 and 2 play the same 4000 noisy periods with one seed and
-// run 3 with another seed. Each check prints a PASS or FAIL line; any FAIL
-// ends in $fatal, so vvp exits with status 1.
 
 `timescale 1ns/1ps
 

@@ -2,11 +2,8 @@
 # ============================================================================
 # model_cases.sh              stage model driver on good and garbled files
 # ============================================================================
-# Usage: tests/model_cases.sh build/model/segrid_stage_run.vvp
-# Run from the repository root. Every garbled case must make vvp exit
-# non-zero with its own message; a garbled case that runs, or that stops for
-# another reason, is a FAIL. The good cases come first, so a driver that
-# cannot run at all fails here rather than passing every garbled case.
+# A garbled case passes only when vvp stops with that case's own message, and
+# the good cases run first, so a driver that cannot run at all fails here.
 
 VVP_FILE=$1
 CASES=tests/cases
