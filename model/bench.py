@@ -273,9 +273,10 @@ def main():
         "x4": measure.gain_from_two((samples[3][0], samples[4][0]), (samples[3][1], samples[4][1])),
     }
     # The gain bench prints six digits, so its own gain and the one from its
-    # sample lines agree to about 1e-5.
+    # sample lines agree to about 1e-5 of full scale.
     for range_name in ("x16", "x4"):
-        if not math.isclose(gain_transistor[range_name], transistor["gain_" + range_name], rel_tol=1e-4):
+        if not math.isclose(gain_transistor[range_name], transistor["gain_" + range_name],
+                            rel_tol=1e-4, abs_tol=1e-3):
             raise BenchError("gain at %s from the samples differs from the bench's own" % range_name)
 
     # THD, noise on and off
