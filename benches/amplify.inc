@@ -1,7 +1,9 @@
 * ============================================================================
 * amplify.inc                 segrid loop circuit with switch gates held
 * ============================================================================
-* The deck sets range_x4 (0 or 1).  The switch gates start in phase 2.
+* The deck sets range_x4 (0 or 1) and cm_offset, the output common mode that
+* the CMFB search aims at, in volts above VOCM.  The switch gates start in
+* phase 2.
 
 * The default gmin of 1e-12 S kept the phase-1 operating point at ff_cold
 * from converging, and ngspice's transient fallback then left the 1e12 H ties
@@ -66,7 +68,7 @@ ltcm   cmfb cmfb_tie {l_tie}
 * which the inductor hides from every AC run.  vservo = 0 turns it into a
 * fixed tie at VBCM for comparison.
 vservo servo_on 0 dc 1
-bservo cmfb_tie 0 v = min(max(v(vbcm) + v(servo_on)*1000*((v(outp) + v(outn))/2 - v(vocm)), 0), {vdd})
+bservo cmfb_tie 0 v = min(max(v(vbcm) + v(servo_on)*1000*((v(outp) + v(outn))/2 - v(vocm) - {cm_offset}), 0), {vdd})
 * The ADC plates float only in phase 1, when their switch is open, so they take
 * a 1 TOhm resistor: an inductor would pin the outputs to VOCM in phase 2.
 rtap   adcp vocm     1e12 noisy=0

@@ -14,24 +14,25 @@ xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm segrid_bias
 xota   vdd 0 ota_inp ota_inn outp outn cmfb vbp vbpc vbn vbnc segrid_ota
 
 * ---------------------------------------------------------------- servos
-* In the first part the differential input is servoed so that the
-* differential output follows vtarget, and the CMFB node so that the output
-* common mode sits at VOCM.  Each servo's own error is its output over 1000,
-* far below what is read.  In the second part (vpart = 1) the outputs are held
-* at VOCM through rhold, the CMFB node at vcmfb_fixed, and the input is swept
-* by vsweep.
+* The deck sets cm_offset, the output common mode in volts above VOCM.  In
+* the first part the differential input is servoed so that the differential
+* output follows vtarget, and the CMFB node so that the output common mode
+* sits cm_offset above VOCM.  Each servo's own error is its output over
+* 1000, far below what is read.  In the second part (vpart = 1) the outputs
+* are held at that common mode through rhold, the CMFB node at vcmfb_fixed,
+* and the input is swept by vsweep.
 vpart  part    0 dc 0
 vtarget target 0 dc 0
 vsweep sweep   0 dc 0
 vcmfb_fixed cmfb_fixed 0 dc 0
 bvid   vid     0 v = (1 - v(part))*1000*(v(target) - (v(outp) - v(outn))) + v(part)*v(sweep)
-bcm    cmfb    0 v = (1 - v(part))*min(max(v(vbcm) + 1000*((v(outp) + v(outn))/2 - v(vocm)), 0), {vdd}) + v(part)*v(cmfb_fixed)
+bcm    cmfb    0 v = (1 - v(part))*min(max(v(vbcm) + 1000*((v(outp) + v(outn))/2 - v(vocm) - {cm_offset}), 0), {vdd}) + v(part)*v(cmfb_fixed)
 binp   ota_inp 0 v = v(vicm) + v(vid)/2
 binn   ota_inn 0 v = v(vicm) - v(vid)/2
 rholdp outp    holdp 1e15
 rholdn outn    holdn 1e15
-vholdp holdp   vocm  dc 0
-vholdn holdn   vocm  dc 0
+vholdp holdp   vocm  dc {cm_offset}
+vholdn holdn   vocm  dc {cm_offset}
 
 .control
 save v(outp) v(outn) v(vid) v(cmfb) v(vocm) i(vholdp) i(vholdn)
@@ -41,7 +42,7 @@ save v(outp) v(outn) v(vid) v(cmfb) v(vocm) i(vholdp) i(vholdn)
 * full scale.
 dc vtarget -1.6 1.6 4m
 let vod = v(outp) - v(outn)
-let cm_err_mv = abs(1000*((v(outp) + v(outn))/2 - v(vocm)))
+let cm_err_mv = abs(1000*((v(outp) + v(outn))/2 - v(vocm) - {cm_offset}))
 let cm_worst_mv = vecmax(cm_err_mv)
 set cm_worst = "$&cm_worst_mv"
 wrdata ota_error.txt vod v(vid)

@@ -70,8 +70,9 @@ def deck_body(path):
     return text.split("\n", 1)[1]
 
 
-def amplify_body(range_name):
+def amplify_body(range_name, cm_offset):
     return "\n".join([
+        ".param cm_offset = %.6g" % cm_offset,
         ".param write_spectra = 1",
         ".param write_loop = 0",
         ".param range_x4 = %d" % (range_name == "x4"),
@@ -101,8 +102,9 @@ def run_ngspice(folder, name, deck, figures):
 
 
 # ---------------------------------------------------------------- parameter runs
-def ota_parameters(folder, header, netlist):
-    deck = wrap_deck("segrid OTA for the model", deck_body("benches/model_ota.sp"), header, netlist)
+def ota_parameters(folder, header, netlist, cm_offset):
+    body = ".param cm_offset = %.6g\n%s" % (cm_offset, deck_body("benches/model_ota.sp"))
+    deck = wrap_deck("segrid OTA for the model", body, header, netlist)
     _, figures = run_ngspice(folder, "ota", deck, ["ota_cm_worst_mv", "ota_cmfb_level_v"])
     error = measure.read_columns((folder / "ota_error.txt").read_text(), 4)
     inside = np.abs(error[:, 1]) <= FIT_RANGE_V
@@ -120,9 +122,9 @@ def ota_parameters(folder, header, netlist):
     }
 
 
-def loop_parameters(folder, range_name, header, netlist, temp_c):
+def loop_parameters(folder, range_name, header, netlist, temp_c, cm_offset):
     deck = wrap_deck("segrid amplify phase at %s for the model" % range_name,
-                     amplify_body(range_name), header, netlist)
+                     amplify_body(range_name, cm_offset), header, netlist)
     _, figures = run_ngspice(folder, "amplify_" + range_name, deck,
                              ["loop_dc_db", "loop_crossover_mhz", "c_sum_ff", "cu_ff", "pm_dm_deg"])
     try:
@@ -150,7 +152,8 @@ def array_ratios(folder, header, netlist):
 
 
 def transistor_gain(folder, header, netlist):
-    """Inputs and held outputs of the gain bench: samples 1, 2 at x16, 3, 4 at x4."""
+    """Inputs, held outputs and common modes of the gain bench: samples 1
+    and 2 at x16, 3 and 4 at x4."""
     deck = wrap_deck("segrid gain for the model", deck_body("benches/gain.sp"), header, netlist)
     text, figures = run_ngspice(folder, "gain", deck, ["gain_x16", "gain_x4"])
     try:
@@ -249,10 +252,16 @@ def main():
     temp_c = float(environment["TEMP"])
 
     # parameter runs
-    ota = ota_parameters(folder / "ota", header, netlist)
-    loops = {r: loop_parameters(folder / ("amplify_" + r), r, header, netlist, temp_c) for r in ("x16", "x4")}
-    ratios = array_ratios(folder / "ratio", header, netlist)
+    # The OTA and the loop are simulated at the output common mode that the
+    # switched CMFB holds in the transistor run.  A slip that costs the CMFB
+    # its loop gain leaves the common mode some 100 mV off VOCM, where the
+    # OTA's gain differs by some percent.
     samples, transistor = transistor_gain(folder / "gain", header, netlist)
+    cm_offset = 1e-3 * float(np.mean([samples[index][2] for index in samples]))
+    ota = ota_parameters(folder / "ota", header, netlist, cm_offset)
+    loops = {r: loop_parameters(folder / ("amplify_" + r), r, header, netlist, temp_c, cm_offset)
+             for r in ("x16", "x4")}
+    ratios = array_ratios(folder / "ratio", header, netlist)
 
     parameters = model_parameters(ota, loops, ratios)
     parameters_path = folder / "model_params.txt"
@@ -299,6 +308,7 @@ def main():
     # figures
     for name, value in parameters.items():
         print("%s = %.6g" % (name, value))
+    print("cm_offset_mv = %.4g" % (1e3 * cm_offset))
     print("ota_gain_db = %.4g" % (20 * math.log10(1 / ota["coefficients"][0])))
     print("ota_fit_residual_uv = %.4g" % (1e6 * ota["fit_residual_v"]))
     print("ota_gm_ms = %.4g" % (1e3 * ota["gm_s"]))

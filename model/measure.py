@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-SAMPLE = re.compile(r"^sample (\d+) input (\S+) held (\S+) ")
+SAMPLE = re.compile(r"^sample (\d+) input (\S+) held (\S+) .* common mode (\S+) mV\s*$")
 
 OTA_ORDER = 5
 
@@ -38,19 +38,20 @@ def read_figures(text, names):
 
 
 def read_samples(text):
-    """Input and held output of each judged sample of the gain bench, by index."""
+    """Input, held output and output common mode (mV) of each judged sample
+    of the gain bench, by index."""
     samples = {}
     for line in text.splitlines():
         match = SAMPLE.match(line)
         if not match:
             continue
         try:
-            vin, held = float(match.group(2)), float(match.group(3))
+            values = tuple(float(match.group(group)) for group in (2, 3, 4))
         except ValueError:
             raise MeasureError("unreadable sample line: %r" % line) from None
-        if not (math.isfinite(vin) and math.isfinite(held)):
+        if not all(math.isfinite(value) for value in values):
             raise MeasureError("sample line is not finite: %r" % line)
-        samples[int(match.group(1))] = (vin, held)
+        samples[int(match.group(1))] = values
     if not samples:
         raise MeasureError("no sample lines in the log")
     return samples

@@ -134,7 +134,7 @@ loop_dc_db = 48.95
 
 def test_read_figures_and_samples():
     assert measure.read_figures(LOG, ["gain_x16", "loop_dc_db"]) == {"gain_x16": 15.9552, "loop_dc_db": 48.95}
-    assert measure.read_samples(LOG) == {1: (0.05, 0.797511), 2: (-0.05, -0.798011)}
+    assert measure.read_samples(LOG) == {1: (0.05, 0.797511, -0.309), 2: (-0.05, -0.798011, -0.286)}
 
 
 @pytest.mark.parametrize("text", [
@@ -150,6 +150,8 @@ def test_read_figures_refuses_missing_or_garbled(text):
 def test_read_samples_refuses_garbled_or_none():
     with pytest.raises(measure.MeasureError):
         measure.read_samples(LOG.replace("held 0.797511", "held 0.79x"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_samples(LOG.replace("-0.309 mV", "-0.3o9 mV"))
     with pytest.raises(measure.MeasureError):
         measure.read_samples("gain_x16 = 15.9552\n")
 
@@ -170,7 +172,7 @@ def test_deck_includes_become_absolute():
 
 
 def test_agreement_stimulus_takes_x4_one_period_early():
-    samples = {1: (0.05, 0.8), 2: (-0.05, -0.8), 3: (0.2, 0.8), 4: (-0.2, -0.8)}
+    samples = {1: (0.05, 0.8, 0.1), 2: (-0.05, -0.8, 0.1), 3: (0.2, 0.8, 0.1), 4: (-0.2, -0.8, 0.1)}
     assert bench.agreement_stimulus(samples) == [(1, 0.05), (1, -0.05), (0, -0.05), (0, 0.2), (0, -0.2)]
 
 
