@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test gds plot compare rules whole bench signoff crossings model model-test curves clean FORCE
+.PHONY: all netlist test gds plot compare rules whole bench signoff crossings model model-test model-records curves clean FORCE
 
 all: netlist
 
@@ -104,11 +104,11 @@ crossings: netlist gds
 # ---------------------------------------------------------------- stage model
 # Real-number model of the sampled stage in Icarus Verilog. vvp -N exits 1 on
 # $fatal, so a failed check or a rejected file fails the recipe.
-IVERILOG    ?= iverilog -g2012 -Wall
-VVP         ?= vvp -N
-MODEL_DIR   := build/model
-MODEL_DRIVER   := $(MODEL_DIR)/segrid_stage_run.vvp
-MODEL_TB    := $(MODEL_DIR)/segrid_stage_tb.vvp
+IVERILOG     ?= iverilog -g2012 -Wall
+VVP          ?= vvp -N
+MODEL_DIR    := build/model
+MODEL_DRIVER := $(MODEL_DIR)/segrid_stage_run.vvp
+MODEL_TB     := $(MODEL_DIR)/segrid_stage_tb.vvp
 
 $(MODEL_DRIVER): model/segrid_stage.sv model/segrid_stage_run.sv
 	mkdir -p $(MODEL_DIR)
@@ -126,18 +126,25 @@ model-test: model
 	$(VVP) $(MODEL_TB)
 	sh tests/model_cases.sh $(MODEL_DRIVER)
 
-# ---------------------------------------------------------------- datasheet curves
-# Typical curves from the benches at tt.  The gain error and spectrum plots
-# need the real-number model's CSVs and its command line as MODEL_RUN, and
-# are reported as not made while a CSV is missing.
-curve_run         = build/signoff/$(basename $(notdir $(CONFIG))).sim.$(1)/spec/$(1)/tt
-PLOT_CURVES      := $(PY) doc/plot_curves.py
-GAIN_ERROR_CSV   ?= build/model/gain_error.csv
-SPECTRUM_X16_CSV ?= build/model/spectrum_x16.csv
-SPECTRUM_X4_CSV  ?= build/model/spectrum_x4.csv
-MODEL_RUN        ?=
+# ---------------------------------------------------------------- model records
+# Records longer than CI allows, on the model bench's parameters at tt: gain
+# error against input in both ranges, and spectra of 2^21 samples with two
+# noise seeds in each range.
+MODEL_PARAMS  := build/signoff/segrid.sim.model/spec/model/tt/model_params.txt
+MODEL_CAPTION := model/records.py on the parameters of signoff sim $(CONFIG) model --corner tt, extracted array
 
-curves: netlist gds $(VENV)/.ready
+model-records: netlist gds $(VENV)/.ready
+	signoff sim $(CONFIG) model --corner tt
+	mkdir -p $(MODEL_DIR)
+	$(PY) model/records.py $(MODEL_PARAMS) --output $(MODEL_DIR) > $(MODEL_DIR)/records.log
+	cat $(MODEL_DIR)/records.log
+
+# ---------------------------------------------------------------- datasheet curves
+# Typical curves from the benches and the model records at tt.
+curve_run    = build/signoff/$(basename $(notdir $(CONFIG))).sim.$(1)/spec/$(1)/tt
+PLOT_CURVES := $(PY) doc/plot_curves.py
+
+curves: model-records
 	signoff sim $(CONFIG) settle --corner tt
 	signoff sim $(CONFIG) loop_x16 --corner tt
 	signoff sim $(CONFIG) loop_x4 --corner tt
@@ -145,18 +152,8 @@ curves: netlist gds $(VENV)/.ready
 	$(PLOT_CURVES) settling $(call curve_run,settle) --config $(CONFIG)
 	$(PLOT_CURVES) loop-gain $(call curve_run,loop_x16) $(call curve_run,loop_x4) --config $(CONFIG)
 	$(PLOT_CURVES) noise $(call curve_run,noise) --config $(CONFIG)
-	@if [ -f "$(GAIN_ERROR_CSV)" ]; then \
-	    echo '$(PLOT_CURVES) gain-error $(GAIN_ERROR_CSV) --caption "$(MODEL_RUN)"'; \
-	    $(PLOT_CURVES) gain-error $(GAIN_ERROR_CSV) --caption "$(MODEL_RUN)"; \
-	else \
-	    echo "curves: doc/curve_gain_error.png was not made, there is no $(GAIN_ERROR_CSV)"; \
-	fi
-	@if [ -f "$(SPECTRUM_X16_CSV)" ] && [ -f "$(SPECTRUM_X4_CSV)" ]; then \
-	    echo '$(PLOT_CURVES) spectrum $(SPECTRUM_X16_CSV) $(SPECTRUM_X4_CSV) --caption "$(MODEL_RUN)"'; \
-	    $(PLOT_CURVES) spectrum $(SPECTRUM_X16_CSV) $(SPECTRUM_X4_CSV) --caption "$(MODEL_RUN)"; \
-	else \
-	    echo "curves: doc/curve_spectrum.png was not made, there is no $(SPECTRUM_X16_CSV) or $(SPECTRUM_X4_CSV)"; \
-	fi
+	$(PLOT_CURVES) gain-error $(MODEL_DIR)/gain_error.csv --caption "$(MODEL_CAPTION)"
+	$(PLOT_CURVES) spectrum $(MODEL_DIR)/spectrum_x16.csv $(MODEL_DIR)/spectrum_x4.csv --caption "$(MODEL_CAPTION)"
 
 clean:
 	rm -rf build

@@ -34,6 +34,8 @@ rholdn outn    holdn 1e15
 vholdp holdp   vocm  dc {cm_offset}
 vholdn holdn   vocm  dc {cm_offset}
 
+.csparam cm_offset_v = {cm_offset}
+
 .control
 save v(outp) v(outn) v(vid) v(cmfb) v(vocm) i(vholdp) i(vholdn)
 
@@ -42,7 +44,7 @@ save v(outp) v(outn) v(vid) v(cmfb) v(vocm) i(vholdp) i(vholdn)
 * full scale.
 dc vtarget -1.6 1.6 4m
 let vod = v(outp) - v(outn)
-let cm_err_mv = abs(1000*((v(outp) + v(outn))/2 - v(vocm) - {cm_offset}))
+let cm_err_mv = abs(1000*((v(outp) + v(outn))/2 - v(vocm) - cm_offset_v))
 let cm_worst_mv = vecmax(cm_err_mv)
 set cm_worst = "$&cm_worst_mv"
 wrdata ota_error.txt vod v(vid)
