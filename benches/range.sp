@@ -33,7 +33,7 @@ vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 .tran 0.5n 8.05u 0 2n
 
 .control
-save v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.x4) v(xdut.x4b) v(track)
+save v(vdd) v(clk) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.x4) v(xdut.x4b) v(track)
 foreach node $clkgen_nodes
   save v($node)
 end
@@ -88,6 +88,29 @@ while k < 4
   let k = k + 1
 end
 echo "track_margin_ns = $&track_worst"
+
+* ---------------------------------------------------------------- phase timing
+* Edges of period 2 at mid-supply, for the timing table of the datasheet.
+meas tran clk_fall   when v(clk)=vhalf       fall=1 from=4.9u to=5.5u
+meas tran p1_fall    when v(xdut.p1)=vhalf   fall=1 from=4.9u to=5.5u
+meas tran p1d_fall   when v(xdut.p1d)=vhalf  fall=1 from=4.9u to=5.5u
+meas tran p2_rise    when v(xdut.p2)=vhalf   rise=1 from=4.9u to=5.5u
+meas tran clk_rise   when v(clk)=vhalf       rise=1 from=5.5u to=6.5u
+meas tran track_fall when v(track)=vhalf     fall=1 from=5.5u to=6.5u
+meas tran p2_fall    when v(xdut.p2)=vhalf   fall=1 from=5.5u to=6.5u
+meas tran p1_rise    when v(xdut.p1)=vhalf   rise=1 from=5.5u to=6.5u
+let p1_after_clk_ns    = 1e9*(p1_fall - clk_fall)
+let p1d_after_p1_ns    = 1e9*(p1d_fall - p1_fall)
+let p2_after_p1_ns     = 1e9*(p2_rise - p1_fall)
+let track_after_clk_ns = 1e9*(track_fall - clk_rise)
+let p2_after_clk_ns    = 1e9*(p2_fall - clk_rise)
+let p1_after_p2_ns     = 1e9*(p1_rise - p2_fall)
+echo "p1_after_clk_ns = $&p1_after_clk_ns"
+echo "p1d_after_p1_ns = $&p1d_after_p1_ns"
+echo "p2_after_p1_ns = $&p2_after_p1_ns"
+echo "track_after_clk_ns = $&track_after_clk_ns"
+echo "p2_after_clk_ns = $&p2_after_clk_ns"
+echo "p1_after_p2_ns = $&p1_after_p2_ns"
 
 * ---------------------------------------------------------------- clock generator extremes
 .include benches/excursion.inc
