@@ -342,3 +342,24 @@ named, on the schematic netlist.
      - The testbench, the driver and the model compare each bit with
        ``=== 1'b0`` and ``=== 1'b1`` and never call ``$isunknown`` on a
        concatenation (``make model-test``).
+   * - With the NMOS cascode gates of the OTA tied to VBN, the model's x16
+       gain read 15.210 against the transistors' 15.258, an agreement of
+       -0.310 % at tt, outside the 0.2 % that a slip in a modelled block
+       should keep.
+     - The slipped OTA costs the switched CMFB its loop gain, and the output
+       common mode sits 133 mV above VOCM in the transient, where the OTA's
+       gain is 0.3 dB higher. The OTA sweep and the loop benches held the
+       common mode at VOCM.
+     - The model bench runs the transistor gain bench first and simulates
+       the OTA and the loop at the mean output common mode of its samples:
+       -0.139 % at tt and -0.166 % at ss_hot with the slip, and -0.080 % at
+       tt without it (``signoff sim signoff/segrid.toml model --corner tt``,
+       extracted array).
+   * - The THD of the noisy model record at 131072 samples moved by 1.3 dB
+       to 2.9 dB between two noise seeds.
+     - The model's noise in a harmonic bin is a quarter of the x16 third
+       harmonic, and it adds to the harmonic as an amplitude with a random
+       phase, so it moves the sum either way.
+     - The bench prints both seeds and a noiseless THD beside them. ``make
+       model-records`` runs records of 2^21 samples, where the two seeds
+       agree within 0.1 dB.
