@@ -355,8 +355,9 @@ named, on the schematic netlist.
        -0.139 % at tt and -0.166 % at ss_hot with the slip, and -0.080 % at
        tt without it (``signoff sim signoff/segrid.toml model --corner tt``,
        extracted array).
-   * - The THD of the noisy model record at 131072 samples moved by 1.3 dB
-       to 2.9 dB between two noise seeds.
+   * - The THD of the noisy model record moved between two noise seeds by
+       1.3 dB at x16 and 1.4 dB at x4 with 131072 samples, and by 2.5 dB at
+       x16 with 262144 samples (tt).
      - The model's noise in a harmonic bin is a quarter of the x16 third
        harmonic, and it adds to the harmonic as an amplitude with a random
        phase, so it moves the sum either way.
