@@ -185,7 +185,12 @@ real-number model, which is not built yet.
      - high
      - The agreement run has the model's noise switched off. The noise stays
        in the THD and noise records.
-     - Pending with the model (``signoff/pending``).
+     - ``model`` prints ``gain_match_x16_pct`` with the noise off at every
+       corner (-0.024 % to -0.105 %, row ``model_gain_x16``). Two seeds of the
+       noisy record at 131072 samples gave THDs 1.3 dB apart at x16 and
+       1.4 dB at x4 (tt), more than the 1 dB of the test, so the bench also
+       prints a noiseless THD. ``make model-records`` ran both seeds at 2^21
+       samples, and they agree within 0.1 dB in both ranges.
    * - 14
      - The model takes its ratio, gain curve and bandwidth from the same
        netlist as the transistor run, so a slip in the OTA or the array moves
@@ -194,7 +199,15 @@ real-number model, which is not built yet.
      - The planted fault aimed at the agreement row is a slip in a part that
        the model does not represent (TRACK falling before the output has
        settled). An OTA slip is kept as a recorded run.
-     - Pending with the model (``signoff/pending``).
+     - The fault ``track_from_p2_delay`` gates TRACK with the P2 delay chain
+       and fails ``model_gain_x16`` (+558 % at tt in a run of the patched
+       copy). The OTA slip ``tests/faults/ota_cascode_on_vbn.patch`` was run
+       on a copy with ``signoff sim signoff/segrid.toml model``: the
+       transistors' x16 gain fell to 15.258 and the model's to 15.236
+       (-0.139 % at tt, -0.166 % at ss_hot), and the model's x16 THD moved
+       from -88.8 dBc to -75.0 dBc. Its first run missed by -0.310 % until
+       the model's OTA runs took the common mode of the transistor run (design
+       notes, real-number model).
    * - 15
      - Budgets of 30 and 35 degrees of non-dominant lag and 74 dB of OTA gain
        sit exactly at the phase-margin limits and just past the 0.4% finite
