@@ -86,8 +86,9 @@ signoff/segrid_array.toml` at tt, ss_hot and ff_cold.
 | Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt |
 | Sampled input-referred noise, x16, estimate | at most 150 uV rms | 121.2 uV rms | ss_hot |
 | Supply current, reference excluded | at most 1.5 mA | 0.287 mA | tt, 3.3 V, 27 C |
-| Model x16 gain against the transistors | within 0.2 % | not built | |
-| THD at 2 V peak-to-peak, x16 and x4, model (stretch) | at most -70 dBc | not built | |
+| Model x16 gain against the transistors | within 0.2 % | -0.105 % | ss_hot |
+| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -81.3 dBc | ss_hot |
+| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -92.1 dBc | ss_hot |
 | Untrimmed x16 capacitor ratio of the array alone | within 1 % | +0.0059 % | ff_cold |
 | Area of the drawn array (reported) | none | 21918 um2 (170.96 um x 128.10 um) | |
 | Range edges inside phase 1 (own row) | at least 0 ns | 0.443 ns | ff_cold |
@@ -154,6 +155,27 @@ Beside wide Metal1 and Metal5 lines no neighbour comes closer than 0.44 um and
 0.48 um over a run above 1 um, and no line on Metal2 to Metal4 or TopMetal2 is
 wide enough for its rule.
 
+### Real-number model
+
+`model/segrid_stage.sv` is a real-number SystemVerilog model of one sampled
+stage, run in Icarus Verilog. Per sample it solves the charge balance with
+the array's effective ratio and the OTA's input error against its output,
+settles with slewing and the loop's crossover for the length of phase 2, and
+adds a seeded Gaussian sample of the input-referred noise when its noise is
+on. GAIN acts with the circuit's one-period latency. The model bench
+(`model/bench.py`, a command bench of `signoff/segrid.toml`) takes every
+parameter from the netlist of its corner: a DC sweep of the OTA, the loop
+gain and crossover of both ranges, the noise of both ranges and the array's
+ratios, with the OTA and the loop at the output common mode of the bench's own
+transistor gain run. The model then takes that run's four input levels with
+its noise off, and its x16 gain agrees with the transistors' within -0.024 %
+to -0.105 % over the corners. The planted fault `track_from_p2_delay`, a TRACK
+that falls a few nanoseconds into phase 2, is outside the model and fails the
+agreement. A slip inside the OTA (`tests/faults/ota_cascode_on_vbn.patch`, a
+recorded run on a copy) moves the gains by 4.6 % and 4.8 % and keeps the
+agreement at -0.139 % at tt. Section 11 of the datasheet, `doc/datasheet.rst`,
+gives the equations and every figure by corner.
+
 ### Crossings of the ranges
 
 The block benches also ran at the crossings of the specification's ranges,
@@ -189,14 +211,17 @@ binary (for the kit's PCells), Magic and Netgen, and the sign-off command
 `signoff`, which runs every testbench at every corner and compares each figure
 with the limits in `signoff/segrid.limits.toml` and
 `signoff/segrid_array.limits.toml`. Only a last line of SIGNOFF PASS from it is
-a sign-off. Python 3.11 with `venv` builds
-the array netlist and runs the tests, and `make` fetches numpy, pytest and
-klayout from PyPI into `build/venv` on first use.
+a sign-off. Icarus Verilog 13 runs the real-number model. Python 3.11 with
+`venv` builds the array netlist and runs the tests, and `make` fetches numpy,
+pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN capture judge, the clock generator excursion measurement, the extraction comparison and the layout rule margins |
+| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN capture judge, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the datasheet curves and the characteristics table |
+| `make model-test` | compiles the model and runs its self-checking Icarus testbench and the driver on good and garbled parameter and stimulus files |
+| `make model-records` | runs the model bench at tt, then the model's gain error against input in both ranges and spectra of 2^21 samples with two noise seeds (outside CI) |
+| `make curves` | runs `model-records` and the settle, loop and noise benches at tt, and draws the datasheet's curves |
 | `make gds` | draws `build/gds/segrid_array.gds` with the kit's PCells in the klayout binary |
 | `make plot` | renders the drawn array to `doc/segrid_array.png` |
 | `make compare` | compares the estimate with Magic's extraction in `build/extracted/segrid_array.spice`, net by net, pair by pair and in the effective ratios |
