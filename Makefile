@@ -51,7 +51,7 @@ doc/segrid_array.png: $(ARRAY_GDS) layout/plot_array.py
 plot: doc/segrid_array.png
 
 # ---------------------------------------------------------------- tests
-test: $(VENV)/.ready netlist
+test: $(VENV)/.ready netlist model-test
 	$(PY) -m pytest -q tests
 
 # ---------------------------------------------------------------- extraction

@@ -218,7 +218,7 @@ pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist and runs the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN capture judge, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the datasheet curves and the characteristics table |
+| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN capture judge, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the datasheet curves and the characteristics table |
 | `make model-test` | compiles the model and runs its self-checking Icarus testbench and the driver on good and garbled parameter and stimulus files |
 | `make model-records` | runs the model bench at tt, then the model's gain error against input in both ranges and spectra of 2^21 samples with two noise seeds (outside CI) |
 | `make curves` | runs `model-records` and the settle, loop and noise benches at tt, and draws the datasheet's curves |
