@@ -1,0 +1,4 @@
+* The cells of bench bias
+* segrid_array, extracted by Magic
+.subckt segrid_array vdd vss
+.ends segrid_array
