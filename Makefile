@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test gds plot compare rules whole bench signoff crossings model model-test model-records curves clean FORCE
+.PHONY: all netlist test gds plot compare rules whole bench signoff crossings model model-test model-records curves bias-table clean FORCE
 
 all: netlist
 
@@ -154,6 +154,19 @@ curves: model-records
 	$(PLOT_CURVES) noise $(call curve_run,noise) --config $(CONFIG)
 	$(PLOT_CURVES) gain-error $(MODEL_DIR)/gain_error.csv --caption "$(MODEL_CAPTION)"
 	$(PLOT_CURVES) spectrum $(MODEL_DIR)/spectrum_x16.csv $(MODEL_DIR)/spectrum_x4.csv --caption "$(MODEL_CAPTION)"
+
+# ---------------------------------------------------------------- datasheet bias table
+# The phase-2 operating point at x16, one corner after another.  Each corner
+# gets its own --out folder, since signoff sim empties its folder first.
+BIAS_CORNERS := tt ss_cold ss_hot ff_cold
+BIAS_RUNS    := build/bias-table
+
+bias-table: netlist gds $(VENV)/.ready
+	rm -rf $(BIAS_RUNS)
+	for corner in $(BIAS_CORNERS); do \
+	    signoff sim sweeps/datasheet.toml bias --corner $$corner --out $(BIAS_RUNS)/$$corner || exit 1; \
+	done
+	$(PY) doc/bias_table.py $(BIAS_RUNS) --config sweeps/datasheet.toml --output doc/bias_table.rst
 
 clean:
 	rm -rf build
