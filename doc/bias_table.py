@@ -272,13 +272,6 @@ def render(found, runs=RUNS, config=CONFIG):
         ".. runs %s" % command,
         ".. at each corner in turn.  Edit the script or the bench, not this file.",
         "",
-        "=========================",
-        "segrid phase-2 bias table",
-        "=========================",
-        "",
-        "1 Operating point at x16",
-        "========================",
-        "",
     ]
     lines += paragraph(
         "The operating point is that of the amplify phase (P2 high) at x16 with the "
@@ -287,18 +280,18 @@ def render(found, runs=RUNS, config=CONFIG):
         "nodes are tied to VICM at DC, which is therefore also the level of the OTA "
         "inputs.")
 
-    lines += ["1.1 Node levels", "---------------", ""]
+    lines += ["8.2.1 Node levels", "~~~~~~~~~~~~~~~~~", ""]
     lines += paragraph("The node levels in volts are listed below, from %s." % run)
     lines += list_table(["Node", "Function"] + headers, node_rows(found), widths)
 
-    lines += ["1.2 Branch currents", "-------------------", ""]
+    lines += ["8.2.2 Branch currents", "~~~~~~~~~~~~~~~~~~~~~", ""]
     lines += paragraph(
         "Each branch current in microamperes is read at the first device named, from %s.  "
         "The reference branch carries IREF and the bench's 10 MOhm in parallel with its "
         "source, and the supply total leaves it out." % run)
     lines += list_table(["Branch", "Devices"] + headers, current_rows(found), widths)
 
-    lines += ["1.3 Saturation margins", "----------------------", ""]
+    lines += ["8.2.3 Saturation margins", "~~~~~~~~~~~~~~~~~~~~~~~~", ""]
     lines += paragraph(
         "Every device that is meant to be saturated is listed with vds - vdsat in "
         "millivolts and vgs - vth in parentheses, from %s.  vdsat is PSP's vdss at the "

@@ -2,20 +2,13 @@
 .. runs signoff sim sweeps/datasheet.toml bias --corner CORNER --out build/bias-table/CORNER
 .. at each corner in turn.  Edit the script or the bench, not this file.
 
-=========================
-segrid phase-2 bias table
-=========================
-
-1 Operating point at x16
-========================
-
 The operating point is that of the amplify phase (P2 high) at x16 with the
 switch gates held.  IREF is 10 uA from its own supply, and a DC servo sets the
 CMFB node so that the output common mode equals VOCM.  The summing nodes are
 tied to VICM at DC, which is therefore also the level of the OTA inputs.
 
-1.1 Node levels
----------------
+8.2.1 Node levels
+~~~~~~~~~~~~~~~~~
 
 The node levels in volts are listed below, from ``signoff sim
 sweeps/datasheet.toml bias --corner CORNER --out build/bias-table/CORNER`` at
@@ -147,8 +140,8 @@ schematics of the other blocks.
      - 2.474
      - 3.192
 
-1.2 Branch currents
--------------------
+8.2.2 Branch currents
+~~~~~~~~~~~~~~~~~~~~~
 
 Each branch current in microamperes is read at the first device named, from
 ``signoff sim sweeps/datasheet.toml bias --corner CORNER --out
@@ -270,8 +263,8 @@ source, and the supply total leaves it out.
      - 278.8
      - 283.1
 
-1.3 Saturation margins
-----------------------
+8.2.3 Saturation margins
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every device that is meant to be saturated is listed with vds - vdsat in
 millivolts and vgs - vth in parentheses, from ``signoff sim
