@@ -303,7 +303,7 @@ def main():
             if seed == NOISE_SEEDS[0]:
                 frequency, power = measure.spectrum_dbc(output, cycles, CLOCK_HZ)
                 np.savetxt(folder / ("spectrum_%s.csv" % range_name), np.c_[frequency, power],
-                           delimiter=",", header="frequency_hz,power_dbc", comments="", fmt="%.6g")
+                           delimiter=",", header="frequency_hz,power_dbc", comments="", fmt="%.10g")
 
     # figures
     for name, value in parameters.items():

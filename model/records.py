@@ -86,7 +86,7 @@ def main():
             keep[::16] = True
             keep[np.argsort(power)[-64:]] = True
             np.savetxt(folder / ("spectrum_%s.csv" % range_name), np.c_[frequency[keep], power[keep]],
-                       delimiter=",", header="frequency_hz,power_dbc", comments="", fmt="%.6g")
+                       delimiter=",", header="frequency_hz,power_dbc", comments="", fmt="%.10g")
     for (range_name, seed), value in sorted(thd.items()):
         print("thd_%s_seed%d_dbc = %.2f" % (range_name, seed, value))
     for range_name in ("x16", "x4"):

@@ -221,6 +221,7 @@ pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 | `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN capture judge, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the datasheet curves and the characteristics table |
 | `make model-test` | compiles the model and runs its self-checking Icarus testbench and the driver on good and garbled parameter and stimulus files |
 | `make model-records` | runs the model bench at tt, then the model's gain error against input in both ranges and spectra of 2^21 samples with two noise seeds (outside CI) |
+| `make bias-table` | runs the bias bench of `sweeps/datasheet.toml` at the four sign-off corners and writes the bias table of the datasheet, `doc/bias_table.rst` |
 | `make curves` | runs `model-records` and the settle, loop and noise benches at tt, and draws the datasheet's curves |
 | `make gds` | draws `build/gds/segrid_array.gds` with the kit's PCells in the klayout binary |
 | `make plot` | renders the drawn array to `doc/segrid_array.png` |
