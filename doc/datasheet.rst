@@ -1,0 +1,486 @@
+===================================================
+segrid: x4 and x16 switched-capacitor PGA, SG13G2
+===================================================
+
+1 Description
+=============
+
+segrid is a fully differential switched-capacitor programmable-gain amplifier
+for the coulomb-counting current-sense channel of a battery power-management
+chip. It amplifies the voltage across a low-side shunt by 4 or 16, selected by
+the GAIN pin, and drives the 1 pF sampling capacitor of the channel's ADC on
+each output. It is built on the IHP SG13G2 sg13_hv devices, runs from 3.0 V
+to 3.6 V over -40 C to 85 C, and takes a 500 kHz clock and a 10 uA reference
+current.
+
+The gain is a ratio of cap_cmim units, 16 sampling units per side against one
+(x16) or four (x4) feedback units of 62.5 fF. The units sit in a dispersed
+common-centroid array whose routing capacitance is estimated from the same
+template that draws it, so the untrimmed ratio of the drawn and extracted
+array is within 0.006 % of 16 at every corner. Bottom-plate sampling, a
+folded-cascode OTA with a PMOS input pair and a switched-capacitor
+common-mode feedback keep the untrimmed gain error within 0.33 % and the
+sampled input noise at 121 uV rms at x16.
+
+Each 2 us clock period has two phases. While CLK is high (phase 1) the
+bottom plates of the sampling capacitors track the inputs, their top plates
+and the OTA inputs are held at VICM, the feedback capacitors are reset and
+the outputs are shorted. While CLK is low (phase 2) the two sampling banks
+are shorted at their bottom plates, the differential charge moves onto the
+feedback capacitors, and the output settles to G times the sampled input
+about VOCM = VDD/2. The ADC tracks the output while TRACK is high and holds it
+when TRACK falls at the rising CLK edge.
+
+2 Block diagram
+===============
+
+The five blocks and their signals are shown below.
+
+.. code-block:: text
+
+              CLK  GAIN                         IREF
+               |    |                            |
+        +------v----v------+              +------v------+
+        |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VBNC VBCM
+        | phases, range FF |              |  from IREF  |--- VICM VOCM
+        +--+-----+---------+              +------+------+
+           |     | P1 P1D P2 X4 X4B and complements
+           |  +--v-------------+  SP SN   +------v------+  OUTP --> ADC 1 pF
+     TRACK |  |  segrid_array  |--------->| segrid_ota  |  OUTN --> ADC 1 pF
+     <-----+  | CS CF, TG      |<---------+      ^      |
+              | sampling, range|  OUTP OUTN      | CMFB |
+      INP --->|                |          +------+------+
+      INN --->+----------------+          | segrid_cmfb |
+                                          +-------------+
+
+3 Pins
+======
+
+The top cell segrid has the pins below. Logic levels are 0 V and VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V, ground
+   * - INP, INN
+     - input
+     - shunt voltage, common mode 0 V within 100 mV, full scale 125 mV (x16)
+       or 500 mV (x4) peak-to-peak differential
+   * - OUTP, OUTN
+     - output
+     - common mode VDD/2, 2 V peak-to-peak differential full scale, each
+       loaded by the ADC's 1 pF through its sampling switch
+   * - CLK
+     - input
+     - 500 kHz, 50 % duty, high is phase 1 (reset and sampling)
+   * - GAIN
+     - input
+     - high selects x16, low selects x4, taken at the falling CLK edge
+   * - IREF
+     - input
+     - 10 uA sunk by a diode-connected sg13_hv NMOS
+   * - TRACK, TRACKB
+     - output
+     - ADC sampling switch control and its complement, 0.15 pF each
+
+4 Operating conditions
+======================
+
+Every figure of this datasheet holds over the conditions below, which the
+sign-off corners bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - CLK frequency
+     - 
+     - 500 kHz
+     - 
+   * - IREF
+     - 
+     - 10 uA
+     - 
+   * - Input common mode
+     - -0.1 V
+     - 0 V
+     - 0.1 V
+   * - ADC load per output, behind its switch
+     - 
+     - 1 pF
+     - 
+
+The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, worst-case
+passives), ss_hot (3.0 V, 85 C, worst-case passives) and ff_cold (3.6 V,
+-40 C, best-case passives). The testbenches drive CLK and GAIN through 100 ohm
+with 2 ns edges, INP and INN through 50 ohm each, and IREF from a current
+source with 10 MOhm in parallel.
+
+5 Electrical characteristics
+============================
+
+The table below gives every row of the specification and the project's own
+rows with its limit, its least, typical and greatest figure over the sign-off
+corners, and the corner of the figure nearest its limit. The figures come
+from ``signoff run signoff/segrid.toml`` and ``signoff run
+signoff/segrid_array.toml`` on a clean clone, as CI runs them. Transistor
+figures simulate the drawn array as Magic extracts it (capacitance only) with
+the schematic netlists of the OTA, the CMFB, the bias generator and the clock
+generator. The mismatch row and the output common-mode row are over 30
+fixed-seed draws at tt, and the supply current is at tt only.
+
+.. include:: characteristics.rst
+
+The noise figure is an estimate from .noise in the amplification phase plus
+the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
+periodic noise analysis and its devices are silent in transient. In the noise
+bench at ss_hot its parts are 110.9 uV of sampled noise and 48.8 uV from the
+amplification phase.
+
+The gain error is judged on the charge that the ADC holds, read 40 ns after
+TRACK falls. The output itself at the rising CLK edge reads about 0.07 % lower
+in gain (``edge_err_x16_pct`` of the gain bench at tt), because the ADC's own
+switches move the held charge as they open.
+The x16 gain error is set by the loop gain at low frequency, 48.8 dB to
+49.4 dB over the corners in the model bench. At tt it is 4.5 dB below the
+OTA's 80.4 dB times the capacitive feedback factor, because the Miller capacitance of the input pair
+adds about 0.95 pF to each summing node at low frequency, where the folded
+cascode's output impedance is high.
+
+6 Timing
+========
+
+CLK is buffered into two non-overlapping phases. P1 closes the summing-node
+and output-short switches, and P1D, a delayed copy of P1, closes the input
+switches, so the top plates open before the bottom plates. P2 shorts the
+bottom plates. TRACK rises after P1 falls and falls at the rising CLK edge,
+before P2 ends. The edges below are at mid-supply in the second period of
+``signoff sim signoff/segrid.toml range --corner CORNER`` (schematic clock
+generator).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Edge
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - P1 falls after CLK falls
+     - 0.81 ns
+     - 0.89 ns
+     - 1.03 ns
+     - 0.66 ns
+   * - P1D falls after P1
+     - 6.13 ns
+     - 7.71 ns
+     - 9.82 ns
+     - 3.90 ns
+   * - P2 rises after P1 falls (non-overlap)
+     - 11.16 ns
+     - 13.86 ns
+     - 17.66 ns
+     - 7.18 ns
+   * - TRACK falls after CLK rises
+     - 1.08 ns
+     - 1.23 ns
+     - 1.54 ns
+     - 0.77 ns
+   * - P2 falls after CLK rises
+     - 4.26 ns
+     - 5.29 ns
+     - 6.65 ns
+     - 2.79 ns
+   * - P1 rises after P2 falls (non-overlap)
+     - 10.50 ns
+     - 13.10 ns
+     - 16.63 ns
+     - 6.74 ns
+
+GAIN is taken at the falling CLK edge by a capture flip-flop and passed to the
+range flip-flop at the rising edge of P1, after the amplification phase has
+ended. The range switches move break-before-make inside phase 1, at least
+0.44 ns after P1 rises (row ``range_in_phase1``). A GAIN change launched by a
+register on the rising CLK edge is taken at the next falling edge and applies
+from the following phase 1, so the sample held at the next rising CLK edge
+still uses the old range and every later sample the new one. GAIN needs 2 ns
+of setup and 2 ns of hold about the falling CLK edge, and the ``capture``
+bench shows a pulse of 0.25 ns about the edge is already taken at every
+corner.
+
+7 Typical curves
+================
+
+Each curve below was made by ``make curves`` (``doc/plot_curves.py``), and
+each names its run inside the figure. The transistor curves are at tt on the
+extracted array. The model curves are from ``model/records.py`` on the
+parameters that the model bench took at tt.
+
+.. figure:: curve_settling.png
+
+   Settling of a 1 V differential output step at x16, with the 1 mV band.
+
+.. figure:: curve_loop_gain.png
+
+   Loop gain of the amplification phase in both ranges.
+
+.. figure:: curve_noise.png
+
+   Input-referred noise density of the amplification phase at x16.
+
+.. figure:: curve_gain_error.png
+
+   Gain error against differential input in both ranges, model, noise off.
+
+.. figure:: curve_spectrum.png
+
+   Output spectrum at 2 V peak-to-peak in both ranges, model with noise,
+   2^21 samples.
+
+8 Design
+========
+
+8.1 Sizing
+----------
+
+The sizes follow from the rows in the order below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Quantity
+     - Derivation
+     - Value
+   * - CS per side
+     - The charge frozen on a summing node when P1 opens has variance
+       kT(CS + CF + Cp), so the sampled input noise is
+       sqrt(2kT(CS + CF + Cp))/CS. With 150 uV rms in all and room for the
+       amplification phase, it must stay near 115 uV at 85 C.
+     - 16 units, 1.0 pF, 107 uV at tt and 110.9 uV at ss_hot with Cp about
+       0.32 pF
+   * - Unit capacitor
+     - 1.5 fF/um2 plus 0.04 fF/um of edge, and a mismatch sigma of
+       1 %/sqrt(area). One unit's sigma of 0.16 % averages to 0.11 % in the
+       differential x16 gain, inside the 0.167 % that 3 sigma of 0.5 %
+       allows.
+     - 6.4 um x 6.4 um cap_cmim, 62.5 fF
+   * - OTA input transconductance
+     - Settling to 0.1 % in about 0.5 us needs 6.9 time constants of at most
+       70 ns, so a loop crossover of at least 2.3 MHz. With a capacitive
+       feedback factor of 0.045 at x16 and about 1.3 pF of effective load,
+       gm must be at least 2 pi x 2.3 MHz x 1.3 pF / 0.045 = 0.42 mS.
+     - 72 um / 0.5 um PMOS at 60 uA, 0.63 mS, crossover 2.9 MHz to 4.3 MHz
+   * - OTA DC gain
+     - A finite-gain error of at most 0.4 % at x16 needs a loop gain of 250,
+       so 75 dB with the capacitive feedback factor and more with the
+       input pair's Miller capacitance.
+     - 80.4 dB at tt, 79.5 dB at ss_hot
+   * - Summing-node switch
+     - It must settle the top plates within the few nanoseconds between P1
+       and P1D, and inject little charge. 5 kohm against 1.1 pF is 5.5 ns.
+     - 0.6 um NMOS with a minimum PMOS
+   * - Input switch
+     - The input network must settle to far below 0.1 % during phase 1.
+       1 kohm at 0 V against 1 pF is 1 ns against almost 1 us.
+     - 2 um NMOS with a minimum PMOS, since the hv PMOS does not conduct
+       below about 1.2 V
+   * - Bottom-plate short
+     - Its pole with CS/2 must sit far above the loop crossover.
+     - 4 um NMOS, 0.5 kohm, about 600 MHz
+   * - Supply current
+     - The OTA takes 120 uA in its tail and 80 uA in its output branches,
+       and the bias generator and the VOCM divider the rest.
+     - 0.287 mA at tt against 1.5 mA
+
+8.2 Bias table
+--------------
+
+Every device of the OTA and the bias generator that is meant to be saturated
+keeps at least 145 mV of vds - vdsat at every corner. The least margins are
+on the folding sinks at ff_cold and ss_cold, whose drains sit at 0.46 V to
+0.61 V under the NMOS cascodes, and on the PMOS output sources at tt and
+ss_hot.
+
+.. include:: bias_table.rst
+
+9 Array layout
+==============
+
+The array is drawn by ``make gds`` from the routing plan that the estimator
+reads. Its 77 units (40 active, 37 dummies) sit in a 7 by 11 grid with the
+channels between columns and the header under them, and the 32 switch and
+inverter devices stand in a row below the header, inside a substrate-tie
+ring. Its area is 21918 um2 (170.96 um x 128.10 um). ``signoff run
+signoff/segrid_array.toml`` finds no DRC violation, matches LVS with 109
+devices and 18 ports, and catches the planted layout fault.
+
+.. figure:: segrid_array.png
+
+   The drawn array, from ``make plot``.
+
+The table below compares the estimate with Magic 8.3.629's extraction of the
+drawn array (``signoff extract signoff/segrid_array.toml segrid_array``, then
+``make compare``). The estimate covers the plan's shapes only, so a net's load
+to VSS, which also takes the switch row and the vias, reads 6 fF to 8 fF low
+on the summing nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Estimate
+     - Magic
+     - Difference
+   * - sp to VSS
+     - 79.32 fF
+     - 85.82 fF
+     - -6.50 fF
+   * - sp to outp
+     - 113.3 aF
+     - 113.8 aF
+     - -0.4 aF
+   * - sp to outn
+     - 31.9 aF
+     - 33.0 aF
+     - -1.1 aF
+   * - CF at x16, side p
+     - 62.5455 fF
+     - 62.5447 fF
+     - +0.0007 fF
+   * - CS at x16, side p
+     - 1000.789 fF
+     - 1000.793 fF
+     - -0.004 fF
+   * - x16 ratio error, side p
+     - +0.0061 %
+     - +0.0077 %
+     - -0.0016 %
+
+10 ADC interface
+================
+
+The ADC must sample on its bottom plate and hold while TRACK is low. TRACK
+rises 7.7 ns or more after P1 falls, so the ADC never meets the shorted
+outputs of phase 1, and falls at least 2.0 ns before P2 ends (row
+``adc_track_window``), so it holds a settled output. The testbenches model
+the ADC input as a 1 pF cap_cmim on each output behind a kit transmission
+gate driven by TRACK, with a kit NMOS from its bottom plate to VSS that opens
+at TRACK's falling edge and a top-plate gate that opens four inverter delays
+later. TRACK and TRACKB each drive up to 0.15 pF.
+
+11 Real-number model
+====================
+
+model/segrid_stage.sv is a real-number SystemVerilog model of one sampled
+stage for Icarus Verilog. At each falling CLK edge it samples the input with
+the range in use and captures GAIN, and at each rising CLK edge it holds the
+output that phase 2 has settled to and moves the range flip-flop. The held
+output solves the charge balance
+
+    vout + e(vout)/beta = ratio x vin
+
+where ratio is the array's effective CS/CF, beta the loop's feedback factor
+and e(v) = c1 v + ... + c5 v^5 the OTA input that holds a differential output
+v. The output settles from zero for the length of phase 2, slewing at
+2 pi f_c v_linear/beta while the error exceeds v_linear/beta and then with the
+time constant 1/(2 pi f_c) of the loop crossover f_c. With noise on, a seeded
+Gaussian sample of ratio times the input-referred noise is added.
+
+The model bench (``model``) takes every parameter from the netlist of the
+corner: the OTA's input error against output from a DC sweep, its output
+current at full overdrive, the loop gain at 100 Hz and the crossover of both
+ranges, the noise of both ranges, and the array's ratios. beta is the loop gain
+times c1, so it holds the Miller capacitance of section 5. The OTA and the
+loop are simulated at the output common mode that the switched CMFB holds in
+the bench's own transistor run. That run is the gain bench of the
+transistors, and the model is fed its four input levels with the noise off.
+The agreement and THD at each corner are given below, from ``signoff sim
+signoff/segrid.toml model --corner CORNER``. THD is over harmonics 2 to 5 of a
+2 V peak-to-peak sine of 131072 samples with the model's noise on, and the
+noiseless THD of 4096 samples is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Transistor x16 gain
+     - 15.9552
+     - 15.9487
+     - 15.9561
+     - 15.9522
+   * - Model x16 gain
+     - 15.9425
+     - 15.9449
+     - 15.9394
+     - 15.9423
+   * - Agreement, x16 (limit 0.2 %)
+     - -0.080 %
+     - -0.024 %
+     - -0.105 %
+     - -0.062 %
+   * - Agreement, x4
+     - -0.074 %
+     - -0.018 %
+     - -0.101 %
+     - -0.051 %
+   * - THD, x16, noise on
+     - -88.8 dBc
+     - -88.0 dBc
+     - -81.3 dBc
+     - -89.1 dBc
+   * - THD, x16, noiseless
+     - -90.8 dBc
+     - -89.2 dBc
+     - -81.6 dBc
+     - -90.9 dBc
+   * - THD, x4, noise on
+     - -99.5 dBc
+     - -98.8 dBc
+     - -92.1 dBc
+     - -99.9 dBc
+
+The model holds its output at the rising CLK edge and leaves out the ADC's
+own switches, so its gain reads 0.02 % to 0.11 % below the charge that the
+ADC holds. A TRACK that falls early is not in the model either, and the
+planted fault that gates TRACK with the P2 delay chain gives the transistors a
+gain of about 2.4 and fails the agreement row by over 500 % at tt.
+
+A slip in a block that the model represents moves the model with the
+circuit. With the NMOS cascode gates of the OTA tied to VBN in place of VBNC
+(``tests/faults/ota_cascode_on_vbn.patch``, applied to a copy), the OTA gain
+falls to 53.0 dB, the switched CMFB leaves the output common mode 133 mV
+high, the x16 gain of the transistors falls to 15.258 and the model's to
+15.236, an agreement of -0.139 % at tt and -0.166 % at ss_hot. The model's
+THD moves from -88.8 dBc to -75.0 dBc at x16.
+
+Records longer than CI allows come from ``make model-records`` on the
+parameters at tt. Over inputs to 1.25 times full scale the model's gain
+error runs from -0.372 % to -0.353 % at x16 and from -0.159 % to -0.154 % at
+x4. Records of 2^21 samples give a THD of -90.5 dBc at x16 and -101.4 dBc at
+x4, and the two noise seeds agree within 0.1 dB.
