@@ -22,11 +22,112 @@ spec.loader.exec_module(plot_curves)
 CAPTION = "model run on synthetic data"
 
 
+# ---------------------------------------------------------------- synthetic data
+# The waveforms and spectra of the cases are written here from their
+# formulas.  The hand-typed logs, decks and cell lists beside them are in
+# tests/cases/curves.
+SETTLE_START = 3.0e-6
+SETTLE_SAMPLE = 4.0011e-6
+SETTLE_TAU = 0.28631e-6 / np.log(1000)
+LOOP = {"loop_x16": (10 ** (49 / 20), 1e4, 2e8), "loop_x4": (10 ** (60 / 20), 1e4, 2e8)}
+
+
+def settle_wave(folder):
+    time = np.union1d(np.arange(2.9e-6, 4.2501e-6, 10e-9), [SETTLE_SAMPLE - 0.1e-9, SETTLE_SAMPLE + 0.1e-9])
+    rising = np.where(time >= SETTLE_START, 1 - np.exp(-(time - SETTLE_START) / SETTLE_TAU), 0.0)
+    tracking = (time >= SETTLE_START) & (time < SETTLE_SAMPLE)
+    vod = np.where(time < SETTLE_SAMPLE, rising, 0.0)
+    across = np.where(time < SETTLE_SAMPLE, rising, 1.0009)
+    rows = [" time              vod               across            v(track)         "]
+    rows += [" %.10e %.10e %.10e %.10e" % row for row in zip(time, vod, across, 3.3 * tracking)]
+    (folder / "settle_wave.dat").write_text("\n".join(rows) + "\n")
+
+
+def loop_transfer(bench, frequency):
+    gain, pole, second = LOOP[bench]
+    return gain / ((1 + 1j * frequency / pole) * (1 + 1j * frequency / second))
+
+
+def loop_margin(bench):
+    """Crossover and phase margin of the case's two-pole loop, by bisection."""
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_transfer(bench, middle)) > 1 else (low, middle)
+    return low, 180 + np.degrees(np.angle(loop_transfer(bench, low)))
+
+
+def loop_gain(folder, bench):
+    frequency = np.logspace(2, 10, 81)
+    loop = loop_transfer(bench, frequency)
+    rows = [" frequency         t_db              t_deg            "]
+    rows += [" %.10e %.10e %.10e" % row
+             for row in zip(frequency, 20 * np.log10(abs(loop)), np.degrees(np.angle(loop)))]
+    (folder / "loop_gain.dat").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text("pm_dm_deg = %.6g\n" % loop_margin(bench)[1])
+
+
+def noise_spectra(folder):
+    """Input density 20 + 2000/sqrt(f) nV/sqrt(Hz), and 16 times that at the output."""
+    frequency = 10 ** (np.arange(46) / 10)
+    inoise = 1e-9 * (20 + 2000 / np.sqrt(frequency))
+    rows = ["Title: * synthetic case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            "No. Variables: 3", "No. Points: 46", "Variables:",
+            "\t0\tfrequency\tfrequency grid=3", "\t1\tinoise_spectrum\tvoltage-density",
+            "\t2\tonoise_spectrum\tvoltage-density", "Values:"]
+    for index, (f, density) in enumerate(zip(frequency, inoise)):
+        rows += [" %d\t%.15e" % (index, f), "\t%.15e" % density, "\t%.15e" % (16 * density)]
+    (folder / "noise_spectra.raw").write_text("\n".join(rows) + "\n")
+
+
+def spectrum_csv(path, harmonic_dbc):
+    noise = np.random.default_rng(7).normal(-120, 3, 251)
+    noise[37] = 0.0
+    noise[111] = harmonic_dbc
+    rows = ["frequency_hz,power_dbc"] + ["%d,%.2f" % (1000 * index, value) for index, value in enumerate(noise)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def gain_error_csv(path, garble=False, drop_column=False):
+    header = "range,vin_v,vout_v" + ("" if drop_column else ",gain_error_pct")
+    rows = [header]
+    for range_name, nominal, error in (("x16", 16, -0.28), ("x4", 4, -0.08)):
+        for vin in np.linspace(-1, 1, 8) / nominal:
+            deviation = error - 0.02 * (vin * nominal) ** 2
+            vout = nominal * vin * (1 + deviation / 100)
+            row = "%s,%.6g,%.6g" % (range_name, vin, vout)
+            rows.append(row if drop_column else row + ",%.4f" % deviation)
+    if garble:
+        rows[3] = rows[3].replace(rows[3].split(",")[2], "1.2.3", 1)
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+WRITERS = {"settle": settle_wave, "noise": noise_spectra,
+           "loop_x16": lambda folder: loop_gain(folder, "loop_x16"),
+           "loop_x4": lambda folder: loop_gain(folder, "loop_x4")}
+
+
 def run_folder(tmp_path, bench):
-    """A copy of a case laid out as signoff sim leaves a run at tt."""
+    """A case laid out as signoff sim leaves a run at tt."""
     folder = tmp_path / "build" / "signoff" / ("segrid.sim." + bench) / "spec" / bench / "tt"
     shutil.copytree(CASES / bench, folder)
+    WRITERS[bench](folder)
     return folder
+
+
+@pytest.fixture
+def model_csv(tmp_path):
+    folder = tmp_path / "model"
+    folder.mkdir()
+    return {
+        "gain_error": gain_error_csv(folder / "gain_error.csv"),
+        "garbled": gain_error_csv(folder / "gain_error_garbled.csv", garble=True),
+        "no_column": gain_error_csv(folder / "gain_error_no_column.csv", drop_column=True),
+        "x16": spectrum_csv(folder / "spectrum_x16.csv", -88.0),
+        "x4": spectrum_csv(folder / "spectrum_x4.csv", -99.0),
+    }
 
 
 def png_size(path):
@@ -55,15 +156,15 @@ def test_noise_plot(tmp_path):
     png_size(output)
 
 
-def test_gain_error_plot(tmp_path):
+def test_gain_error_plot(tmp_path, model_csv):
     output = tmp_path / "gain_error.png"
-    plot_curves.gain_error(CASES / "gain_error.csv", output, CAPTION)
+    plot_curves.gain_error(model_csv["gain_error"], output, CAPTION)
     png_size(output)
 
 
-def test_spectrum_plot(tmp_path):
+def test_spectrum_plot(tmp_path, model_csv):
     output = tmp_path / "spectrum.png"
-    plot_curves.spectrum(CASES / "spectrum_x16.csv", CASES / "spectrum_x4.csv", output, CAPTION)
+    plot_curves.spectrum(model_csv["x16"], model_csv["x4"], output, CAPTION)
     png_size(output)
 
 
@@ -90,9 +191,9 @@ def test_caption_of_a_folder_from_another_configuration_fails(tmp_path):
         plot_curves.run_caption(folder, "signoff/segrid_array.toml")
 
 
-def test_empty_caption_fails(tmp_path):
+def test_empty_caption_fails(tmp_path, model_csv):
     with pytest.raises(plot_curves.CurveError, match="caption"):
-        plot_curves.gain_error(CASES / "gain_error.csv", tmp_path / "gain_error.png", "")
+        plot_curves.gain_error(model_csv["gain_error"], tmp_path / "gain_error.png", "")
 
 
 def test_sampled_term_is_stated_only_when_printed(tmp_path, monkeypatch):
@@ -112,9 +213,9 @@ def test_sampled_term_is_stated_only_when_printed(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- noise referral
-def test_noise_is_referred_by_cf_over_cs():
-    # The case's output density is 16 (20 + 2000/sqrt(f)) nV/sqrt(Hz).
-    names, data = plot_curves.noise_total.read_ascii_raw((CASES / "noise" / "noise_spectra.raw").read_text())
+def test_noise_is_referred_by_cf_over_cs(tmp_path):
+    folder = run_folder(tmp_path, "noise")
+    names, data = plot_curves.noise_total.read_ascii_raw((folder / "noise_spectra.raw").read_text())
     frequency, density = plot_curves.input_density(names, data)
     assert density == pytest.approx(20 + 2000 / np.sqrt(frequency), rel=1e-9)
 
@@ -169,9 +270,9 @@ def test_garbled_waveform_fails(tmp_path):
         plot_curves.settling(folder, tmp_path / "settling.png")
 
 
-def test_garbled_csv_fails(tmp_path):
+def test_garbled_csv_fails(tmp_path, model_csv):
     with pytest.raises(plot_curves.CurveError, match="not numeric"):
-        plot_curves.gain_error(CASES / "gain_error_garbled.csv", tmp_path / "gain_error.png", CAPTION)
+        plot_curves.gain_error(model_csv["garbled"], tmp_path / "gain_error.png", CAPTION)
 
 
 def test_garbled_spectra_fail(tmp_path):
@@ -184,9 +285,9 @@ def test_garbled_spectra_fail(tmp_path):
         plot_curves.noise(folder, tmp_path / "noise.png")
 
 
-def test_missing_column_fails(tmp_path):
+def test_missing_column_fails(tmp_path, model_csv):
     with pytest.raises(plot_curves.CurveError, match="gain_error_pct"):
-        plot_curves.gain_error(CASES / "gain_error_no_column.csv", tmp_path / "gain_error.png", CAPTION)
+        plot_curves.gain_error(model_csv["no_column"], tmp_path / "gain_error.png", CAPTION)
     folder = run_folder(tmp_path, "settle")
     text = (folder / "settle_wave.dat").read_text()
     (folder / "settle_wave.dat").write_text(text.replace("v(track)", "v(clk)", 1))
@@ -194,19 +295,20 @@ def test_missing_column_fails(tmp_path):
         plot_curves.settling(folder, tmp_path / "settling.png")
 
 
-def test_spectrum_without_power_fails(tmp_path):
+def test_spectrum_without_power_fails(tmp_path, model_csv):
     broken = tmp_path / "spectrum_x4.csv"
-    broken.write_text((CASES / "spectrum_x4.csv").read_text().replace("power_dbc", "power_db", 1))
+    broken.write_text(model_csv["x4"].read_text().replace("power_dbc", "power_db", 1))
     with pytest.raises(plot_curves.CurveError, match="power_dbc"):
-        plot_curves.spectrum(CASES / "spectrum_x16.csv", broken, tmp_path / "spectrum.png", CAPTION)
+        plot_curves.spectrum(model_csv["x16"], broken, tmp_path / "spectrum.png", CAPTION)
 
 
 @pytest.mark.parametrize("arguments", [
     ["settling", "no/such/folder"],
-    ["gain-error", str(CASES / "gain_error_garbled.csv"), "--caption", CAPTION],
-    ["gain-error", str(CASES / "gain_error_no_column.csv"), "--caption", CAPTION],
+    ["gain-error", "garbled", "--caption", CAPTION],
+    ["gain-error", "no_column", "--caption", CAPTION],
 ])
-def test_command_line_exits_non_zero_with_a_message(tmp_path, arguments):
+def test_command_line_exits_non_zero_with_a_message(tmp_path, model_csv, arguments):
+    arguments = [str(model_csv.get(argument, argument)) for argument in arguments]
     result = subprocess.run([sys.executable, str(SCRIPT), *arguments, "--output", str(tmp_path / "x.png")],
                             capture_output=True, text=True)
     assert result.returncode != 0
@@ -214,9 +316,9 @@ def test_command_line_exits_non_zero_with_a_message(tmp_path, arguments):
     assert not (tmp_path / "x.png").exists()
 
 
-def test_oversize_png_fails_and_is_removed(tmp_path, monkeypatch):
+def test_oversize_png_fails_and_is_removed(tmp_path, monkeypatch, model_csv):
     monkeypatch.setattr(plot_curves, "MAX_BYTES", 1000)
     output = tmp_path / "gain_error.png"
     with pytest.raises(plot_curves.CurveError, match="bytes"):
-        plot_curves.gain_error(CASES / "gain_error.csv", output, CAPTION)
+        plot_curves.gain_error(model_csv["gain_error"], output, CAPTION)
     assert not output.exists()
