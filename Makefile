@@ -110,11 +110,11 @@ MODEL_DIR    := build/model
 MODEL_DRIVER := $(MODEL_DIR)/segrid_stage_run.vvp
 MODEL_TB     := $(MODEL_DIR)/segrid_stage_tb.vvp
 
-$(MODEL_DRIVER): model/segrid_stage.sv model/segrid_stage_run.sv
+$(MODEL_DRIVER): model/segrid_text_pkg.sv model/segrid_stage.sv model/segrid_stage_run.sv
 	mkdir -p $(MODEL_DIR)
 	$(IVERILOG) -o $@ $^
 
-$(MODEL_TB): model/segrid_stage.sv model/segrid_stage_tb.sv
+$(MODEL_TB): model/segrid_text_pkg.sv model/segrid_stage.sv model/segrid_stage_tb.sv
 	mkdir -p $(MODEL_DIR)
 	$(IVERILOG) -o $@ $^
 

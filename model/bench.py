@@ -43,7 +43,7 @@ THD_PEAK_V = 1.0             # differential output, 2 V peak-to-peak
 NOISE_SEEDS = (1, 2)
 CLOCK_HZ = 500e3
 
-SOURCES = ["model/segrid_stage.sv", "model/segrid_stage_run.sv"]
+SOURCES = ["model/segrid_text_pkg.sv", "model/segrid_stage.sv", "model/segrid_stage_run.sv"]
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
 
 

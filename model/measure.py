@@ -7,7 +7,8 @@ import re
 
 import numpy as np
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from benches import noise_total
+
 SAMPLE = re.compile(r"^sample (\d+) input (\S+) held (\S+) .* common mode (\S+) mV\s*$")
 
 OTA_ORDER = 5
@@ -20,21 +21,10 @@ class MeasureError(ValueError):
 # ---------------------------------------------------------------- logs and tables
 def read_figures(text, names):
     """The last 'name = number' of each name; every name must be there."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError("unreadable value in line: %r" % line) from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError("missing from the log: " + ", ".join(missing))
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise MeasureError("%s is not finite" % name)
-    return found
+    try:
+        return noise_total.read_figures(text, names)
+    except noise_total.NoiseInputError as error:
+        raise MeasureError(str(error)) from None
 
 
 def read_samples(text):

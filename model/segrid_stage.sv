@@ -4,7 +4,9 @@
 
 `timescale 1ns/1ps
 
-module segrid_stage #(
+module segrid_stage
+    import segrid_text_pkg::*;
+#(
     parameter string PARAMS = ""      // empty: +params=FILE
 ) (
     input  logic clk,
@@ -61,43 +63,6 @@ module segrid_stage #(
         return -1;
     endfunction
 
-    // A plain or exponent number: [+-] digits [. digits] [(e|E) [+-] digits],
-    // with at least one digit in the mantissa. Rejects nan, inf and trailing
-    // text, which $sscanf("%f") would accept or ignore.
-    function automatic bit is_number(string text);
-        int  i, n, digits;
-        byte ch;
-        n = text.len();
-        i = 0;
-        digits = 0;
-        if (i < n && (text[i] == "+" || text[i] == "-")) i++;
-        while (i < n && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
-        if (i < n && text[i] == ".") begin
-            i++;
-            while (i < n && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
-        end
-        if (digits == 0) return 0;
-        if (i < n && (text[i] == "e" || text[i] == "E")) begin
-            i++;
-            if (i < n && (text[i] == "+" || text[i] == "-")) i++;
-            digits = 0;
-            while (i < n && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
-            if (digits == 0) return 0;
-        end
-        return i == n;
-    endfunction
-
-    // The line without its trailing newline, carriage return and blanks.
-    function automatic string trim_end(string line);
-        int n;
-        n = line.len();
-        while (n > 0 && (line[n - 1] == "\n" || line[n - 1] == "\r"
-                         || line[n - 1] == " " || line[n - 1] == "\t"))
-            n--;
-        if (n == 0) return "";
-        return line.substr(0, n - 1);
-    endfunction
-
     // The text before the first "#".
     function automatic string strip_comment(string line);
         for (int i = 0; i < line.len(); i++)
@@ -106,10 +71,6 @@ module segrid_stage #(
                 return line.substr(0, i - 1);
             end
         return line;
-    endfunction
-
-    function automatic bit is_finite(real value);
-        return value == value && value - value == 0.0;
     endfunction
 
     task automatic read_params(input string file);

@@ -6,6 +6,8 @@
 
 module segrid_stage_tb;
 
+    import segrid_text_pkg::*;
+
     localparam real HALF_NS  = 1000.0;   // 500 kHz, 50 % duty
     localparam real READ_NS  = 0.001;    // outputs read 1 ps after an edge
     localparam real PI       = 3.14159265358979323846;
@@ -47,10 +49,6 @@ module segrid_stage_tb;
         $display("%s %-22s %s", pass ? "PASS" : "FAIL", name, detail);
         if (!pass) failures++;
     endtask
-
-    function automatic bit is_finite(real value);
-        return value == value && value - value == 0.0;
-    endfunction
 
     function automatic real abs(real value);
         return value < 0.0 ? -value : value;
