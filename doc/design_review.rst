@@ -200,14 +200,15 @@ real-number model, which is not built yet.
        the model does not represent (TRACK falling before the output has
        settled). An OTA slip is kept as a recorded run.
      - The fault ``track_from_p2_delay`` gates TRACK with the P2 delay chain
-       and fails ``model_gain_x16`` (+558 % at tt in a run of the patched
-       copy). The OTA slip ``tests/faults/ota_cascode_on_vbn.patch`` was run
-       on a copy with ``signoff sim signoff/segrid.toml model``: the
-       transistors' x16 gain fell to 15.258 and the model's to 15.236
-       (-0.139 % at tt, -0.166 % at ss_hot), and the model's x16 THD moved
-       from -88.8 dBc to -75.0 dBc. Its first run missed by -0.310 % until
-       the model's OTA runs took the common mode of the transistor run (design
-       notes, real-number model).
+       and fails ``model_gain_x16`` (+558 % at tt in a run of the patched copy;
+       in ``signoff run signoff/segrid.toml`` its four figures ran from 407 %
+       to 733 %, worst at ff_cold). The OTA slip
+       ``tests/faults/ota_cascode_on_vbn.patch`` was run on a copy with
+       ``signoff sim signoff/segrid.toml model``: the transistors' x16 gain
+       fell to 15.258 and the model's to 15.236 (-0.139 % at tt, -0.166 % at
+       ss_hot), and the model's x16 THD moved from -88.8 dBc to -75.0 dBc. Its
+       first run missed by -0.310 % until the model's OTA runs took the common
+       mode of the transistor run (design notes, real-number model).
    * - 15
      - Budgets of 30 and 35 degrees of non-dominant lag and 74 dB of OTA gain
        sit exactly at the phase-margin limits and just past the 0.4% finite

@@ -14,7 +14,9 @@ template in a dispersed common-centroid pattern, and the routing capacitance of
 every logical capacitor is estimated from the same template. The array is drawn
 from that template, its Magic extraction agrees with the estimate on every
 summing-node coupling, and every transistor testbench simulates the extracted
-array.
+array. A real-number model of the sampled stage takes its parameters from the
+same netlists and matches the transistors' x16 gain within 0.11 % at every
+corner. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -245,18 +247,20 @@ committed. Its picture, `doc/segrid_array.png`, is committed.
 
 ## 5 Continuous integration
 
-`.ci/run` builds the array netlist and the GDS, runs the 200 pytest cases,
-prints the rule margins of the drawn array and its comparison with the
-estimate, and then runs `signoff run` on `signoff/segrid.toml` and
-`signoff/segrid_array.toml`. On a clean clone with an empty HOME it took
-6 min 39 s of wall time with `JOBS=8` on the 8-core machine (`signoff run
-signoff/segrid.toml` spent 330 s on the rows and 29 s on the planted fault).
-It ended with SIGNOFF OPEN for `signoff/segrid.toml`, where every row is met
-but the model's, which is not built, SIGNOFF PASS for
-`signoff/segrid_array.toml`, and exit status 0. The lock check passed on both
-locked limits files. The run with `JOBS=2` was not repeated after the array
-was drawn; before, it took 19 min 20 s against 5 min 51 s with `JOBS=8`.
+`.ci/run` builds the array netlist and the GDS, runs the model's Icarus
+testbench and the 277 pytest cases, prints the rule margins of the drawn array
+and its comparison with the estimate, and then runs `signoff run` on
+`signoff/segrid.toml` and `signoff/segrid_array.toml`. On a clean clone with
+an empty HOME it took 12 min 10 s of wall time with `JOBS=8` on the 8-core
+machine (`signoff run signoff/segrid.toml` spent 527 s on the rows and 119 s
+on the two planted faults). It ended with SIGNOFF PASS for both
+configurations and exit status 0, and the lock check passed on both locked
+limits files. A run with `JOBS=2` on a clean clone was started twice on
+2026-12-25 and was cut off both times by a restart of the machine while
+`signoff run` was in the rows, so no time with `JOBS=2` is given for this
+version; before the array was drawn it took 19 min 20 s against 5 min 51 s
+with `JOBS=8`.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
-prints. It holds the real-number model with its row, its command bench and its
-planted fault, and the datasheet.
+prints. It is empty: every row of the specification is met at every corner,
+and the model, its bench, its fault and the datasheet are built.
