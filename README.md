@@ -255,8 +255,8 @@ an empty HOME it took 12 min 10 s of wall time with `JOBS=8` on the 8-core
 machine (`signoff run signoff/segrid.toml` spent 527 s on the rows and 119 s
 on the two planted faults). It ended with SIGNOFF PASS for both
 configurations and exit status 0, and the lock check passed on both locked
-limits files. A run with `JOBS=2` on a clean clone was started twice on
-2026-12-25 and was cut off both times by a restart of the machine while
+limits files. A run with `JOBS=2` on a clean clone was started three times on
+2026-12-25 and was cut off each time by a restart of the machine while
 `signoff run` was in the rows, so no time with `JOBS=2` is given for this
 version; before the array was drawn it took 19 min 20 s against 5 min 51 s
 with `JOBS=8`.
