@@ -31,13 +31,15 @@ vp2    p2     0 dc {vdd}
 vp2b   p2b    0 dc 0
 vx4    x4     0 dc {vdd*range_x4}
 vx4b   x4b    0 dc {vdd*(1-range_x4)}
+vdirect direct 0 dc {vdd}
+vcross  cross  0 dc 0
 vtrack track  0 dc {vdd}
 vtrackb trackb 0 dc 0
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm segrid_bias
 xarray vdd 0 inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
-+      segrid_array
++      direct cross segrid_array
 xota   vdd 0 sn sp ota_p ota_n cmfb vbp vbpc vbn vbnc segrid_ota
 xcmfb  vdd 0 outp outn cmfb vocm vbcm p1 p1b p2 p2b segrid_cmfb
 .include benches/adc_load.inc

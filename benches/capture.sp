@@ -47,10 +47,13 @@ vgain  gain_src 0 pwl(
 * ---------------------------------------------------------------- block
 * The array's switch gates load the phases in the product; here only the
 * block's own wire loads do, which leaves the capture flip-flop unchanged.
-xclk   vdd 0 clk gain p1 p1b p1d p1db p2 p2b x4 x4b track trackb segrid_clkgen
+xclk   vdd 0 clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross track trackb
++      segrid_clkgen
 
 .ic v(xclk.xcapture.master)={vdd} v(xclk.xcapture.slave)=0
 .ic v(xclk.xrange.master)={vdd} v(xclk.xrange.slave)=0
+.ic v(xclk.xcapchop.master)=0 v(xclk.xcapchop.slave)={vdd}
+.ic v(xclk.xchop.master)=0 v(xclk.xchop.slave)={vdd}
 
 * Guesses for the clock generator in phase 1 at x16, as in initial_state.inc:
 * with its delay chains the operating point finds no solution from no guess.
@@ -67,6 +70,12 @@ xclk   vdd 0 clk gain p1 p1b p1d p1db p2 p2b x4 x4b track trackb segrid_clkgen
 .nodeset v(xclk.x4_late)={vdd}
 .nodeset v(xclk.x4b_d1)={vdd} v(xclk.x4b_d2)=0 v(xclk.x4b_d3)={vdd}
 .nodeset v(xclk.x4b_late)=0
+.nodeset v(direct)={vdd} v(cross)=0
+.nodeset v(xclk.direct_nand)=0 v(xclk.cross_nand)={vdd}
+.nodeset v(xclk.direct_d1)={vdd} v(xclk.direct_d2)=0 v(xclk.direct_d3)={vdd}
+.nodeset v(xclk.direct_late)=0
+.nodeset v(xclk.cross_d1)=0 v(xclk.cross_d2)={vdd} v(xclk.cross_d3)=0
+.nodeset v(xclk.cross_late)={vdd}
 
 .csparam vhalf = {vdd/2}
 .tran 0.5n 32.6u 0 0.5n

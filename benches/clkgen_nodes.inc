@@ -8,6 +8,7 @@
 set clkgen_nodes = (
 + clk
 + gain
++ chop
 + xdut.p1
 + xdut.p1b
 + xdut.p1d
@@ -16,6 +17,8 @@ set clkgen_nodes = (
 + xdut.p2b
 + xdut.x4
 + xdut.x4b
++ xdut.direct
++ xdut.cross
 + track
 + trackb
 + xdut.xclk.clkb
@@ -64,6 +67,22 @@ set clkgen_nodes = (
 + xdut.xclk.x4b_d1
 + xdut.xclk.x4b_d2
 + xdut.xclk.x4b_d3
++ xdut.xclk.chop_held
++ xdut.xclk.chop_held_b
++ xdut.xclk.swap
++ xdut.xclk.swap_b
++ xdut.xclk.direct_nand
++ xdut.xclk.cross_late
++ xdut.xclk.direct_stack
++ xdut.xclk.cross_nand
++ xdut.xclk.direct_late
++ xdut.xclk.cross_stack
++ xdut.xclk.direct_d1
++ xdut.xclk.direct_d2
++ xdut.xclk.direct_d3
++ xdut.xclk.cross_d1
++ xdut.xclk.cross_d2
++ xdut.xclk.cross_d3
 + xdut.xclk.xcapture.master
 + xdut.xclk.xcapture.master_out
 + xdut.xclk.xcapture.master_fb
@@ -72,5 +91,13 @@ set clkgen_nodes = (
 + xdut.xclk.xrange.master_out
 + xdut.xclk.xrange.master_fb
 + xdut.xclk.xrange.slave
++ xdut.xclk.xcapchop.master
++ xdut.xclk.xcapchop.master_out
++ xdut.xclk.xcapchop.master_fb
++ xdut.xclk.xcapchop.slave
++ xdut.xclk.xchop.master
++ xdut.xclk.xchop.master_out
++ xdut.xclk.xchop.master_fb
++ xdut.xclk.xchop.slave
 + )
 .endc

@@ -1,11 +1,12 @@
 * ============================================================================
 * fixture.inc                 segrid sources, loads and device under test
 * ============================================================================
-* The deck defines vdd, vdd_ref, clk_src, gain_src, inp_src and inn_src.
+* The deck defines vdd, vdd_ref, clk_src, gain_src, chop_src, inp_src and inn_src.
 
 * ---------------------------------------------------------------- source impedances
 rclk   clk_src  clk   100
 rgain  gain_src gain  100
+rchop  chop_src chop  100
 rinp   inp_src  inp   50
 rinn   inn_src  inn   50
 
@@ -14,12 +15,13 @@ rinn   inn_src  inn   50
 * driving a bare gate.
 xpclk  clk  0 cparasitic c=200f
 xpgain gain 0 cparasitic c=200f
+xpchop chop 0 cparasitic c=200f
 
 * ---------------------------------------------------------------- reference current
 iref   vdd_ref  iref  10u
 rref   vdd_ref  iref  10meg
 
 * ---------------------------------------------------------------- device under test
-xdut   vdd 0 inp inn outp outn clk gain iref track trackb segrid
+xdut   vdd 0 inp inn outp outn clk gain chop iref track trackb segrid
 
 .include benches/adc_load.inc

@@ -15,6 +15,7 @@ vvref  vdd_ref 0 {vdd}
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 * GAIN falls at the start of phase 1 of period 2, so periods 3 and 4 are x4.
 vgain  gain_src 0 pwl(0 {vdd} 4.01u {vdd} 4.012u 0)
+vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input
 * Periods 1 and 2 at x16, 3 and 4 at x4, each at +-0.8 V of output.

@@ -4,7 +4,8 @@
 * The switched CMFB has no DC path, so its sense node and the refresh plate
 * joined to it in phase 1 start at the bias's VBCM (cmfb_start).  Outputs and
 * the ADC's top plates start at VOCM, its bottom plates at VSS, summing nodes
-* at VICM (vicm_start), and both range flip-flops hold x16.  Plates that a
+* at VICM (vicm_start), both range flip-flops hold x16 and both chop
+* flip-flops hold the direct state.  Plates that a
 * phase-1 switch ties to VBCM, VOCM or an output are left to the operating
 * point, since forcing them pulls the bias.
 
@@ -18,6 +19,8 @@
 .ic v(xdut.cmfb)={cmfb_start} v(xdut.xcmfb.btop)={cmfb_start}
 .ic v(xdut.xclk.xcapture.master)={vdd} v(xdut.xclk.xcapture.slave)=0
 .ic v(xdut.xclk.xrange.master)={vdd} v(xdut.xclk.xrange.slave)=0
+.ic v(xdut.xclk.xcapchop.master)=0 v(xdut.xclk.xcapchop.slave)={vdd}
+.ic v(xdut.xclk.xchop.master)=0 v(xdut.xclk.xchop.slave)={vdd}
 
 * Guesses for the bias nodes, since with some mismatch draws the operating
 * point of the start ran away on the reference node.
@@ -25,10 +28,11 @@
 .nodeset v(xdut.vbp)={vdd-1.1} v(xdut.vbpc)={vdd-1.5} v(xdut.vocm)={vdd/2}
 
 * Guesses for the phases at the start, CLK high, and for every node of the
-* clock generator's delay chains and break-before-make stage at x16, so that
-* the operating point lands in phase 1.  With a clock generator of starved
-* inverters, tried and set aside (design notes, clock generator), the
-* operating point of one mismatch draw failed without them.
+* clock generator's delay chains and break-before-make stages at x16 and in
+* the direct state, so that the operating point lands in phase 1.  With a
+* clock generator of starved inverters, tried and set aside (design notes,
+* clock generator), the operating point of one mismatch draw failed without
+* them.
 .nodeset v(xdut.xclk.clkb)=0 v(xdut.xclk.p1_nor)={vdd} v(xdut.xclk.p2_nor)=0
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0
 .nodeset v(xdut.p2)=0 v(xdut.p2b)={vdd}
@@ -43,6 +47,12 @@
 .nodeset v(xdut.xclk.x4_late)={vdd}
 .nodeset v(xdut.xclk.x4b_d1)={vdd} v(xdut.xclk.x4b_d2)=0 v(xdut.xclk.x4b_d3)={vdd}
 .nodeset v(xdut.xclk.x4b_late)=0
+.nodeset v(xdut.direct)={vdd} v(xdut.cross)=0
+.nodeset v(xdut.xclk.direct_nand)=0 v(xdut.xclk.cross_nand)={vdd}
+.nodeset v(xdut.xclk.direct_d1)={vdd} v(xdut.xclk.direct_d2)=0 v(xdut.xclk.direct_d3)={vdd}
+.nodeset v(xdut.xclk.direct_late)=0
+.nodeset v(xdut.xclk.cross_d1)=0 v(xdut.xclk.cross_d2)={vdd} v(xdut.xclk.cross_d3)=0
+.nodeset v(xdut.xclk.cross_late)={vdd}
 
 * ---------------------------------------------------------------- balance levels
 * A one-step transient from the stated state gives the corner's VBCM and

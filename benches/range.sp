@@ -18,6 +18,7 @@ vvref  vdd_ref 0 {vdd}
 * back to x16 in phase 1 of period 3.
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 vgain  gain_src 0 pwl(0 {vdd} 2.01u {vdd} 2.012u 0 4.01u 0 4.012u {vdd})
+vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input
 .param vcm_in = 0.02

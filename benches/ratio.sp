@@ -26,6 +26,8 @@ vp2    p2    0 dc 0
 vp2b   p2b   0 dc {vdd}
 vx4    x4    0 dc 0
 vx4b   x4b   0 dc {vdd}
+vdirect direct 0 dc {vdd}
+vcross cross  0 dc 0
 
 * ---------------------------------------------------------------- drives
 vinp   inp_src  0    dc 0 ac 0
@@ -40,7 +42,7 @@ vsp    sp    vicm dc 0 ac 0
 vsn    sn    vicm dc 0 ac 0
 
 xarray vdd 0 inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
-+      segrid_array
++      direct cross segrid_array
 
 .control
 set noaskquit

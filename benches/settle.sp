@@ -14,6 +14,7 @@ vvref  vdd_ref 0 {vdd}
 * ---------------------------------------------------------------- clock and range
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 vgain  gain_src 0 dc {vdd}
+vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input
 * 62.5 mV at x16 is a 1 V output step from the reset level, positive in

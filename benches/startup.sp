@@ -18,6 +18,7 @@ vclkin clk_in   0 pulse(0 {vdd} 999n 2n 2n 998n 2u)
 xdrvp  clk_src  clk_in vdd vdd sg13_hv_pmos w=8u l=0.40u
 xdrvn  clk_src  clk_in 0   0   sg13_hv_nmos w=4u l=0.45u
 vgain  gain_src vdd dc 0
+vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input
 * 40 mV at x16, 0.64 V of output.

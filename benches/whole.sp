@@ -20,6 +20,7 @@ vclk   clk_src 0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 * (19.5 us) and falls 50 ns before a rising CLK edge (25.95 us).
 vgain  gain_src 0 pwl(0 {vdd} 10.01u {vdd} 10.012u 0 19.5u 0 19.502u {vdd}
 +                     25.95u {vdd} 25.952u 0)
+vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input
 * One differential level a period, changed in mid phase 2 of the period

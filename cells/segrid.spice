@@ -2,13 +2,14 @@
 * segrid.spice                x4/x16 switched-capacitor PGA, top cell
 * ============================================================================
 
-.subckt segrid vdd vss inp inn outp outn clk gain iref track trackb
+.subckt segrid vdd vss inp inn outp outn clk gain chop iref track trackb
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd vss iref vbp vbpc vbn vbnc vbcm vicm vocm segrid_bias
-xclk   vdd vss clk gain p1 p1b p1d p1db p2 p2b x4 x4b track trackb segrid_clkgen
+xclk   vdd vss clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross track trackb
++      segrid_clkgen
 xarray vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
-+      segrid_array
++      direct cross segrid_array
 
 * The summing node SP takes the samples of INP and closes the loop through
 * the OTA's inverting input, so the OTA sees SN on inp and SP on inn.

@@ -16,14 +16,29 @@ XSSP_P  sp   p1b  vicm vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 XSSN_N  sn   p1   vicm vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 XSSN_P  sn   p1b  vicm vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 
-* ---- input to CS bottom plate, P1D (opens second) ----
+* ---- chop selectors, DIRECT and CROSS ----
+* Each bank's P1D switch takes its own input while DIRECT is high and the
+* other input while CROSS is high.  The lines are static from P1 rising to
+* the ADC's hold, so nothing but P1D and P2 moves near the sample in either
+* state.  In series with the P1D switch, 2 um adds 1 kohm at 0 V and the
+* input network still settles to far below 0.1 % in the phase.
+XSDP_N  inp  direct     selp vss sg13_hv_nmos w=2u l=0.45u ng=1
+XSDP_P  inp  direct_inv selp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSXP_N  inn  cross      selp vss sg13_hv_nmos w=2u l=0.45u ng=1
+XSXP_P  inn  cross_inv  selp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSDN_N  inn  direct     seln vss sg13_hv_nmos w=2u l=0.45u ng=1
+XSDN_P  inn  direct_inv seln vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSXN_N  inp  cross      seln vss sg13_hv_nmos w=2u l=0.45u ng=1
+XSXN_P  inp  cross_inv  seln vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+
+* ---- selected input to CS bottom plate, P1D (opens second) ----
 * 2 um gives 1 kohm at 0 V, so the input network settles to far below 0.1 %
 * in the phase; its charge lands after the summing node is open and only
 * moves the common mode of the bottom plates.
-XSIP_N  inp  p1d  csp_bot vss sg13_hv_nmos w=2u l=0.45u ng=1
-XSIP_P  inp  p1db csp_bot vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
-XSIN_N  inn  p1d  csn_bot vss sg13_hv_nmos w=2u l=0.45u ng=1
-XSIN_P  inn  p1db csn_bot vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSIP_N  selp p1d  csp_bot vss sg13_hv_nmos w=2u l=0.45u ng=1
+XSIP_P  selp p1db csp_bot vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSIN_N  seln p1d  csn_bot vss sg13_hv_nmos w=2u l=0.45u ng=1
+XSIN_P  seln p1db csn_bot vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 
 * ---- CS bottom plates P to N, P2 (shared) ----
 * 4 um gives 0.5 kohm in series with CS/2, a pole near 600 MHz, far above
@@ -72,3 +87,9 @@ XIX4_N  x4_inv  x4  vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 XIX4_P  x4_inv  x4  vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
 XIX4B_N x4b_inv x4b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 XIX4B_P x4b_inv x4b vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
+
+* ---- PMOS gate drives for DIRECT and CROSS ----
+XIDI_N  direct_inv direct vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XIDI_P  direct_inv direct vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
+XICR_N  cross_inv  cross  vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XICR_P  cross_inv  cross  vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1

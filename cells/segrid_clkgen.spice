@@ -1,5 +1,5 @@
 * ============================================================================
-* segrid_clkgen.spice         non-overlapping clocks, range flip-flops, ADC track
+* segrid_clkgen.spice         non-overlapping clocks, range and chop flip-flops
 * ============================================================================
 
 * ---------------------------------------------------------------- flip-flop
@@ -29,7 +29,8 @@ xshold_p  qb          ck          slave       vdd  sg13_hv_pmos  w=0.6u  l=0.40u
 .ends segrid_clkgen_flop
 
 * ---------------------------------------------------------------- clock generator
-.subckt segrid_clkgen vdd vss clk gain p1 p1b p1d p1db p2 p2b x4 x4b track trackb
+.subckt segrid_clkgen vdd vss clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross
++                     track trackb
 
 * ---------------------------------------------------------------- clock input
 xclkb_n   clkb        clk         vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast, drives nor and flip-flop gates
@@ -184,6 +185,52 @@ xx4_p     x4          x4_nand     vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u
 xx4b_n    x4b         x4b_nand    vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
 xx4b_p    x4b         x4b_nand    vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ 0.1 pF, settles well inside phase 1
 
+* ---------------------------------------------------------------- chop flip-flops
+* CHOP is taken like GAIN and moves the selectors at rising P1 with the
+* range, so a chop level applies to the same sample as a GAIN level taken at
+* the same edge.
+xcapchop  vdd  vss  chop       clkb  clk   chop_held  chop_held_b  segrid_clkgen_flop
+xchop     vdd  vss  chop_held  p1    p1b   swap       swap_b       segrid_clkgen_flop
+
+* ---------------------------------------------------------------- chop break-before-make
+* As for the range, each selector line waits for the other's nand through a
+* delay chain.  The chain is slower than the range's, because the gap must
+* also cover the array's inverters that drive the selectors' PMOS gates.
+xdrnd_na  direct_nand cross_late  direct_stack vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, on top: it turns off last
+xdrnd_nb  direct_stack swap_b     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
+xdrnd_pa  direct_nand swap_b      vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other half first
+xdrnd_pb  direct_nand cross_late  vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other half first
+xcrnd_na  cross_nand  direct_late cross_stack vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, on top: it turns off last
+xcrnd_nb  cross_stack swap        vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
+xcrnd_pa  cross_nand  swap        vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other half first
+xcrnd_pb  cross_nand  direct_late vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other half first
+xdrd1_n   direct_d1   direct_nand vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xdrd1_p   direct_d1   direct_nand vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xdrd1_c   direct_d1   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xdrd2_n   direct_d2   direct_d1   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xdrd2_p   direct_d2   direct_d1   vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xdrd2_c   direct_d2   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xdrd3_n   direct_d3   direct_d2   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xdrd3_p   direct_d3   direct_d2   vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xdrd3_c   direct_d3   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xdrdr_n   direct_late direct_d3   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xdrdr_p   direct_late direct_d3   vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
+xcrd1_n   cross_d1    cross_nand  vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcrd1_p   cross_d1    cross_nand  vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcrd1_c   cross_d1    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xcrd2_n   cross_d2    cross_d1    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcrd2_p   cross_d2    cross_d1    vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcrd2_c   cross_d2    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xcrd3_n   cross_d3    cross_d2    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcrd3_p   cross_d3    cross_d2    vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcrd3_c   cross_d3    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xcrdr_n   cross_late  cross_d3    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xcrdr_p   cross_late  cross_d3    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
+xdirect_n direct      direct_nand vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ two selector gates and an inverter
+xdirect_p direct      direct_nand vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ two selector gates and an inverter
+xcross_n  cross       cross_nand  vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ two selector gates and an inverter
+xcross_p  cross       cross_nand  vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ two selector gates and an inverter
+
 * ---------------------------------------------------------------- wire loads
 xw_p1     p1          vss         cparasitic    c=50f
 xw_p1b    p1b         vss         cparasitic    c=50f
@@ -193,6 +240,8 @@ xw_p2     p2          vss         cparasitic    c=50f
 xw_p2b    p2b         vss         cparasitic    c=50f
 xw_x4     x4          vss         cparasitic    c=50f
 xw_x4b    x4b         vss         cparasitic    c=50f
+xw_direct direct      vss         cparasitic    c=50f
+xw_cross  cross       vss         cparasitic    c=50f
 xw_track  track       vss         cparasitic    c=50f
 xw_trackb trackb      vss         cparasitic    c=50f
 

@@ -20,7 +20,7 @@ from layout import assignment as placement   # noqa: E402
 from layout import estimator, routing, template as templates   # noqa: E402
 
 PORTS = ("vdd", "vss", "inp", "inn", "sp", "sn", "outp", "outn", "vicm", "vocm",
-         "p1", "p1b", "p1d", "p1db", "p2", "p2b", "x4", "x4b")
+         "p1", "p1b", "p1d", "p1db", "p2", "p2b", "x4", "x4b", "direct", "cross")
 DEFAULT_TEMPLATE = ROOT / "layout" / "array_template.toml"
 DEFAULT_SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
 DEFAULT_OUTPUT = ROOT / "cells" / "segrid_array.spice"

@@ -11,7 +11,7 @@ from layout import make_array_netlist as generator
 
 NETLIST = ROOT / "cells" / "segrid_array.spice"
 SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
-PORTS = "vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b"
+PORTS = "vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b direct cross"
 
 
 @pytest.fixture(scope="module")
