@@ -21,12 +21,11 @@ if str(ROOT) not in sys.path:
 
 from layout import routing, technology, template as templates   # noqa: E402
 from layout.geometry import Layout, Shape            # noqa: E402
+from layout.make_array_netlist import PORTS          # noqa: E402
 
 TEMPLATE = ROOT / "layout" / "array_template.toml"
 SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
 OUTPUT = ROOT / "build" / "gds" / "segrid_array.gds"
-PORTS = ("vdd", "vss", "inp", "inn", "sp", "sn", "outp", "outn", "vicm", "vocm",
-         "p1", "p1b", "p1d", "p1db", "p2", "p2b", "x4", "x4b")
 GRID = 0.005
 
 # ---------------------------------------------------------------- layers
@@ -56,16 +55,26 @@ CUT = {
 # Columns from left to right. Each column holds one NMOS and the PMOS to its
 # right, a row higher in the shared NWell. The bottom-plate switches carry
 # the outputs and CFB bottom plates, so they sit well left of the summing-node
-# switches, with the gate inverters and the link drops between the two.
-BOTTOM_COLUMNS = (("XSXBN_N", "XSXBN_P"), ("XSPBN_N", "XSPBN_P"), ("XSIN_N", "XSIN_P"),
+# switches, with the gate inverters and the link drops between the two. The
+# chop selectors and their inverters take the far left end, so that their
+# lines keep the same halo from the summing nodes as the outputs.
+BOTTOM_COLUMNS = (("XIDI_N", "XIDI_P"), ("XICR_N", "XICR_P"),
+                  ("XSXN_N", "XSXN_P"), ("XSDN_N", "XSDN_P"),
+                  ("XSDP_N", "XSDP_P"), ("XSXP_N", "XSXP_P"),
+                  ("XSXBN_N", "XSXBN_P"), ("XSPBN_N", "XSPBN_P"), ("XSIN_N", "XSIN_P"),
                   ("XSB_N", "XSB_P"), ("XSIP_N", "XSIP_P"), ("XSPBP_N", "XSPBP_P"),
                   ("XSXBP_N", "XSXBP_P"), ("XSO_N", "XSO_P"))
 INVERTER_COLUMNS = (("XIX4_N", "XIX4_P"), ("XIX4B_N", "XIX4B_P"))
 TOP_COLUMNS = (("XSSP_N", "XSSP_P"), ("XSXTP_N", "XSXTP_P"), ("XSXTN_N", "XSXTN_P"),
                ("XSSN_N", "XSSN_P"), ("XSPTP_N", "XSPTP_P"), ("XSPTN_N", "XSPTN_P"))
 
+# A chop line or a selected input that couples onto a summing node differs
+# between the two chop states, so these nets keep the outputs' halo.
+CHOP_NETS = ("direct", "cross", "direct_inv", "cross_inv", "selp", "seln")
+
 # Vertical Metal2 drops for ports and for nets that are both a drain and a gate
-LEFT_SLOTS = ("outp", "outn", "inp", "inn", "vocm", "p1d", "p1db", "p2", "p2b")
+LEFT_SLOTS = ("outp", "outn", "inp", "inn", "vocm", "p1d", "p1db", "p2", "p2b",
+              "direct", "cross", "direct_inv", "cross_inv")
 MIDDLE_SLOTS = ("vss", "vdd", "x4_inv", "x4b_inv", "x4", "x4b", "p1", "p1b")
 RIGHT_SLOTS = ("vicm",)
 
@@ -609,9 +618,10 @@ def switch_row(plan, devices):
 # ---------------------------------------------------------------- ring and vss
 
 
-def tie_ring(plan, bottom):
+def tie_ring(plan, row):
     """Substrate-tie ring around array and switch row, and its stacks to the Metal5 VSS."""
     x0, _, x1, y1 = plan.footprint
+    x0, x1, bottom = min(x0, row[0]), max(x1, row[2]), row[1]
     left, right = x0 - RING_CLEARANCE - RING_WIDTH, x1 + RING_CLEARANCE + RING_WIDTH
     top = y1 + RING_CLEARANCE + RING_WIDTH
     vss = routing.VSS
@@ -645,7 +655,7 @@ def build(template_path=TEMPLATE, switches_path=SWITCHES):
     devices = read_switches(switches_path)
     rects = plan_vias(plan) + dummy_ties(plan)
     row_rects, placements, row_taps, labels, row_box = switch_row(plan, devices)
-    ring_rects, ring_taps, footprint = tie_ring(plan, row_box[1])
+    ring_rects, ring_taps, footprint = tie_ring(plan, row_box)
     drawing = Drawing(rects + row_rects + ring_rects, placements, row_taps + ring_taps, labels,
                       footprint)
     check_summing_node_rule(plan, drawing)
@@ -668,9 +678,12 @@ def route_shapes(plan, drawing):
 
 
 def check_summing_node_rule(plan, drawing):
+    """The plan's rule on the whole drawing, with the chop lines judged like the outputs."""
     layout = Layout(capacitors=plan.layout.capacitors, sides=plan.layout.sides)
     layout.add(*route_shapes(plan, drawing))
-    found = routing.violations(layout, plan.template.rules)
+    rules = dict(plan.template.rules)
+    rules["forbidden"] = list(rules["forbidden"]) + list(CHOP_NETS)
+    found = routing.violations(layout, rules)
     if found:
         lines = [f"{kind}: {w.net} on {w.layer} at ({w.x0:.2f}, {w.y0:.2f}) and {o.net} on "
                  f"{o.layer} at ({o.x0:.2f}, {o.y0:.2f})" for kind, w, o in found[:8]]

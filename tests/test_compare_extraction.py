@@ -183,6 +183,15 @@ def test_report_of_the_schematic_against_the_real_template(capsys):
     assert row(text, "DUMMY")[3:] == ["37", "37"]
 
 
+def test_ports_without_the_chop_lines_are_reported(tmp_path):
+    text = SMALL.read_text().replace(" x4b direct cross\n", " x4b\n")
+    assert text != SMALL.read_text()
+    older = tmp_path / "extracted_small.spice"
+    older.write_text(text)
+    ports = row(compare.report(compare.compare(older, SMALL_TEMPLATE)), "Ports")
+    assert " ".join(ports[1:]) == "differ from the schematic: missing direct cross, extra none"
+
+
 # ---------------------------------------------------------------- substrate
 
 

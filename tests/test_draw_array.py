@@ -33,9 +33,12 @@ def _inside(cut, shape):
 
 def test_fragment_gives_every_switch_device():
     devices = draw_array.read_switches(SWITCHES)
-    assert len(devices) == 32
+    assert len(devices) == 44
     assert devices["XSXTP_N"] == draw_array.Device("XSXTP_N", "sp", "x4", "cfbp_top", "vss",
                                                    "nmosHV", 4.0, 0.45, 2)
+    assert devices["XSXN_P"] == draw_array.Device("XSXN_P", "inp", "cross_inv", "seln", "vdd",
+                                                  "pmosHV", 0.3, 0.4, 1)
+    assert devices["XIDI_N"].drain == "direct_inv" and devices["XIDI_N"].gate == "direct"
     placed = {name for group in (draw_array.BOTTOM_COLUMNS, draw_array.INVERTER_COLUMNS,
                                  draw_array.TOP_COLUMNS) for column in group for name in column}
     assert placed == set(devices)
@@ -131,6 +134,41 @@ def test_output_wire_beside_a_summing_riser_is_caught(built):
         draw_array.check_summing_node_rule(plan, broken)
 
 
+def test_chop_line_beside_a_summing_riser_is_caught(built):
+    plan, drawing = built
+    riser = max((r for r in drawing.rects if r.layer == "Metal2" and r.net == "sn"),
+                key=lambda r: r.y1 - r.y0)
+    stray = draw_array.Rect("Metal3", "cross_inv", riser.x0 - 2.3, riser.y0, riser.x0 - 2.0,
+                            riser.y1)
+    broken = draw_array.Drawing(drawing.rects + [stray], drawing.placements, drawing.taps,
+                                drawing.labels, drawing.footprint)
+    with pytest.raises(routing.RoutingRuleError, match="cross_inv on Metal3"):
+        draw_array.check_summing_node_rule(plan, broken)
+
+
+def test_chop_lines_keep_the_halo_from_the_summing_nodes(built):
+    plan, drawing = built
+    shapes = draw_array.route_shapes(plan, drawing)
+    summing = [s for s in shapes if s.net in ("sp", "sn") and s.is_route]
+    chop = [s for s in shapes if s.net in draw_array.CHOP_NETS]
+    assert {s.net for s in chop} == set(draw_array.CHOP_NETS)
+    gap = min(max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1)
+              for a in summing for b in chop)
+    assert gap >= plan.template.rules["beside_gap"]
+
+
+# ---------------------------------------------------------------- ports
+
+
 def test_every_port_is_labelled_once(built):
     _, drawing = built
     assert sorted(net for _, net, _, _ in drawing.labels) == sorted(draw_array.PORTS)
+
+
+def test_labels_are_the_ports_of_the_schematic(built):
+    _, drawing = built
+    netlist = (ROOT / "cells" / "segrid_array.spice").read_text().splitlines()
+    subckt = [line.split() for line in netlist if line.lower().startswith(".subckt")]
+    assert len(subckt) == 1
+    assert sorted(net for _, net, _, _ in drawing.labels) == sorted(subckt[0][2:])
+    assert {"direct", "cross"} <= set(subckt[0][2:])
