@@ -8,8 +8,9 @@
 .include benches/initial_state.inc
 
 * The residual is the difference of two nearly equal held values, so the
-* solver's tolerance is taken a hundred times tighter than the sign-off's.
-.option reltol=1e-6
+* solver's tolerance is taken ten times tighter than the sign-off's.  A
+* tenth of it again moved the residual by 0.02 uV.
+.option reltol=1e-5
 
 * ---------------------------------------------------------------- supplies
 vvdd   vdd     0 {vdd}
