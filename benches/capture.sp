@@ -1,8 +1,10 @@
-* segrid GAIN capture testbench: setup and hold window to falling CLK
+* segrid GAIN and CHOP capture testbench: setup and hold window to falling CLK
 * ============================================================================
-* capture.sp                  least GAIN window around falling CLK, clkgen
+* capture.sp                  least GAIN and CHOP windows around falling CLK
 * ============================================================================
-* GAIN is taken at the falling CLK edge.  In period k GAIN sits at one level
+* GAIN and CHOP are taken at the falling CLK edge.  CHOP carries the same
+* pulses as GAIN through its own source resistance and pin load, and is read
+* on CROSS where GAIN is read on X4.  In period k GAIN sits at one level
 * and carries a pulse of the other level from tf - w to tf + w around the
 * falling edge tf = 1 + 2k us, so the pulse is captured only if GAIN meets
 * setup w and hold w.  The pulse is high in even periods and low in odd ones,
@@ -14,8 +16,10 @@
 vvdd   vdd      0 {vdd}
 rclk   clk_src  clk   100
 rgain  gain_src gain  100
+rchop  gain_src chop  100
 xpclk  clk  0 cparasitic c=200f
 xpgain gain 0 cparasitic c=200f
+xpchop chop 0 cparasitic c=200f
 
 * ---------------------------------------------------------------- clock
 * CLK high is phase 1; its falling edge crosses VDD/2 at 1 + 2k us.
@@ -81,9 +85,18 @@ xclk   vdd 0 clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross track trac
 .tran 0.5n 32.6u 0 0.5n
 
 .control
-save v(x4) v(clk) v(gain)
+save v(x4) v(cross) v(clk) v(gain)
 run
+set judge_line = x4
+set judge_odd_high = 1
+set judge_figure = window_ns
 .endc
+.include benches/capture_judge.inc
 
+.control
+set judge_line = cross
+set judge_odd_high = 0
+set judge_figure = chop_window_ns
+.endc
 .include benches/capture_judge.inc
 .end

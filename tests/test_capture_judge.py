@@ -1,5 +1,5 @@
 # ============================================================================
-# test_capture_judge.py       known answers for the GAIN capture window
+# test_capture_judge.py       known answers for the capture windows
 # ============================================================================
 
 import subprocess
@@ -18,7 +18,8 @@ def x4_levels(missed=()):
     return [(k % 2 == 1) != (k in missed) for k in range(16)]
 
 
-def run_judge(tmp_path, levels, node="x4"):
+def run_judge(tmp_path, levels, node="x4", line="x4", odd_high=1, figure="window_ns",
+              settings=True):
     points = ["0 0"]
     for k, high in enumerate(levels):
         start = 2.0 * (k + 1) + 0.01
@@ -32,7 +33,10 @@ def run_judge(tmp_path, levels, node="x4"):
         f"rx4 {node} 0 1k\n"
         f".csparam vhalf = {VDD / 2}\n"
         ".tran 10n 34u\n"
-        ".control\nsave all\nrun\n.endc\n"
+        ".control\nsave all\nrun\n"
+        + (f"set judge_line = {line}\nset judge_odd_high = {odd_high}\n"
+           f"set judge_figure = {figure}\n" if settings else "")
+        + ".endc\n"
         f".include {JUDGE}\n"
         ".end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
@@ -40,8 +44,8 @@ def run_judge(tmp_path, levels, node="x4"):
     return result.stdout + result.stderr
 
 
-def window(output):
-    lines = [line for line in output.splitlines() if line.startswith("window_ns =")]
+def window(output, figure="window_ns"):
+    lines = [line for line in output.splitlines() if line.startswith(figure + " =")]
     assert len(lines) == 1, output
     return float(lines[0].split("=")[1])
 
@@ -79,5 +83,36 @@ def test_inverted_range_output(tmp_path):
 def test_missing_x4_fails(tmp_path):
     output = run_judge(tmp_path, x4_levels(), node="x4_elsewhere")
     assert "Error" in output
+    lines = [line for line in output.splitlines() if line.startswith("window_ns =")]
+    assert not lines or float(lines[0].split("=")[1]) >= 1000
+
+
+# ---------------------------------------------------------------- chop line
+def cross_levels(missed=()):
+    """CROSS read after each pulse: high after even pulses, flipped where missed."""
+    return [(k % 2 == 0) != (k in missed) for k in range(16)]
+
+
+def test_chop_every_pulse_taken(tmp_path):
+    output = run_judge(tmp_path, cross_levels(), node="cross", line="cross", odd_high=0,
+                       figure="chop_window_ns")
+    assert window(output, "chop_window_ns") == 0.25
+
+
+def test_chop_miss_at_two_ns(tmp_path):
+    output = run_judge(tmp_path, cross_levels(missed={5}), node="cross", line="cross",
+                       odd_high=0, figure="chop_window_ns")
+    assert window(output, "chop_window_ns") == 3
+
+
+def test_chop_line_judged_with_the_range_sense(tmp_path):
+    # a chop line read as if a low pulse drove it high misses every pulse
+    output = run_judge(tmp_path, cross_levels(), node="cross", line="cross", odd_high=1,
+                       figure="chop_window_ns")
+    assert window(output, "chop_window_ns") == 1000
+
+
+def test_missing_settings_fail(tmp_path):
+    output = run_judge(tmp_path, x4_levels(), settings=False)
     lines = [line for line in output.splitlines() if line.startswith("window_ns =")]
     assert not lines or float(lines[0].split("=")[1]) >= 1000
