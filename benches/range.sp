@@ -1,6 +1,6 @@
-* segrid range-change testbench: range edges and ADC track window
+* segrid range-change testbench: range and chop edges, ADC track window
 * ============================================================================
-* range.sp                    range edges against P1, x16 to x4 and back
+* range.sp                    range and chop edges against P1, both ways
 * ============================================================================
 
 .include cells/segrid.spice
@@ -18,7 +18,9 @@ vvref  vdd_ref 0 {vdd}
 * back to x16 in phase 1 of period 3.
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 vgain  gain_src 0 pwl(0 {vdd} 2.01u {vdd} 2.012u 0 4.01u 0 4.012u {vdd})
-vchop  chop_src 0 dc 0
+* CHOP rises and falls with GAIN, so the selectors move to the cross state
+* in phase 1 of period 2 and back in phase 1 of period 3.
+vchop  chop_src 0 pwl(0 0 2.01u 0 2.012u {vdd} 4.01u {vdd} 4.012u 0)
 
 * ---------------------------------------------------------------- input
 .param vcm_in = 0.02
@@ -31,10 +33,13 @@ vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 +   5.5u {vcm_in-d2/2} 5.52u {vcm_in-d3/2})
 
 .csparam vhalf = {vdd/2}
+.csparam vlow = {vdd/10}
+.csparam vhigh = {0.9*vdd}
 .tran 0.5n 8.05u 0 2n
 
 .control
 save v(vdd) v(clk) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.x4) v(xdut.x4b) v(track)
+save v(xdut.direct) v(xdut.cross) v(xdut.xarray.direct_inv) v(xdut.xarray.cross_inv)
 foreach node $clkgen_nodes
   save v($node)
 end
@@ -66,6 +71,60 @@ while k < 4
   let k = k + 1
 end
 echo "edge_margin_ns = $&margin_worst"
+
+* ---------------------------------------------------------------- chop edges
+* The selector lines, with the PMOS gates that the array's inverters drive,
+* must move only while P1 is high.  The half that turns off must have
+* stopped conducting before the other starts: an NMOS gate conducts above a
+* tenth of VDD and a PMOS gate below nine tenths, which holds for any input
+* within 0.3 V of VSS.  Each measure is cleared first, so a missed edge
+* fails the figure rather than repeating the last one.
+let chop_margin_worst = 1e3
+let chop_gap_worst = 1e3
+let k = 2
+while k < 4
+  if k = 2
+    set outgoing = direct
+    set outgoing_inv = direct_inv
+    set incoming = cross
+    set incoming_inv = cross_inv
+  else
+    set outgoing = cross
+    set outgoing_inv = cross_inv
+    set incoming = direct
+    set incoming_inv = direct_inv
+  end
+  let t_from = 2e-6*k - 200e-9
+  let t_to = 2e-6*k + 1.2e-6
+  unlet p1_rise p1_fall out_mid in_mid out_inv_mid in_inv_mid
+  unlet out_n_off out_p_off in_n_on in_p_on
+  meas tran p1_rise when v(xdut.p1)=vhalf rise=1 from=$&t_from to=$&t_to
+  meas tran p1_fall when v(xdut.p1)=vhalf fall=1 from=$&t_from to=$&t_to
+  meas tran out_mid when v(xdut.$outgoing)=vhalf fall=1 from=$&t_from to=$&t_to
+  meas tran in_mid when v(xdut.$incoming)=vhalf rise=1 from=$&t_from to=$&t_to
+  meas tran out_inv_mid when v(xdut.xarray.$outgoing_inv)=vhalf rise=1 from=$&t_from to=$&t_to
+  meas tran in_inv_mid when v(xdut.xarray.$incoming_inv)=vhalf fall=1 from=$&t_from to=$&t_to
+  meas tran out_n_off when v(xdut.$outgoing)=vlow fall=1 from=$&t_from to=$&t_to
+  meas tran out_p_off when v(xdut.xarray.$outgoing_inv)=vhigh rise=1 from=$&t_from to=$&t_to
+  meas tran in_n_on when v(xdut.$incoming)=vlow rise=1 from=$&t_from to=$&t_to
+  meas tran in_p_on when v(xdut.xarray.$incoming_inv)=vhigh fall=1 from=$&t_from to=$&t_to
+  let first = min(min(out_mid, in_mid), min(out_inv_mid, in_inv_mid))
+  let last = max(max(out_mid, in_mid), max(out_inv_mid, in_inv_mid))
+  let lead_ns = 1e9*(first - p1_rise)
+  let tail_ns = 1e9*(p1_fall - last)
+  let gap_ns = 1e9*(min(in_n_on, in_p_on) - max(out_n_off, out_p_off))
+  echo "chop change $&k, $outgoing to $incoming: first edge $&lead_ns ns after P1 rises, halves apart for $&gap_ns ns, last edge $&tail_ns ns before P1 falls"
+  let chop_margin = min(lead_ns, tail_ns)
+  if chop_margin < chop_margin_worst
+    let chop_margin_worst = chop_margin
+  end
+  if gap_ns < chop_gap_worst
+    let chop_gap_worst = gap_ns
+  end
+  let k = k + 1
+end
+echo "chop_edge_margin_ns = $&chop_margin_worst"
+echo "chop_gap_ns = $&chop_gap_worst"
 
 * ---------------------------------------------------------------- ADC track window
 * TRACK must rise only after P1 has fallen, so the ADC never meets the shorted
