@@ -10,7 +10,8 @@ input is sqrt(2 k T (CS + CF + Cp)) / CS.  The amplify-phase output noise is
 referred to the input by the netlist's CS/CF (16 units over 1 at x16).
 
 The amplify-phase noise is summed source by source from the spectra that the
-bench writes.  Junction shot noise (PSP's ibd and ibs) is left out and printed
+bench writes, and so are the density at 1 Hz, its white part and the
+flicker corner, all referred to the input.  Junction shot noise (PSP's ibd and ibs) is left out and printed
 apart: it comes from the leakage into the summing nodes and CS bottom plates,
 which are held only by capacitors in a stationary .noise and so integrate it
 as 1/f^2, while the circuit resets those nodes every period.
@@ -31,6 +32,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 JUNCTION_SHOT = ("_ibd", "_ibs")
+FLICKER = "_flicker"
 SPECTRA = "noise_spectra.raw"
 
 
@@ -87,27 +89,68 @@ def integrate_power_law(frequency, density_squared):
     return total
 
 
-def output_noise_parts(names, data):
-    """Integrated output noise in V rms: sources kept, junction shot, and all."""
+def source_powers(names, data):
+    """Frequency and the output power densities of the sources, by kind.
+
+    Each device's own total (a name that others extend) is skipped, so no
+    source is counted twice.  Kinds are flicker, junction shot and white.
+    """
     if names[0] != "frequency" or "onoise_spectrum" not in names:
         raise NoiseInputError("spectra need frequency and onoise_spectrum")
     frequency = data[:, 0]
     sources = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
     totals = {n for n in sources if any(m.startswith(n + "_") for m in sources)}
-    kept = np.zeros(len(frequency))
-    shot = np.zeros(len(frequency))
+    powers = {kind: np.zeros(len(frequency)) for kind in ("flicker", "shot", "white")}
     for index, name in enumerate(names):
         if name not in sources or name in totals:
             continue
-        power = data[:, index] ** 2
         if name.endswith(JUNCTION_SHOT):
-            shot += power
+            kind = "shot"
+        elif name.endswith(FLICKER):
+            kind = "flicker"
         else:
-            kept += power
+            kind = "white"
+        powers[kind] += data[:, index] ** 2
     whole = data[:, names.index("onoise_spectrum")] ** 2
-    if not np.allclose(kept + shot, whole, rtol=0.01, atol=0):
+    if not np.allclose(sum(powers.values()), whole, rtol=0.01, atol=0):
         raise NoiseInputError("the sources do not add up to onoise_spectrum")
-    return tuple(math.sqrt(integrate_power_law(frequency, p)) for p in (kept, shot, whole))
+    return frequency, powers, whole
+
+
+def output_noise_parts(names, data):
+    """Integrated output noise in V rms: sources kept, junction shot, and all."""
+    frequency, powers, whole = source_powers(names, data)
+    kept = powers["flicker"] + powers["white"]
+    return tuple(math.sqrt(integrate_power_law(frequency, p))
+                 for p in (kept, powers["shot"], whole))
+
+
+def low_frequency_parts(names, data):
+    """Input-referred density at 1 Hz and its white part in V/rtHz, and the flicker corner in Hz.
+
+    The corner is the first frequency at which the flicker power falls to
+    the white power, each segment taken as a power law.
+    """
+    frequency, powers, _ = source_powers(names, data)
+    flicker, white = powers["flicker"], powers["white"]
+    if not np.any(flicker > 0):
+        raise NoiseInputError("no flicker source in the spectra")
+    if np.any(white <= 0):
+        raise NoiseInputError("white noise must be positive at every frequency")
+    if not frequency[0] <= 1.0 <= frequency[-1]:
+        raise NoiseInputError("the spectra do not reach 1 Hz")
+    refer = (CF_UNITS_X16 / CS_UNITS) ** 2
+    log_f = np.log(frequency)
+    at_1hz = lambda power: math.sqrt(refer * math.exp(np.interp(0.0, log_f, np.log(power))))
+    above = flicker > white
+    if not above[0]:
+        raise NoiseInputError("flicker noise is below the white floor at the lowest frequency")
+    if above.all():
+        raise NoiseInputError("flicker noise stays above the white floor")
+    k = int(np.argmin(above))
+    ratio = np.log(flicker[k - 1:k + 1] / white[k - 1:k + 1])
+    corner = math.exp(log_f[k - 1] + (log_f[k] - log_f[k - 1]) * ratio[0] / (ratio[0] - ratio[1]))
+    return at_1hz(flicker + white), at_1hz(white), corner
 
 
 def sampled_noise_uv(c_sum_farad, cs_farad, temp_c):
@@ -160,6 +203,7 @@ def main():
     with open(os.path.join(folder, SPECTRA)) as raw:
         names, data = read_ascii_raw(raw.read())
     kept, shot, whole = output_noise_parts(names, data)
+    density, white, corner = low_frequency_parts(names, data)
     amplify, sampled, total = input_noise_parts(
         1e6 * kept, figures["c_sum_ff"], figures["cu_ff"], float(temp))
     print("onoise_kept_uv = %.4g" % (1e6 * kept))
@@ -167,6 +211,9 @@ def main():
     print("onoise_all_uv = %.4g" % (1e6 * whole))
     print("vn_amplify_uv = %.4g" % amplify)
     print("vn_sampled_uv = %.4g" % sampled)
+    print("density_1hz_nv = %.4g" % (1e9 * density))
+    print("white_floor_nv = %.4g" % (1e9 * white))
+    print("flicker_corner_hz = %.4g" % corner)
     print("vn_x16_uv = %.4g" % total)
 
 

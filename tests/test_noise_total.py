@@ -156,6 +156,54 @@ def test_script_prints_total_from_a_run(tmp_path):
     kept_uv = 1e6 * math.sqrt(THERMAL * 999 + FLICKER * math.log(1000))
     total = float(result.stdout.split("vn_x16_uv = ")[1].split()[0])
     assert total == pytest.approx(math.hypot(kept_uv / 16, 113.93), abs=0.1)
+    corner = float(result.stdout.split("flicker_corner_hz = ")[1].split()[0])
+    assert corner == pytest.approx(225, rel=1e-3)
+
+
+# ---------------------------------------------------------------- low frequencies
+# Flicker meets the thermal floor at 9e-12 / 4e-14 = 225 Hz.  At 1 Hz the
+# output density is sqrt(9e-12 + 4e-14), 187.9 nV/rtHz at the input, and the
+# floor is 200 nV/rtHz at the output, 12.5 nV/rtHz at the input.
+def test_low_frequency_parts_have_known_values():
+    names, data = noise_total.read_ascii_raw(spectra_text(known_columns()))
+    density, white, corner = noise_total.low_frequency_parts(names, data)
+    assert density == pytest.approx(math.sqrt(9e-12 + 4e-14) / 16, rel=1e-6)
+    assert white == pytest.approx(12.5e-9, rel=1e-6)
+    assert corner == pytest.approx(225, rel=1e-3)
+
+
+def test_corner_moves_with_the_flicker_level():
+    columns = known_columns()
+    for index in (0, 2, 4):
+        name, values = columns[index]
+        columns[index] = (name, np.sqrt(values ** 2 + 3 * FLICKER / FREQUENCY))
+    names, data = noise_total.read_ascii_raw(spectra_text(columns))
+    _, _, corner = noise_total.low_frequency_parts(names, data)
+    assert corner == pytest.approx(900, rel=1e-3)
+
+
+def test_spectra_without_flicker_fail():
+    columns = [column for column in known_columns() if not column[0].endswith("_flicker")]
+    thermal = np.sqrt(np.full(len(FREQUENCY), THERMAL))
+    shot = np.sqrt(SHOT / FREQUENCY ** 2)
+    columns[0] = (columns[0][0], np.sqrt(thermal ** 2 + shot ** 2))
+    columns[-1] = ("onoise_spectrum", columns[0][1])
+    names, data = noise_total.read_ascii_raw(spectra_text(columns))
+    with pytest.raises(noise_total.NoiseInputError, match="flicker"):
+        noise_total.low_frequency_parts(names, data)
+
+
+def test_flicker_below_the_floor_fails():
+    columns = known_columns()
+    small = np.sqrt(1e-3 * FLICKER / FREQUENCY)
+    thermal = np.sqrt(np.full(len(FREQUENCY), THERMAL))
+    shot = np.sqrt(SHOT / FREQUENCY ** 2)
+    device = np.sqrt(thermal ** 2 + small ** 2 + shot ** 2)
+    columns[0], columns[2], columns[4] = (columns[0][0], device), (columns[2][0], small), \
+        ("onoise_spectrum", device)
+    names, data = noise_total.read_ascii_raw(spectra_text(columns))
+    with pytest.raises(noise_total.NoiseInputError, match="below the white floor"):
+        noise_total.low_frequency_parts(names, data)
 
 
 def test_script_fails_without_spectra(tmp_path):
