@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test gds plot compare rules whole bench signoff crossings model model-test model-records curves bias-table clean FORCE
+.PHONY: all netlist test gds plot compare rules whole bench signoff crossings chop-midpair model model-test model-records curves bias-table clean FORCE
 
 all: netlist
 
@@ -100,6 +100,18 @@ build/crossings/%.log: FORCE
 crossings: netlist gds
 	status=0; $(MAKE) -k -j 3 $(CROSSING_LOGS) || status=1; \
 	grep -h "^row" $(CROSSING_LOGS); exit $$status
+
+# ---------------------------------------------------------------- chop records
+# The offset bench with the range changed inside its pair, 30 mismatch draws
+# at tt, outside CI.  Each draw's residual is the difference of the two
+# ranges' offsets, which the channel avoids by changing GAIN between pairs.
+CHOP_RECORDS := build/chop-records
+
+chop-midpair: netlist gds
+	mkdir -p build
+	status=0; signoff sim $(CONFIG) offset --corner tt --at midpair=1 -j $(JOBS) \
+	    --out $(CHOP_RECORDS)/midpair > $(CHOP_RECORDS)-midpair.log 2>&1 || status=1; \
+	grep "^row\|^offset" $(CHOP_RECORDS)-midpair.log; exit $$status
 
 # ---------------------------------------------------------------- stage model
 # Real-number model of the sampled stage in Icarus Verilog. vvp -N exits 1 on

@@ -19,9 +19,13 @@ vvref  vdd_ref 0 {vdd}
 * ---------------------------------------------------------------- clock, range and chop
 * The chop flip-flops start in the direct state.  CHOP is low at the falling
 * CLK edge of period 0 and high at that of period 1, so period 1 samples in
-* the direct state and period 2 in the cross state.
+* the direct state and period 2 in the cross state.  Both are x16, unless
+* midpair is set, which moves period 2 to x4 and so changes the range
+* inside the pair (a recorded run, outside the sign-off).
+.param midpair = 0
+.csparam gain_second = {16 - 12*midpair}
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
-vgain  gain_src 0 dc {vdd}
+vgain  gain_src 0 pwl(0 {vdd} 2.01u {vdd} 2.012u {vdd*(1 - midpair)})
 vchop  chop_src 0 pwl(0 0 2.01u 0 2.012u {vdd})
 
 * ---------------------------------------------------------------- input
@@ -40,8 +44,9 @@ save v(adcp) v(adcn) v(adcp_bot) v(adcn_bot) v(xdut.direct) v(xdut.cross)
 * Period k is held 40 ns after the rising CLK edge at 2k+2 us.  The held
 * charge is read as one differential vector, because a measure keeps seven
 * digits and those of each plate alone would leave 1 uV steps.  The pair is
-* demodulated as (direct - cross)/2 and referred to the input by 16.  Each
-* trial runs in a plot of its own, so its result is carried as a variable.
+* demodulated as (direct - cross)/2, each sample referred to the input by
+* its own gain.  Each trial runs in a plot of its own, so its result is
+* carried as a variable.
 let trial = 0
 while trial < 2
   if trial = 1
@@ -55,8 +60,8 @@ while trial < 2
   meas tran cross_on find v(xdut.cross) at=5.5u
   meas tran held_direct find held at=4.04u
   meas tran held_cross find held at=6.04u
-  let result = 1e6*(held_direct - held_cross)/32
-  let plain = 1e3*(held_direct + held_cross)/32
+  let result = 1e6*(held_direct/16 - held_cross/gain_second)/2
+  let plain = 1e3*(held_direct/16 + held_cross/gain_second)/2
   echo "trial $trial_text: selectors $&direct_on $&cross_on V, held direct $&held_direct V, cross $&held_cross V"
   if $trial_text = 0
     set residual_text = "$&result"
