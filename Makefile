@@ -86,15 +86,17 @@ signoff: netlist gds
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the crossings of the specification's ranges,
-# outside CI.  Each bench runs its corners in turn in its own run folder.
+# outside CI.  Each bench runs its corners in turn in its own run folder, three
+# benches at once, each signoff sim on CROSSING_JOBS cores.
 CROSSING_BENCHES := loop_x4 loop_x16 startup range capture gain
-CROSSING_CORNERS := ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_CORNERS := ff_hot_low ss_hot_bcs ff_cold_wcs ff_hot_high
+CROSSING_JOBS    ?= $(JOBS)
 CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log)
 
 build/crossings/%.log: FORCE
 	mkdir -p build/crossings
 	status=0; for corner in $(CROSSING_CORNERS); do \
-	    signoff sim sweeps/crossings.toml $* --corner $$corner || status=1; \
+	    signoff sim sweeps/crossings.toml $* --corner $$corner -j $(CROSSING_JOBS) || status=1; \
 	done > $@ 2>&1; exit $$status
 
 crossings: netlist gds
