@@ -71,12 +71,19 @@ ltcm   cmfb cmfb_tie {l_tie}
 * fixed tie at VBCM for comparison.
 vservo servo_on 0 dc 1
 bservo cmfb_tie 0 v = min(max(v(vbcm) + v(servo_on)*1000*((v(outp) + v(outn))/2 - v(vocm) - {cm_offset}), 0), {vdd})
-* The ADC plates float only in phase 1, when their switch is open, so they take
-* a 1 TOhm resistor: an inductor would pin the outputs to VOCM in phase 2.
-rtap   adcp vocm     1e12 noisy=0
-rtan   adcn vocm     1e12 noisy=0
-rtbp   adcp_bot 0    1e12 noisy=0
-rtbn   adcn_bot 0    1e12 noisy=0
+* The ADC top plates float only in phase 1, when their switch is open.  Each
+* is tied to VOCM through 1e12 H in series with rtap or rtan, which phase 1
+* sets to 1 Ohm and phase 2 leaves at 1 TOhm, since a tie that is exact at DC
+* would pin the outputs to VOCM in phase 2.  With 1 TOhm alone the leakage of
+* the off switches at ff and 85 C held the plates 0.57 V above VOCM, and the
+* phase-1 operating point on these nearly floating nodes failed from most
+* starts.
+ltap   adcp     adcp_tie {l_tie}
+ltan   adcn     adcn_tie {l_tie}
+rtap   adcp_tie vocm     1e12 noisy=0
+rtan   adcn_tie vocm     1e12 noisy=0
+rtbp   adcp_bot 0        1e12 noisy=0
+rtbn   adcn_bot 0        1e12 noisy=0
 
 * ---------------------------------------------------------------- noise input
 * .noise wants an input source.  Nothing is referred to it.

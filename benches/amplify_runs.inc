@@ -34,6 +34,10 @@ let pm_dm = 0
 let loop_dc_db = 0
 let loop_crossover_mhz = 0
 let margin_worst = 10
+
+* ngspice goes on after a failed analysis and leaves the last good vectors in
+* place, so each analysis below is followed by a test of sim_status (1 after a
+* failure) that stops the run with an error.
 let phase = 2
 while phase > 0
 
@@ -47,6 +51,8 @@ while phase > 0
     alter vp2b    dc = $&vdd_v
     alter vtrack  dc = 0
     alter vtrackb dc = $&vdd_v
+    alter rtap    = 1
+    alter rtan    = 1
   end
 
   * ------------------------------------------------------------ fixed tie
@@ -56,6 +62,10 @@ while phase > 0
   if phase = 2
     alter vservo dc = 0
     op
+    if $sim_status <> 0
+      echo "Error: phase 2 operating point with the fixed tie failed"
+      quit 1
+    end
     let cm_fixed_mv = 1000*((v(outp) + v(outn))/2 - v(vocm))
     echo "phase 2 fixed tie at VBCM: output common mode error $&cm_fixed_mv mV"
   end
@@ -63,6 +73,10 @@ while phase > 0
   * ------------------------------------------------------------ CMFB level search
   alter vservo dc = 1
   op
+  if $sim_status <> 0
+    echo "Error: phase $&phase operating point with the searched tie failed"
+    quit 1
+  end
   let level = v(cmfb_tie)
   let cm_mv = 1000*((v(outp) + v(outn))/2 - v(vocm))
   let bottom_plate = v(xarray.csp_bot)
@@ -93,6 +107,10 @@ while phase > 0
   * every source for benches/noise_total.py.
   if phase = 2
     noise v(outp,outn) vnoise dec 10 1 1g 1
+    if $sim_status <> 0
+      echo "Error: phase 2 noise analysis failed"
+      quit 1
+    end
     let onoise_uv = 1e6*onoise_total
     if write_spectra = 1
       setplot previous
@@ -103,6 +121,10 @@ while phase > 0
     alter ltsn = 1e15
     alter ltcm = 1e15
     noise v(outp,outn) vnoise dec 10 1 1g
+    if $sim_status <> 0
+      echo "Error: phase 2 noise analysis with 1e15 H ties failed"
+      quit 1
+    end
     let onoise_big_tie_uv = 1e6*onoise_total
     alter ltsp = $&l_tie_v
     alter ltsn = $&l_tie_v
@@ -119,6 +141,10 @@ while phase > 0
     alter isn acphase = 180
     alter vcu acmag = 1
     ac lin 1 100k 100k
+    if $sim_status <> 0
+      echo "Error: phase 1 summing-node load analysis failed"
+      quit 1
+    end
     let c_sum_ff = 1e15*imag(1/v(sp))/(2*pi*100e3)
     let cu_ff = 1e15*abs(imag(i(vcu)))/(2*pi*100e3)
     alter isp acmag = 0
@@ -148,6 +174,10 @@ while phase > 0
     alter izp acmag = 0
     alter izn acmag = 0
     ac dec 20 100 10g
+    if $sim_status <> 0
+      echo "Error: phase $&phase loop analysis with voltage injection failed"
+      quit 1
+    end
     if mode = 0
       let t_voltage = -(v(ota_p) - v(ota_n))/(v(outp) - v(outn))
     else
@@ -160,6 +190,10 @@ while phase > 0
     alter izp acmag = 1
     alter izn acmag = 1
     ac dec 20 100 10g
+    if $sim_status <> 0
+      echo "Error: phase $&phase loop analysis with current injection failed"
+      quit 1
+    end
     if mode = 0
       let i_loop = (i(vzp) - i(vzn))/2
     else
