@@ -39,10 +39,17 @@ vholdn holdn   vocm  dc {cm_offset}
 .control
 save v(outp) v(outn) v(vid) v(cmfb) v(vocm) i(vholdp) i(vholdn)
 
+* ngspice goes on after a failed analysis with the last good vectors, so
+* each analysis is followed by a test of sim_status that stops the run.
+
 * ---------------------------------------------------------------- input error against output
 * 4 mV steps over +-1.6 V of differential output, beyond the 2 V peak-to-peak
 * full scale.
 dc vtarget -1.6 1.6 4m
+if $sim_status <> 0
+  echo "Error: input error sweep failed"
+  quit 1
+end
 let vod = v(outp) - v(outn)
 let cm_err_mv = abs(1000*((v(outp) + v(outn))/2 - v(vocm) - cm_offset_v))
 let cm_worst_mv = vecmax(cm_err_mv)
@@ -51,6 +58,10 @@ wrdata ota_error.txt vod v(vid)
 
 * ---------------------------------------------------------------- output current
 op
+if $sim_status <> 0
+  echo "Error: operating point at zero output failed"
+  quit 1
+end
 let level = v(cmfb)
 set cmfb_level = "$&level"
 alter vcmfb_fixed dc = $cmfb_level
@@ -58,6 +69,10 @@ alter vpart dc = 1
 alter rholdp = 1e-3
 alter rholdn = 1e-3
 dc vsweep -0.6 0.6 1m
+if $sim_status <> 0
+  echo "Error: output current sweep failed"
+  quit 1
+end
 let iod = (i(vholdp) - i(vholdn))/2
 wrdata ota_current.txt v(vid) iod
 

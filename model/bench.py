@@ -91,10 +91,11 @@ def run_ngspice(folder, name, deck, figures):
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text()
     if status != 0:
-        raise BenchError("ngspice stopped on %s with status %d" % (name, status))
-    for line in text.splitlines():
-        if line.lstrip().lower().startswith(("error", "fatal")):
-            raise BenchError("ngspice reported on %s: %s" % (name, line.strip()))
+        raise BenchError("ngspice stopped on %s with status %d: %s"
+                         % (name, status, measure.run_failure(text) or "no error line"))
+    failure = measure.run_failure(text)
+    if failure:
+        raise BenchError("ngspice reported on %s: %s" % (name, failure))
     try:
         return text, measure.read_figures(text, figures)
     except measure.MeasureError as error:

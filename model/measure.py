@@ -13,6 +13,17 @@ SAMPLE = re.compile(r"^sample (\d+) input (\S+) held (\S+) .* common mode (\S+) 
 
 OTA_ORDER = 5
 
+# ngspice reports a failed analysis on lines like these and may still exit 0.
+FAILED_ANALYSIS = (
+    "simulation(s) aborted",
+    "simulation interrupted",
+    "timestep too small",
+    "could not be simulated",
+    "operating point failed",
+    "dc solution failed",
+    "no simulations run",
+)
+
 
 class MeasureError(ValueError):
     pass
@@ -45,6 +56,16 @@ def read_samples(text):
     if not samples:
         raise MeasureError("no sample lines in the log")
     return samples
+
+
+def run_failure(text):
+    """The first line of an ngspice log that reports an error or a failed
+    analysis, or None for a clean log."""
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(("error", "fatal")) or any(mark in lowered for mark in FAILED_ANALYSIS):
+            return line.strip()
+    return None
 
 
 def read_columns(text, count):
