@@ -87,6 +87,10 @@ xclk   vdd 0 clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross track trac
 .control
 save v(x4) v(cross) v(clk) v(gain)
 run
+if $sim_status <> 0
+  echo "Error: transient failed"
+  quit 1
+end
 set judge_line = x4
 set judge_odd_high = 1
 set judge_figure = window_ns

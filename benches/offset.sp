@@ -55,6 +55,10 @@ while trial < 2
   end
   set trial_text = "$&trial"
   run
+  if $sim_status <> 0
+    echo "Error: transient of trial $trial_text failed"
+    quit 1
+  end
   let held = v(adcp) - v(adcp_bot) - v(adcn) + v(adcn_bot)
   meas tran direct_on find v(xdut.direct) at=3.5u
   meas tran cross_on find v(xdut.cross) at=5.5u

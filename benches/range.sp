@@ -44,6 +44,10 @@ foreach node $clkgen_nodes
   save v($node)
 end
 run
+if $sim_status <> 0
+  echo "Error: transient failed"
+  quit 1
+end
 
 * ---------------------------------------------------------------- range edges
 * Each change must start after P1 has risen and end before P1 falls, while

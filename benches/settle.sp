@@ -32,6 +32,10 @@ vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 .control
 save v(outp) v(outn) v(adcp) v(adcn) v(adcp_bot) v(adcn_bot) v(track)
 run
+if $sim_status <> 0
+  echo "Error: transient failed"
+  quit 1
+end
 
 * ---------------------------------------------------------------- settling
 * Each step is timed from the falling CLK edge that starts the amplify phase

@@ -46,6 +46,10 @@ foreach level 0 $&vdd_level
   alterparam cmfb_start = $level
   reset
   run
+if $sim_status <> 0
+  echo "Error: transient failed"
+  quit 1
+end
   let vod = v(outp) - v(outn)
   let vcm = (v(outp) + v(outn))/2
   let t_start = 3e-6 - 5e-9

@@ -38,6 +38,10 @@ vinn   inn_src  0 dc 0.000
 .control
 save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)
 run
+if $sim_status <> 0
+  echo "Error: transient failed"
+  quit 1
+end
 
 * ---------------------------------------------------------------- first good sample
 * Period k's output is taken at the rising CLK edge at 2k+2 us, where the

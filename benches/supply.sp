@@ -24,6 +24,10 @@ vinn   inn_src  0 dc 0.005
 .control
 save i(vvdd)
 run
+if $sim_status <> 0
+  echo "Error: transient failed"
+  quit 1
+end
 meas tran i_mean avg i(vvdd) from=2u to=6u
 let idd = -1000*i_mean
 echo "idd_ma = $&idd"

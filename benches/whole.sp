@@ -55,6 +55,10 @@ vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 .control
 save v(outp) v(outn) v(adcp) v(adcn) v(adcp_bot) v(adcn_bot) v(inp) v(inn)
 run
+if $sim_status <> 0
+  echo "Error: transient failed"
+  quit 1
+end
 let held_p = v(adcp) - v(adcp_bot)
 let held_n = v(adcn) - v(adcn_bot)
 
