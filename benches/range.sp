@@ -81,8 +81,10 @@ echo "edge_margin_ns = $&margin_worst"
 * must move only while P1 is high.  The half that turns off must have
 * stopped conducting before the other starts: an NMOS gate conducts above a
 * tenth of VDD and a PMOS gate below nine tenths, which holds for any input
-* within 0.3 V of VSS.  Each measure is cleared first, so a missed edge
-* fails the figure rather than repeating the last one.
+* within 0.3 V of VSS.  The edges are looked for from the amplify phase
+* before, so a line that moves there gives a negative margin.  Each measure
+* is cleared first, so a missed edge fails the figure rather than repeating
+* the last one.
 let chop_margin_worst = 1e3
 let chop_gap_worst = 1e3
 let k = 2
@@ -100,18 +102,19 @@ while k < 4
   end
   let t_from = 2e-6*k - 200e-9
   let t_to = 2e-6*k + 1.2e-6
+  let t_early = 2e-6*k - 1.2e-6
   unlet p1_rise p1_fall out_mid in_mid out_inv_mid in_inv_mid
   unlet out_n_off out_p_off in_n_on in_p_on
   meas tran p1_rise when v(xdut.p1)=vhalf rise=1 from=$&t_from to=$&t_to
   meas tran p1_fall when v(xdut.p1)=vhalf fall=1 from=$&t_from to=$&t_to
-  meas tran out_mid when v(xdut.$outgoing)=vhalf fall=1 from=$&t_from to=$&t_to
-  meas tran in_mid when v(xdut.$incoming)=vhalf rise=1 from=$&t_from to=$&t_to
-  meas tran out_inv_mid when v(xdut.xarray.$outgoing_inv)=vhalf rise=1 from=$&t_from to=$&t_to
-  meas tran in_inv_mid when v(xdut.xarray.$incoming_inv)=vhalf fall=1 from=$&t_from to=$&t_to
-  meas tran out_n_off when v(xdut.$outgoing)=vlow fall=1 from=$&t_from to=$&t_to
-  meas tran out_p_off when v(xdut.xarray.$outgoing_inv)=vhigh rise=1 from=$&t_from to=$&t_to
-  meas tran in_n_on when v(xdut.$incoming)=vlow rise=1 from=$&t_from to=$&t_to
-  meas tran in_p_on when v(xdut.xarray.$incoming_inv)=vhigh fall=1 from=$&t_from to=$&t_to
+  meas tran out_mid when v(xdut.$outgoing)=vhalf fall=1 from=$&t_early to=$&t_to
+  meas tran in_mid when v(xdut.$incoming)=vhalf rise=1 from=$&t_early to=$&t_to
+  meas tran out_inv_mid when v(xdut.xarray.$outgoing_inv)=vhalf rise=1 from=$&t_early to=$&t_to
+  meas tran in_inv_mid when v(xdut.xarray.$incoming_inv)=vhalf fall=1 from=$&t_early to=$&t_to
+  meas tran out_n_off when v(xdut.$outgoing)=vlow fall=1 from=$&t_early to=$&t_to
+  meas tran out_p_off when v(xdut.xarray.$outgoing_inv)=vhigh rise=1 from=$&t_early to=$&t_to
+  meas tran in_n_on when v(xdut.$incoming)=vlow rise=1 from=$&t_early to=$&t_to
+  meas tran in_p_on when v(xdut.xarray.$incoming_inv)=vhigh fall=1 from=$&t_early to=$&t_to
   let first = min(min(out_mid, in_mid), min(out_inv_mid, in_inv_mid))
   let last = max(max(out_mid, in_mid), max(out_inv_mid, in_inv_mid))
   let lead_ns = 1e9*(first - p1_rise)
