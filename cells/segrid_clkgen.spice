@@ -206,24 +206,24 @@ xcrnd_pa  cross_nand  swap        vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u
 xcrnd_pb  cross_nand  direct_late vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other half first
 xdrd1_n   direct_d1   direct_nand vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
 xdrd1_p   direct_d1   direct_nand vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xdrd1_c   direct_d1   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xdrd1_c   direct_d1   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, halves 4.0 ns apart at ff_cold
 xdrd2_n   direct_d2   direct_d1   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
 xdrd2_p   direct_d2   direct_d1   vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xdrd2_c   direct_d2   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xdrd2_c   direct_d2   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, halves 4.0 ns apart at ff_cold
 xdrd3_n   direct_d3   direct_d2   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
 xdrd3_p   direct_d3   direct_d2   vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xdrd3_c   direct_d3   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xdrd3_c   direct_d3   vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, halves 4.0 ns apart at ff_cold
 xdrdr_n   direct_late direct_d3   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
 xdrdr_p   direct_late direct_d3   vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 xcrd1_n   cross_d1    cross_nand  vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
 xcrd1_p   cross_d1    cross_nand  vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xcrd1_c   cross_d1    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xcrd1_c   cross_d1    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, halves 4.0 ns apart at ff_cold
 xcrd2_n   cross_d2    cross_d1    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
 xcrd2_p   cross_d2    cross_d1    vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xcrd2_c   cross_d2    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xcrd2_c   cross_d2    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, halves 4.0 ns apart at ff_cold
 xcrd3_n   cross_d3    cross_d2    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
 xcrd3_p   cross_d3    cross_d2    vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xcrd3_c   cross_d3    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, gap above 4 ns at ff_cold
+xcrd3_c   cross_d3    vss                          cap_cmim      w=12u   l=12u         $ 218 fF with 3 stages, halves 4.0 ns apart at ff_cold
 xcrdr_n   cross_late  cross_d3    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
 xcrdr_p   cross_late  cross_d3    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
 xdirect_n direct      direct_nand vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ two selector gates and an inverter
