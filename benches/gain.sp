@@ -1,6 +1,6 @@
-* segrid gain testbench: gain error from two input levels per range
+* segrid gain testbench: gain error and offset from two input levels per range
 * ============================================================================
-* gain.sp                     untrimmed gain error at x16 and x4
+* gain.sp                     untrimmed gain error and offset at x16 and x4
 * ============================================================================
 
 .include cells/segrid.spice
@@ -90,4 +90,6 @@ echo "edge_err_x4_pct = $&edge_x4"
 echo "err_x16_pct = $&err_x16"
 echo "err_x4_pct = $&err_x4"
 .endc
+
+.include benches/gain_offset.inc
 .end
