@@ -9,8 +9,11 @@
 
 * ---------------------------------------------------------------- input pair
 xtail   tail   vbp   vdd    vdd   sg13_hv_pmos w=138.6u  l=3.0u ng=12  $ twelve pmos units, 120 uA
-xinp    foldn  inp   tail   tail  sg13_hv_pmos w=72u     l=0.5u ng=8   $ 0.63 mS, gate area for flicker, 0.14 pF
-xinn    foldp  inn   tail   tail  sg13_hv_pmos w=72u     l=0.5u ng=8   $ 0.63 mS, gate area for flicker, 0.14 pF
+* The pair is 1 um long because the kit draws a 3 nm length mismatch per
+* device whatever its area, which at 0.5 um gave more offset than the
+* threshold mismatch did.
+xinp    foldn  inp   tail   tail  sg13_hv_pmos w=72u     l=1.0u ng=8   $ 0.47 mS, 0.25 pF, length against offset
+xinn    foldp  inn   tail   tail  sg13_hv_pmos w=72u     l=1.0u ng=8   $ 0.47 mS, 0.25 pF, length against offset
 
 * ---------------------------------------------------------------- folding sinks
 * The cmfb devices take a quarter of each fold's 100 uA at the unit's current
