@@ -39,6 +39,15 @@ LABELS = {
     "output_common_mode":   "Output common mode, 30 draws, every judged sample",
     "gain_capture_window":  "GAIN setup and hold to falling CLK",
     "clkgen_excursion":     "Clock generator beyond its rails",
+    "chop_in_phase1":       "Chop selector lines inside phase 1",
+    "chop_break_before_make": "Chop selector halves apart",
+    "chop_capture_window":  "CHOP setup and hold to falling CLK",
+    "function_chopped":     "Sampled output error, CHOP toggling every sample",
+    "offset_residual":      "Chopped residual offset, x16, input-referred",
+    "offset_residual_mismatch": "Chopped residual offset, x16, 30 draws",
+    "offset_known_input":   "20 uV input read back through a chop pair",
+    "offset_x16":           "Plain input-referred offset sigma, x16, 30 draws",
+    "offset_x4":            "Plain input-referred offset sigma, x4, 30 draws",
     "ratio_x16":            "Untrimmed x16 capacitor ratio of the array alone",
 }
 

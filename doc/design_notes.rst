@@ -110,6 +110,42 @@ named, on the schematic netlist.
        at ss_hot), and the supply current at tt rises from 0.273 mA to
        0.284 mA.
 
+   * - At ff, 3.6 V, 85 C with best-case passives (ff_hot_high) the phase-1
+       operating point of the loop benches stopped with "timestep too
+       small, trouble with node inp" from most starts, and in every run of
+       the model bench. The deck then printed phase 2's level as phase 1's.
+     - The ADC top plates float in phase 1 and were held only by 1 TOhm to
+       VOCM. The leakage of the off switches held them 0.57 V above VOCM,
+       and gmin stepping, source stepping and the transient fallback all
+       failed on these nearly floating nodes.
+     - Each top plate is tied to VOCM through 1e12 H in series with a
+       resistor of 1 Ohm in phase 1 and 1 TOhm in phase 2, where the closed
+       switch must not pin the outputs. Every analysis of the loop, OTA and
+       transient decks is followed by a test of sim_status that stops the
+       run with an error, and the model bench refuses any log that reports
+       a failed analysis. At ff_hot_high the margins are 91.6 deg
+       (pm_dm_x16) and 74.8 deg (pm_cm_x16) and the input noise at x16 is
+       126.1 uV (``signoff sim sweeps/crossings.toml loop_x16 noise
+       --corner ff_hot_high``, schematic array). The figures at the four
+       sign-off corners did not move.
+   * - The plain input-referred offset had a sigma of 2.68 mV at x16 and
+       3.28 mV at x4 in the 30 draws of ``gain`` at tt (schematic array),
+       and the worst x16 draw was -6.83 mV, 109 mV at the output.
+     - The kit draws a 3 nm length mismatch for each device whatever its
+       area. On the 0.5 um input pair it gave 1.80 mV, more than the pair's
+       threshold mismatch (1.31 mV). The OTA's cmfb devices (0.70 mV) and
+       the folding sinks (0.48 mV) came next, and the array, CMFB, bias
+       generator and ADC load together gave under 0.03 mV. Each device was
+       shifted by one kit sigma of threshold, current factor and length in
+       turn, and the rest were run together with mm_ok=0 on the OTA.
+     - The input pair is 1 um long at the same 72 um. The same 30 draws
+       give 2.15 mV at x16 and 2.56 mV at x4, and the worst x16 output
+       offset is 82 mV. Settling at ss_hot rose from 0.384 us to 0.545 us
+       and the noise from 115.6 uV to 120.0 uV (schematic array). The
+       largest term left is the cmfb device pair, about 1.0 mV, whose gates
+       are the memory of the switched CMFB, so more area there would slow
+       the common-mode refresh.
+
 1.2 Clock generator
 -------------------
 
@@ -364,3 +400,39 @@ named, on the schematic netlist.
      - The bench prints both seeds and a noiseless THD beside them. ``make
        model-records`` runs records of 2^21 samples, where the two seeds
        agree within 0.1 dB.
+
+1.6 Chopped input
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The first offset bench read its two held samples to 1 uV steps, so
+       the 20 uV case read back as 19.9375 uV at tt.
+     - A measure keeps seven digits, and each plate of the ADC sits near
+       1.65 V, so the difference of four measured plates was quantized to
+       1 uV at the output.
+     - The held charge is formed as one differential vector before it is
+       measured, which resolves far below 1 nV. The known case then reads
+       back 20.07 uV at tt (``signoff sim signoff/segrid.toml offset_known
+       --corner tt``, extracted array).
+   * - In the first chopped whole run every sample was judged against an
+       ideal of zero or of the wrong sign.
+     - ngspice's ``compose ... values 1 1 -1`` reads ``1 -1`` as an
+       expression, so the sign vector came out as 1, 0, 1 and so on.
+     - The deck composes the cross state as 0 and 1 and forms the sign as
+       1 - 2 x cross. Every sample of ``whole_chop`` at tt is within
+       0.14 %FS of its signed ideal.
+   * - The planted fault that clocks the chop flip-flop from P2 failed its
+       row only because the measures found no edge.
+     - The selector lines then move at the rising edge of P2, half a period
+       before the window that the range bench searched from P1 rising.
+     - The chop edges are searched from the amplify phase before, so such a
+       line gives a margin of about -1000 ns at tt and a design whose lines
+       stay inside phase 1 still gives 0.61 ns (``signoff sim
+       signoff/segrid.toml range --corner tt``).
+
