@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test gds plot compare rules whole bench signoff crossings chop-midpair model model-test model-records curves bias-table clean FORCE
+.PHONY: all netlist test gds plot compare rules whole bench signoff crossings chop-midpair chop-range model model-test model-records curves bias-table clean FORCE
 
 all: netlist
 
@@ -114,6 +114,20 @@ chop-midpair: netlist gds
 	status=0; signoff sim $(CONFIG) offset --corner tt --at midpair=1 -j $(JOBS) \
 	    --out $(CHOP_RECORDS)/midpair > $(CHOP_RECORDS)-midpair.log 2>&1 || status=1; \
 	grep "^row\|^offset" $(CHOP_RECORDS)-midpair.log; exit $$status
+
+# The gain bench at ss_cold with each range driven to full scale plus the
+# worst plain offset of the 30 draws at tt, the output range that chopping
+# leaves at the ADC, outside CI.
+CHOP_LEVEL_X16 ?= 0.0676
+CHOP_LEVEL_X4  ?= 0.256
+
+chop-range: netlist gds
+	mkdir -p build
+	status=0; signoff sim $(CONFIG) gain --corner ss_cold --samples 0 -j $(JOBS) \
+	    --at d1=$(CHOP_LEVEL_X16) --at d2=-$(CHOP_LEVEL_X16) \
+	    --at d3=$(CHOP_LEVEL_X4) --at d4=-$(CHOP_LEVEL_X4) \
+	    --out $(CHOP_RECORDS)/range > $(CHOP_RECORDS)-range.log 2>&1 || status=1; \
+	grep "^row\|^gain" $(CHOP_RECORDS)-range.log; exit $$status
 
 # ---------------------------------------------------------------- stage model
 # Real-number model of the sampled stage in Icarus Verilog. vvp -N exits 1 on

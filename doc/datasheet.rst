@@ -38,18 +38,19 @@ The five blocks and their signals are shown below.
 
 .. code-block:: text
 
-              CLK  GAIN                         IREF
-               |    |                            |
-        +------v----v------+              +------v------+
+              CLK  GAIN CHOP                    IREF
+               |    |    |                       |
+        +------v----v----v-+              +------v------+
         |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VBNC VBCM
-        | phases, range FF |              |  from IREF  |--- VICM VOCM
-        +--+-----+---------+              +------+------+
-           |     | P1 P1D P2 X4 X4B and complements
+        | phases, range and|              |  from IREF  |--- VICM VOCM
+        | chop flip-flops  |              +------+------+
+        +--+-----+---------+                     |
+           |     | P1 P1D P2 X4 X4B DIRECT CROSS and complements
            |  +--v-------------+  SP SN   +------v------+  OUTP --> ADC 1 pF
      TRACK |  |  segrid_array  |--------->| segrid_ota  |  OUTN --> ADC 1 pF
      <-----+  | CS CF, TG      |<---------+      ^      |
               | sampling, range|  OUTP OUTN      | CMFB |
-      INP --->|                |          +------+------+
+      INP --->| chop selectors |          +------+------+
       INN --->+----------------+          | segrid_cmfb |
                                           +-------------+
 
@@ -82,6 +83,11 @@ The top cell segrid has the pins below. Logic levels are 0 V and VDD.
    * - GAIN
      - input
      - high selects x16, low selects x4, taken at the falling CLK edge
+   * - CHOP
+     - input
+     - low: each sampling bank tracks its own input, high: each tracks the
+       other input and the held output changes sign, taken at the falling
+       CLK edge
    * - IREF
      - input
      - 10 uA sunk by a diode-connected sg13_hv NMOS

@@ -23,18 +23,19 @@ corner. The datasheet is `doc/datasheet.rst`.
 The five blocks and their signals are shown below.
 
 ```
-           CLK  GAIN                         IREF
-            |    |                            |
-     +------v----v------+              +------v------+
+           CLK  GAIN CHOP                    IREF
+            |    |    |                       |
+     +------v----v----v-+              +------v------+
      |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VBNC VBCM
-     | phases, range FF |              |  from IREF  |--- VICM VOCM
-     +--+-----+---------+              +------+------+
-        |     | P1 P1D P2 X4 X4B and complements
+     | phases, range and|              |  from IREF  |--- VICM VOCM
+     | chop flip-flops  |              +------+------+
+     +--+-----+---------+                     |
+        |     | P1 P1D P2 X4 X4B DIRECT CROSS and complements
         |  +--v-------------+  SP SN   +------v------+  OUTP --> ADC 1 pF
   TRACK |  |  segrid_array  |--------->| segrid_ota  |  OUTN --> ADC 1 pF
   <-----+  | CS CF, TG      |<---------+      ^      |
            | sampling, range|  OUTP OUTN      | CMFB |
-   INP --->|                |          +------+------+
+   INP --->| chop selectors |          +------+------+
    INN --->+----------------+          | segrid_cmfb |
                                        +-------------+
 ```
@@ -50,6 +51,7 @@ The top cell segrid has the ports below. All logic levels are 0 V and VDD.
 | OUTP, OUTN | output | common mode VDD/2, 2 V peak-to-peak differential full scale, each loaded by the ADC's 1 pF through its sampling switch |
 | CLK | input | 500 kHz, 50% duty, high is phase 1 (reset and sampling), low is phase 2 (amplification) |
 | GAIN | input | high selects x16, low selects x4, taken at the falling CLK edge with 2 ns setup and 2 ns hold |
+| CHOP | input | low: each sampling bank tracks its own input; high: each tracks the other input, so the held output changes sign. Taken at the falling CLK edge with 2 ns setup and 2 ns hold |
 | IREF | input | 10 uA sunk by a diode-connected sg13_hv NMOS |
 | TRACK, TRACKB | output | ADC sampling switch control and its complement, 0.15 pF each |
 
@@ -59,7 +61,13 @@ the amplification phase ends, so the ADC holds a settled output and never meets
 the shorted outputs of phase 1. A GAIN change launched by a register on the
 rising CLK edge is taken at the next falling edge and applies from the
 following phase 1, so the sample judged at the next rising CLK edge still uses
-the old range and every later sample the new one.
+the old range and every later sample the new one. CHOP is taken the same way
+and sets the sign of the same samples.
+
+In the chopped mode the channel's digital filter multiplies each ADC result
+by the sign of its sample and averages pairs of opposite sign, which removes
+the stage's offset and its flicker noise. GAIN must then change only between
+pairs, since the offset differs between the ranges.
 
 ## 3 Results
 
