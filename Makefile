@@ -118,8 +118,8 @@ chop-midpair: netlist gds
 # The gain bench at ss_cold with each range driven to full scale plus the
 # worst plain offset of the 30 draws at tt, the output range that chopping
 # leaves at the ADC, outside CI.
-CHOP_LEVEL_X16 ?= 0.0676
-CHOP_LEVEL_X4  ?= 0.256
+CHOP_LEVEL_X16 ?= 0.0683
+CHOP_LEVEL_X4  ?= 0.2569
 
 chop-range: netlist gds
 	mkdir -p build
