@@ -8,8 +8,10 @@ segrid design review
 The plan of segrid was reviewed against the specification before design work
 started, by readers who had no part in the plan and who worked concrete cases
 through it by hand. A second reading of the plan added two cases on the ADC
-interface and the range input. Every finding below changed the plan or the
-testbenches. No limit of the specification was eased.
+interface and the range input. The signed-off design was read again before
+the work beyond the specification, together with the plan for that work, and
+added findings 18 to 26. Every finding below changed the plan, the circuit or
+the testbenches. No limit of the specification was eased.
 
 2 Findings
 ==========
@@ -241,3 +243,106 @@ real-number model, which is not built yet.
      - ``gain`` prints the signed worst common-mode error of its judged
        samples (``cm_err_mv``), held within 50 mV in each of its 30 draws at
        tt (row ``output_common_mode``). ``settle_forced`` still holds at ss_cold.
+   * - 18
+     - The top plates reset to VICM, not to the OTA inputs, so the OTA offset
+       reaches the output times 1/beta. In 30 draws of ``gain`` the x16
+       input-referred offset had a sigma near 3 mV and reached about 7 mV,
+       11 % of the x16 full scale, and no row or document showed it.
+     - high
+     - The chopped input (CHOP pin, selectors in front of the input
+       switches, chop flip-flop at rising P1). ``gain`` prints the plain
+       offset of each range in every draw. The largest contributor, the
+       input pair's length mismatch, was reduced by a 1 um pair (design
+       notes, OTA and bias).
+     - ``offset`` holds the chopped residual within 10 uV, nominal at every
+       corner (0.05 uV to 0.29 uV) and in each of 30 draws at tt (at most
+       0.17 uV), rows ``offset_residual`` and ``offset_residual_mismatch``.
+       ``offset_known`` reads a 20 uV input back within 0.23 uV (row
+       ``offset_known_input``). The plain offset is printed as sigma by the
+       stretch rows ``offset_x16`` (2.57 mV) and ``offset_x4`` (3.14 mV),
+       extracted array, tt.
+   * - 19
+     - At ff, 3.6 V, 85 C with best-case passives (ff_hot_high)
+       ``loop_x16``, ``noise`` and the model bench stopped in the phase-1
+       operating point, and the decks printed phase 2's level as phase 1's.
+     - high
+     - ff_hot_high joins the crossings. The ADC top plates, which float in
+       phase 1, are tied to VOCM through 1e12 H and 1 Ohm in that phase.
+       Every analysis of the decks is followed by a test of sim_status that
+       stops the run with an error, and the model bench refuses a log that
+       reports a failed analysis.
+     - ``make crossings`` with ff_hot_high, where every bench gives its
+       figures (README, crossings). ``tests/test_ngspice_checks.py`` runs
+       decks that fail in op, dc and tran and checks that each stops.
+   * - 20
+     - The amplify-phase noise at tt is about 10 uV/rtHz at 1 Hz against a
+       white floor near 20 nV/rtHz, with its flicker corner near 100 kHz,
+       and no document stated it, while a coulomb counter averages over
+       seconds or hours.
+     - medium
+     - Chopping moves the flicker noise to half the sample rate. The noise
+       bench prints the 1 Hz density, its white part and the corner, and the
+       datasheet gives them with the floor that chopping leaves.
+     - ``noise`` (``density_1hz_nv``, ``white_floor_nv``,
+       ``flicker_corner_hz``) in every run. Pending: the model's record of
+       the demodulated density in both modes, which needs the model's
+       chopped mode.
+   * - 21
+     - With one P1D input gate per chop state, the gate in use still falls
+       after P1 has opened the top plates, and 5.6 aF of difference between
+       the two lines' coupling to a floating summing node is 10 uV at the
+       input after demodulation.
+     - high
+     - Each bottom plate keeps its one P1D switch behind a static selector
+       that the chop flip-flop sets at rising P1, so only P1D and P2 move
+       between the sample and the hold in both states. The selector halves
+       switch break-before-make.
+     - ``offset`` on the extracted array (finding 18). ``range`` holds the
+       selector lines and the selectors' PMOS gates inside phase 1 (row
+       ``chop_in_phase1``, 0.42 ns at ff_cold) and the two halves of each
+       selector apart (row ``chop_break_before_make``, 4.0 ns at ff_cold).
+       The planted fault ``chop_flop_on_p2`` clocks the chop flip-flop from
+       P2 and fails ``chop_in_phase1``.
+   * - 22
+     - 30 draws of the offset bench at every corner would take about 480
+       periods, more than the rest of CI.
+     - medium
+     - The draws run at tt and the nominal runs at every corner. A pair is
+       periods 1 and 2 of three from the stated start, and the 20 uV case
+       is its own nominal bench.
+     - CI's time on 8 cores in the README.
+   * - 23
+     - A gain-boost booster slower than the loop leaves a slow tail that the
+       settle bench's 1 mV band cannot see while the held sample is short.
+     - medium
+     - Belongs to the OTA with more gain, which is not built yet.
+     - Pending with the OTA's gain.
+   * - 24
+     - Chopping removes the offset from the result but not from the ADC's
+       input, and the worst draw asks for more than the 1 V of differential
+       output that full scale gives.
+     - medium
+     - The datasheet states the output range that full scale and the worst
+       offset need, and the input pair was lengthened to reduce the offset
+       (finding 18).
+     - ``make chop-range`` runs ``gain`` at ss_cold with each range driven
+       to full scale plus the worst offset of the 30 draws at tt (datasheet,
+       chopped input).
+   * - 25
+     - The input-referred offset depends on the range, so a pair whose two
+       samples use different ranges demodulates to a residual far above
+       10 uV.
+     - medium
+     - While chopping, GAIN changes only between pairs, which the datasheet
+       states.
+     - ``whole_chop`` toggles CHOP every sample and changes the range only
+       between pairs at every corner (row ``function_chopped``). ``make
+       chop-midpair`` records a range change inside a pair over 30 draws at
+       tt.
+   * - 26
+     - The model bench's feedback factor, the loop gain times the OTA
+       sweep's first coefficient, is about half of CF over the summing
+       node's capacitance, so the model's slew rate is too high.
+     - low
+     - Belongs to the model's chopped mode, which is not built yet.
+     - Pending with the model's chopped mode.
