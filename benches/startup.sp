@@ -30,10 +30,11 @@ vinn   inn_src  0 dc 0.000
 * From 0 V every device is deep in subthreshold and each node hangs on
 * junction leakage, so the matrix is near singular along the ramp: at ff_cold
 * the time step fell to 1e-20 s at 2.385 us (VDD 0.86 V) while every node
-* moved smoothly.  A 1 Tohm shunt from each node to ground (1 pA at 1 V)
-* conditions it; the first good sample at ff_cold is the same with it
-* (sample 5, 12 us, 0.116 %FS).
-.option rshunt=1e12
+* moved smoothly.  A shunt from each node to ground conditions it.  With the
+* chop flip-flops 1 Tohm no longer did (1e-20 s at 2.014 us, ff_cold), and
+* 100 Gohm (10 pA at 1 V, 10 uV in a microsecond on 1 pF) does, with the
+* first good sample at ff_cold unchanged (sample 5, 12 us).
+.option rshunt=1e11
 
 .control
 save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)
