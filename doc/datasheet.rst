@@ -19,8 +19,13 @@ common-centroid array whose routing capacitance is estimated from the same
 template that draws it, so the untrimmed ratio of the drawn and extracted
 array is within 0.006 % of 16 at every corner. Bottom-plate sampling, a
 folded-cascode OTA with a PMOS input pair and a switched-capacitor
-common-mode feedback keep the untrimmed gain error within 0.33 % and the
-sampled input noise at 121 uV rms at x16.
+common-mode feedback keep the untrimmed gain error within 0.34 % and the
+sampled input noise at 125 uV rms at x16.
+
+The CHOP pin swaps the inputs of the two sampling banks for a sample, which
+changes the sign of the held output and not that of the offset. The channel
+that demodulates pairs of samples of opposite sign removes the stage's offset
+and its flicker noise, leaving a residual below 0.3 uV at the input.
 
 Each 2 us clock period has two phases. While CLK is high (phase 1) the
 bottom plates of the sampling capacitors track the inputs, their top plates
@@ -158,16 +163,16 @@ fixed-seed draws at tt, and the supply current is at tt only.
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
 periodic noise analysis and its devices are silent in transient. In the noise
-bench at ss_hot its parts are 110.9 uV of sampled noise and 48.8 uV from the
+bench at ss_hot its parts are 114.5 uV of sampled noise and 50.6 uV from the
 amplification phase.
 
 The gain error is judged on the charge that the ADC holds, read 40 ns after
 TRACK falls. The output itself at the rising CLK edge reads about 0.07 % lower
 in gain (``edge_err_x16_pct`` of the gain bench at tt), because the ADC's own
 switches move the held charge as they open.
-The x16 gain error is set by the loop gain at low frequency, 48.8 dB to
-49.4 dB over the corners in the model bench. At tt it is 4.5 dB below the
-OTA's 80.4 dB times the capacitive feedback factor, because the Miller capacitance of the input pair
+The x16 gain error is set by the loop gain at low frequency, 48.4 dB to
+49.1 dB over the corners in the model bench. At tt it is about 5 dB below the
+OTA's 80.5 dB times the capacitive feedback factor, because the Miller capacitance of the input pair
 adds about 0.95 pF to each summing node at low frequency, where the folded
 cascode's output impedance is high.
 
@@ -233,6 +238,17 @@ of setup and 2 ns of hold about the falling CLK edge, and the ``capture``
 bench shows a pulse of 0.25 ns about the edge is already taken at every
 corner.
 
+CHOP is taken the same way by a capture flip-flop of its own and passed to
+the chop flip-flop at the rising edge of P1, so a CHOP level sets the state
+of the same sample as a GAIN level taken at the same edge. The chop
+flip-flop drives the selector lines DIRECT and CROSS through a
+break-before-make stage. The lines and the PMOS gates that the array's
+inverters derive from them move at least 0.42 ns after P1 rises and long
+before P1 falls (row ``chop_in_phase1``), and the outgoing half of each
+selector stops conducting at least 4.0 ns before the other starts (row
+``chop_break_before_make``), both at ff_cold. A CHOP pulse of 0.25 ns about
+the falling CLK edge is taken at every corner.
+
 7 Typical curves
 ================
 
@@ -282,8 +298,8 @@ The sizes follow from the rows in the order below.
        kT(CS + CF + Cp), so the sampled input noise is
        sqrt(2kT(CS + CF + Cp))/CS. With 150 uV rms in all and room for the
        amplification phase, it must stay near 115 uV at 85 C.
-     - 16 units, 1.0 pF, 107 uV at tt and 110.9 uV at ss_hot with Cp about
-       0.32 pF
+     - 16 units, 1.0 pF, 111.1 uV at tt and 114.5 uV at ss_hot with Cp about
+       0.4 pF
    * - Unit capacitor
      - 1.5 fF/um2 plus 0.04 fF/um of edge, and a mismatch sigma of
        1 %/sqrt(area). One unit's sigma of 0.16 % averages to 0.11 % in the
@@ -295,12 +311,14 @@ The sizes follow from the rows in the order below.
        70 ns, so a loop crossover of at least 2.3 MHz. With a capacitive
        feedback factor of 0.045 at x16 and about 1.3 pF of effective load,
        gm must be at least 2 pi x 2.3 MHz x 1.3 pF / 0.045 = 0.42 mS.
-     - 72 um / 0.5 um PMOS at 60 uA, 0.63 mS, crossover 2.9 MHz to 4.3 MHz
+     - 72 um / 1.0 um PMOS at 60 uA, about 0.47 mS, x16 crossover 2.0 MHz to
+       2.9 MHz. The pair is twice the length that gm alone needs, because
+       the kit's length mismatch set most of the offset at 0.5 um.
    * - OTA DC gain
      - A finite-gain error of at most 0.4 % at x16 needs a loop gain of 250,
        so 75 dB with the capacitive feedback factor and more with the
        input pair's Miller capacitance.
-     - 80.4 dB at tt, 79.5 dB at ss_hot
+     - 80.5 dB at tt, 79.7 dB at ss_hot
    * - Summing-node switch
      - It must settle the top plates within the few nanoseconds between P1
        and P1D, and inject little charge. 5 kohm against 1.1 pF is 5.5 ns.
@@ -310,6 +328,10 @@ The sizes follow from the rows in the order below.
        1 kohm at 0 V against 1 pF is 1 ns against almost 1 us.
      - 2 um NMOS with a minimum PMOS, since the hv PMOS does not conduct
        below about 1.2 V
+   * - Chop selector half
+     - It is static from P1 rising to the ADC's hold, so only its
+       resistance in series with the input switch counts.
+     - 2 um NMOS with a minimum PMOS, 2 kohm in all with the input switch
    * - Bottom-plate short
      - Its pole with CS/2 must sit far above the loop crossover.
      - 4 um NMOS, 0.5 kohm, about 600 MHz
@@ -334,11 +356,11 @@ ss_hot.
 
 The array is drawn by ``make gds`` from the routing plan that the estimator
 reads. Its 77 units (40 active, 37 dummies) sit in a 7 by 11 grid with the
-channels between columns and the header under them, and the 32 switch and
+channels between columns and the header under them, and the 44 switch and
 inverter devices stand in a row below the header, inside a substrate-tie
-ring. Its area is 21918 um2 (170.96 um x 128.10 um). ``signoff run
-signoff/segrid_array.toml`` finds no DRC violation, matches LVS with 109
-devices and 18 ports, and catches the planted layout fault.
+ring. Its area is 22135 um2 (171.11 um x 129.36 um). ``signoff run
+signoff/segrid_array.toml`` finds no DRC violation, matches LVS with 121
+devices and 20 ports, and catches the planted layout fault.
 
 .. figure:: segrid_array.png
 
@@ -360,8 +382,8 @@ on the summing nodes.
      - Difference
    * - sp to VSS
      - 79.32 fF
-     - 85.82 fF
-     - -6.50 fF
+     - 85.84 fF
+     - -6.52 fF
    * - sp to outp
      - 113.3 aF
      - 113.8 aF
@@ -395,11 +417,136 @@ gate driven by TRACK, with a kit NMOS from its bottom plate to VSS that opens
 at TRACK's falling edge and a top-plate gate that opens four inverter delays
 later. TRACK and TRACKB each drive up to 0.15 pF.
 
-11 Real-number model
+11 Chopped input
+================
+
+With CHOP low each sampling bank tracks its own input, and with CHOP high it
+tracks the other one. The held output is then +G(INP - INN) + Vos or
+-G(INP - INN) + Vos, where Vos is the output offset of the stage. The
+channel's digital filter multiplies each ADC result by the sign of its sample
+and averages pairs of opposite sign, which removes Vos, moves the OTA's
+flicker noise to half the sample rate and cancels the input common mode that
+CS mismatch converts. With CHOP held low the stage works as it does without
+the selectors.
+
+Each CS bottom plate keeps its one input switch, closed by P1D, and a
+selector in front of it joins that switch to the bank's own input or to the
+other input. DIRECT and CROSS are static from the rising edge of P1 to the
+ADC's hold, so the only lines that move between the sampling instant and the
+hold are P1D and P2, in both states, and no coupling of a selector line onto
+the floating summing nodes can differ between the states.
+
+11.1 Offset
+-----------
+
+The table below gives the stage's input-referred offset at x16 in both
+modes. The plain offset is the intercept of the two x16 samples of the
+``gain`` bench, and the chopped residual is (direct - cross)/2 of a pair of
+the ``offset`` bench with 0 V at both inputs through 50 ohm, referred to the
+input by 16. Both come from ``signoff run signoff/segrid.toml`` on the
+extracted array, the draws at tt with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Plain, x16
+     - Plain, x4
+     - Chopped, x16
+   * - Sigma of 30 draws, tt
+     - 2.57 mV
+     - 3.14 mV
+     - 0.03 uV
+   * - Worst of 30 draws, tt
+     - +5.73 mV
+     - -6.88 mV
+     - 0.17 uV
+   * - Nominal, worst corner
+     - 
+     - 
+     - 0.29 uV (ff_cold)
+
+A 20 uV input reads back within 0.23 uV through a pair at every corner (row
+``offset_known_input``). The plain offset is almost all the OTA's, referred
+to the input by (CS + CF + Cp)/CS, and its largest contributors at tt are the
+input pair (1.4 mV of sigma, of which the kit's length mismatch is 0.9 mV),
+the OTA's cmfb devices (1.0 mV) and the folding sinks (0.7 mV), from shifts
+of one kit sigma on each device in turn on the schematic array (design notes,
+OTA and bias). The array, the CMFB, the bias generator and the switches'
+charge injection together give less than 0.03 mV. The pair is 1 um long for
+this reason (section 8.1).
+
+11.2 Output range
+-----------------
+
+Chopping removes the offset from the result, not from the ADC's input. The
+worst plain draw adds 92 mV at x16 and 28 mV at x4 to the differential
+output, so the ADC must convert +-1.09 V of differential output at x16 and
++-1.03 V at x4 for full scale in both chop states. At ss_cold with each range driven to full scale
+plus that offset (``make chop-range``, the ``gain`` bench with inputs of
++-68.3 mV at x16 and +-256.9 mV at x4), the gain error is RANGE_X16 at x16
+and RANGE_X4 at x4, against -0.336 % and -0.129 % at +-0.8 V of output in
+the sign-off.
+
+11.3 Range changes
+------------------
+
+The offset depends on the range, since it scales with 1/beta over G, so a
+pair whose samples use different ranges demodulates to the difference of the
+two offsets. While chopping, GAIN must change only at a pair boundary, which
+the ``whole_chop`` bench does at every corner with every sample within
+0.17 %FS of its signed ideal (row ``function_chopped``). A range change
+inside a pair was recorded by ``make chop-midpair`` (the ``offset`` bench
+with its second sample at x4, 30 draws at tt, extracted array): the
+residual is MIDPAIR_NOMINAL nominal and reaches MIDPAIR_WORST over the draws.
+
+11.4 Noise
+----------
+
+The noise bench gives the amplify-phase density referred to the input, which
+chopping moves from the baseband to half the sample rate. The table below is
+from ``signoff sim signoff/segrid.toml noise`` at each corner (schematic
+OTA, extracted array). The white floor is the sum of the thermal sources at
+1 Hz, and the corner is where the flicker part falls to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Density at 1 Hz, plain
+     - 9.14 uV/rtHz
+     - 7.83 uV/rtHz
+     - 10.3 uV/rtHz
+     - 7.76 uV/rtHz
+   * - Flicker corner, plain
+     - 87 kHz
+     - 95 kHz
+     - 84 kHz
+     - 88 kHz
+   * - White floor left by chopping
+     - 25 nV/rtHz
+     - 15 nV/rtHz
+     - 30 nV/rtHz
+     - 16 nV/rtHz
+
+The white floor is an estimate from .noise of the amplification phase
+alone. Every sample also carries the sampled thermal noise (111.1 uV rms at
+tt), which spreads over the 250 kHz up to half the sample rate as about
+220 nV/rtHz and is not changed by chopping. The model's record of the
+demodulated density in both modes is not built yet.
+
+12 Real-number model
 ====================
 
 model/segrid_stage.sv is a real-number SystemVerilog model of one sampled
-stage for Icarus Verilog. At each falling CLK edge it samples the input with
+stage for Icarus Verilog. It has no chopped mode yet, and every figure below
+is with CHOP low. At each falling CLK edge it samples the input with
 the range in use and captures GAIN, and at each rising CLK edge it holds the
 output that phase 2 has settled to and moves the range flip-flop. The held
 output solves the charge balance
@@ -436,49 +583,50 @@ noiseless THD of 4096 samples is printed beside it.
      - ss_hot
      - ff_cold
    * - Transistor x16 gain
-     - 15.9552
-     - 15.9487
-     - 15.9561
      - 15.9522
+     - 15.9462
+     - 15.9529
+     - 15.9495
    * - Model x16 gain
-     - 15.9425
-     - 15.9449
-     - 15.9394
-     - 15.9423
+     - 15.9376
+     - 15.9412
+     - 15.9322
+     - 15.9391
    * - Agreement, x16 (limit 0.2 %)
-     - -0.080 %
-     - -0.024 %
-     - -0.105 %
-     - -0.062 %
+     - -0.092 %
+     - -0.032 %
+     - -0.130 %
+     - -0.066 %
    * - Agreement, x4
-     - -0.074 %
-     - -0.018 %
-     - -0.101 %
-     - -0.051 %
+     - -0.086 %
+     - -0.028 %
+     - -0.127 %
+     - -0.054 %
    * - THD, x16, noise on
-     - -88.8 dBc
-     - -88.0 dBc
-     - -81.3 dBc
-     - -89.1 dBc
+     - -88.2 dBc
+     - -87.5 dBc
+     - -80.7 dBc
+     - -87.7 dBc
    * - THD, x16, noiseless
-     - -90.8 dBc
-     - -89.2 dBc
-     - -81.6 dBc
-     - -90.9 dBc
+     - -90.0 dBc
+     - -88.7 dBc
+     - -81.0 dBc
+     - -89.1 dBc
    * - THD, x4, noise on
-     - -99.5 dBc
-     - -98.8 dBc
-     - -92.1 dBc
-     - -99.9 dBc
+     - -98.9 dBc
+     - -98.4 dBc
+     - -91.6 dBc
+     - -98.6 dBc
 
 The model holds its output at the rising CLK edge and leaves out the ADC's
-own switches, so its gain reads 0.02 % to 0.11 % below the charge that the
+own switches, so its gain reads 0.03 % to 0.13 % below the charge that the
 ADC holds. A TRACK that falls early is not in the model either, and the
 planted fault that gates TRACK with the P2 delay chain gives the transistors a
 gain of about 2.4 and fails the agreement row by over 500 % at tt.
 
 A slip in a block that the model represents moves the model with the
-circuit. With the NMOS cascode gates of the OTA tied to VBN in place of VBNC
+circuit. In a run made before the input pair was lengthened, with the NMOS
+cascode gates of the OTA tied to VBN in place of VBNC
 (``tests/faults/ota_cascode_on_vbn.patch``, applied to a copy), the OTA gain
 falls to 53.0 dB, the switched CMFB leaves the output common mode 133 mV
 high, the x16 gain of the transistors falls to 15.258 and the model's to
@@ -486,7 +634,7 @@ high, the x16 gain of the transistors falls to 15.258 and the model's to
 THD moves from -88.8 dBc to -75.0 dBc at x16.
 
 Records longer than CI allows come from ``make model-records`` on the
-parameters at tt. Over inputs to 1.25 times full scale the model's gain
+parameters at tt, in a run made before the input pair was lengthened. Over inputs to 1.25 times full scale the model's gain
 error runs from -0.372 % to -0.353 % at x16 and from -0.159 % to -0.154 % at
 x4. Records of 2^21 samples give a THD of -90.5 dBc at x16 and -101.4 dBc at
 x4, and the two noise seeds agree within 0.1 dB.

@@ -76,37 +76,59 @@ Every transistor figure comes from the drawn array as Magic extracts it
 (capacitance only) together with the schematic netlists of the OTA, the CMFB,
 the bias generator and the clock generator. Each figure is the worst over the
 corners tt, ss_cold, ss_hot and ff_cold unless a corner is named, and was made
-by `signoff run signoff/segrid.toml -j 8` in the CI run recorded below (the
-same benches run alone with `signoff sim signoff/segrid.toml BENCH --corner
-CORNER`). The two rows of the array alone come from `signoff run
-signoff/segrid_array.toml` at tt, ss_hot and ff_cold.
+by `signoff run signoff/segrid.toml -j 8` (the same benches run alone with
+`signoff sim signoff/segrid.toml BENCH --corner CORNER`). The two rows of the
+array alone come from `signoff run signoff/segrid_array.toml` at tt, ss_hot
+and ff_cold. Every row was run with CHOP held low except the chopped ones.
+The last column gives the figure before the chopped input, from the previous
+release's CI run, so that each move can be seen.
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.140 %FS | tt |
-| Sampled output error, both ranges and range changes | at most 1 %FS | 0.160 %FS | ss_cold |
-| Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 12 us | every corner |
-| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.451 us | ss_hot |
-| Phase margin, amplification loop, x16 | at least 60 deg | 91.0 deg | ff_cold |
-| Phase margin, amplification loop, x4 | at least 60 deg | 91.3 deg | ff_cold |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 74.9 deg | ss_hot |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 85.4 deg | ss_hot |
-| Untrimmed gain error, x16 | within 1 % | -0.320 % | ss_cold |
-| Untrimmed gain error, x4 | within 1 % | -0.129 % | ss_cold |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt |
-| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 121.2 uV rms | ss_hot |
-| Supply current, reference excluded | at most 1.5 mA | 0.287 mA | tt, 3.3 V, 27 C |
-| Model x16 gain against the transistors | within 0.2 % | -0.105 % | ss_hot |
-| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -81.3 dBc | ss_hot |
-| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -92.1 dBc | ss_hot |
-| Untrimmed x16 capacitor ratio of the array alone | within 1 % | +0.0059 % | ff_cold |
-| Area of the drawn array (reported) | none | 21918 um2 (170.96 um x 128.10 um) | |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.443 ns | ff_cold |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.02 ns | ff_cold |
-| GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner |
-| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.359 us | ss_cold |
-| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 15.3 mV (draws from -15.3 to 10.6 mV) | tt |
-| Clock generator beyond its rails (own row) | at most 400 mV | 161.4 mV | ff_cold |
+| Row | Limit | Figure | Corner | Before |
+|---|---|---|---|---|
+| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.148 %FS | tt | 0.140 %FS |
+| Sampled output error, both ranges and range changes | at most 1 %FS | 0.165 %FS | ss_cold | 0.160 %FS |
+| Start-up from a 10 us supply ramp to the first good sample | at most 50 us | STARTUP_FIGURE | every corner | 12 us |
+| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.642 us | ss_hot | 0.451 us |
+| Phase margin, amplification loop, x16 | at least 60 deg | 90.7 deg | ff_cold | 91.0 deg |
+| Phase margin, amplification loop, x4 | at least 60 deg | 90.6 deg | ff_cold | 91.3 deg |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 75.5 deg | ss_hot | 74.9 deg |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 85.9 deg | ff_cold | 85.4 deg |
+| Untrimmed gain error, x16 | within 1 % | -0.336 % | ss_cold | -0.320 % |
+| Untrimmed gain error, x4 | within 1 % | -0.129 % | ss_cold | -0.129 % |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt | 0.097 % |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 125.2 uV rms | ss_hot | 121.2 uV rms |
+| Supply current, reference excluded | at most 1.5 mA | 0.287 mA | tt, 3.3 V, 27 C | 0.287 mA |
+| Model x16 gain against the transistors | within 0.2 % | -0.130 % | ss_hot | -0.105 % |
+| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -80.7 dBc | ss_hot | -81.3 dBc |
+| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -91.6 dBc | ss_hot | -92.1 dBc |
+| Untrimmed x16 capacitor ratio of the array alone | within 1 % | -0.031 % | ss_hot | +0.0059 % |
+| Area of the drawn array (reported) | none | 22135 um2 (171.11 um x 129.36 um) | | 21918 um2 |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.435 ns | ff_cold | 0.443 ns |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.03 ns | ff_cold | 2.02 ns |
+| GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | 0.25 ns |
+| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.497 us | ss_cold | 0.359 us |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 19.0 mV (draws from -19.0 to 11.5 mV) | tt | 15.3 mV |
+| Clock generator beyond its rails (own row) | at most 400 mV | 161.4 mV | ff_cold | 161.4 mV |
+| Sampled output error, CHOP toggling every sample, range changes between pairs (own row) | at most 1 %FS | 0.166 %FS | ss_cold | new |
+| Chopped residual offset, x16, input-referred (own row) | within 10 uV | 0.29 uV | ff_cold | new |
+| Chopped residual offset, x16, 30 mismatch draws (own row) | within 10 uV | 0.17 uV (draws from 0.07 to 0.17 uV) | tt | new |
+| 20 uV input read back through a chop pair (own row) | within 2 uV | 0.23 uV | ff_cold | new |
+| CHOP setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | new |
+| Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.417 ns | ff_cold | new |
+| Chop selector halves apart (own row) | at least 0 ns | 3.99 ns | ff_cold | new |
+| Plain input-referred offset sigma, x16, 30 draws (stretch) | none | 2.57 mV (draws from -5.30 to +5.73 mV) | tt | not measured |
+| Plain input-referred offset sigma, x4, 30 draws (stretch) | none | 3.14 mV (draws from -6.88 to +6.59 mV) | tt | not measured |
+
+Most of the moves come from the OTA's input pair, which is now 1 um long in
+place of 0.5 um to reduce the offset (design notes, OTA and bias). Its lower
+transconductance slows settling from 0.451 us to 0.642 us at ss_hot and the
+CMFB-forced run from 0.359 us to 0.497 us at ss_cold. Its larger gate loads
+the summing nodes, which lowers the feedback factor, raises the sampled noise
+term to 114.5 uV at ss_hot and adds 0.016 % of x16 gain error at ss_cold. The
+chop selectors move the array's own x16 ratio to -0.031 % at ss_hot (the off
+selector couples the other input to each bottom-plate net) and add 217 um2 to
+its area. The worst output common mode of the 30 draws moved from 15.3 mV to
+19.0 mV.
 
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
@@ -124,11 +146,13 @@ ADC converts. The output at the TRACK edge is printed beside it and not judged
 
 The array below is drawn by `make gds` from the routing plan that the
 estimator reads. Its 77 units (40 active, 37 dummies) sit in a 7 by 11 grid
-with the channels between columns and the header under them, and the 32 switch
+with the channels between columns and the header under them, and the 44 switch
 and inverter devices stand in a row below the header, inside a substrate-tie
-ring. `signoff run signoff/segrid_array.toml` ends in SIGNOFF PASS with no DRC
-violation, an LVS match of 109 devices and 18 ports, and the planted layout
-fault caught by LVS.
+ring. The chop selectors and their two inverters sit at the left end of the
+row, away from the summing-node switches. `signoff run
+signoff/segrid_array.toml` ends in SIGNOFF PASS with no DRC violation, an LVS
+match of 121 devices and 20 ports, and the planted layout fault caught by
+LVS.
 
 ![segrid_array layout](doc/segrid_array.png)
 
@@ -142,8 +166,8 @@ Every coupling from a summing node to an output or a bottom plate agrees within
 
 | Quantity | Estimate | Magic | Difference |
 |---|---|---|---|
-| sp to VSS | 79.32 fF | 85.82 fF | -6.50 fF |
-| sn to VSS | 86.12 fF | 93.99 fF | -7.88 fF |
+| sp to VSS | 79.32 fF | 85.84 fF | -6.52 fF |
+| sn to VSS | 86.12 fF | 93.99 fF | -7.87 fF |
 | sp to sn | 21.54 fF | 23.29 fF | -1.75 fF |
 | sp to outp | 113.3 aF | 113.8 aF | -0.4 aF |
 | sp to outn | 31.9 aF | 33.0 aF | -1.1 aF |
@@ -152,13 +176,13 @@ Every coupling from a summing node to an output or a bottom plate agrees within
 | CF at x16, side p | 62.5455 fF | 62.5447 fF | +0.0007 fF |
 | CS at x16, side p | 1000.789 fF | 1000.793 fF | -0.004 fF |
 | x16 ratio error, sides p and n | +0.0061 %, +0.0061 % | +0.0077 %, +0.0067 % | -0.0016 %, -0.0005 % |
-| x4 ratio error, sides p and n | -0.0553 %, -0.0553 % | -0.0478 %, -0.0531 % | -0.0075 %, -0.0022 % |
+| x4 ratio error, sides p and n | -0.0553 %, -0.0553 % | -0.0418 %, -0.0541 % | -0.0135 %, -0.0011 % |
 
 The `ratio` bench drives the extracted array alone with its switches held and
-reads the charge into the held summing nodes. Its x16 ratio error is +0.0026 %
-at tt, -0.0029 % at ss_hot and +0.0059 % at ff_cold, and its x4 ratio error is
--0.055 % at tt. The project's rule script (`make rules`) measured on the same
-GDS the largest distance from N+ active to a substrate tie, 14.02 um against
+reads the charge into the held summing nodes. Its x16 ratio error is -0.011 %
+at tt, -0.031 % at ss_hot and -0.00001 % at ff_cold, and its x4 ratio error is
+-0.064 % at tt. The project's rule script (`make rules`) measured on the same
+GDS the largest distance from N+ active to a substrate tie, 15.22 um against
 the 20 um of LU.b, and found every wide-metal spacing met. Beside the Metal5
 shields wider than 10 um the least space is 1.0 um against 0.6 um (M5.f).
 Beside wide Metal1 and Metal5 lines no neighbour comes closer than 0.44 um and
@@ -178,13 +202,15 @@ parameter from the netlist of its corner: a DC sweep of the OTA, the loop
 gain and crossover of both ranges, the noise of both ranges and the array's
 ratios, with the OTA and the loop at the output common mode of the bench's own
 transistor gain run. The model then takes that run's four input levels with
-its noise off, and its x16 gain agrees with the transistors' within -0.024 %
-to -0.105 % over the corners. The planted fault `track_from_p2_delay`, a TRACK
+its noise off, and its x16 gain agrees with the transistors' within -0.032 %
+to -0.130 % over the corners. The planted fault `track_from_p2_delay`, a TRACK
 that falls a few nanoseconds into phase 2, is outside the model and fails the
 agreement. A slip inside the OTA (`tests/faults/ota_cascode_on_vbn.patch`, a
 recorded run on a copy) moves the gains by 4.6 % and 4.8 % and keeps the
-agreement at -0.139 % at tt. Section 11 of the datasheet, `doc/datasheet.rst`,
-gives the equations and every figure by corner.
+agreement at -0.139 % at tt (run before the input pair was lengthened). The
+model has no chopped mode yet, and every model figure is with CHOP low.
+Section 12 of the datasheet, `doc/datasheet.rst`, gives the equations and
+every figure by corner.
 
 ### Crossings of the ranges
 
@@ -228,7 +254,7 @@ pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN capture judge, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the datasheet curves and the characteristics table |
+| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN and CHOP capture judge, the plain offset fit, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the datasheet curves and the characteristics table |
 | `make model-test` | compiles the model and runs its self-checking Icarus testbench and the driver on good and garbled parameter and stimulus files |
 | `make model-records` | runs the model bench at tt, then the model's gain error against input in both ranges and spectra of 2^21 samples with two noise seeds (outside CI) |
 | `make bias-table` | runs the bias bench of `sweeps/datasheet.toml` at the four sign-off corners and writes the bias table of the datasheet, `doc/bias_table.rst` |
@@ -239,7 +265,9 @@ pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 | `make rules` | prints the LU.b and wide-metal spacing margins of `build/gds/segrid_array.gds` |
 | `make bench BENCH=settle CORNER=ss_hot` | runs one testbench at one corner |
 | `make signoff` | runs the full sign-off |
-| `make crossings` | runs the block benches at the crossings of the specification's ranges (outside CI) |
+| `make crossings` | runs the block benches at the crossings of the specification's ranges (outside CI), three benches at once, each on `CROSSING_JOBS` cores |
+| `make chop-midpair` | runs the offset bench with a range change inside its chop pair, 30 draws at tt (outside CI) |
+| `make chop-range` | runs the gain bench at ss_cold with each range at full scale plus the worst plain offset (outside CI) |
 | `bash .ci/run` | what CI runs: netlist, tests, the open items, then `signoff run` on each configuration |
 
 The array netlist `cells/segrid_array.spice` is generated by
