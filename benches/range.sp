@@ -80,11 +80,11 @@ echo "edge_margin_ns = $&margin_worst"
 * The selector lines, with the PMOS gates that the array's inverters drive,
 * must move only while P1 is high.  The half that turns off must have
 * stopped conducting before the other starts: an NMOS gate conducts above a
-* tenth of VDD and a PMOS gate below nine tenths, which holds for any input
-* within 0.3 V of VSS.  The edges are looked for from the amplify phase
-* before, so a line that moves there gives a negative margin.  Each measure
-* is cleared first, so a missed edge fails the figure rather than repeating
-* the last one.
+* tenth of VDD and a PMOS gate below nine tenths, which holds over the
+* input range (within 0.23 V of VSS).  The edges are looked for from the
+* amplify phase before, so a line that moves there gives a negative margin.
+* Each measure is cleared first, so a missed edge fails the figure rather
+* than repeating the last one.
 let chop_margin_worst = 1e3
 let chop_gap_worst = 1e3
 let k = 2
