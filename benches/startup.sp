@@ -13,8 +13,11 @@ vvref  vdd_ref 0 pwl(0 0 10u {vdd})
 
 * ---------------------------------------------------------------- clock and range
 * The clock comes from an inverter on the ramping supply, as from on-chip
-* logic, and GAIN is tied to that supply (x16).
-vclkin clk_in   0 pulse(0 {vdd} 999n 2n 2n 998n 2u)
+* logic, and GAIN is tied to that supply (x16).  The inverter's input swings
+* with the supply too: a full 3.3 V edge into an inverter on 0.7 V kicked its
+* output past the rails and stopped the run at the first falling edge.
+vclkid clk_ideal 0 pulse(0 1 999n 2n 2n 998n 2u)
+bclkin clk_in   0 v = v(clk_ideal)*v(vdd)
 xdrvp  clk_src  clk_in vdd vdd sg13_hv_pmos w=8u l=0.40u
 xdrvn  clk_src  clk_in 0   0   sg13_hv_nmos w=4u l=0.45u
 vgain  gain_src vdd dc 0
@@ -31,9 +34,8 @@ vinn   inn_src  0 dc 0.000
 * junction leakage, so the matrix is near singular along the ramp: at ff_cold
 * the time step fell to 1e-20 s at 2.385 us (VDD 0.86 V) while every node
 * moved smoothly.  A shunt from each node to ground conditions it.  With the
-* chop flip-flops 1 Tohm no longer did (1e-20 s at 2.014 us, ff_cold), and
-* 100 Gohm (10 pA at 1 V, 10 uV in a microsecond on 1 pF) does, with the
-* first good sample at ff_cold unchanged (sample 5, 12 us).
+* chop flip-flops 1 Tohm no longer did (1e-20 s at 2.52 us, tt), and
+* 100 Gohm (10 pA at 1 V, 10 uV in a microsecond on 1 pF) does.
 .option rshunt=1e11
 
 .control
