@@ -75,10 +75,10 @@ schematics of the other blocks.
      - 0.983
    * - xota.tail
      - input pair sources
-     - 1.650
-     - 1.833
-     - 1.690
-     - 1.603
+     - 1.761
+     - 1.930
+     - 1.804
+     - 1.712
    * - xota.foldp
      - fold, outp side
      - 0.534
@@ -164,8 +164,8 @@ source, and the supply total leaves it out.
      - xota.xtail
      - 121.7
      - 120.6
-     - 121.4
-     - 122.0
+     - 121.3
+     - 121.9
    * - input device
      - xota.xinp
      - 60.8
@@ -261,7 +261,7 @@ source, and the supply total leaves it out.
      - 280.7
      - 275.9
      - 278.8
-     - 283.1
+     - 283.0
 
 8.2.3 Saturation margins
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -287,22 +287,22 @@ margin.
      - ff_cold, 3.6 V, -40 C
    * - xota.xtail
      - tail source
-     - 1351 (400)
-     - 904 (363)
-     - 971 (450)
-     - 1740 (348)
+     - 1239 (400)
+     - 808 (363)
+     - 857 (450)
+     - 1631 (348)
    * - xota.xinp
      - input
-     - 957 (122)
-     - 1221 (128)
-     - 900 (121)
-     - 1007 (122)
+     - 1035 (195)
+     - 1289 (185)
+     - 976 (211)
+     - 1089 (178)
    * - xota.xinn
      - input
-     - 957 (122)
-     - 1221 (128)
-     - 900 (121)
-     - 1007 (122)
+     - 1035 (195)
+     - 1289 (185)
+     - 976 (211)
+     - 1089 (178)
    * - xota.xpcasp
      - pmos cascode
      - 982 (199)
