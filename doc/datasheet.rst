@@ -485,9 +485,10 @@ worst plain draw adds 92 mV at x16 and 28 mV at x4 to the differential
 output, so the ADC must convert +-1.09 V of differential output at x16 and
 +-1.03 V at x4 for full scale in both chop states. At ss_cold with each range driven to full scale
 plus that offset (``make chop-range``, the ``gain`` bench with inputs of
-+-68.3 mV at x16 and +-256.9 mV at x4), the gain error is RANGE_X16 at x16
-and RANGE_X4 at x4, against -0.336 % and -0.129 % at +-0.8 V of output in
-the sign-off.
++-68.3 mV at x16 and +-256.9 mV at x4), the gain error is -0.332 % at x16
+and -0.123 % at x4, against -0.336 % and -0.129 % at +-0.8 V of output in
+the sign-off, so the stage stays linear over that range. Each output then
+swings from 0.95 V to 2.04 V at 3.0 V of supply.
 
 11.3 Range changes
 ------------------
