@@ -358,6 +358,19 @@ named, on the schematic netlist.
        rshunt=1e12``, 1 pA at 1 V). The first good sample at ff_cold is
        sample 5, 12 us, 0.116 %FS, as with the 5 ns step
        (``signoff sim signoff/segrid.toml startup --corner ff_cold``).
+   * - With the chop flip-flops added, ``startup`` stopped again with
+       "timestep too small" at the clock driver output, at 2.014 us at
+       ff_cold (VDD 0.73 V) and, with a 100 Gohm shunt alone, at 2.55 us
+       at tt. More Newton iterations per step (itl4=100) did not help.
+     - The bench's clock inverter, on the ramping supply, took a 3.3 V
+       pulse at its input, so each falling edge kicked its 0.7 V output
+       through the gate overlap, and the extra flip-flop gates on CLK left
+       less margin on that node.
+     - The inverter's input swings with the ramping supply, as it would from
+       on-chip logic, and the shunt is 100 Gohm (10 pA at 1 V, 10 uV in a
+       microsecond on 1 pF). The first good sample is sample 5, 12 us, at
+       every corner (``signoff sim signoff/segrid.toml startup --corner
+       tt,ss_cold,ss_hot,ff_cold``, extracted array).
 
 1.5 Real-number model
 ---------------------
