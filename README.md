@@ -87,7 +87,7 @@ release's CI run, so that each move can be seen.
 |---|---|---|---|---|
 | Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.148 %FS | tt | 0.140 %FS |
 | Sampled output error, both ranges and range changes | at most 1 %FS | 0.165 %FS | ss_cold | 0.160 %FS |
-| Start-up from a 10 us supply ramp to the first good sample | at most 50 us | STARTUP_FIGURE | every corner | 12 us |
+| Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 12 us | every corner | 12 us |
 | Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.642 us | ss_hot | 0.451 us |
 | Phase margin, amplification loop, x16 | at least 60 deg | 90.7 deg | ff_cold | 91.0 deg |
 | Phase margin, amplification loop, x4 | at least 60 deg | 90.6 deg | ff_cold | 91.3 deg |
