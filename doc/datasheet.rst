@@ -635,7 +635,7 @@ high, the x16 gain of the transistors falls to 15.258 and the model's to
 THD moves from -88.8 dBc to -75.0 dBc at x16.
 
 Records longer than CI allows come from ``make model-records`` on the
-parameters at tt, in a run made before the input pair was lengthened. Over inputs to 1.25 times full scale the model's gain
-error runs from -0.372 % to -0.353 % at x16 and from -0.159 % to -0.154 % at
-x4. Records of 2^21 samples give a THD of -90.5 dBc at x16 and -101.4 dBc at
+parameters at tt. Over inputs to 1.25 times full scale the model's gain
+error runs from -0.405 % to -0.384 % at x16 and from -0.174 % to -0.168 % at
+x4. Records of 2^21 samples give a THD of -89.7 dBc at x16 and -100.7 dBc at
 x4, and the two noise seeds agree within 0.1 dB.
