@@ -494,13 +494,14 @@ swings from 0.95 V to 2.04 V at 3.0 V of supply.
 ------------------
 
 The offset depends on the range, since it scales with 1/beta over G, so a
-pair whose samples use different ranges demodulates to the difference of the
-two offsets. While chopping, GAIN must change only at a pair boundary, which
+pair whose samples use different ranges demodulates to half the difference
+of the two offsets. While chopping, GAIN must change only at a pair boundary, which
 the ``whole_chop`` bench does at every corner with every sample within
 0.17 %FS of its signed ideal (row ``function_chopped``). A range change
 inside a pair was recorded by ``make chop-midpair`` (the ``offset`` bench
 with its second sample at x4, 30 draws at tt, extracted array): the
-residual is MIDPAIR_NOMINAL nominal and reaches MIDPAIR_WORST over the draws.
+residual is 205 uV nominal, nearly half the nominal x4 offset of -0.42 mV,
+and runs from -434 uV to +798 uV over the draws (sigma 284 uV).
 
 11.4 Noise
 ----------
