@@ -217,28 +217,47 @@ every figure by corner.
 The block benches also ran at the crossings of the specification's ranges,
 where the sign-off corners leave a gap: fast devices hot at 3.0 V with
 best-case passives (ff_hot_low), slow devices hot at 3.0 V with best-case
-passives (ss_hot_bcs) and fast devices cold at 3.6 V with worst-case passives
-(ff_cold_wcs). Slow devices cold is the sign-off corner ss_cold. The figures
-below are the worst of the three, from `make crossings` (each bench runs as
-`signoff sim sweeps/crossings.toml BENCH --corner CORNER`) with the extracted
-array, as in the sign-off. All 30 mismatch draws of `gain` ran at each of the
-three.
+passives (ss_hot_bcs), fast devices cold at 3.6 V with worst-case passives
+(ff_cold_wcs) and fast devices hot at 3.6 V with best-case passives
+(ff_hot_high). Slow devices cold is the sign-off corner ss_cold. The figures
+below are the worst of the four, from `make crossings CROSSING_JOBS=2` (each
+bench runs as `signoff sim sweeps/crossings.toml BENCH --corner CORNER`) with
+the extracted array, as in the sign-off, except start-up, which ran as
+`signoff sim sweeps/crossings.toml startup --corner
+ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_high` after its bench was mended.
+All 30 mismatch draws of `gain` ran at each of the four, and every bench
+gave its figures at each, ff_hot_high included.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| Start-up | at most 50 us | 12 us | all three |
-| Phase margin, amplification loop, x16 | at least 60 deg | 91.2 deg | ff_cold_wcs |
-| Phase margin, amplification loop, x4 | at least 60 deg | 91.8 deg | ff_cold_wcs |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 75.3 deg | ss_hot_bcs |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 85.0 deg | ss_hot_bcs |
-| Untrimmed gain error, x16 | within 1 % | -0.293 % | ss_hot_bcs |
-| Untrimmed gain error, x4 | within 1 % | -0.101 % | ff_cold_wcs |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | ff_cold_wcs |
-| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 17.1 mV (draws from -17.1 to 14.0 mV over the three) | ff_cold_wcs |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.475 ns | ff_cold_wcs |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.41 ns | ff_cold_wcs |
-| Clock generator beyond its rails (own row) | at most 400 mV | 156.4 mV | ff_hot_low |
-| GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | all three |
+| Start-up | at most 50 us | 12 us | all four |
+| Phase margin, amplification loop, x16 | at least 60 deg | 90.8 deg | ff_cold_wcs |
+| Phase margin, amplification loop, x4 | at least 60 deg | 91.0 deg | ff_hot_high |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 75.8 deg | ss_hot_bcs |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 85.5 deg | ss_hot_bcs |
+| Untrimmed gain error, x16 | within 1 % | -0.316 % | ss_hot_bcs |
+| Untrimmed gain error, x4 | within 1 % | -0.104 % | ff_cold_wcs |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | ff_hot_high |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 140.9 uV rms | ss_hot_bcs |
+| Model x16 gain against the transistors | within 0.2 % | **-0.2017 %, missed** | ff_hot_low |
+| THD at 2 V peak-to-peak, x16, model (stretch) | at most -70 dBc | -79.7 dBc | ss_hot_bcs |
+| THD at 2 V peak-to-peak, x4, model (stretch) | at most -70 dBc | -90.7 dBc | ss_hot_bcs |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 20.6 mV (draws from -20.6 to 15.6 mV over the four) | ff_cold_wcs |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.466 ns | ff_cold_wcs |
+| Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.448 ns | ff_cold_wcs |
+| Chop selector halves apart (own row) | at least 0 ns | 4.89 ns | ff_cold_wcs |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.42 ns | ff_cold_wcs |
+| Clock generator beyond its rails (own row) | at most 400 mV | 185.1 mV | ff_hot_high |
+| GAIN and CHOP setup and hold to falling CLK (own rows) | at most 2 ns | 0.25 ns or less | all four |
+| Plain input-referred offset sigma, x16 and x4, 30 draws (stretch) | none | 2.72 mV and 3.32 mV | ff_hot_low |
+
+The model's agreement misses its 0.2 % by 0.002 % at ff_hot_low. The
+model's feedback factor, the loop gain times the OTA sweep's first
+coefficient, is about half of CF over the summing node's capacitance, so its
+slew rate is too high and its agreement drifts with the OTA (design review,
+finding 26). The crossing is outside CI, and the miss stays listed in
+`signoff/pending` until the model's feedback factor is taken from the loop
+and the array with the model's chopped mode.
 
 ## 4 Use
 
