@@ -413,6 +413,17 @@ named, on the schematic netlist.
      - The bench prints both seeds and a noiseless THD beside them. ``make
        model-records`` runs records of 2^21 samples, where the two seeds
        agree within 0.1 dB.
+   * - At the crossing ff_hot_low the model's x16 gain agreed with the
+       transistors' within -0.2017 %, 0.002 % outside its 0.2 %, after the
+       input pair was lengthened (``make crossings``, extracted array). The
+       sign-off corners give -0.032 % to -0.130 %.
+     - The model's feedback factor is the loop gain times the OTA sweep's
+       first coefficient, about half of CF over the summing node's
+       capacitance, so its slew rate is too high and the agreement drifts
+       with the OTA's bandwidth.
+     - Not mended yet. The feedback factor is to be taken from the loop and
+       the array with the model's chopped mode, and the miss is listed in
+       signoff/pending until then.
 
 1.6 Chopped input
 -----------------

@@ -317,5 +317,8 @@ version; before the array was drawn it took 19 min 20 s against 5 min 51 s
 with `JOBS=8`.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
-prints. It is empty: every row of the specification is met at every corner,
-and the model, its bench, its fault and the datasheet are built.
+prints. Every row of the specification and every own row is met at every
+sign-off corner. The list holds three items of the work beyond the
+specification, none of which gates CI: the model's record of the demodulated
+noise in both modes with its own row, the x16 gain error within 0.1 %, and
+the model's agreement at the crossing ff_hot_low.
