@@ -197,34 +197,34 @@ generator).
      - ss_hot
      - ff_cold
    * - P1 falls after CLK falls
-     - 0.81 ns
-     - 0.89 ns
-     - 1.03 ns
-     - 0.66 ns
+     - 0.84 ns
+     - 0.92 ns
+     - 1.07 ns
+     - 0.69 ns
    * - P1D falls after P1
-     - 6.13 ns
-     - 7.71 ns
-     - 9.82 ns
-     - 3.90 ns
+     - 6.15 ns
+     - 7.73 ns
+     - 9.84 ns
+     - 3.91 ns
    * - P2 rises after P1 falls (non-overlap)
-     - 11.16 ns
-     - 13.86 ns
-     - 17.66 ns
-     - 7.18 ns
+     - 11.19 ns
+     - 13.90 ns
+     - 17.71 ns
+     - 7.20 ns
    * - TRACK falls after CLK rises
-     - 1.08 ns
-     - 1.23 ns
-     - 1.54 ns
-     - 0.77 ns
+     - 1.11 ns
+     - 1.26 ns
+     - 1.59 ns
+     - 0.80 ns
    * - P2 falls after CLK rises
-     - 4.26 ns
-     - 5.29 ns
-     - 6.65 ns
-     - 2.79 ns
+     - 4.31 ns
+     - 5.35 ns
+     - 6.71 ns
+     - 2.83 ns
    * - P1 rises after P2 falls (non-overlap)
      - 10.50 ns
      - 13.10 ns
-     - 16.63 ns
+     - 16.64 ns
      - 6.74 ns
 
 GAIN is taken at the falling CLK edge by a capture flip-flop and passed to the
