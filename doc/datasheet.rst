@@ -155,8 +155,10 @@ from ``signoff run signoff/segrid.toml`` and ``signoff run
 signoff/segrid_array.toml`` on a clean clone, as CI runs them. Transistor
 figures simulate the drawn array as Magic extracts it (capacitance only) with
 the schematic netlists of the OTA, the CMFB, the bias generator and the clock
-generator. The mismatch row and the output common-mode row are over 30
-fixed-seed draws at tt, and the supply current is at tt only.
+generator. The mismatch rows, the output common-mode row and the offset
+rows with draws are over 30 fixed-seed draws at tt, and the supply current is
+at tt only. The chopped rows run with CHOP toggling, every other row with
+CHOP low.
 
 .. include:: characteristics.rst
 
