@@ -15,8 +15,10 @@ every logical capacitor is estimated from the same template. The array is drawn
 from that template, its Magic extraction agrees with the estimate on every
 summing-node coupling, and every transistor testbench simulates the extracted
 array. A real-number model of the sampled stage takes its parameters from the
-same netlists and matches the transistors' x16 gain within 0.11 % at every
-corner. The datasheet is `doc/datasheet.rst`.
+same netlists and matches the transistors' x16 gain within 0.13 % at every
+corner. A CHOP pin swaps the inputs of the two sampling banks, so that a
+channel that demodulates pairs of samples removes the stage's offset and its
+flicker noise. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -76,12 +78,13 @@ Every transistor figure comes from the drawn array as Magic extracts it
 (capacitance only) together with the schematic netlists of the OTA, the CMFB,
 the bias generator and the clock generator. Each figure is the worst over the
 corners tt, ss_cold, ss_hot and ff_cold unless a corner is named, and was made
-by `signoff run signoff/segrid.toml -j 8` (the same benches run alone with
-`signoff sim signoff/segrid.toml BENCH --corner CORNER`). The two rows of the
-array alone come from `signoff run signoff/segrid_array.toml` at tt, ss_hot
-and ff_cold. Every row was run with CHOP held low except the chopped ones.
-The last column gives the figure before the chopped input, from the previous
-release's CI run, so that each move can be seen.
+by `signoff run signoff/segrid.toml -j 8` in the CI run recorded in section 5
+(the same benches run alone with `signoff sim signoff/segrid.toml BENCH
+--corner CORNER`). The two rows of the array alone come from `signoff run
+signoff/segrid_array.toml` at tt, ss_hot and ff_cold. Every row was run with
+CHOP held low except the chopped ones. The last column gives the figure
+before the chopped input, from the previous version's CI run, so that each
+move can be seen.
 
 | Row | Limit | Figure | Corner | Before |
 |---|---|---|---|---|
@@ -303,18 +306,18 @@ committed. Its picture, `doc/segrid_array.png`, is committed.
 ## 5 Continuous integration
 
 `.ci/run` builds the array netlist and the GDS, runs the model's Icarus
-testbench and the 277 pytest cases, prints the rule margins of the drawn array
+testbench and the 314 pytest cases, prints the rule margins of the drawn array
 and its comparison with the estimate, and then runs `signoff run` on
-`signoff/segrid.toml` and `signoff/segrid_array.toml`. On a clean clone with
-an empty HOME it took 12 min 10 s of wall time with `JOBS=8` on the 8-core
-machine (`signoff run signoff/segrid.toml` spent 527 s on the rows and 119 s
-on the two planted faults). It ended with SIGNOFF PASS for both
-configurations and exit status 0, and the lock check passed on both locked
-limits files. A run with `JOBS=2` on a clean clone was started three times on
-2026-12-25 and was cut off each time by a restart of the machine while
-`signoff run` was in the rows, so no time with `JOBS=2` is given for this
-version; before the array was drawn it took 19 min 20 s against 5 min 51 s
-with `JOBS=8`.
+`signoff/segrid.toml` and `signoff/segrid_array.toml`. On a clean clone of
+commit 756e238 with an empty HOME it took 17 min 57 s of wall time with
+`JOBS=8` on the 8-core machine (`signoff run signoff/segrid.toml` spent 785 s
+on the rows and 227 s on the three planted faults). It ended with SIGNOFF PASS
+for both configurations and exit status 0, and the lock check passed on both
+locked limits files. The results of section 3 are that run's, and the
+datasheet's characteristics table is written from it. No run with `JOBS=2`
+was made for this version. The previous version took 12 min 10 s with
+`JOBS=8`, and before the array was drawn a `JOBS=2` run took 19 min 20 s
+against 5 min 51 s with `JOBS=8`.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
