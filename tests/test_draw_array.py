@@ -123,15 +123,19 @@ def test_switch_row_keeps_the_summing_node_rule(built):
     draw_array.check_summing_node_rule(plan, drawing)
 
 
+def with_stray(drawing, rect):
+    """The drawing with one more rectangle."""
+    return draw_array.Drawing(drawing.rects + [rect], drawing.placements, drawing.taps,
+                              drawing.labels, drawing.footprint)
+
+
 def test_output_wire_beside_a_summing_riser_is_caught(built):
     plan, drawing = built
     riser = max((r for r in drawing.rects if r.layer == "Metal2" and r.net == "sp"),
                 key=lambda r: r.y1 - r.y0)
     stray = draw_array.Rect("Metal2", "outp", riser.x1 + 1.0, riser.y0, riser.x1 + 1.3, riser.y1)
-    broken = draw_array.Drawing(drawing.rects + [stray], drawing.placements, drawing.taps,
-                                drawing.labels, drawing.footprint)
     with pytest.raises(routing.RoutingRuleError, match="runs beside: sp on Metal2"):
-        draw_array.check_summing_node_rule(plan, broken)
+        draw_array.check_summing_node_rule(plan, with_stray(drawing, stray))
 
 
 def test_chop_line_beside_a_summing_riser_is_caught(built):
@@ -140,10 +144,8 @@ def test_chop_line_beside_a_summing_riser_is_caught(built):
                 key=lambda r: r.y1 - r.y0)
     stray = draw_array.Rect("Metal3", "cross_inv", riser.x0 - 2.3, riser.y0, riser.x0 - 2.0,
                             riser.y1)
-    broken = draw_array.Drawing(drawing.rects + [stray], drawing.placements, drawing.taps,
-                                drawing.labels, drawing.footprint)
     with pytest.raises(routing.RoutingRuleError, match="cross_inv on Metal3"):
-        draw_array.check_summing_node_rule(plan, broken)
+        draw_array.check_summing_node_rule(plan, with_stray(drawing, stray))
 
 
 def test_chop_lines_keep_the_halo_from_the_summing_nodes(built):
