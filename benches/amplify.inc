@@ -37,12 +37,20 @@ vtrack track  0 dc {vdd}
 vtrackb trackb 0 dc 0
 
 * ---------------------------------------------------------------- blocks
-xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm segrid_bias
+xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm vfold segrid_bias
 xarray vdd 0 inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
 +      direct cross segrid_array
-xota   vdd 0 sn sp ota_p ota_n cmfb vbp vbpc vbn vbnc segrid_ota
+xota   vdd 0 sn sp ota_p ota_n cmfb vbp vbpc vbn foldp foldn gatep gaten segrid_ota
+xboostp vdd 0 foldp vfold boostp vbp segrid_booster
+xboostn vdd 0 foldn vfold boostn vbp segrid_booster
 xcmfb  vdd 0 outp outn cmfb vocm vbcm p1 p1b p2 p2b segrid_cmfb
 .include benches/adc_load.inc
+
+* ---------------------------------------------------------------- operating point guesses
+* Without them the boosted cascodes left gmin and source stepping to fail at
+* ss_cold, and only the transient fallback found the operating point.
+.nodeset v(foldp)=0.5 v(foldn)=0.5 v(gatep)=1.4 v(gaten)=1.4 v(boostp)=1.4 v(boostn)=1.4
+.nodeset v(vfold)=0.5 v(vbn)=1.0 v(vbnc)=1.4 v(vbp)={vdd-1.1} v(vbpc)={vdd-1.5}
 
 * ---------------------------------------------------------------- loop break
 * Series voltage and shunt current injection at the OTA outputs, driver on
@@ -51,6 +59,13 @@ vzp    outp ota_p dc 0 ac 0
 vzn    outn ota_n dc 0 ac 0
 izp    0 outp dc 0 ac 0
 izn    0 outn dc 0 ac 0
+
+* The same at each booster output, driver on boostp and boostn, load on the
+* cascode gates gatep and gaten.
+vbkp   gatep boostp dc 0 ac 0
+vbkn   gaten boostn dc 0 ac 0
+ibkp   0 gatep dc 0 ac 0
+ibkn   0 gaten dc 0 ac 0
 
 * ---------------------------------------------------------------- summing-node probes
 isp    0 sp dc 0 ac 0

@@ -90,7 +90,7 @@ while phase > 0
 
   * ------------------------------------------------------------ OTA headroom
   let margin = 10
-  foreach device n.xota.xtail.nsg13_hv_pmos n.xota.xinp.nsg13_hv_pmos n.xota.xinn.nsg13_hv_pmos n.xota.xsinkp.nsg13_hv_nmos n.xota.xsinkn.nsg13_hv_nmos n.xota.xcmfbp.nsg13_hv_nmos n.xota.xcmfbn.nsg13_hv_nmos n.xota.xncasp.nsg13_hv_nmos n.xota.xncasn.nsg13_hv_nmos n.xota.xpcasp.nsg13_hv_pmos n.xota.xpcasn.nsg13_hv_pmos n.xota.xsrcp.nsg13_hv_pmos n.xota.xsrcn.nsg13_hv_pmos
+  foreach device n.xota.xtail.nsg13_hv_pmos n.xota.xinp.nsg13_hv_pmos n.xota.xinn.nsg13_hv_pmos n.xota.xsinkp.nsg13_hv_nmos n.xota.xsinkn.nsg13_hv_nmos n.xota.xcmfbp.nsg13_hv_nmos n.xota.xcmfbn.nsg13_hv_nmos n.xota.xncasp.nsg13_hv_nmos n.xota.xncasn.nsg13_hv_nmos n.xota.xpcasp.nsg13_hv_pmos n.xota.xpcasn.nsg13_hv_pmos n.xota.xsrcp.nsg13_hv_pmos n.xota.xsrcn.nsg13_hv_pmos n.xboostp.xtail.nsg13_hv_pmos n.xboostp.xsense.nsg13_hv_pmos n.xboostp.xfold.nsg13_hv_pmos n.xboostp.xdiode.nsg13_hv_nmos n.xboostp.xmirror.nsg13_hv_nmos n.xboostn.xtail.nsg13_hv_pmos n.xboostn.xsense.nsg13_hv_pmos n.xboostn.xfold.nsg13_hv_pmos n.xboostn.xdiode.nsg13_hv_nmos n.xboostn.xmirror.nsg13_hv_nmos
     let headroom = abs(@{$device}[vds]) - abs(@{$device}[vdss])
     if headroom < margin
       let margin = headroom

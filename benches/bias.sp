@@ -20,7 +20,7 @@ alter vservo dc = 1
 op
 
 * ---------------------------------------------------------------- node levels
-foreach node vbp vbpc vbn vbnc vbcm vicm vocm cmfb outp outn
+foreach node vbp vbpc vbn vbnc vbcm vicm vocm vfold cmfb gatep gaten outp outn
   let level = v({$node})
   echo "v_{$node} = $&level"
 end
@@ -28,7 +28,7 @@ foreach node tail foldp foldn srcp srcn
   let level = v(xota.{$node})
   echo "v_xota_{$node} = $&level"
 end
-foreach node pcopy vbpa nfold pfold
+foreach node pcopy vbpa pfold
   let level = v(xbias.{$node})
   echo "v_xbias_{$node} = $&level"
 end
@@ -39,7 +39,7 @@ end
 * output branches are read at their pmos sources.
 let margin_least = 1e6
 set device_least = none
-foreach group 1 2 3 4
+foreach group 1 2 3 4 5 6
   if $group = 1
     set block = xota
     set type = pmos
@@ -63,6 +63,18 @@ foreach group 1 2 3 4
     set type = pmos
     set saturated = ( xpdiode xadiode xncfeed xpcrep xicfeed )
     set branches = ( xpdiode xadiode xncfeed xicfeed )
+  end
+  if $group = 5
+    set block = xboostp
+    set type = pmos
+    set saturated = ( xtail xsense xfold )
+    set branches = ( xtail )
+  end
+  if $group = 6
+    set block = xboostp
+    set type = nmos
+    set saturated = ( xdiode xmirror )
+    set branches = ( )
   end
 
   * ------------------------------------------------------------ branch currents

@@ -22,10 +22,13 @@
 .ic v(xdut.xclk.xcapchop.master)=0 v(xdut.xclk.xcapchop.slave)={vdd}
 .ic v(xdut.xclk.xchop.master)=0 v(xdut.xclk.xchop.slave)={vdd}
 
-* Guesses for the bias nodes, since with some mismatch draws the operating
-* point of the start ran away on the reference node.
+* Guesses for the bias nodes and the boosted cascodes, since with some
+* mismatch draws the operating point of the start ran away on the reference
+* node.
 .nodeset v(xdut.vbn)=1.0 v(xdut.vbcm)=1.0 v(xdut.vbnc)=1.4 v(xdut.vicm)=0.9
 .nodeset v(xdut.vbp)={vdd-1.1} v(xdut.vbpc)={vdd-1.5} v(xdut.vocm)={vdd/2}
+.nodeset v(xdut.vfold)=0.5 v(xdut.foldp)=0.5 v(xdut.foldn)=0.5
+.nodeset v(xdut.gatep)=1.4 v(xdut.gaten)=1.4
 
 * Guesses for the phases at the start, CLK high, and for every node of the
 * clock generator's delay chains and break-before-make stages at x16 and in

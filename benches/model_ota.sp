@@ -10,8 +10,10 @@ iref   vdd_ref iref 10u
 rref   vdd_ref iref 10meg
 
 * ---------------------------------------------------------------- blocks
-xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm segrid_bias
-xota   vdd 0 ota_inp ota_inn outp outn cmfb vbp vbpc vbn vbnc segrid_ota
+xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm vfold segrid_bias
+xota   vdd 0 ota_inp ota_inn outp outn cmfb vbp vbpc vbn foldp foldn gatep gaten segrid_ota
+xboostp vdd 0 foldp vfold gatep vbp segrid_booster
+xboostn vdd 0 foldn vfold gaten vbp segrid_booster
 
 * ---------------------------------------------------------------- servos
 * The deck sets cm_offset, the output common mode in volts above VOCM.  In

@@ -5,7 +5,7 @@
 .subckt segrid vdd vss inp inn outp outn clk gain chop iref track trackb
 
 * ---------------------------------------------------------------- blocks
-xbias  vdd vss iref vbp vbpc vbn vbnc vbcm vicm vocm segrid_bias
+xbias  vdd vss iref vbp vbpc vbn vbnc vbcm vicm vocm vfold segrid_bias
 xclk   vdd vss clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross track trackb
 +      segrid_clkgen
 xarray vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
@@ -13,7 +13,9 @@ xarray vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
 
 * The summing node SP takes the samples of INP and closes the loop through
 * the OTA's inverting input, so the OTA sees SN on inp and SP on inn.
-xota   vdd vss sn sp outp outn cmfb vbp vbpc vbn vbnc segrid_ota
+xota   vdd vss sn sp outp outn cmfb vbp vbpc vbn foldp foldn gatep gaten segrid_ota
+xboostp vdd vss foldp vfold gatep vbp segrid_booster
+xboostn vdd vss foldn vfold gaten vbp segrid_booster
 xcmfb  vdd vss outp outn cmfb vocm vbcm p1 p1b p2 p2b segrid_cmfb
 
 .ends segrid

@@ -2,7 +2,7 @@
 * segrid_bias.spice           OTA biases, VICM and VOCM from IREF
 * ============================================================================
 
-.subckt segrid_bias vdd vss iref vbp vbpc vbn vbnc vbcm vicm vocm
+.subckt segrid_bias vdd vss iref vbp vbpc vbn vbnc vbcm vicm vocm vfold
 
 * ---------------------------------------------------------------- reference
 xref     iref   iref   vss    vss  sg13_hv_nmos w=5.75u  l=5.0u ng=2  $ two nmos units take IREF
@@ -25,12 +25,12 @@ xadiode  vbpa   vbpa   vdd    vdd  sg13_hv_pmos w=11.55u l=3.0u ng=1  $ one pmos
 
 * ---------------------------------------------------------------- nmos cascode bias
 xncfeed  vbnc   vbpa   vdd    vdd  sg13_hv_pmos w=11.55u l=3.0u ng=1  $ one pmos unit, 10 uA
-xncrep   vbnc   vbnc   nfold  vss  sg13_hv_nmos w=9u     l=1.0u ng=1  $ OTA cascode at a quarter
-xncset   nfold  vbnc   vss    vss  sg13_hv_nmos w=1u     l=3.0u ng=1  $ triode, puts the fold nodes near 0.5 V
+xncrep   vbnc   vbnc   vfold  vss  sg13_hv_nmos w=9u     l=1.0u ng=1  $ OTA cascode at a quarter
+xncset   vfold  vbnc   vss    vss  sg13_hv_nmos w=1u     l=3.0u ng=1  $ triode, VFOLD near 0.5 V for the boosters
 
 * ---------------------------------------------------------------- pmos cascode bias
 xpcfeed  vbpc   vbn    vss    vss  sg13_hv_nmos w=5.75u  l=5.0u ng=2  $ two nmos units, 10 uA
-xpcrep   vbpc   vbpc   pfold  vdd  sg13_hv_pmos w=10u    l=0.8u ng=1  $ OTA cascode at a quarter
+xpcrep   vbpc   vbpc   pfold  vdd  sg13_hv_pmos w=20u    l=1.6u ng=1  $ OTA cascode at a quarter
 xpcset   pfold  vbpc   vdd    vdd  sg13_hv_pmos w=2u     l=2.0u ng=1  $ triode, about 0.45 V across the sources
 
 * ---------------------------------------------------------------- input common mode

@@ -31,7 +31,10 @@ NODES = (
     ("v_vbcm",        "VBCM",        "CMFB reference"),
     ("v_vicm",        "VICM",        "input common mode"),
     ("v_vocm",        "VOCM",        "output common mode"),
+    ("v_vfold",       "VFOLD",       "booster reference, fold level"),
     ("v_cmfb",        "cmfb",        "CMFB device gate"),
+    ("v_gatep",       "gatep",       "boosted nmos cascode gate, outp side"),
+    ("v_gaten",       "gaten",       "boosted nmos cascode gate, outn side"),
     ("v_xota_tail",   "xota.tail",   "input pair sources"),
     ("v_xota_foldp",  "xota.foldp",  "fold, outp side"),
     ("v_xota_foldn",  "xota.foldn",  "fold, outn side"),
@@ -41,7 +44,6 @@ NODES = (
     ("v_outn",        "outn",        "output"),
     ("v_xbias_pcopy", "xbias.pcopy", "VBP copy drain"),
     ("v_xbias_vbpa",  "xbias.vbpa",  "VBNC feed gate"),
-    ("v_xbias_nfold", "xbias.nfold", "nmos cascode replica source"),
     ("v_xbias_pfold", "xbias.pfold", "pmos cascode replica source"),
 )
 
@@ -55,6 +57,7 @@ BRANCHES = (
     ("i_xota_xcmfbn_ua",   "CMFB device",               "xota.xcmfbn"),
     ("i_xota_xsrcp_ua",    "output branch, outp",       "xota.xsrcp, xpcasp, xncasp"),
     ("i_xota_xsrcn_ua",    "output branch, outn",       "xota.xsrcn, xpcasn, xncasn"),
+    ("i_xboostp_xtail_ua", "booster, each",             "xboostp.xtail, xsense, xfold, xdiode, xmirror"),
     ("i_xbias_xref_ua",    "reference",                 "xbias.xref"),
     ("i_xbias_xpdiode_ua", "VBP",                       "xbias.xpdiode, xpcopyc, xpcopy"),
     ("i_xbias_xadiode_ua", "VBNC feed gate",            "xbias.xadiode, xacopy"),
@@ -62,7 +65,7 @@ BRANCHES = (
     ("i_xbias_xpcfeed_ua", "VBPC",                      "xbias.xpcset, xpcrep, xpcfeed"),
     ("i_xbias_xicfeed_ua", "VICM",                      "xbias.xicfeed, xicdiode"),
     ("i_xbias_xrtop_ua",   "VOCM divider",              "xbias.xrtop, xrbot"),
-    ("i_supply_ua",        "total from VDD",            "OTA, bias and divider, IREF excluded"),
+    ("i_supply_ua",        "total from VDD",            "OTA, boosters, bias and divider, IREF excluded"),
 )
 
 DEVICES = (
@@ -79,6 +82,11 @@ DEVICES = (
     ("xota.xcmfbn",    "CMFB device"),
     ("xota.xncasp",    "nmos cascode"),
     ("xota.xncasn",    "nmos cascode"),
+    ("xboostp.xtail",  "booster tail"),
+    ("xboostp.xsense", "booster reference input"),
+    ("xboostp.xfold",  "booster fold input"),
+    ("xboostp.xdiode", "booster mirror diode"),
+    ("xboostp.xmirror", "booster mirror output"),
     ("xbias.xref",     "IREF diode"),
     ("xbias.xpcopy",   "VBP copy"),
     ("xbias.xpcopyc",  "VBP copy cascode"),
