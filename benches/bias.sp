@@ -20,11 +20,11 @@ alter vservo dc = 1
 op
 
 * ---------------------------------------------------------------- node levels
-foreach node vbp vbpc vbn vbnc vbcm vicm vocm vfold cmfb gatep gaten outp outn
+foreach node vbp vbpc vbn vbnc vbcm vicm vocm vfold cmfb foldp foldn gatep gaten outp outn
   let level = v({$node})
   echo "v_{$node} = $&level"
 end
-foreach node tail foldp foldn srcp srcn
+foreach node tail srcp srcn
   let level = v(xota.{$node})
   echo "v_xota_{$node} = $&level"
 end

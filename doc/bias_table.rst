@@ -33,10 +33,10 @@ schematics of the other blocks.
      - 2.555
    * - VBPC
      - pmos cascode gate
-     - 1.771
-     - 1.445
-     - 1.367
-     - 2.182
+     - 1.765
+     - 1.441
+     - 1.362
+     - 2.176
    * - VBN
      - nmos sink gate
      - 1.029
@@ -67,42 +67,60 @@ schematics of the other blocks.
      - 1.500
      - 1.500
      - 1.800
+   * - VFOLD
+     - booster reference, fold level
+     - 0.528
+     - 0.470
+     - 0.608
+     - 0.452
    * - cmfb
      - CMFB device gate
-     - 1.029
-     - 1.091
+     - 1.030
+     - 1.092
      - 1.077
      - 0.983
+   * - gatep
+     - boosted nmos cascode gate, outp side
+     - 1.406
+     - 1.416
+     - 1.528
+     - 1.285
+   * - gaten
+     - boosted nmos cascode gate, outn side
+     - 1.406
+     - 1.416
+     - 1.528
+     - 1.285
    * - xota.tail
      - input pair sources
      - 1.761
      - 1.930
      - 1.804
      - 1.712
-   * - xota.foldp
+   * - foldp
      - fold, outp side
-     - 0.534
-     - 0.474
-     - 0.610
-     - 0.460
-   * - xota.foldn
+     - 0.522
+     - 0.465
+     - 0.601
+     - 0.447
+   * - foldn
      - fold, outn side
-     - 0.534
-     - 0.474
-     - 0.610
-     - 0.460
+     - 0.522
+     - 0.465
+     - 0.601
+     - 0.447
    * - xota.srcp
      - pmos cascode source, outp side
-     - 2.828
-     - 2.583
-     - 2.472
-     - 3.189
+     - 2.842
+     - 2.595
+     - 2.485
+     - 3.204
    * - xota.srcn
      - pmos cascode source, outn side
-     - 2.828
-     - 2.583
-     - 2.472
-     - 3.189
+     - 2.842
+     - 2.595
+     - 2.485
+     - 3.204
    * - outp
      - output
      - 1.650
@@ -127,18 +145,12 @@ schematics of the other blocks.
      - 1.833
      - 1.870
      - 2.549
-   * - xbias.nfold
-     - nmos cascode replica source
-     - 0.528
-     - 0.470
-     - 0.608
-     - 0.452
    * - xbias.pfold
      - pmos cascode replica source
-     - 2.831
-     - 2.585
-     - 2.474
-     - 3.192
+     - 2.845
+     - 2.597
+     - 2.487
+     - 3.207
 
 8.2.2 Branch currents
 ~~~~~~~~~~~~~~~~~~~~~
@@ -183,13 +195,13 @@ source, and the supply total leaves it out.
      - 75.9
      - 75.4
      - 75.8
-     - 76.0
+     - 75.9
    * - folding sink
      - xota.xsinkn
      - 75.9
      - 75.4
      - 75.8
-     - 76.0
+     - 75.9
    * - CMFB device
      - xota.xcmfbp
      - 25.2
@@ -214,6 +226,12 @@ source, and the supply total leaves it out.
      - 40.0
      - 40.2
      - 40.3
+   * - booster, each
+     - xboostp.xtail, xsense, xfold, xdiode, xmirror
+     - 10.1
+     - 10.0
+     - 10.1
+     - 10.1
    * - reference
      - xbias.xref
      - 10.2
@@ -257,11 +275,11 @@ source, and the supply total leaves it out.
      - 5.7
      - 8.6
    * - total from VDD
-     - OTA, bias and divider, IREF excluded
-     - 280.7
-     - 275.9
-     - 278.8
-     - 283.0
+     - OTA, boosters, bias and divider, IREF excluded
+     - 300.9
+     - 295.9
+     - 298.9
+     - 303.3
 
 8.2.3 Saturation margins
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -293,76 +311,106 @@ margin.
      - 1631 (348)
    * - xota.xinp
      - input
-     - 1035 (195)
-     - 1289 (185)
-     - 976 (211)
-     - 1089 (178)
+     - 1047 (195)
+     - 1299 (185)
+     - 986 (211)
+     - 1102 (178)
    * - xota.xinn
      - input
-     - 1035 (195)
-     - 1289 (185)
-     - 976 (211)
-     - 1089 (178)
+     - 1047 (195)
+     - 1299 (185)
+     - 986 (211)
+     - 1102 (178)
    * - xota.xpcasp
      - pmos cascode
-     - 982 (199)
-     - 912 (190)
-     - 749 (216)
-     - 1221 (182)
+     - 993 (204)
+     - 923 (190)
+     - 757 (225)
+     - 1236 (183)
    * - xota.xpcasn
      - pmos cascode
-     - 982 (199)
-     - 912 (190)
-     - 749 (216)
-     - 1221 (182)
+     - 993 (204)
+     - 923 (190)
+     - 757 (225)
+     - 1236 (183)
    * - xota.xsrcp
      - pmos source
-     - **172 (400)**
-     - 155 (363)
-     - **189 (450)**
-     - 154 (348)
+     - **158 (400)**
+     - 143 (363)
+     - **177 (450)**
+     - 139 (348)
    * - xota.xsrcn
      - pmos source
-     - **172 (400)**
-     - 155 (363)
-     - **189 (450)**
-     - 154 (348)
+     - **158 (400)**
+     - 143 (363)
+     - **177 (450)**
+     - 139 (348)
    * - xota.xsinkp
      - folding sink
-     - 182 (460)
-     - **149 (438)**
-     - 218 (511)
-     - **145 (418)**
+     - 171 (460)
+     - **139 (438)**
+     - 209 (511)
+     - **132 (418)**
    * - xota.xsinkn
      - folding sink
-     - 182 (460)
-     - **149 (438)**
-     - 218 (511)
-     - **145 (418)**
+     - 171 (460)
+     - **139 (438)**
+     - 209 (511)
+     - **132 (418)**
    * - xota.xcmfbp
      - CMFB device
-     - 194 (440)
-     - 162 (416)
-     - 232 (489)
-     - 157 (399)
+     - 183 (440)
+     - 153 (416)
+     - 222 (489)
+     - 143 (399)
    * - xota.xcmfbn
      - CMFB device
-     - 194 (440)
-     - 162 (416)
-     - 232 (489)
-     - 157 (399)
+     - 183 (440)
+     - 153 (416)
+     - 222 (489)
+     - 143 (399)
    * - xota.xncasp
      - nmos cascode
-     - 950 (139)
-     - 881 (138)
-     - 699 (150)
-     - 1199 (131)
+     - 961 (138)
+     - 890 (138)
+     - 709 (149)
+     - 1212 (131)
    * - xota.xncasn
      - nmos cascode
-     - 950 (139)
-     - 881 (138)
-     - 699 (150)
-     - 1199 (131)
+     - 961 (138)
+     - 890 (138)
+     - 709 (149)
+     - 1212 (131)
+   * - xboostp.xtail
+     - booster tail
+     - 828 (400)
+     - 638 (363)
+     - 461 (450)
+     - 1213 (348)
+   * - xboostp.xsense
+     - booster reference input
+     - 864 (519)
+     - 770 (468)
+     - 820 (572)
+     - 897 (465)
+   * - xboostp.xfold
+     - booster fold input
+     - 373 (525)
+     - 339 (473)
+     - 241 (579)
+     - 493 (470)
+   * - xboostp.xdiode
+     - booster mirror diode
+     - 647 (330)
+     - 741 (312)
+     - 647 (367)
+     - 644 (299)
+   * - xboostp.xmirror
+     - booster mirror output
+     - 1133 (331)
+     - 1169 (313)
+     - 1221 (368)
+     - 1045 (300)
    * - xbias.xref
      - IREF diode
      - 677 (461)
@@ -395,10 +443,10 @@ margin.
      - 704 (138)
    * - xbias.xpcfeed
      - VBPC feed
-     - 1419 (461)
-     - 1120 (439)
-     - 975 (512)
-     - 1866 (419)
+     - 1413 (461)
+     - 1115 (439)
+     - 970 (512)
+     - 1861 (419)
    * - xbias.xicdiode
      - VICM diode
      - 653 (280)
@@ -425,10 +473,10 @@ margin.
      - 2038 (354)
    * - xbias.xpcrep
      - pmos cascode replica
-     - 862 (202)
-     - 967 (193)
-     - 882 (218)
-     - 840 (186)
+     - 878 (208)
+     - 983 (194)
+     - 895 (228)
+     - 861 (187)
    * - xbias.xicfeed
      - VICM feed
      - 2105 (400)
@@ -437,7 +485,7 @@ margin.
      - 2482 (348)
    * - least margin
      - devices named
-     - 172 at xota.xsrcp and xota.xsrcn
-     - 149 at xota.xsinkp and xota.xsinkn
-     - 189 at xota.xsrcp and xota.xsrcn
-     - 145 at xota.xsinkp and xota.xsinkn
+     - 158 at xota.xsrcp and xota.xsrcn
+     - 139 at xota.xsinkp and xota.xsinkn
+     - 177 at xota.xsrcp and xota.xsrcn
+     - 132 at xota.xsinkp and xota.xsinkn

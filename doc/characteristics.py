@@ -49,6 +49,11 @@ LABELS = {
     "offset_x16":           "Plain input-referred offset sigma, x16, 30 draws",
     "offset_x4":            "Plain input-referred offset sigma, x4, 30 draws",
     "ratio_x16":            "Untrimmed x16 capacitor ratio of the array alone",
+    "gain_error_x16_held":  "Untrimmed x16 gain error of the held charge, tight",
+    "booster_margin":       "Phase margin, booster loops",
+    "booster_above_loop":   "Booster crossover over the x4 loop crossover",
+    "booster_below_fold":   "Folding-node pole over the booster crossover",
+    "settling_long_phase":  "Tracked output at 1 us against 20 us of phase 2, x16",
 }
 
 NETLISTS = {

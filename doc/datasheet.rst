@@ -17,10 +17,10 @@ The gain is a ratio of cap_cmim units, 16 sampling units per side against one
 (x16) or four (x4) feedback units of 62.5 fF. The units sit in a dispersed
 common-centroid array whose routing capacitance is estimated from the same
 template that draws it, so the untrimmed ratio of the drawn and extracted
-array is within 0.006 % of 16 at every corner. Bottom-plate sampling, a
-folded-cascode OTA with a PMOS input pair and a switched-capacitor
-common-mode feedback keep the untrimmed gain error within 0.34 % and the
-sampled input noise at 125 uV rms at x16.
+array is within 0.031 % of 16 at every corner. Bottom-plate sampling, a
+folded-cascode OTA with a PMOS input pair and gain-boosted NMOS cascodes,
+and a switched-capacitor common-mode feedback keep the untrimmed gain error
+within 0.09 % and the sampled input noise at 125 uV rms at x16.
 
 The CHOP pin swaps the inputs of the two sampling banks for a sample, which
 changes the sign of the held output and not that of the offset. The channel
@@ -39,22 +39,23 @@ when TRACK falls at the rising CLK edge.
 2 Block diagram
 ===============
 
-The five blocks and their signals are shown below.
+The blocks and their signals are shown below. The OTA box holds segrid_ota
+and the two segrid_booster cells that drive its NMOS cascode gates.
 
 .. code-block:: text
 
               CLK  GAIN CHOP                    IREF
                |    |    |                       |
         +------v----v----v-+              +------v------+
-        |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VBNC VBCM
+        |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VFOLD VBCM
         | phases, range and|              |  from IREF  |--- VICM VOCM
         | chop flip-flops  |              +------+------+
         +--+-----+---------+                     |
            |     | P1 P1D P2 X4 X4B DIRECT CROSS and complements
            |  +--v-------------+  SP SN   +------v------+  OUTP --> ADC 1 pF
-     TRACK |  |  segrid_array  |--------->| segrid_ota  |  OUTN --> ADC 1 pF
-     <-----+  | CS CF, TG      |<---------+      ^      |
-              | sampling, range|  OUTP OUTN      | CMFB |
+     TRACK |  |  segrid_array  |--------->| segrid_ota, |  OUTN --> ADC 1 pF
+     <-----+  | CS CF, TG      |<---------+ boosters    |
+              | sampling, range| OUTP OUTN|      ^ cmfb |
       INP --->| chop selectors |          +------+------+
       INN --->+----------------+          | segrid_cmfb |
                                           +-------------+
@@ -152,7 +153,8 @@ The table below gives every row of the specification and the project's own
 rows with its limit, its least, typical and greatest figure over the sign-off
 corners, and the corner of the figure nearest its limit. The figures come
 from ``signoff run signoff/segrid.toml`` and ``signoff run
-signoff/segrid_array.toml`` on a clean clone, as CI runs them. Transistor
+signoff/segrid_array.toml``, the runs that CI makes, as named in the table's
+source line. Transistor
 figures simulate the drawn array as Magic extracts it (capacitance only) with
 the schematic netlists of the OTA, the CMFB, the bias generator and the clock
 generator. The mismatch rows, the output common-mode row and the offset
@@ -169,14 +171,20 @@ bench at ss_hot its parts are 114.5 uV of sampled noise and 50.6 uV from the
 amplification phase.
 
 The gain error is judged on the charge that the ADC holds, read 40 ns after
-TRACK falls. The output itself at the rising CLK edge reads about 0.07 % lower
-in gain (``edge_err_x16_pct`` of the gain bench at tt), because the ADC's own
-switches move the held charge as they open.
-The x16 gain error is set by the loop gain at low frequency, 48.4 dB to
-49.1 dB over the corners in the model bench. At tt it is about 5 dB below the
-OTA's 80.5 dB times the capacitive feedback factor, because the Miller capacitance of the input pair
-adds about 0.95 pF to each summing node at low frequency, where the folded
-cascode's output impedance is high.
+TRACK falls. The output itself at the rising CLK edge reads 0.001 % from the
+ideal x16 gain at tt (``edge_err_x16_pct`` of the gain bench), and the held
+charge 0.07 % above it, because the ADC's own switches move the held charge
+as they open. That part is 0.015 % at ss_cold and 0.09 % at ss_hot, and it
+sets the x16 gain error now that the loop gain at low frequency is 77.9 dB
+to 81.0 dB over the corners (model bench), a finite-gain error below
+0.013 %. Before the boosters the loop gain was 48.4 dB to 49.1 dB and the
+x16 gain error -0.29 % to -0.34 %.
+
+The settling row bands the output about its value as TRACK falls, so it
+cannot see a slow tail from the boosters' pole-zero doublet. The long-phase
+bench stretches phase 2 to 20 us at ss_hot and ss_cold, and the voltage that
+the ADC tracks 1 us into the phase is within 0.0018 % of its value at 20 us
+(row ``settling_long_phase``).
 
 6 Timing
 ========
@@ -317,10 +325,20 @@ The sizes follow from the rows in the order below.
        2.9 MHz. The pair is twice the length that gm alone needs, because
        the kit's length mismatch set most of the offset at 0.5 um.
    * - OTA DC gain
-     - A finite-gain error of at most 0.4 % at x16 needs a loop gain of 250,
-       so 75 dB with the capacitive feedback factor and more with the
-       input pair's Miller capacitance.
-     - 80.5 dB at tt, 79.7 dB at ss_hot
+     - The x16 loop's feedback factor is about 1/38 with the input pair's
+       Miller capacitance, and the finite-gain error is -1/(beta A). Within
+       0.1 % with half of it left to the array and the ADC's hold, beta A
+       must exceed 2000, so A must exceed 98 dB. Unboosted, the NMOS side
+       of the folded cascode gave 17 MOhm and the OTA 80.7 dB.
+     - NMOS cascodes gain-boosted, PMOS cascodes 1.6 um long. 108.4 dB at
+       ss_hot to 112.5 dB at ff_cold, x16 loop gain 77.9 dB to 81.0 dB
+   * - Booster
+     - Each booster loop must cross above the x4 loop crossover (5.7 MHz to
+       8.4 MHz) and below the folding-node pole, with at least 60 deg of
+       margin. Its output sits only about 0.1 V below its pair's sources.
+     - PMOS pair 2.5 um / 2 um with bulks at VDD, 10 uA, NMOS mirror
+       2 um / 2 um, 5 um cap_cmim. 34 dB to 37 dB, crossover 22 MHz to
+       32 MHz, margin 80 deg
    * - Summing-node switch
      - It must settle the top plates within the few nanoseconds between P1
        and P1D, and inject little charge. 5 kohm against 1.1 pF is 5.5 ns.
@@ -339,17 +357,18 @@ The sizes follow from the rows in the order below.
      - 4 um NMOS, 0.5 kohm, about 600 MHz
    * - Supply current
      - The OTA takes 120 uA in its tail and 80 uA in its output branches,
-       and the bias generator and the VOCM divider the rest.
-     - 0.287 mA at tt against 1.5 mA
+       the two boosters 20 uA, and the bias generator and the VOCM divider
+       the rest.
+     - 0.307 mA at tt against 1.5 mA
 
 8.2 Bias table
 --------------
 
-Every device of the OTA and the bias generator that is meant to be saturated
-keeps at least 145 mV of vds - vdsat at every corner. The least margins are
-on the folding sinks at ff_cold and ss_cold, whose drains sit at 0.46 V to
-0.61 V under the NMOS cascodes, and on the PMOS output sources at tt and
-ss_hot.
+Every device of the OTA, its boosters and the bias generator that is meant
+to be saturated keeps at least 132 mV of vds - vdsat at every corner. The
+least margins are on the folding sinks at ff_cold and ss_cold, whose drains
+the boosters hold at VFOLD, 0.45 V to 0.61 V, and on the PMOS output sources
+at tt and ss_hot. The boosters' own devices keep at least 241 mV.
 
 .. include:: bias_table.rst
 
@@ -487,8 +506,8 @@ worst plain draw adds 92 mV at x16 and 28 mV at x4 to the differential
 output, so the ADC must convert +-1.09 V of differential output at x16 and
 +-1.03 V at x4 for full scale in both chop states. At ss_cold with each range driven to full scale
 plus that offset (``make chop-range``, the ``gain`` bench with inputs of
-+-68.3 mV at x16 and +-256.9 mV at x4), the gain error is -0.332 % at x16
-and -0.123 % at x4, against -0.336 % and -0.129 % at +-0.8 V of output in
++-68.3 mV at x16 and +-256.9 mV at x4), the gain error is +0.026 % at x16
+and -0.024 % at x4, against +0.015 % and -0.033 % at +-0.8 V of output in
 the sign-off, so the stage stays linear over that range. Each output then
 swings from 0.95 V to 2.04 V at 3.0 V of supply.
 
@@ -568,7 +587,7 @@ The model bench (``model``) takes every parameter from the netlist of the
 corner: the OTA's input error against output from a DC sweep, its output
 current at full overdrive, the loop gain at 100 Hz and the crossover of both
 ranges, the noise of both ranges, and the array's ratios. beta is the loop gain
-times c1, so it holds the Miller capacitance of section 5. The OTA and the
+times c1, so it holds the input pair's Miller capacitance. The OTA and the
 loop are simulated at the output common mode that the switched CMFB holds in
 the bench's own transistor run. That run is the gain bench of the
 transistors, and the model is fed its four input levels with the noise off.
@@ -587,40 +606,40 @@ noiseless THD of 4096 samples is printed beside it.
      - ss_hot
      - ff_cold
    * - Transistor x16 gain
-     - 15.9522
-     - 15.9462
-     - 15.9529
-     - 15.9495
+     - 16.0114
+     - 16.0025
+     - 16.0143
+     - 16.0084
    * - Model x16 gain
-     - 15.9376
-     - 15.9412
-     - 15.9322
-     - 15.9391
+     - 15.9967
+     - 15.9971
+     - 15.9929
+     - 15.9980
    * - Agreement, x16 (limit 0.2 %)
      - -0.092 %
-     - -0.032 %
-     - -0.130 %
-     - -0.066 %
+     - -0.034 %
+     - -0.133 %
+     - -0.065 %
    * - Agreement, x4
-     - -0.086 %
+     - -0.085 %
      - -0.028 %
      - -0.127 %
-     - -0.054 %
+     - -0.052 %
    * - THD, x16, noise on
-     - -88.2 dBc
-     - -87.5 dBc
-     - -80.7 dBc
-     - -87.7 dBc
+     - -94.2 dBc
+     - -95.8 dBc
+     - -93.8 dBc
+     - -91.2 dBc
    * - THD, x16, noiseless
-     - -90.0 dBc
-     - -88.7 dBc
-     - -81.0 dBc
-     - -89.1 dBc
+     - -108.2 dBc
+     - -112.8 dBc
+     - -107.9 dBc
+     - -94.2 dBc
    * - THD, x4, noise on
-     - -98.9 dBc
-     - -98.4 dBc
-     - -91.6 dBc
-     - -98.6 dBc
+     - -104.2 dBc
+     - -105.8 dBc
+     - -103.7 dBc
+     - -101.7 dBc
 
 The model holds its output at the rising CLK edge and leaves out the ADC's
 own switches, so its gain reads 0.03 % to 0.13 % below the charge that the
@@ -629,16 +648,17 @@ planted fault that gates TRACK with the P2 delay chain gives the transistors a
 gain of about 2.4 and fails the agreement row by over 500 % at tt.
 
 A slip in a block that the model represents moves the model with the
-circuit. In a run made before the input pair was lengthened, with the NMOS
-cascode gates of the OTA tied to VBN in place of VBNC
-(``tests/faults/ota_cascode_on_vbn.patch``, applied to a copy), the OTA gain
-falls to 53.0 dB, the switched CMFB leaves the output common mode 133 mV
-high, the x16 gain of the transistors falls to 15.258 and the model's to
-15.236, an agreement of -0.139 % at tt and -0.166 % at ss_hot. The model's
-THD moves from -88.8 dBc to -75.0 dBc at x16.
+circuit. With the NMOS cascode gates of the OTA tied to VBN in place of their
+boosters' outputs (``tests/faults/ota_cascode_on_vbn.patch``, applied to a
+copy and run with ``signoff sim signoff/segrid.toml model --corner
+tt,ss_hot``), the OTA gain falls to 50.6 dB at tt, the switched CMFB leaves
+the output common mode 132 mV high, the x16 gain of the transistors falls to
+14.949 and the model's to 14.927, an agreement of -0.148 % at tt and -0.196 %
+at ss_hot. The model's THD moves from -94.2 dBc to -72.5 dBc at x16.
 
 Records longer than CI allows come from ``make model-records`` on the
 parameters at tt. Over inputs to 1.25 times full scale the model's gain
-error runs from -0.405 % to -0.384 % at x16 and from -0.174 % to -0.168 % at
-x4. Records of 2^21 samples give a THD of -89.7 dBc at x16 and -100.7 dBc at
-x4, and the two noise seeds agree within 0.1 dB.
+error runs from -0.023 % to -0.020 % at x16 and from -0.068 % to -0.067 % at
+x4. Records of 2^21 samples give a THD of -102.1 dBc at x16 and -112.3 dBc at
+x4. The two noise seeds differ by 2.2 dB and 2.3 dB, since at these levels
+the harmonics lie close to the noise floor of the record.

@@ -146,6 +146,53 @@ named, on the schematic netlist.
        are the memory of the switched CMFB, so more area there would slow
        the common-mode refresh.
 
+   * - The untrimmed x16 gain error ran from -0.294 % to -0.336 % over the
+       corners, with the output at the CLK edge 0.35 % to 0.39 % short
+       (``signoff sim signoff/segrid.toml gain --corner ss_cold,ss_hot
+       --samples 0``, extracted array). The x16 loop gain was 49.1 dB at
+       ss_cold.
+     - An OTA gain of 80.7 dB at ss_cold against a feedback factor of about
+       1/38. An operating point of the OTA with its bias and a DC servo on
+       each input (one-off ngspice deck, not kept, schematic) put the NMOS
+       side at 17 MOhm (cascode gm*ro of 100 on a 172 kOhm fold) against
+       456 MOhm on the PMOS side.
+     - First, longer devices alone in the same deck. NMOS cascodes 3 um,
+       PMOS cascodes 2.4 um and cmfb devices 5 um long gave 91.6 dB at
+       ss_cold and 90.8 dB at ss_hot, and a fold level raised to 0.61 V
+       gave 93.4 dB and 92.6 dB, but 91.4 dB at ss_hot over the +-0.8 V
+       swing, where the fold sat at 0.79 V. The 98 dB that 0.1 % needs was
+       out of reach, and the 5 um cmfb gates would have put about 0.4 pF on
+       the CMFB node against its 150 fF bank. The NMOS cascodes were then
+       gain-boosted (next rows).
+   * - The first booster, a PMOS pair of 2 um / 4 um with its bulks on its
+       sources and an NMOS mirror, gave only 31 dB, and its output device had
+       107 mV of vds - vdsat at ss_cold (same one-off deck).
+     - The booster's output sits a cascode gate-source voltage above the
+       fold, which is only about 0.1 V below the pair's sources when the
+       pair's threshold equals the cascode's.
+     - The pair's bulks go to VDD, which raises their threshold, and the
+       pair is 5 um / 4 um. The margin is 340 mV at ss_cold and the OTA
+       gain 114.5 dB.
+   * - The booster loop's margin was 58.7 deg at tt, with the phase 135 deg
+       down at 45.5 MHz (``signoff sim signoff/segrid.toml booster --corner
+       tt``, extracted array).
+     - The 4 um pair and mirror put their own poles near the folding pole.
+     - Mirror 2 um / 2 um and pair 2.5 um / 2 um, with a 5 um cap_cmim on
+       the booster output. The margin is 79.6 deg to 81.5 deg over the
+       corners, the crossover 22 MHz to 32 MHz (3.7 to 4.0 times the x4
+       loop's) and the folding pole 134 MHz to 162 MHz (``signoff sim
+       signoff/segrid.toml booster``, every corner). In the one-off deck the
+       OTA gain is 108.4 dB to 112.5 dB.
+   * - With the boosters the operating points of the loop benches at
+       ss_cold failed dynamic gmin, true gmin and source stepping, and came
+       from ngspice's transient fallback. With a 6 um booster capacitor the
+       fallback failed too ("timestep too small").
+     - The boosters' high gain around the cascodes leaves Newton without a
+       start near the solution.
+     - The loop circuit and the stated start of the transient benches give
+       node guesses for VFOLD, the fold nodes and the cascode gates, and
+       every operating point converges by dynamic gmin stepping.
+
 1.2 Clock generator
 -------------------
 

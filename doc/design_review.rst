@@ -315,8 +315,17 @@ real-number model, which is not built yet.
      - A gain-boost booster slower than the loop leaves a slow tail that the
        settle bench's 1 mV band cannot see while the held sample is short.
      - medium
-     - Belongs to the OTA with more gain, which is not built yet.
-     - Pending with the OTA's gain.
+     - The NMOS cascodes are boosted by one booster each, which crosses 3.7
+       to 4.0 times above the x4 loop and 5.0 to 6.0 times below the
+       folding pole. The x16 gain error on the held value has an own row
+       of 0.1 % at every corner.
+     - ``booster`` breaks each booster loop at its output beside the x4
+       loop (rows ``booster_margin``, ``booster_above_loop`` and
+       ``booster_below_fold``), ``settle_long`` stretches phase 2 to 20 us
+       at ss_hot and ss_cold (row ``settling_long_phase``), and ``gain``
+       carries ``gain_error_x16_held``. The planted fault ``booster_slow``,
+       a booster 46 times slower than the loop, passes ``settling_x16`` and
+       ``gain_error_x16_held`` and fails ``settling_long_phase``.
    * - 24
      - Chopping removes the offset from the result but not from the ADC's
        input, and the worst draw asks for more than the 1 V of differential

@@ -12,7 +12,7 @@ from model import bench, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ngspice"
-CHECKED_DECKS = ["benches/amplify_runs.inc", "benches/model_ota.sp"]
+CHECKED_DECKS = ["benches/amplify_runs.inc", "benches/model_ota.sp", "benches/booster.sp"]
 ANALYSIS = re.compile(r"^\s*(op|ac|dc|noise|tran)\b")
 
 

@@ -22,21 +22,22 @@ flicker noise. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
-The five blocks and their signals are shown below.
+The blocks and their signals are shown below. The OTA box holds segrid_ota
+and the two segrid_booster cells that drive its NMOS cascode gates.
 
 ```
            CLK  GAIN CHOP                    IREF
             |    |    |                       |
      +------v----v----v-+              +------v------+
-     |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VBNC VBCM
+     |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VFOLD VBCM
      | phases, range and|              |  from IREF  |--- VICM VOCM
      | chop flip-flops  |              +------+------+
      +--+-----+---------+                     |
         |     | P1 P1D P2 X4 X4B DIRECT CROSS and complements
         |  +--v-------------+  SP SN   +------v------+  OUTP --> ADC 1 pF
-  TRACK |  |  segrid_array  |--------->| segrid_ota  |  OUTN --> ADC 1 pF
-  <-----+  | CS CF, TG      |<---------+      ^      |
-           | sampling, range|  OUTP OUTN      | CMFB |
+  TRACK |  |  segrid_array  |--------->| segrid_ota, |  OUTN --> ADC 1 pF
+  <-----+  | CS CF, TG      |<---------+ boosters    |
+           | sampling, range| OUTP OUTN|      ^ cmfb |
    INP --->| chop selectors |          +------+------+
    INN --->+----------------+          | segrid_cmfb |
                                        +-------------+
@@ -78,60 +79,65 @@ Every transistor figure comes from the drawn array as Magic extracts it
 (capacitance only) together with the schematic netlists of the OTA, the CMFB,
 the bias generator and the clock generator. Each figure is the worst over the
 corners tt, ss_cold, ss_hot and ff_cold unless a corner is named, and was made
-by `signoff run signoff/segrid.toml -j 8` in the CI run recorded in section 5
-(the same benches run alone with `signoff sim signoff/segrid.toml BENCH
---corner CORNER`). The two rows of the array alone come from `signoff run
-signoff/segrid_array.toml` at tt, ss_hot and ff_cold. Every row was run with
-CHOP held low except the chopped ones. The last column gives the figure
-before the chopped input, from the previous version's CI run, so that each
-move can be seen.
+by `signoff run signoff/segrid.toml -j 6` on commit 679befe (the same
+benches run alone with `signoff sim signoff/segrid.toml BENCH --corner
+CORNER`), which CI repeats as recorded in section 5. The two rows of the
+array alone come from `signoff run signoff/segrid_array.toml` at tt, ss_hot
+and ff_cold. Every row was run with CHOP held low except the chopped ones.
+The last column gives the figure before the gain-boosted OTA, from the
+previous version's CI run, so that each move can be seen.
 
 | Row | Limit | Figure | Corner | Before |
 |---|---|---|---|---|
-| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.148 %FS | tt | 0.140 %FS |
-| Sampled output error, both ranges and range changes | at most 1 %FS | 0.165 %FS | ss_cold | 0.160 %FS |
+| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.104 %FS | tt | 0.148 %FS |
+| Sampled output error, both ranges and range changes | at most 1 %FS | 0.110 %FS | ff_cold | 0.165 %FS |
 | Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 12 us | every corner | 12 us |
-| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.642 us | ss_hot | 0.451 us |
-| Phase margin, amplification loop, x16 | at least 60 deg | 90.7 deg | ff_cold | 91.0 deg |
-| Phase margin, amplification loop, x4 | at least 60 deg | 90.6 deg | ff_cold | 91.3 deg |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 75.5 deg | ss_hot | 74.9 deg |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 85.9 deg | ff_cold | 85.4 deg |
-| Untrimmed gain error, x16 | within 1 % | -0.336 % | ss_cold | -0.320 % |
-| Untrimmed gain error, x4 | within 1 % | -0.129 % | ss_cold | -0.129 % |
+| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.643 us | ss_hot | 0.642 us |
+| Phase margin, amplification loop, x16 | at least 60 deg | 90.3 deg | ff_cold | 90.7 deg |
+| Phase margin, amplification loop, x4 | at least 60 deg | 90.3 deg | ff_cold | 90.6 deg |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 74.8 deg | ss_hot | 75.5 deg |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 85.0 deg | ff_cold | 85.9 deg |
+| Untrimmed gain error, x16 | within 1 % | +0.089 % | ss_hot | -0.336 % |
+| Untrimmed gain error, x4 | within 1 % | +0.045 % | ss_hot | -0.129 % |
 | Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt | 0.097 % |
-| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 125.2 uV rms | ss_hot | 121.2 uV rms |
-| Supply current, reference excluded | at most 1.5 mA | 0.287 mA | tt, 3.3 V, 27 C | 0.287 mA |
-| Model x16 gain against the transistors | within 0.2 % | -0.130 % | ss_hot | -0.105 % |
-| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -80.7 dBc | ss_hot | -81.3 dBc |
-| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -91.6 dBc | ss_hot | -92.1 dBc |
-| Untrimmed x16 capacitor ratio of the array alone | within 1 % | -0.031 % | ss_hot | +0.0059 % |
-| Area of the drawn array (reported) | none | 22135 um2 (171.11 um x 129.36 um) | | 21918 um2 |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.435 ns | ff_cold | 0.443 ns |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.03 ns | ff_cold | 2.02 ns |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 125.1 uV rms | ss_hot | 125.2 uV rms |
+| Supply current, reference excluded | at most 1.5 mA | 0.307 mA | tt, 3.3 V, 27 C | 0.287 mA |
+| Model x16 gain against the transistors | within 0.2 % | -0.133 % | ss_hot | -0.130 % |
+| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -91.2 dBc | ff_cold | -80.7 dBc |
+| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -101.7 dBc | ff_cold | -91.6 dBc |
+| Untrimmed x16 capacitor ratio of the array alone | within 1 % | -0.031 % | ss_hot | -0.031 % |
+| Area of the drawn array (reported) | none | 22135 um2 (171.11 um x 129.36 um) |  | 22135 um2 |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.435 ns | ff_cold | 0.435 ns |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.03 ns | ff_cold | 2.03 ns |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | 0.25 ns |
-| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.497 us | ss_cold | 0.359 us |
-| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 19.0 mV (draws from -19.0 to 11.5 mV) | tt | 15.3 mV |
+| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.497 us | ss_cold | 0.497 us |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 18.8 mV (draws from -18.8 to 11.1 mV) | tt | 19.0 mV |
 | Clock generator beyond its rails (own row) | at most 400 mV | 161.4 mV | ff_cold | 161.4 mV |
-| Sampled output error, CHOP toggling every sample, range changes between pairs (own row) | at most 1 %FS | 0.166 %FS | ss_cold | new |
-| Chopped residual offset, x16, input-referred (own row) | within 10 uV | 0.29 uV | ff_cold | new |
-| Chopped residual offset, x16, 30 mismatch draws (own row) | within 10 uV | 0.17 uV (draws from 0.07 to 0.17 uV) | tt | new |
-| 20 uV input read back through a chop pair (own row) | within 2 uV | 0.23 uV | ff_cold | new |
-| CHOP setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | new |
-| Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.417 ns | ff_cold | new |
-| Chop selector halves apart (own row) | at least 0 ns | 3.99 ns | ff_cold | new |
-| Plain input-referred offset sigma, x16, 30 draws (stretch) | none | 2.57 mV (draws from -5.30 to +5.73 mV) | tt | not measured |
-| Plain input-referred offset sigma, x4, 30 draws (stretch) | none | 3.14 mV (draws from -6.88 to +6.59 mV) | tt | not measured |
+| Sampled output error, CHOP toggling every sample, range changes between pairs (own row) | at most 1 %FS | 0.110 %FS | ff_cold | 0.166 %FS |
+| Chopped residual offset, x16, input-referred (own row) | within 10 uV | 0.27 uV | ff_cold | 0.29 uV |
+| Chopped residual offset, x16, 30 mismatch draws (own row) | within 10 uV | 0.15 uV (draws from 0.05 to 0.15 uV) | tt | 0.17 uV |
+| 20 uV input read back through a chop pair (own row) | within 2 uV | 0.28 uV | ff_cold | 0.23 uV |
+| CHOP setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | 0.25 ns |
+| Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.417 ns | ff_cold | 0.417 ns |
+| Chop selector halves apart (own row) | at least 0 ns | 3.99 ns | ff_cold | 3.99 ns |
+| Untrimmed x16 gain error of the held charge (own row) | within 0.1 % | +0.089 % (from +0.015 % at ss_cold) | ss_hot | -0.336 %, not a row |
+| Phase margin, booster loops (own row) | at least 60 deg | 79.6 deg | ff_cold | new |
+| Booster crossover over the x4 loop crossover (own row) | at least 1 | 3.74 | ff_cold | new |
+| Folding-node pole over the booster crossover (own row) | at least 1 | 4.96 | ff_cold | new |
+| Tracked output 1 us into a 20 us phase 2 against its value at 20 us, x16 (own row) | within 0.01 % | 0.0018 % | ss_hot and ss_cold only | new |
+| Plain input-referred offset sigma, x16, 30 draws (stretch) | none | 2.59 mV | tt | 2.57 mV |
+| Plain input-referred offset sigma, x4, 30 draws (stretch) | none | 3.16 mV | tt | 3.14 mV |
 
-Most of the moves come from the OTA's input pair, which is now 1 um long in
-place of 0.5 um to reduce the offset (design notes, OTA and bias). Its lower
-transconductance slows settling from 0.451 us to 0.642 us at ss_hot and the
-CMFB-forced run from 0.359 us to 0.497 us at ss_cold. Its larger gate loads
-the summing nodes, which lowers the feedback factor, raises the sampled noise
-term to 114.5 uV at ss_hot and adds 0.016 % of x16 gain error at ss_cold. The
-chop selectors move the array's own x16 ratio to -0.031 % at ss_hot (the off
-selector couples the other input to each bottom-plate net) and add 217 um2 to
-its area. The worst output common mode of the 30 draws moved from 15.3 mV to
-19.0 mV.
+Most of the moves come from the OTA's gain. Its NMOS cascodes are now
+gain-boosted and its PMOS cascodes twice as long, which raises the OTA's DC
+gain from 80.5 dB to 111.2 dB at tt (design notes, OTA and bias). The output
+at the CLK edge is now within 0.004 % of the ideal x16 gain at every corner,
+so the held x16 gain error, -0.29 % to -0.34 % before, is now set by the
+ADC's own switches at +0.015 % to +0.089 %, and the x4 error moves the same
+way. The model's THD falls by about 10 dB with the OTA's nonlinearity. The
+boosters add 20 uA of supply current. Settling and the noise stay within
+0.001 us and 0.1 uV of their former figures, the loop margins within 1 deg,
+and the chopped rows move by less than 0.06 uV.
 
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
@@ -276,7 +282,7 @@ pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN and CHOP capture judge, the plain offset fit, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the datasheet curves and the characteristics table |
+| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN and CHOP capture judge, the plain offset fit, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the booster and long-phase bench measurements on known loops and plates, the datasheet curves and the characteristics table |
 | `make model-test` | compiles the model and runs its self-checking Icarus testbench and the driver on good and garbled parameter and stimulus files |
 | `make model-records` | runs the model bench at tt, then the model's gain error against input in both ranges and spectra of 2^21 samples with two noise seeds (outside CI) |
 | `make bias-table` | runs the bias bench of `sweeps/datasheet.toml` at the four sign-off corners and writes the bias table of the datasheet, `doc/bias_table.rst` |
@@ -321,7 +327,7 @@ against 5 min 51 s with `JOBS=8`.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
-sign-off corner. The list holds three items of the work beyond the
-specification, none of which gates CI: the model's record of the demodulated
-noise in both modes with its own row, the x16 gain error within 0.1 %, and
-the model's agreement at the crossing ff_hot_low.
+sign-off corner. The list holds two items of the work beyond the
+specification, neither of which gates CI: the model's record of the
+demodulated noise in both modes with its own row, and the model's agreement
+at the crossing ff_hot_low.
