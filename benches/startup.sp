@@ -34,9 +34,11 @@ vinn   inn_src  0 dc 0.000
 * junction leakage, so the matrix is near singular along the ramp: at ff_cold
 * the time step fell to 1e-20 s at 2.385 us (VDD 0.86 V) while every node
 * moved smoothly.  A shunt from each node to ground conditions it.  With the
-* chop flip-flops 1 Tohm no longer did (1e-20 s at 2.52 us, tt), and
-* 100 Gohm (10 pA at 1 V, 10 uV in a microsecond on 1 pF) does.
-.option rshunt=1e11
+* chop flip-flops 1 Tohm no longer did (1e-20 s at 2.52 us, tt), and with
+* the boosters 100 Gohm no longer did at the crossing ff_cold_wcs (2.41 us).
+* 10 Gohm (100 pA at 1 V, 100 uV in a microsecond on 1 pF) does, far below
+* the 1 % of full scale that the bench judges.
+.option rshunt=1e10
 
 .control
 save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)

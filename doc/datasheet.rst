@@ -167,7 +167,7 @@ CHOP low.
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
 periodic noise analysis and its devices are silent in transient. In the noise
-bench at ss_hot its parts are 114.5 uV of sampled noise and 50.6 uV from the
+bench at ss_hot its parts are 114.2 uV of sampled noise and 51.1 uV from the
 amplification phase.
 
 The gain error is judged on the charge that the ADC holds, read 40 ns after
@@ -308,7 +308,7 @@ The sizes follow from the rows in the order below.
        kT(CS + CF + Cp), so the sampled input noise is
        sqrt(2kT(CS + CF + Cp))/CS. With 150 uV rms in all and room for the
        amplification phase, it must stay near 115 uV at 85 C.
-     - 16 units, 1.0 pF, 111.1 uV at tt and 114.5 uV at ss_hot with Cp about
+     - 16 units, 1.0 pF, 110.7 uV at tt and 114.2 uV at ss_hot with Cp about
        0.4 pF
    * - Unit capacitor
      - 1.5 fF/um2 plus 0.04 fF/um of edge, and a mismatch sigma of
@@ -530,7 +530,7 @@ and runs from -434 uV to +798 uV over the draws (sigma 284 uV).
 The noise bench gives the amplify-phase density referred to the input, which
 chopping moves from the baseband to half the sample rate. The table below is
 from ``signoff sim signoff/segrid.toml noise`` at each corner (schematic
-OTA, extracted array). The white floor is the sum of the thermal sources at
+OTA and boosters, extracted array). The white floor is the sum of the thermal sources at
 1 Hz, and the corner is where the flicker part falls to it.
 
 .. list-table::
@@ -543,23 +543,23 @@ OTA, extracted array). The white floor is the sum of the thermal sources at
      - ss_hot
      - ff_cold
    * - Density at 1 Hz, plain
-     - 9.14 uV/rtHz
-     - 7.83 uV/rtHz
-     - 10.3 uV/rtHz
-     - 7.76 uV/rtHz
+     - 9.30 uV/rtHz
+     - 7.95 uV/rtHz
+     - 10.5 uV/rtHz
+     - 7.90 uV/rtHz
    * - Flicker corner, plain
-     - 87 kHz
-     - 95 kHz
-     - 84 kHz
-     - 88 kHz
+     - 89 kHz
+     - 97 kHz
+     - 86 kHz
+     - 91 kHz
    * - White floor left by chopping
-     - 25 nV/rtHz
+     - 26 nV/rtHz
      - 15 nV/rtHz
      - 30 nV/rtHz
      - 16 nV/rtHz
 
 The white floor is an estimate from .noise of the amplification phase
-alone. Every sample also carries the sampled thermal noise (111.1 uV rms at
+alone. Every sample also carries the sampled thermal noise (110.7 uV rms at
 tt), which spreads over the 250 kHz up to half the sample rate as about
 220 nV/rtHz and is not changed by chopping. The model's record of the
 demodulated density in both modes is not built yet.

@@ -192,6 +192,28 @@ named, on the schematic netlist.
      - The loop circuit and the stated start of the transient benches give
        node guesses for VFOLD, the fold nodes and the cascode gates, and
        every operating point converges by dynamic gmin stepping.
+   * - With the boosters, ``startup`` stopped at the crossing ff_cold_wcs
+       with the time step at 1.25e-20 s at 2.41 us ("trouble with node
+       clk_src", ``make crossings``), where VDD is 0.87 V on its ramp.
+     - Every node is deep in subthreshold on the ramp, and the 100 GOhm
+       shunt that had conditioned the matrix no longer did with the boosters'
+       nodes.
+     - The bench's shunt is 10 GOhm, 100 pA at 1 V. Start-up is 12 us at the
+       four sign-off corners and the four crossings (``signoff sim
+       signoff/segrid.toml startup`` and ``signoff sim sweeps/crossings.toml
+       startup`` at each).
+   * - With the boosters, ``gain_error_x16_held`` missed its 0.1 % at three
+       crossings (``make crossings``): +0.177 % at ff_hot_low, +0.126 % at
+       ff_hot_high and +0.114 % at ss_hot_bcs, against at most +0.089 % at
+       the sign-off corners.
+     - The output at the CLK edge is within 0.003 % of the ideal gain
+       there. The ADC's own switches move the held charge by the rest: in a
+       probe of the gain bench at ff_hot_low (not kept) the bottom plates
+       were kicked to -0.27 V and -0.10 V as TRACK fell, and the held
+       difference grew by 1.2 mV within 4 ns and 0.3 mV more before the
+       read. Before the boosters the OTA's -0.3 % hid this part.
+     - Not mended. The crossings are outside CI, and the miss is listed in
+       ``signoff/pending`` with its figures.
 
 1.2 Clock generator
 -------------------

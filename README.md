@@ -14,11 +14,13 @@ template in a dispersed common-centroid pattern, and the routing capacitance of
 every logical capacitor is estimated from the same template. The array is drawn
 from that template, its Magic extraction agrees with the estimate on every
 summing-node coupling, and every transistor testbench simulates the extracted
-array. A real-number model of the sampled stage takes its parameters from the
-same netlists and matches the transistors' x16 gain within 0.13 % at every
-corner. A CHOP pin swaps the inputs of the two sampling banks, so that a
-channel that demodulates pairs of samples removes the stage's offset and its
-flicker noise. The datasheet is `doc/datasheet.rst`.
+array. A folded-cascode OTA whose NMOS cascodes are gain-boosted has about 110
+dB of DC gain, so that the untrimmed x16 gain error of the charge that the ADC
+holds stays within 0.09 % at every corner. A real-number model of the sampled
+stage takes its parameters from the same netlists and matches the transistors'
+x16 gain within 0.14 % at every corner. A CHOP pin swaps the inputs of the two
+sampling banks, so that a channel that demodulates pairs of samples removes the
+stage's offset and its flicker noise. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -211,12 +213,13 @@ parameter from the netlist of its corner: a DC sweep of the OTA, the loop
 gain and crossover of both ranges, the noise of both ranges and the array's
 ratios, with the OTA and the loop at the output common mode of the bench's own
 transistor gain run. The model then takes that run's four input levels with
-its noise off, and its x16 gain agrees with the transistors' within -0.032 %
-to -0.130 % over the corners. The planted fault `track_from_p2_delay`, a TRACK
+its noise off, and its x16 gain agrees with the transistors' within -0.034 %
+to -0.133 % over the corners. The planted fault `track_from_p2_delay`, a TRACK
 that falls a few nanoseconds into phase 2, is outside the model and fails the
-agreement. A slip inside the OTA (`tests/faults/ota_cascode_on_vbn.patch`, a
-recorded run on a copy) moves the gains by 4.6 % and 4.8 % and keeps the
-agreement at -0.139 % at tt (run before the input pair was lengthened). The
+agreement. A slip inside the OTA (`tests/faults/ota_cascode_on_vbn.patch`,
+the NMOS cascode gates on VBN in place of their boosters, a recorded run on a
+copy at tt and ss_hot) moves both gains by about 7 % and keeps the
+agreement at -0.148 % at tt and -0.196 % at ss_hot. The
 model has no chopped mode yet, and every model figure is with CHOP low.
 Section 12 of the datasheet, `doc/datasheet.rst`, gives the equations and
 every figure by corner.
@@ -229,44 +232,52 @@ best-case passives (ff_hot_low), slow devices hot at 3.0 V with best-case
 passives (ss_hot_bcs), fast devices cold at 3.6 V with worst-case passives
 (ff_cold_wcs) and fast devices hot at 3.6 V with best-case passives
 (ff_hot_high). Slow devices cold is the sign-off corner ss_cold. The figures
-below are the worst of the four, from `make crossings CROSSING_JOBS=2` (each
+below are the worst of the four, from `make crossings CROSSING_JOBS=3` (each
 bench runs as `signoff sim sweeps/crossings.toml BENCH --corner CORNER`) with
-the extracted array, as in the sign-off, except start-up, which ran as
-`signoff sim sweeps/crossings.toml startup --corner
-ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_high` after its bench was mended.
-All 30 mismatch draws of `gain` ran at each of the four, and every bench
-gave its figures at each, ff_hot_high included.
+the extracted array, as in the sign-off, except start-up, which stopped at
+ff_cold_wcs and ran again at all four as `signoff sim sweeps/crossings.toml
+startup` after its bench was mended (design notes, OTA and bias). All 30
+mismatch draws of `gain` ran at each of the four.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Start-up | at most 50 us | 12 us | all four |
-| Phase margin, amplification loop, x16 | at least 60 deg | 90.8 deg | ff_cold_wcs |
-| Phase margin, amplification loop, x4 | at least 60 deg | 91.0 deg | ff_hot_high |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 75.8 deg | ss_hot_bcs |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 85.5 deg | ss_hot_bcs |
-| Untrimmed gain error, x16 | within 1 % | -0.316 % | ss_hot_bcs |
-| Untrimmed gain error, x4 | within 1 % | -0.104 % | ff_cold_wcs |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | ff_hot_high |
-| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 140.9 uV rms | ss_hot_bcs |
-| Model x16 gain against the transistors | within 0.2 % | **-0.2017 %, missed** | ff_hot_low |
-| THD at 2 V peak-to-peak, x16, model (stretch) | at most -70 dBc | -79.7 dBc | ss_hot_bcs |
-| THD at 2 V peak-to-peak, x4, model (stretch) | at most -70 dBc | -90.7 dBc | ss_hot_bcs |
-| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 20.6 mV (draws from -20.6 to 15.6 mV over the four) | ff_cold_wcs |
+| Phase margin, amplification loop, x16 | at least 60 deg | 90.5 deg | ff_cold_wcs |
+| Phase margin, amplification loop, x4 | at least 60 deg | 90.6 deg | ff_hot_high |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 75.0 deg | ss_hot_bcs |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 84.8 deg | ss_hot_bcs |
+| Untrimmed gain error, x16 | within 1 % | +0.177 % | ff_hot_low |
+| Untrimmed gain error, x4 | within 1 % | +0.120 % | ff_hot_low |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | ff_cold_wcs |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 140.8 uV rms | ss_hot_bcs |
+| Model x16 gain against the transistors | within 0.2 % | **-0.204 %, missed** | ff_hot_low |
+| THD at 2 V peak-to-peak, x16, model (stretch) | at most -70 dBc | -92.0 dBc | ff_cold_wcs |
+| THD at 2 V peak-to-peak, x4, model (stretch) | at most -70 dBc | -102.3 dBc | ff_cold_wcs |
+| Untrimmed x16 gain error of the held charge (own row) | within 0.1 % | **+0.177 %, missed** (+0.114 % at ss_hot_bcs, +0.126 % at ff_hot_high, +0.038 % at ff_cold_wcs) | ff_hot_low |
+| Phase margin, booster loops (own row) | at least 60 deg | 79.8 deg | ff_hot_high |
+| Booster crossover over the x4 loop crossover (own row) | at least 1 | 3.83 | ff_cold_wcs |
+| Folding-node pole over the booster crossover (own row) | at least 1 | 5.15 | ff_hot_high |
+| Tracked output 1 us into a 20 us phase 2 against its value at 20 us (own row) | within 0.01 % | 0.0009 % | ss_hot_bcs |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 20.3 mV (draws from -20.3 to 15.3 mV over the four) | ff_cold_wcs |
 | Range edges inside phase 1 (own row) | at least 0 ns | 0.466 ns | ff_cold_wcs |
 | Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.448 ns | ff_cold_wcs |
 | Chop selector halves apart (own row) | at least 0 ns | 4.89 ns | ff_cold_wcs |
 | TRACK inside phase 2 (own row) | at least 0 ns | 2.42 ns | ff_cold_wcs |
-| Clock generator beyond its rails (own row) | at most 400 mV | 185.1 mV | ff_hot_high |
+| Clock generator beyond its rails (own row) | at most 400 mV | 185.6 mV | ff_hot_high |
 | GAIN and CHOP setup and hold to falling CLK (own rows) | at most 2 ns | 0.25 ns or less | all four |
-| Plain input-referred offset sigma, x16 and x4, 30 draws (stretch) | none | 2.72 mV and 3.32 mV | ff_hot_low |
+| Plain input-referred offset sigma, x16 and x4, 30 draws (stretch) | none | 2.74 mV and 3.35 mV | ff_hot_low |
 
-The model's agreement misses its 0.2 % by 0.002 % at ff_hot_low. The
-model's feedback factor, the loop gain times the OTA sweep's first
-coefficient, is about half of CF over the summing node's capacitance, so its
-slew rate is too high and its agreement drifts with the OTA (design review,
-finding 26). The crossing is outside CI, and the miss stays listed in
-`signoff/pending` until the model's feedback factor is taken from the loop
-and the array with the model's chopped mode.
+Two rows miss at the hot crossings, both for the same reason. The output
+at the CLK edge is within 0.003 % of the ideal x16 gain at all four, but
+the ADC's own switches move the held charge by +0.11 % to +0.18 % when hot,
+against +0.09 % at ss_hot. At ff_hot_low, as TRACK falls with the outputs
+near 1.1 V and 1.9 V, the bottom plates are kicked unequally, to -0.27 V and
+-0.10 V, and the held difference then
+grows by 1.2 mV within 4 ns and 0.3 mV more before it is read (a probe of
+the gain bench, not kept). The model holds its output at the CLK edge, so
+its agreement is short by the same amount, -0.204 % at ff_hot_low, on top
+of its feedback factor (design review, finding 26). The crossings are
+outside CI, and both misses are listed in `signoff/pending`.
 
 ## 4 Use
 
@@ -327,7 +338,8 @@ against 5 min 51 s with `JOBS=8`.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
-sign-off corner. The list holds two items of the work beyond the
-specification, neither of which gates CI: the model's record of the
-demodulated noise in both modes with its own row, and the model's agreement
-at the crossing ff_hot_low.
+sign-off corner. The list holds three items of the work beyond the
+specification, none of which gates CI: the model's record of the
+demodulated noise in both modes with its own row, the model's agreement at
+the crossing ff_hot_low, and the held x16 gain error within 0.1 % at the
+three hot crossings.
