@@ -178,7 +178,10 @@ as they open. That part is 0.015 % at ss_cold and 0.09 % at ss_hot, and it
 sets the x16 gain error now that the loop gain at low frequency is 77.9 dB
 to 81.0 dB over the corners (model bench), a finite-gain error below
 0.013 %. Before the boosters the loop gain was 48.4 dB to 49.1 dB and the
-x16 gain error -0.29 % to -0.34 %.
+x16 gain error -0.29 % to -0.34 %. The ADC's part grows at the hot crossings of
+the ranges outside the sign-off corners, to +0.11 % to +0.18 % at 85 C, so
+the held x16 gain error misses 0.1 % there (README, crossings of the
+ranges).
 
 The settling row bands the output about its value as TRACK falls, so it
 cannot see a slow tail from the boosters' pole-zero doublet. The long-phase
