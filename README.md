@@ -81,9 +81,9 @@ Every transistor figure comes from the drawn array as Magic extracts it
 (capacitance only) together with the schematic netlists of the OTA, the CMFB,
 the bias generator and the clock generator. Each figure is the worst over the
 corners tt, ss_cold, ss_hot and ff_cold unless a corner is named, and was made
-by `signoff run signoff/segrid.toml -j 6` on commit 679befe (the same
-benches run alone with `signoff sim signoff/segrid.toml BENCH --corner
-CORNER`), which CI repeats as recorded in section 5. The two rows of the
+by `signoff run signoff/segrid.toml -j 8` in the CI run recorded in section 5
+(the same benches run alone with `signoff sim signoff/segrid.toml BENCH
+--corner CORNER`). The two rows of the
 array alone come from `signoff run signoff/segrid_array.toml` at tt, ss_hot
 and ff_cold. Every row was run with CHOP held low except the chopped ones.
 The last column gives the figure before the gain-boosted OTA, from the
@@ -323,17 +323,19 @@ committed. Its picture, `doc/segrid_array.png`, is committed.
 ## 5 Continuous integration
 
 `.ci/run` builds the array netlist and the GDS, runs the model's Icarus
-testbench and the 314 pytest cases, prints the rule margins of the drawn array
+testbench and the 322 pytest cases, prints the rule margins of the drawn array
 and its comparison with the estimate, and then runs `signoff run` on
 `signoff/segrid.toml` and `signoff/segrid_array.toml`. On a clean clone of
-commit 756e238 with an empty HOME it took 17 min 57 s of wall time with
-`JOBS=8` on the 8-core machine (`signoff run signoff/segrid.toml` spent 785 s
-on the rows and 227 s on the three planted faults). It ended with SIGNOFF PASS
+commit de8126c with an empty HOME it took 18 min 52 s of wall time with
+`JOBS=8` on the 8-core machine (`signoff run signoff/segrid.toml` spent 825 s
+on the rows and 240 s on the four planted faults). It ended with SIGNOFF PASS
 for both configurations and exit status 0, and the lock check passed on both
 locked limits files. The results of section 3 are that run's, and the
-datasheet's characteristics table is written from it. No run with `JOBS=2`
-was made for this version. The previous version took 12 min 10 s with
-`JOBS=8`, and before the array was drawn a `JOBS=2` run took 19 min 20 s
+datasheet's characteristics table is written from it. Its figures equal,
+row by row, those of an earlier `signoff run signoff/segrid.toml -j 6` on
+commit 679befe, from which the datasheet's text was written. No run with
+`JOBS=2` was made for this version. The previous version took 17 min 57 s
+with `JOBS=8`, and before the array was drawn a `JOBS=2` run took 19 min 20 s
 against 5 min 51 s with `JOBS=8`.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
