@@ -55,8 +55,14 @@ while k < 2
   let t_start = 3.001e-6 + 21e-6*k
   let t_edge = t_start + 1e-6
   let t_final = t_start + 20e-6 - 20e-9
+  let v_edge = 1e30
+  let v_final = 1e30
   meas tran v_edge find across at=$&t_edge
   meas tran v_final find across at=$&t_final
+  if v_edge > 1e29 | v_final > 1e29
+    echo "Error: no tracked value for step $&k"
+    quit 1
+  end
   let drift = 100*(v_edge - v_final)/abs(v_final)
   echo "step $&k at 1 us $&v_edge V, at 20 us $&v_final V, difference $&drift %"
   if abs(drift) > abs(drift_worst)

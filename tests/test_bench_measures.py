@@ -131,3 +131,14 @@ def test_long_phase_drift_is_the_worst_step_with_its_sign(tmp_path, values, drif
     code, log, figures = run_deck(tmp_path, "settle_long/plates.cir", "benches/settle_long.sp", values)
     assert code == 0, log
     assert figures["drift_pct"] == pytest.approx(drift, abs=2e-4)
+
+
+def test_a_run_shorter_than_the_long_phase_stops(tmp_path):
+    text = (CASES / "settle_long" / "plates.cir").read_text().replace(".tran 2n 44.0u 0 5n", ".tran 2n 30.0u 0 5n")
+    path = tmp_path / "run.sp"
+    path.write_text(text + "\n" + control_of("benches/settle_long.sp") + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 1
+    assert "Error: no tracked value for step 1" in log
+    assert not re.search(r"^drift_pct = ", log, re.M)
