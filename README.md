@@ -323,20 +323,21 @@ committed. Its picture, `doc/segrid_array.png`, is committed.
 ## 5 Continuous integration
 
 `.ci/run` builds the array netlist and the GDS, runs the model's Icarus
-testbench and the 322 pytest cases, prints the rule margins of the drawn array
+testbench and the 323 pytest cases, prints the rule margins of the drawn array
 and its comparison with the estimate, and then runs `signoff run` on
 `signoff/segrid.toml` and `signoff/segrid_array.toml`. On a clean clone of
-commit de8126c with an empty HOME it took 18 min 52 s of wall time with
-`JOBS=8` on the 8-core machine (`signoff run signoff/segrid.toml` spent 825 s
-on the rows and 240 s on the four planted faults). It ended with SIGNOFF PASS
+commit 1b69baf with an empty HOME it took 20 min 50 s of wall time with
+`JOBS=8` on the 8-core machine (`signoff run signoff/segrid.toml` spent 899 s
+on the rows and 286 s on the four planted faults). It ended with SIGNOFF PASS
 for both configurations and exit status 0, and the lock check passed on both
 locked limits files. The results of section 3 are that run's, and the
 datasheet's characteristics table is written from it. Its figures equal,
 row by row, those of an earlier `signoff run signoff/segrid.toml -j 6` on
-commit 679befe, from which the datasheet's text was written. No run with
-`JOBS=2` was made for this version. The previous version took 17 min 57 s
-with `JOBS=8`, and before the array was drawn a `JOBS=2` run took 19 min 20 s
-against 5 min 51 s with `JOBS=8`.
+commit 679befe, from which the datasheet's text was written, and of the CI
+run on commit de8126c (18 min 52 s). No run with `JOBS=2` was made for this
+version. The previous version took 17 min 57 s with `JOBS=8`, and before the
+array was drawn a `JOBS=2` run took 19 min 20 s against 5 min 51 s with
+`JOBS=8`.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
