@@ -33,22 +33,30 @@ build/benches/clkgen_nodes.inc: benches/clkgen_nodes.py $(wildcard cells/*.spice
 
 netlist: build/cells/segrid_array.spice build/benches/clkgen_nodes.inc
 
-# ---------------------------------------------------------------- array layout
-# The kit's PCells run only inside the klayout binary.
+# ---------------------------------------------------------------- layouts
+# The kit's PCells run only inside the klayout binary.  Each drawn block has
+# its own script; the array's also reads the template and the switch row.
 PDK_ROOT    ?= /opt/pdk
 KLAYOUT     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN       := segrid_array segrid_ota segrid_booster segrid_cmfb
 ARRAY_GDS   := build/gds/segrid_array.gds
+DRAWN_GDS   := $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+DRAWING     := layout/drawing.py layout/technology.py
 
 $(ARRAY_GDS): $(ARRAY_INPUTS)
 	mkdir -p build/gds
 	$(KLAYOUT) -rd output=$@ -r layout/draw_array.py
 
-gds: $(ARRAY_GDS)
+build/gds/segrid_%.gds: layout/draw_%.py cells/segrid_%.spice $(DRAWING)
+	mkdir -p build/gds
+	$(KLAYOUT) -rd output=$@ -r $<
 
-doc/segrid_array.png: $(ARRAY_GDS) layout/plot_array.py
-	$(KLAYOUT) -rd input=$(ARRAY_GDS) -rd output=$@ -r layout/plot_array.py
+gds: $(DRAWN_GDS)
 
-plot: doc/segrid_array.png
+doc/segrid_%.png: build/gds/segrid_%.gds layout/plot_layout.py
+	$(KLAYOUT) -rd input=$< -rd output=$@ -r layout/plot_layout.py
+
+plot: $(foreach cell,$(DRAWN),doc/$(cell).png)
 
 # ---------------------------------------------------------------- tests
 test: $(VENV)/.ready netlist model-test
@@ -60,10 +68,12 @@ compare: build/extracted/segrid_array.spice $(VENV)/.ready
 	$(PY) layout/compare_extraction.py build/extracted/segrid_array.spice
 
 # ---------------------------------------------------------------- layout rules
-# LU.b and the wide-metal spacing margins of the drawn array.
+# LU.b and the wide-metal spacing margins of every drawn block.
 
-rules: $(ARRAY_GDS) $(VENV)/.ready
-	$(PY) layout/rule_margins.py $(ARRAY_GDS) --cell segrid_array
+rules: $(DRAWN_GDS) $(VENV)/.ready
+	status=0; for cell in $(DRAWN); do \
+	    $(PY) layout/rule_margins.py build/gds/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
 
 # ---------------------------------------------------------------- benches
 # The whole-circuit bench at typical, with every figure it prints.

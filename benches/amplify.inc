@@ -44,6 +44,11 @@ xota   vdd 0 sn sp ota_p ota_n cmfb vbp vbpc vbn foldp foldn gatep gaten segrid_
 xboostp vdd 0 foldp vfold boostp vbp segrid_booster
 xboostn vdd 0 foldn vfold boostn vbp segrid_booster
 xcmfb  vdd 0 outp outn cmfb vocm vbcm p1 p1b p2 p2b segrid_cmfb
+xw_sn    sn    0 cparasitic c=4f     $ routes between the blocks, as in the top cell
+xw_sp    sp    0 cparasitic c=4f
+xw_outp  outp  0 cparasitic c=15f
+xw_outn  outn  0 cparasitic c=15f
+xw_cmfb  cmfb  0 cparasitic c=5f
 .include benches/adc_load.inc
 
 * ---------------------------------------------------------------- operating point guesses

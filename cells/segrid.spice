@@ -18,4 +18,15 @@ xboostp vdd vss foldp vfold gatep vbp segrid_booster
 xboostn vdd vss foldn vfold gaten vbp segrid_booster
 xcmfb  vdd vss outp outn cmfb vocm vbcm p1 p1b p2 p2b segrid_cmfb
 
+* ---------------------------------------------------------------- wire loads
+* Routes between the blocks, which are drawn and extracted one by one and
+* placed side by side, estimated from the floorplan with the OTA beside the
+* array and the CMFB beside the OTA.  The benches of the amplification loop
+* (amplify.inc) repeat them.
+xw_sn    sn    vss cparasitic c=4f
+xw_sp    sp    vss cparasitic c=4f
+xw_outp  outp  vss cparasitic c=15f
+xw_outn  outn  vss cparasitic c=15f
+xw_cmfb  cmfb  vss cparasitic c=5f
+
 .ends segrid

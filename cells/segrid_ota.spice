@@ -45,13 +45,4 @@ xpcasn  outn   vbpc  srcn   vdd   sg13_hv_pmos w=80u     l=1.6u ng=8   $ low vds
 xsrcp   srcp   vbp   vdd    vdd   sg13_hv_pmos w=46.2u   l=3.0u ng=4   $ four pmos units, 40 uA
 xsrcn   srcn   vbp   vdd    vdd   sg13_hv_pmos w=46.2u   l=3.0u ng=4   $ four pmos units, 40 uA
 
-* ---------------------------------------------------------------- wire loads
-* Routes to the array, the CMFB and the output pins, estimated from the
-* floorplan with the OTA beside the array.
-xw_inp   inp   vss cparasitic c=4f
-xw_inn   inn   vss cparasitic c=4f
-xw_outp  outp  vss cparasitic c=15f
-xw_outn  outn  vss cparasitic c=15f
-xw_cmfb  cmfb  vss cparasitic c=5f
-
 .ends segrid_ota

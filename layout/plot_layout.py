@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_array.py               PNG of the drawn segrid_array
+# plot_layout.py              PNG of a drawn segrid block
 # ============================================================================
-"""Render build/gds/segrid_array.gds to doc/segrid_array.png.
+"""Render a drawn block's GDS, such as build/gds/segrid_array.gds, to a PNG in doc/.
 
 Run inside the klayout binary:
 klayout -zz -rd input=build/gds/segrid_array.gds -rd output=doc/segrid_array.png \\
-    -r layout/plot_array.py
+    -r layout/plot_layout.py
 """
 
 from pathlib import Path

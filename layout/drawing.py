@@ -1,0 +1,243 @@
+# ============================================================================
+# drawing.py                  rectangles, kit devices and GDS output
+# ============================================================================
+"""Shared drawing primitives of the segrid layouts.
+
+Each block's script builds a Drawing of plain rectangles, kit PCell
+placements, taps and port labels in um, and render() writes it to a GDS
+cell. Only render() needs the klayout binary, which holds the kit's PCells:
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r SCRIPT
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from layout import technology
+
+GRID = 0.005
+
+# ---------------------------------------------------------------- layers
+
+GDS = {name: technology.GDS_LAYERS[name] for name in (
+    "Activ", "GatPoly", "Cont", "Metal1", "Metal2", "pSD",
+    "Via1", "Via2", "Metal3", "NWell", "MIM", "ThickGateOx",
+    "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+    "Vmim", "TopVia2", "TopMetal2",
+)}
+PIN_DATATYPE = 2
+
+#               cut size
+CUT = {
+    "Cont":    0.16,
+    "Via1":    0.19,
+    "Via2":    0.19,
+    "Via3":    0.19,
+    "Via4":    0.19,
+    "TopVia1": 0.42,
+    "Vmim":    0.42,
+    "TopVia2": 0.90,
+}
+
+#                          um
+WIRE = 0.30              # Metal2 to Metal4 lines and their via pads
+TM1_WIDTH = 1.64         # TopMetal1 lines and pads (TM1.a)
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    net: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    cell: str
+    width: float
+    length: float
+    fingers: int
+
+    @property
+    def finger_width(self):
+        return self.width / self.fingers
+
+    @property
+    def pitch(self):
+        return 0.38 + self.length
+
+    @property
+    def active_width(self):
+        return self.fingers * self.pitch + 0.30
+
+    def strips(self):
+        """Source and drain strip centres from the active's left edge, with their nets.
+
+        The PCell puts the drain on the first strip for one finger and on the
+        shared middle strip for two.
+        """
+        first, second = ((self.drain, self.source) if self.fingers % 2
+                         else (self.source, self.drain))
+        return [(0.15 + k * self.pitch, first if k % 2 == 0 else second)
+                for k in range(self.fingers + 1)]
+
+    def poly_span(self):
+        return (0.34, 0.34 + (self.fingers - 1) * self.pitch + self.length)
+
+    def params(self):
+        return {"w": f"{self.width:g}u", "l": f"{self.length:g}u", "ng": str(self.fingers)}
+
+
+@dataclass(frozen=True)
+class Placement:
+    device: Device
+    x: float
+    y: float
+
+
+@dataclass
+class Drawing:
+    rects: list
+    placements: list
+    taps: list          # (cell, params, x, y)
+    labels: list        # (layer, net, x, y)
+    footprint: tuple
+
+
+# ---------------------------------------------------------------- helpers
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def box(layer, net, x0, y0, x1, y1):
+    return Rect(layer, net, snap(min(x0, x1)), snap(min(y0, y1)),
+                snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def square(layer, net, x, y, size):
+    return box(layer, net, x - size / 2.0, y - size / 2.0, x + size / 2.0, y + size / 2.0)
+
+
+def cut(layer, net, x, y):
+    return square(layer, net, x, y, CUT[layer])
+
+
+def overlap(first, second):
+    x0, y0 = max(first.x0, second.x0), max(first.y0, second.y0)
+    x1, y1 = min(first.x1, second.x1), min(first.y1, second.y1)
+    return (x0, y0, x1, y1) if x1 > x0 and y1 > y0 else None
+
+
+def stack(net, x, y, low, high):
+    """Cuts and pads from metal `low` up to metal `high` at one point.
+
+    The Metal2 to Metal4 pads are 0.5 um tall to meet the minimum area (Mn.d).
+    """
+    order = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+    vias = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+    #                 width  height
+    pads = {"Metal1":    (0.36, 0.29),
+            "Metal2":    (WIRE, 0.50),
+            "Metal3":    (WIRE, 0.50),
+            "Metal4":    (WIRE, 0.50),
+            "Metal5":    (0.62, 0.62),
+            "TopMetal1": (TM1_WIDTH, TM1_WIDTH)}
+    first, last = order.index(low), order.index(high)
+    rects = []
+    for layer in order[first:last + 1]:
+        width, height = pads[layer]
+        rects.append(box(layer, net, x - width / 2, y - height / 2, x + width / 2, y + height / 2))
+    rects += [cut(vias[k], net, x, y) for k in range(first, last)]
+    return rects
+
+
+
+
+# ---------------------------------------------------------------- KLayout
+
+
+def render(layout, top, drawing, extra=()):
+    """Rectangles, PCells, taps and port labels of a Drawing into the cell top.
+
+    extra holds more objects with layer, x0, y0, x1 and y1 (a plan's shapes).
+    """
+    import klayout.db as db
+
+    index = {name: layout.layer(*number) for name, number in GDS.items()}
+
+    def um(value):
+        return int(round(value * 1000))
+
+    for rect in list(extra) + list(drawing.rects):
+        top.shapes(index[rect.layer]).insert(
+            db.Box(um(snap(rect.x0)), um(snap(rect.y0)), um(snap(rect.x1)), um(snap(rect.y1))))
+
+    # kit PCells, one call for each set of parameters
+    cells = {}
+    for placement in drawing.placements:
+        device = placement.device
+        key = (device.cell, tuple(sorted(device.params().items())))
+        if key not in cells:
+            cells[key] = layout.create_cell(device.cell, "SG13_dev", device.params())
+            if cells[key] is None:
+                raise RuntimeError(f"PCell {device.cell} of SG13_dev not found; "
+                                   "is KLAYOUT_PATH set?")
+        check_strips(cells[key], device, index["Metal1"])
+        top.insert(db.CellInstArray(cells[key].cell_index(),
+                                    db.Trans(um(placement.x), um(placement.y))))
+    for cell, params, x, y in drawing.taps:
+        instance = layout.create_cell(cell, "SG13_dev", params)
+        if instance is None:
+            raise RuntimeError(f"PCell {cell} of SG13_dev not found")
+        top.insert(db.CellInstArray(instance.cell_index(), db.Trans(um(x), um(y))))
+
+    # port labels on the pin purpose that Magic reads as ports
+    for layer, net, x, y in drawing.labels:
+        number = GDS[layer][0]
+        pin = layout.layer(number, PIN_DATATYPE)
+        half = 150 if layer != "TopMetal1" else 820
+        top.shapes(pin).insert(db.Box(um(x) - half, um(y) - half, um(x) + half, um(y) + half))
+        top.shapes(pin).insert(db.Text(net, db.Trans(um(x), um(y))))
+
+
+def new_layout(cell_name):
+    """A KLayout layout of the kit's technology with one top cell."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout, layout.create_cell(cell_name)
+
+
+def write(layout, output, drawing):
+    """Write the GDS and print its footprint and device count."""
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    width = drawing.footprint[2] - drawing.footprint[0]
+    height = drawing.footprint[3] - drawing.footprint[1]
+    print(f"{output}: {width:.2f} um x {height:.2f} um = {width * height:.0f} um2, "
+          f"{len(drawing.placements)} devices")
+
+
+def check_strips(cell, device, metal1):
+    """The PCell's source and drain strips must be where the wiring expects them."""
+    strips = set()
+    iterator = cell.begin_shapes_rec(metal1)
+    while not iterator.at_end():
+        area = iterator.shape().bbox().transformed(iterator.trans())
+        strips.add(round((area.left + area.right) / 2000.0, 3))
+        iterator.next()
+    expected = sorted(round(offset, 3) for offset, _ in device.strips())
+    if sorted(strips) != expected:
+        raise RuntimeError(f"{device.name}: PCell strips at {sorted(strips)}, "
+                           f"wiring expects {expected}")
