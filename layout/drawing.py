@@ -9,6 +9,7 @@ cell. Only render() needs the klayout binary, which holds the kit's PCells:
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r SCRIPT
 """
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -160,6 +161,77 @@ def stack(net, x, y, low, high):
     return rects
 
 
+
+
+# ---------------------------------------------------------------- schematic devices
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    width: float
+    length: float
+
+
+MOS_LINE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+"
+                      r"w=([\d.]+)u\s+l=([\d.]+)u(?:\s+ng=(\d+))?$", re.IGNORECASE)
+CAP_LINE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u$",
+                      re.IGNORECASE)
+
+
+def read_devices(path, subckt):
+    """MOS devices and MIM capacitors of one subcircuit, by instance name.
+
+    Every line of the body must be a device of the two forms above (with an
+    optional $ comment), a comment or blank, so that a device the drawing
+    would miss stops the build.
+    """
+    devices, capacitors, inside, found = {}, {}, False, False
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("$", 1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        words = text.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == subckt:
+            inside = found = True
+            continue
+        if not inside:
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        mos, cap = MOS_LINE.match(text), CAP_LINE.match(text)
+        if mos:
+            name, drain, gate, source, bulk, model, width, length, fingers = mos.groups()
+            cell = "nmosHV" if model.lower() == "sg13_hv_nmos" else "pmosHV"
+            devices[name] = Device(name, drain, gate, source, bulk, cell, float(width),
+                                   float(length), int(fingers or 1))
+        elif cap:
+            name, top, bottom, width, length = cap.groups()
+            capacitors[name] = Capacitor(name, top, bottom, float(width), float(length))
+        else:
+            raise ValueError(f"{path}:{number}: not a device line of {subckt}: {text}")
+        if name in devices and name in capacitors:
+            raise ValueError(f"{path}:{number}: {name} defined twice")
+    if not found:
+        raise ValueError(f"{path}: no subcircuit {subckt}")
+    if inside:
+        raise ValueError(f"{path}: {subckt} has no .ends")
+    if not devices and not capacitors:
+        raise ValueError(f"{path}: {subckt} has no devices")
+    return devices, capacitors
+
+
+def split(device, parts, suffix="_{}"):
+    """A device cut into parts of equal fingers, the parallel pieces LVS merges back."""
+    if device.fingers % parts:
+        raise ValueError(f"{device.name}: {device.fingers} fingers do not split into {parts}")
+    fingers = device.fingers // parts
+    return [Device(device.name + suffix.format(k), device.drain, device.gate, device.source,
+                   device.bulk, device.cell, device.finger_width * fingers, device.length,
+                   fingers) for k in range(parts)]
 
 
 # ---------------------------------------------------------------- KLayout
