@@ -20,8 +20,6 @@ let cm_fixed_mv = 0
 let level = 0
 let bottom_plate = 0
 let cm_mv = 0
-let margin = 0
-let headroom = 0
 let mode = 0
 let pm = 0
 let f_mhz = 0
@@ -33,7 +31,6 @@ let cu_ff = 0
 let pm_dm = 0
 let loop_dc_db = 0
 let loop_crossover_mhz = 0
-let margin_worst = 10
 
 * ngspice goes on after a failed analysis and leaves the last good vectors in
 * place, so each analysis below is followed by a test of sim_status (1 after a
@@ -86,19 +83,6 @@ while phase > 0
   end
   if phase = 1
     let cm_op_p1_mv = cm_mv
-  end
-
-  * ------------------------------------------------------------ OTA headroom
-  let margin = 10
-  foreach device n.xota.xtail.nsg13_hv_pmos n.xota.xinp.nsg13_hv_pmos n.xota.xinn.nsg13_hv_pmos n.xota.xsinkp.nsg13_hv_nmos n.xota.xsinkn.nsg13_hv_nmos n.xota.xcmfbp.nsg13_hv_nmos n.xota.xcmfbn.nsg13_hv_nmos n.xota.xncasp.nsg13_hv_nmos n.xota.xncasn.nsg13_hv_nmos n.xota.xpcasp.nsg13_hv_pmos n.xota.xpcasn.nsg13_hv_pmos n.xota.xsrcp.nsg13_hv_pmos n.xota.xsrcn.nsg13_hv_pmos n.xboostp.xtail.nsg13_hv_pmos n.xboostp.xsense.nsg13_hv_pmos n.xboostp.xfold.nsg13_hv_pmos n.xboostp.xdiode.nsg13_hv_nmos n.xboostp.xmirror.nsg13_hv_nmos n.xboostn.xtail.nsg13_hv_pmos n.xboostn.xsense.nsg13_hv_pmos n.xboostn.xfold.nsg13_hv_pmos n.xboostn.xdiode.nsg13_hv_nmos n.xboostn.xmirror.nsg13_hv_nmos
-    let headroom = abs(@{$device}[vds]) - abs(@{$device}[vdss])
-    if headroom < margin
-      let margin = headroom
-    end
-  end
-  echo "phase $&phase least vds - vdsat in the OTA $&margin V"
-  if margin < margin_worst
-    let margin_worst = margin
   end
 
   * ------------------------------------------------------------ output noise
@@ -237,7 +221,6 @@ end
 
 echo "cm_op_mv = $&cm_op_mv"
 echo "cm_op_p1_mv = $&cm_op_p1_mv"
-echo "vds_margin_v = $&margin_worst"
 echo "onoise_uv = $&onoise_uv"
 echo "onoise_big_tie_uv = $&onoise_big_tie_uv"
 echo "c_sum_ff = $&c_sum_ff"

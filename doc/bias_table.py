@@ -20,7 +20,8 @@ FIGURE     = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 ERROR_LINE = re.compile(r"^\s*error\b", re.I)
 LEAST_LINE = re.compile(r"^least margin at (\S+)\s*$")
 RUN_HEADER = re.compile(r"^\* run at (\w+), (\S+) V, (\S+) C(, .*)?$")
-EXTRACTED  = re.compile(r"^\* segrid_array, extracted by Magic\s*$", re.M)
+EXTRACTED  = re.compile(r"^\* (\w+), extracted by Magic\s*$", re.M)
+LOGS       = ("run.log", "post.log")
 
 # ---------------------------------------------------------------- rows
 NODES = (
@@ -127,11 +128,19 @@ def need_file(path):
     return path
 
 
-def read_figures(path):
-    """Every 'name = number' line of a run's log, each name exactly once."""
+def log_lines(folder):
+    """(path, line number, line) of the deck's log and then the device script's."""
+    for name in LOGS:
+        path = need_file(folder / name)
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            yield path, number, line
+
+
+def read_figures(folder):
+    """Every 'name = number' line of a run's logs, each name exactly once."""
     figures = {}
     least_device = None
-    for number, line in enumerate(need_file(path).read_text().splitlines(), start=1):
+    for path, number, line in log_lines(folder):
         # A failed let leaves its vector as it was, so the echo after it
         # prints the previous figure's value.
         if ERROR_LINE.match(line):
@@ -159,9 +168,9 @@ def read_figures(path):
         figures[name] = value
     missing = [name for name in EXPECTED if name not in figures]
     if missing:
-        raise BiasTableError("%s has no %s" % (path, ", ".join(missing)))
+        raise BiasTableError("%s has no %s" % (folder, ", ".join(missing)))
     if least_device is None:
-        raise BiasTableError("%s does not name the device of the least margin" % path)
+        raise BiasTableError("%s does not name the device of the least margin" % folder)
     return figures, least_device
 
 
@@ -182,7 +191,7 @@ def read_netlist(path):
     text = need_file(path).read_text()
     if not text.startswith("* The cells of bench %s" % BENCH):
         raise BiasTableError("%s is not the cell list of bench %s" % (path, BENCH))
-    return "extracted" if EXTRACTED.search(text) else "schematic"
+    return tuple(sorted(EXTRACTED.findall(text)))
 
 
 def least_margin(figures, least_device, path):
@@ -205,16 +214,16 @@ def read_runs(runs):
         folder = runs / corner / "spec" / BENCH / corner
         if not folder.is_dir():
             raise BiasTableError("no run folder %s" % folder)
-        figures, least_device = read_figures(folder / "run.log")
+        figures, least_device = read_figures(folder)
         found[corner] = {
             "figures":    figures,
             "conditions": read_conditions(folder / "run.sp", corner),
             "netlist":    read_netlist(folder / "cells.spice"),
-            "least":      least_margin(figures, least_device, folder / "run.log"),
+            "least":      least_margin(figures, least_device, folder),
         }
     netlists = {run["netlist"] for run in found.values()}
     if len(netlists) != 1:
-        raise BiasTableError("the corners ran on different netlists of segrid_array")
+        raise BiasTableError("the corners ran on different extracted blocks")
     return found
 
 
@@ -269,9 +278,13 @@ def paragraph(text):
 def render(found, runs=RUNS, config=CONFIG):
     command = "signoff sim %s %s --corner CORNER --out %s/CORNER" % (config, BENCH, runs)
     corners = ", ".join(CORNERS[:-1]) + " and " + CORNERS[-1]
-    netlist = next(iter(found.values()))["netlist"]
-    array = "Magic's extraction of segrid_array" if netlist == "extracted" else "the schematic of segrid_array"
-    run = "``%s`` at %s, on %s and the schematics of the other blocks" % (command, corners, array)
+    extracted = next(iter(found.values()))["netlist"]
+    if extracted:
+        names = ", ".join(extracted[:-1]) + " and " + extracted[-1] if len(extracted) > 1 else extracted[0]
+        run = ("``%s`` at %s, on Magic's extraction of %s and the schematics of the other blocks"
+               % (command, corners, names))
+    else:
+        run = "``%s`` at %s, on the schematics of every block" % (command, corners)
     headers = [corner_header(found, corner) for corner in CORNERS]
     widths = [14, 24] + [16] * len(CORNERS)
 
@@ -303,7 +316,9 @@ def render(found, runs=RUNS, config=CONFIG):
     lines += paragraph(
         "Every device that is meant to be saturated is listed with vds - vdsat in "
         "millivolts and vgs - vth in parentheses, from %s.  vdsat is PSP's vdss at the "
-        "bias.  The least margin of each corner is set in bold.  xbias.xncset and "
+        "bias.  A device drawn as parallel pieces shows its worst piece, and its "
+        "current is the sum of its pieces (benches/device_op.py).  The least margin of "
+        "each corner is set in bold.  xbias.xncset and "
         "xbias.xpcset are triode by design, and segrid_cmfb holds only switches, so "
         "neither carries a margin." % run)
     lines += list_table(["Device", "Function"] + headers, margin_rows(found), widths)

@@ -60,8 +60,9 @@ that covers it.
      - high
      - The loop and noise benches find the tie level with a DC servo on the
        output common mode, behind a 1e12 H tie that the AC runs do not see,
-       and print the operating point's common mode and the least vds - vdsat
-       of the OTA devices. A 1 TOhm resistor tie lost to the switches'
+       and print the operating point's common mode. The bias table gives
+       vds - vdsat of every device by its schematic name, on the extracted
+       OTA, boosters and CMFB. A 1 TOhm resistor tie lost to the switches'
        junction leakage, and a bisection stalled 25 mV away.
      - ``loop_x16``, ``loop_x4`` and ``noise`` print the fixed-tie common mode
        (about 1 V off) beside the searched one (under 1 uV), in both phases,

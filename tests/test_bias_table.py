@@ -37,13 +37,20 @@ def make_runs(tmp_path, corners=bias_table.CORNERS):
         folder = run_folder(runs, corner)
         folder.mkdir(parents=True)
         shutil.copy(CASE / "run.log", folder / "run.log")
+        shutil.copy(CASE / "post.log", folder / "post.log")
         shutil.copy(CASE / "cells.spice", folder / "cells.spice")
         (folder / "run.sp").write_text(HEADERS[corner] + "\n.end\n")
     return runs
 
 
+def log_with(runs, corner, found):
+    """The run's log or the device script's, whichever has a line that found accepts."""
+    logs = [run_folder(runs, corner) / name for name in ("run.log", "post.log")]
+    return next(log for log in logs if any(map(found, log.read_text().splitlines(True))))
+
+
 def set_figure(runs, corner, name, text):
-    log = run_folder(runs, corner) / "run.log"
+    log = log_with(runs, corner, lambda line: line.startswith(name + " ="))
     lines = log.read_text().splitlines()
     index = next(k for k, line in enumerate(lines) if line.startswith(name + " ="))
     lines[index] = "%s = %s" % (name, text)
@@ -51,7 +58,8 @@ def set_figure(runs, corner, name, text):
 
 
 def edit_log(runs, corner, old, new):
-    log = run_folder(runs, corner) / "run.log"
+    log = next(run_folder(runs, corner) / name for name in ("run.log", "post.log")
+               if old in (run_folder(runs, corner) / name).read_text())
     text = log.read_text()
     assert old in text
     log.write_text(text.replace(old, new))
@@ -89,7 +97,7 @@ def test_command_line_writes_the_table(tmp_path):
     text = output.read_text()
     assert text.startswith(".. Written by doc/bias_table.py")
     assert "signoff sim sweeps/datasheet.toml bias --corner CORNER" in text
-    assert "Magic's extraction of segrid_array" in text
+    assert "Magic's extraction of segrid_array and segrid_ota and the schematics" in " ".join(text.split())
     assert text.count(".. list-table::") == 3
 
 
@@ -145,6 +153,13 @@ def test_figure_printed_twice_fails(tmp_path):
     runs = make_runs(tmp_path)
     edit_log(runs, "tt", "v_vbn = 1.5\n", "v_vbn = 1.5\nv_vbn = 1.5\n")
     with pytest.raises(bias_table.BiasTableError, match="twice"):
+        bias_table.read_runs(runs)
+
+
+def test_missing_device_log_fails(tmp_path):
+    runs = make_runs(tmp_path)
+    (run_folder(runs, "ss_hot") / "post.log").unlink()
+    with pytest.raises(bias_table.BiasTableError, match="post.log is missing"):
         bias_table.read_runs(runs)
 
 

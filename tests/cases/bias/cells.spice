@@ -2,3 +2,6 @@
 * segrid_array, extracted by Magic
 .subckt segrid_array vdd vss
 .ends segrid_array
+* segrid_ota, extracted by Magic
+.subckt segrid_ota vdd vss
+.ends segrid_ota
