@@ -311,6 +311,9 @@ def build(path=SCHEMATIC):
 
     # capacitor under the tail, bottom plate tabbed out to the ptap1 ring
     x_cap, y_cap = PLATE_MARGIN, PLATE_MARGIN
+    if x_cap + cap.width > ptap_left + 1e-6 or y_cap + cap.length + PLATE_MARGIN > nwell_bottom + 1e-6:
+        raise ValueError(f"xcc of {cap.width:g} um x {cap.length:g} um does not fit beside the "
+                         "mirror and under the NWell")
     rects += capacitor(cap, x_cap, y_cap)
     tab_x = x_cap + cap.width + VIA4_REACH + 0.3
     rects += [box("Metal5", VSS, x_cap + cap.width, EDGE, tab_x + 0.35, EDGE + RING)]

@@ -105,6 +105,7 @@ def test_no_two_nets_touch_on_one_layer(drawing):
     ("extra_device.spice", "the drawing places"),
     ("miswired.spice", "fold drain on the mirror drain"),
     ("unmatched.spice", "matched pair"),
+    ("large_capacitor.spice", "does not fit"),
 ])
 def test_refuses_a_schematic_it_does_not_draw(case, reason):
     with pytest.raises(ValueError, match=reason):
