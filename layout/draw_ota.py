@@ -38,6 +38,7 @@ RING_CLEARANCE = 1.20    # device active to ring active
 TAP_WELL = 0.62          # NWell beyond an ntap1 (NW.e1)
 SUBSTRATE_GAP = 1.00     # NWell to ptap ring (NW.f1, NBL.f)
 WELL_GAP = 2.60          # NWells of different nets (NBL.c, NBL.d)
+TIE_GAP = 0.60           # between two ptap rings
 EDGE = 0.50              # ring or well to the block's edge
 
 # Tracks in a zone run top down in this order, p before n
@@ -122,25 +123,29 @@ def interleave(first, second, pattern):
 
 
 def groups(devices):
-    """Device groups top down, each in its own ring: PMOS loads, NMOS, pair, tail."""
-    d = devices
-    src = Row("src", interleave(split(d["xsrcp"], 2), split(d["xsrcn"], 2), "ABBA"),
+    """Device groups top down, each in its own ring.
+
+    The NMOS take two rings, so that no sink is more than 20 um from a
+    substrate tie (LU.b).
+    """
+    src = Row("src", interleave(split(devices["xsrcp"], 2), split(devices["xsrcn"], 2), "ABBA"),
               "up", ())
-    pcas = Row("pcas", interleave(split(d["xpcasp"], 2), split(d["xpcasn"], 2), "ABBA"),
-               "down", ("srcp", "srcn"))
-    ncas = Row("ncas", interleave(split(d["xncasp"], 3), split(d["xncasn"], 3), "ABBAAB"),
-               "down", ("outp", "outn"))
-    sinkp, sinkn = split(d["xsinkp"], 3), split(d["xsinkn"], 3)
+    pcas = Row("pcas", interleave(split(devices["xpcasp"], 2), split(devices["xpcasn"], 2),
+                                  "ABBA"), "down", ("srcp", "srcn"))
+    ncas = Row("ncas", interleave(split(devices["xncasp"], 3), split(devices["xncasn"], 3),
+                                  "ABBAAB"), "down", ("outp", "outn"))
+    sinkp, sinkn = split(devices["xsinkp"], 3), split(devices["xsinkn"], 3)
     sinks = [Row("sink1", [sinkp[0], sinkn[0]], "down", ("foldp", "foldn")),
-             Row("sink2", [d["xcmfbp"], sinkn[1], sinkp[1], d["xcmfbn"]], "down",
+             Row("sink2", [devices["xcmfbp"], sinkn[1], sinkp[1], devices["xcmfbn"]], "down",
                  ("foldp", "foldn")),
              Row("sink3", [sinkp[2], sinkn[2]], "down", ("foldp", "foldn"))]
-    pair = interleave(split(d["xinp"], 2), split(d["xinn"], 2), "ABBA")
-    pair = [dummy(d["xinp"], "dummy_left")] + pair + [dummy(d["xinp"], "dummy_right")]
+    pair = interleave(split(devices["xinp"], 2), split(devices["xinn"], 2), "ABBA")
+    pair = [dummy(devices["xinp"], "dummy_left")] + pair + [dummy(devices["xinp"], "dummy_right")]
     return [Group("vdd", "ntap1", [src, pcas]),
-            Group("vss", "ptap1", [ncas] + sinks),
+            Group("vss", "ptap1", [ncas, sinks[0]]),
+            Group("vss", "ptap1", sinks[1:]),
             Group("tail", "ntap1", [Row("pair", pair, "down", ("foldp", "foldn"))]),
-            Group("vdd", "ntap1", [Row("tail", split(d["xtail"], 2), "down", ("tail",))])]
+            Group("vdd", "ntap1", [Row("tail", split(devices["xtail"], 2), "down", ("tail",))])]
 
 
 def check_placed(devices, placed):
@@ -174,7 +179,30 @@ def zone_height(count, upper_row, lower_row):
 def group_gap(upper, lower):
     if upper.tap == lower.tap == "ntap1":
         return 2 * TAP_WELL + WELL_GAP
+    if upper.tap == lower.tap == "ptap1":
+        return TIE_GAP
     return TAP_WELL + SUBSTRATE_GAP
+
+
+def shielded(entries, shield):
+    """Zone tracks with a ring-net shield on both sides of every differential track.
+
+    Without it each track of a pair sees other neighbours than its partner
+    and the partner itself, which the extraction showed as up to 16 fF of
+    imbalance on the fold nodes. A track of the ring's own net stands in for
+    a shield where it already sits next to one.
+    """
+    result = []
+    for net, owner in entries:
+        if net in PARTNERS:
+            if not result or result[-1][0] != shield:
+                result.append((shield, None))
+            result += [(net, owner), (shield, None)]
+        elif net == shield and result and result[-1] == (shield, None):
+            result[-1] = (net, owner)
+        else:
+            result.append((net, owner))
+    return result
 
 
 def floorplan(plan):
@@ -184,7 +212,7 @@ def floorplan(plan):
     lower row's upward nets, so that no stub crosses a track of another net
     that a stub from the other side lands on.
     """
-    tracks = []                   # (net, y, owner row name)
+    tracks = []                   # (net, y, owner row name or None, group)
     y = 0.0
     for index, group in enumerate(plan):
         if index:
@@ -198,11 +226,13 @@ def floorplan(plan):
                 y = upper.bottom
             down = upper.nets("down") if upper else []
             up = lower.nets("up") if lower else []
-            height = zone_height(len(down) + len(up), upper is not None, lower is not None)
+            entries = shielded([(n, upper) for n in down] + [(n, lower) for n in up],
+                               group.net)
+            height = zone_height(len(entries), upper is not None, lower is not None)
             first = y - (ROW_MARGIN if upper else RING_MARGIN) - WIRE / 2
-            for k, (net, owner) in enumerate([(n, upper) for n in down]
-                                             + [(n, lower) for n in up]):
-                tracks.append((net, snap(first - k * TRACK_PITCH), owner.name, group))
+            for k, (net, owner) in enumerate(entries):
+                tracks.append((net, snap(first - k * TRACK_PITCH),
+                               owner.name if owner else None, group))
             y -= height
         y -= RING_WIDTH
         group.bottom = y
@@ -333,6 +363,8 @@ def build(schematic=SCHEMATIC):
     tracks = floorplan(plan)
     track_y = {}
     for net, y, owner, group in tracks:
+        if owner is None:
+            continue
         row = next(r for g in plan for r in g.rows if r.name == owner)
         side = "down" if y < row.bottom else "up"
         track_y[(net, owner, side)] = y
@@ -355,11 +387,17 @@ def build(schematic=SCHEMATIC):
         rects += ring_rects
         taps += ring_taps
 
+    # Metal1 across the gap between two rings of one net
+    for upper, lower in zip(plan, plan[1:]):
+        if upper.net == lower.net and upper.tap == lower.tap:
+            rects += [box("Metal1", upper.net, x + 0.08, lower.top - 0.5, x + 0.92,
+                          upper.bottom + 0.5) for x in (-half, half - RING_WIDTH)]
+
     # supply tracks down onto their own ring's sides
     for net, y, owner, group in tracks:
         if net == group.net:
             for x in (-side_x, side_x):
-                spans[(net, y)].append(x)
+                spans.setdefault((net, y), []).append(x)
                 rects += drop(net, x, y, "Metal3")
 
     # trunks on Metal4
@@ -367,7 +405,7 @@ def build(schematic=SCHEMATIC):
     trunks.update({net: (snap(half - RING_WIDTH - offset), "top")
                    for net, offset in BIAS_TRUNKS.items()})
     for net, (x, edge) in trunks.items():
-        ys = [y for n, y, _, _ in tracks if n == net]
+        ys = [y for n, y, owner, _ in tracks if n == net and owner]
         high = top if edge == "top" else max(ys) + WIRE / 2
         low = bottom if edge == "bottom" else min(ys) - WIRE / 2
         rects.append(box("Metal4", net, x - WIRE / 2, low, x + WIRE / 2, high))

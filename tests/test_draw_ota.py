@@ -101,3 +101,16 @@ def test_ports_sit_on_their_edges(drawing):
         assert where[net][0] > right - 1.0
     assert where["inp"][0] == pytest.approx(-where["inn"][0])
     assert where["outp"][0] == pytest.approx(-where["outn"][0])
+
+
+# ---------------------------------------------------------------- wiring
+
+
+@pytest.mark.parametrize("positive, negative", [("foldp", "foldn"), ("outp", "outn"),
+                                                ("srcp", "srcn"), ("gatep", "gaten"),
+                                                ("inp", "inn")])
+def test_differential_tracks_match(drawing, positive, negative):
+    def tracks(net):
+        return sorted(round(r.x1 - r.x0, 3) for r in drawing.rects
+                      if r.net == net and r.layer == "Metal3")
+    assert tracks(positive) == tracks(negative)
