@@ -40,6 +40,8 @@ SITES = {"xrefap": (-1, +1),
 COLUMNS = ("outp", "ocp", "bcm", "cm", "ocn", "outn")
 BANKS = ("b", "a")           # from the capacitors down
 
+# TopMetal1 must keep 0.6 um from every MIM (MIM.e), so each top plate leaves
+# its pad on TopMetal2 and comes down to TopMetal1 only in the plate gaps.
 #                          um
 PLATE_MARGIN = 0.60      # Metal5 bottom plate beyond the MIM (MIM.c)
 PLATE_GAP = 2.20         # between bottom plates, room for a TopMetal1 line 0.6 off the MIMs
@@ -49,17 +51,27 @@ LANDING = 2.00           # TopMetal1 under a TopVia2 (TV2.a + 2 TV2.c)
 TM2_WIDTH = 2.00
 PLATE_WIRE = 1.00        # Metal5 bottom-plate wires
 
-COLUMN_PITCH = 2.40
+COLUMN_PITCH = 2.60
 LINE_PITCH = 0.60
 RING_WIDTH = 1.00
 WELL_MARGIN = 1.00       # NWell beyond the ntap ring, and ptap ring off the NWell
 GROUP_TOP = -12.00       # top-plate track of the upper group
 GROUP_GAP = 2.00         # lower group's top-plate track below the upper group's clocks
 
-# Vertical lines of one column from the device's left edge. The PMOS gate
-# leaves to the left and the NMOS gate under the drain strip, which keeps
-# both clock lines 0.6 um off the drain and source lines.
-GATE_P_X = -0.75
+# Vertical lines of one column from the device's left edge. Both gates are
+# contacted under their actives and run down to the four clock tracks under
+# the NMOS ring, so no clock runs above the PMOS where the drain lines rise to
+# the plates. The PMOS gate line runs left of the drain line, except right of
+# the cmfb line, where it moves to the far side of its own source line to
+# keep the long PMOS gate lines off cmfb.
+CLOCKS = ("p1", "p1b", "p2", "p2b")
+#              role     PMOS gate line
+GATE_P_X = {"outp":   -0.95,
+            "ocp":    -0.95,
+            "bcm":    -0.95,
+            "cm":     -0.95,
+            "ocn":     1.71,
+            "outn":    1.71}
 GATE_N_X = 0.25
 SOURCE_LINE = (0.83, 1.13)
 
@@ -80,11 +92,10 @@ def ring_side(length):
 
 def group_rows(top):
     """Track and row heights of one switch group from its top-plate track down."""
-    rows = {"top_plate": top, "bottom_plate": top - 0.80,
-            "gate_p": (top - 2.00, top - 2.60)}
-    rows["ntap_top"] = top - 3.20
-    rows["pmos_top"] = rows["ntap_top"] - RING_WIDTH - 1.20
-    rows["ntap_bottom"] = rows["pmos_top"] - 1.20 - 1.00 - RING_WIDTH
+    rows = {"top_plate": top, "bottom_plate": top - 0.80}
+    rows["ntap_top"] = top - 1.40
+    rows["pmos_top"] = rows["ntap_top"] - RING_WIDTH - 1.00
+    rows["ntap_bottom"] = rows["pmos_top"] - 1.20 - 1.20 - RING_WIDTH
     side = rows["ntap_top"] - rows["ntap_bottom"] - 2.0 * RING_WIDTH
     rows["ntap_bottom"] -= ring_side(side) - side
     rows["ptap_top"] = rows["ntap_bottom"] - 2.0 * WELL_MARGIN
@@ -92,8 +103,8 @@ def group_rows(top):
     rows["ptap_bottom"] = rows["nmos_top"] - 0.60 - 1.20 - RING_WIDTH
     side = rows["ptap_top"] - rows["ptap_bottom"] - 2.0 * RING_WIDTH
     rows["ptap_bottom"] -= ring_side(side) - side
-    rows["gate_n"] = (rows["ptap_bottom"] - 0.60, rows["ptap_bottom"] - 1.20)
-    rows["bottom"] = rows["gate_n"][1]
+    rows["clocks"] = tuple(rows["ptap_bottom"] - LINE_PITCH * (k + 1) for k in range(4))
+    rows["bottom"] = rows["clocks"][-1]
     return rows
 
 
@@ -211,20 +222,17 @@ def switch_group(devices, bank, rows):
                               x + offset + 0.145, via_y + 0.18),
                           cut("Via1", net, x + offset, via_y)]
 
-        # gate contacts: PMOS above its active, NMOS below
-        for device, y, side in ((pmos, y_p, +1), (nmos, y_n, -1)):
+        # gate contacts under the actives
+        for device, y, xv in ((pmos, y_p, x + GATE_P_X[role]), (nmos, y_n, x + GATE_N_X)):
             low, high = device.poly_span()
             xg = x + 0.5 * (low + high)
-            edge = y + device.finger_width if side > 0 else y
-            yc = edge + side * 0.37
-            xv = x + (GATE_P_X if side > 0 else GATE_N_X)
-            rects += [box("GatPoly", device.gate, x + low, edge + side * 0.18, x + high,
-                          edge + side * 0.56),
+            yc = y - 0.37
+            rects += [box("GatPoly", device.gate, x + low, y - 0.56, x + high, y - 0.18),
                       cut("Cont", device.gate, xg, yc),
                       box("Metal1", device.gate, min(xg - 0.18, xv - 0.145), yc - 0.145,
                           max(xg + 0.18, xv + 0.145), yc + 0.145),
                       cut("Via1", device.gate, xv, yc)]
-            lines["gate"].setdefault(device.gate, []).append((xv, yc, side))
+            lines["gate"].setdefault(device.gate, []).append((xv, yc))
 
         # drain line up, source line between the strips and down
         drain = nmos.drain
@@ -237,23 +245,20 @@ def switch_group(devices, bank, rows):
         rects.append(box("Metal2", nmos.source, source_p - 0.15, via_n - 0.15,
                          source_n + 0.15, via_p + 0.15))
 
-    # clock buses, each gate line up or down to its track
-    tracks = {}
-    for side, pair in ((+1, rows["gate_p"]), (-1, rows["gate_n"])):
-        nets = sorted({net for net, ends in lines["gate"].items() if ends[0][2] == side})
-        for net, y in zip(nets, pair):
-            tracks[net] = y
+    # gate lines down to their clock tracks
+    tracks = dict(zip(CLOCKS, rows["clocks"]))
     for net, ends in lines["gate"].items():
         y = tracks[net]
-        for xv, yc, side in ends:
-            rects += [box("Metal2", net, xv - WIRE / 2, min(y, yc) - 0.15, xv + WIRE / 2,
-                          max(y, yc) + 0.15),
+        for xv, yc in ends:
+            rects += [box("Metal2", net, xv - WIRE / 2, y - 0.15, xv + WIRE / 2, yc + 0.15),
                       cut("Via2", net, xv, y)]
     return rects, placements, lines, tracks
 
 
 def rings(rows, left, right):
     """ntap ring in its NWell around the PMOS, ptap ring around the NMOS."""
+    # Side pieces abut the top and bottom pieces, which keeps the nBuLay
+    # that every ntap1 draws in one piece (NBL.b).
     taps, rects = [], []
     width = snap(right - left)
     for cell, net, top, bottom in (("ntap1", "vdd", rows["ntap_top"], rows["ntap_bottom"]),
@@ -303,7 +308,7 @@ def build(schematic=SCHEMATIC):
     rects += plate_rects + drop_rects
 
     # switch groups and their rings
-    ring_left = column_x(0) + GATE_P_X - 0.145 - 0.60 - RING_WIDTH
+    ring_left = column_x(0) + GATE_P_X[COLUMNS[0]] - 0.145 - 0.60 - RING_WIDTH
     ring_right = -ring_left
     placements, taps, clock_tracks, drains = [], [], {}, {}
     for bank in BANKS:
@@ -336,7 +341,8 @@ def build(schematic=SCHEMATIC):
         for bank in BANKS:
             if devices[f"x{bank}{role}_n"].source != net:
                 raise ValueError(f"column {role}: banks differ in their source net")
-        top_via = rows[first]["pmos_top"] - 1.20 + 0.18
+        pmos = devices[f"x{first}{role}_p"]
+        top_via = rows[first]["pmos_top"] - pmos.finger_width + 0.18
         rects.append(box("Metal2", net, x + SOURCE_LINE[0], edge, x + SOURCE_LINE[1],
                          top_via + 0.15))
         sources.setdefault(net, []).append(x + 0.5 * sum(SOURCE_LINE))
@@ -386,7 +392,7 @@ def _gate_xs(devices, bank, net):
         if devices[f"x{bank}{role}_n"].gate == net:
             xs.append(x + GATE_N_X)
         if devices[f"x{bank}{role}_p"].gate == net:
-            xs.append(x + GATE_P_X)
+            xs.append(x + GATE_P_X[role])
     return xs
 
 
