@@ -22,12 +22,13 @@ rref   vdd_ref iref 10meg
 xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm vfold segrid_bias
 
 * ---------------------------------------------------------------- phases
-* P1 high in the first half of each period and P2 in the second, with 20 ns
-* between them.
-vp1    p1   0 pulse(0 {vdd} {gap} {edge} {edge} {half - gap - 2*edge} {period})
-vp1b   p1b  0 pulse({vdd} 0 {gap} {edge} {edge} {half - gap - 2*edge} {period})
-vp2    p2   0 pulse(0 {vdd} {half + gap} {edge} {edge} {half - gap - 2*edge} {period})
-vp2b   p2b  0 pulse({vdd} 0 {half + gap} {edge} {edge} {half - gap - 2*edge} {period})
+* P1 high in one half of each period and P2 in the other, with 20 ns between
+* them.  The run starts in the middle of P1, where every node but CMFB has
+* a path to a source, so that the operating point is found directly.
+vp1    p1   0 pulse({vdd} 0 {half/2 - edge} {edge} {edge} {half + gap} {period})
+vp1b   p1b  0 pulse(0 {vdd} {half/2 - edge} {edge} {edge} {half + gap} {period})
+vp2    p2   0 pulse(0 {vdd} {half/2 + gap} {edge} {edge} {half - gap - 2*edge} {period})
+vp2b   p2b  0 pulse({vdd} 0 {half/2 + gap} {edge} {edge} {half - gap - 2*edge} {period})
 
 * ---------------------------------------------------------------- outputs
 vstep  step 0 pwl(0 0.1 {20*period} 0.1 {20*period + 10n} -0.1)
@@ -53,11 +54,11 @@ end
 
 * ---------------------------------------------------------------- settled error
 * Each step is read 20 ns before the end of both phases of its last
-* period.
+* period, P1 falling at 0.495 us and P2 at 1.495 us into each period.
 let ideal = v(vbcm) + v(step)
 let error = 1000*(v(cmfb) - ideal)
 let worst = 0
-foreach t_read 38.98e-6 39.98e-6 78.98e-6 79.98e-6
+foreach t_read 38.475e-6 39.475e-6 78.475e-6 79.475e-6
   let value = 1e30
   meas tran value find error at=$t_read
   if value > 1e29
