@@ -11,13 +11,14 @@ Everything but draw() runs without KLayout.
 """
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from layout.drawing import (TM1_WIDTH, WIRE, Drawing, Placement, box, cut,  # noqa: E402
+from layout.drawing import (GDS, WIRE, Drawing, Placement, box, check_strips, cut,  # noqa: E402
                             new_layout, read_devices, render, snap, stack, write)
 
 CELL = "segrid_cmfb"
@@ -27,42 +28,49 @@ PORTS = ("vdd", "vss", "outp", "outn", "cmfb", "vocm", "vbcm", "p1", "p1b", "p2"
 
 # ---------------------------------------------------------------- floorplan
 
-# Capacitor block, common centroid: bank a on the falling diagonal, bank b
-# on the rising one, p side in the left column and n side in the right.
-#                     column  row
-SITES = {"xrefap": (-1, +1),
-         "xrefbn": (+1, +1),
-         "xrefbp": (-1, -1),
-         "xrefan": (+1, -1)}
+# Capacitors in one row A B B A, p side left. Bank b sits in the middle, so
+# its plates join across the centre gap; bank a takes the ends and joins
+# over its own bottom-plate shields. Bank a's switch group is drawn above
+# the row as the mirror image of bank b's group below it.
+#                    half pitches
+SITES = {"xrefap":  -3,
+         "xrefbp":  -1,
+         "xrefbn":  +1,
+         "xrefan":  +3}
+FACING = {"a": +1, "b": -1}     # side of the row that holds each bank's group
 
-# Switch columns from left to right, the same in both banks, so that each
-# source line runs straight through both groups to its port.
+# Switch columns from left to right, the same in both banks.
 COLUMNS = ("outp", "ocp", "bcm", "cm", "ocn", "outn")
-BANKS = ("b", "a")           # from the capacitors down
+BANKS = ("b", "a")
 
-# TopMetal1 must keep 0.6 um from every MIM (MIM.e), so each top plate leaves
-# its pad on TopMetal2 and comes down to TopMetal1 only in the plate gaps.
+# TopMetal1 must keep 0.6 um from every MIM (MIM.e), so each top plate
+# leaves its pad on TopMetal2 and lands on TopMetal1 clear of the MIMs.
 #                          um
 PLATE_MARGIN = 0.60      # Metal5 bottom plate beyond the MIM (MIM.c)
-PLATE_GAP = 2.20         # between bottom plates, room for a TopMetal1 line 0.6 off the MIMs
+PLATE_GAP = 1.00         # between bottom plates
 PAD = (2.40, 2.00)       # TopMetal1 pad on the MIM, under a TopVia2
-PAD_OFFSET = 4.20        # pad centre from the block centre, in x and y
+PAD_INSET = 0.60         # pad edge inside the MIM edge
 LANDING = 2.00           # TopMetal1 under a TopVia2 (TV2.a + 2 TV2.c)
 TM2_WIDTH = 2.00
-PLATE_WIRE = 1.00        # Metal5 bottom-plate wires
+TRACK = 5.80             # top-plate landing and track, from the row's centre line
+PLATE_WIRE = 1.00        # Metal5 bottom-plate drops
+DROP_X = 5.00            # bottom-plate drops, from the block's centre line
+
+# Bank a's TopMetal2 runs over Metal5 strips of its own bottom plates,
+# which take its fringe off the substrate and off bank b's plates.
+SHIELD_REACH = 7.30      # far edge of the strips from the row's centre line
+SHIELD_SPACE = 0.30      # from bank b's plates (M5.e)
+SHIELD_END = 0.90        # strip ends either side of the centre line
 
 COLUMN_PITCH = 2.60
 LINE_PITCH = 0.60
 RING_WIDTH = 1.00
 WELL_MARGIN = 1.00       # NWell beyond the ntap ring, and ptap ring off the NWell
-GROUP_TOP = -12.00       # top-plate track of the upper group
-GROUP_GAP = 2.00         # lower group's top-plate track below the upper group's clocks
 
 # Vertical lines of one column from the device's left edge. Both gates are
 # contacted under their actives and run down to the four clock tracks under
-# the NMOS ring, so no clock runs above the PMOS where the drain lines rise to
-# the plates. The PMOS gate line runs left of the drain line, except right of
-# the cmfb line, where it moves to the far side of its own source line to
+# the NMOS ring. The PMOS gate line runs left of the drain line, except right
+# of the cmfb line, where it moves to the far side of its own source line to
 # keep the long PMOS gate lines off cmfb.
 CLOCKS = ("p1", "p1b", "p2", "p2b")
 #              role     PMOS gate line
@@ -74,6 +82,26 @@ GATE_P_X = {"outp":   -0.95,
             "outn":    1.71}
 GATE_N_X = 0.25
 SOURCE_LINE = (0.83, 1.13)
+
+# Metal2 lines beside the groups that join the two banks, from the block's
+# centre line outwards. cmfb and vbcm take the outer lines, next to a supply.
+#                   left    right
+CHANNELS = (("p1b",  "p2b"),
+            ("p1",   "p2"),
+            ("outp", "outn"),
+            ("vocm", "vss"),
+            ("vdd",  "cmfb"),
+            ("vbcm", None))
+CHANNEL_X = 12.80        # innermost channel line
+
+# Source buses under the clock tracks, two nets sharing a row where they
+# leave on opposite sides.
+BUS_ROWS = (("outp", "outn"), ("vocm",), ("vbcm", "cmfb"))
+
+
+@dataclass(frozen=True)
+class Flipped(Placement):
+    """A device mirrored about the x axis, its origin at the top of its active."""
 
 
 def ring_side(length):
@@ -93,7 +121,7 @@ def ring_side(length):
 def group_rows(top):
     """Track and row heights of one switch group from its top-plate track down."""
     rows = {"top_plate": top, "bottom_plate": top - 0.80}
-    rows["ntap_top"] = top - 1.40
+    rows["ntap_top"] = top - 2.00
     rows["pmos_top"] = rows["ntap_top"] - RING_WIDTH - 1.00
     rows["ntap_bottom"] = rows["pmos_top"] - 1.20 - 1.20 - RING_WIDTH
     side = rows["ntap_top"] - rows["ntap_bottom"] - 2.0 * RING_WIDTH
@@ -104,93 +132,121 @@ def group_rows(top):
     side = rows["ptap_top"] - rows["ptap_bottom"] - 2.0 * RING_WIDTH
     rows["ptap_bottom"] -= ring_side(side) - side
     rows["clocks"] = tuple(rows["ptap_bottom"] - LINE_PITCH * (k + 1) for k in range(4))
-    rows["bottom"] = rows["clocks"][-1]
+    rows["buses"] = tuple(rows["clocks"][-1] - LINE_PITCH * (k + 1)
+                          for k in range(len(BUS_ROWS)))
+    rows["bottom"] = rows["buses"][-1]
     return rows
+
+
+# ---------------------------------------------------------------- mirroring
+
+
+def flip_rect(rect):
+    return box(rect.layer, rect.net, rect.x0, -rect.y1, rect.x1, -rect.y0)
+
+
+def flip_tap(tap):
+    cell, params, x, y = tap
+    return cell, params, x, snap(-y - float(params["l"].rstrip("u")))
+
+
+def flip_placement(placement):
+    return Flipped(placement.device, placement.x,
+                   snap(-placement.y))
 
 
 # ---------------------------------------------------------------- capacitors
 
 
-def capacitor_block(capacitors):
-    """Plates, MIMs, pads and the two top-plate nets of the 2 x 2 block."""
-    rects, centres = [], {}
+def plate_half(capacitor):
+    return capacitor.width / 2.0 + PLATE_MARGIN
+
+
+def site_x(capacitor, name):
+    return SITES[name] * (plate_half(capacitor) + PLATE_GAP / 2.0)
+
+
+def capacitor_row(capacitors):
+    """Plates, MIMs and pads of the row, and each pad's centre."""
+    rects, pads = [], {}
     for name, capacitor in capacitors.items():
-        column, row = SITES[name]
-        half = capacitor.width / 2.0 + PLATE_MARGIN
-        pitch = 2.0 * half + PLATE_GAP
-        x, y = column * pitch / 2.0, row * pitch / 2.0
-        centres[name] = (x, y, half)
-        pad_x, pad_y = -column * (pitch / 2.0 - PAD_OFFSET), -row * (pitch / 2.0 - PAD_OFFSET)
-        px, py = x + pad_x, y + pad_y
-        rects += [box("Metal5", capacitor.bottom, x - half, y - half, x + half, y + half),
-                  box("MIM", capacitor.top, x - capacitor.width / 2.0, y - capacitor.length / 2.0,
-                      x + capacitor.width / 2.0, y + capacitor.length / 2.0),
+        x = site_x(capacitor, name)
+        half = plate_half(capacitor)
+        bank = capacitor.top[0]
+        inward = -1.0 if x > 0 else 1.0
+        px = x + inward * (capacitor.width / 2.0 - PAD_INSET - PAD[0] / 2.0)
+        py = FACING[bank] * (capacitor.length / 2.0 - PAD_INSET - PAD[1] / 2.0)
+        pads[name] = (px, py)
+        rects += [box("Metal5", capacitor.bottom, x - half, -half, x + half, half),
+                  box("MIM", capacitor.top, x - capacitor.width / 2.0, -capacitor.length / 2.0,
+                      x + capacitor.width / 2.0, capacitor.length / 2.0),
                   box("TopMetal1", capacitor.top, px - PAD[0] / 2, py - PAD[1] / 2,
                       px + PAD[0] / 2, py + PAD[1] / 2),
                   cut("Vmim", capacitor.top, px - 0.42, py),
                   cut("Vmim", capacitor.top, px + 0.42, py),
                   cut("TopVia2", capacitor.top, px, py)]
-    return rects, centres
+    return rects, pads
 
 
-def top_plates(capacitors, centres, rows_a, rows_b):
-    """Top-plate wiring: atop down the centre gap, btop over it on TopMetal2."""
+def landing(net, y):
+    """TopVia2 onto TopMetal1 and the stack down to the Metal4 track at the centre line."""
+    return [box("TopMetal1", net, -LANDING / 2, y - LANDING / 2, LANDING / 2, y + LANDING / 2),
+            cut("TopVia2", net, 0.0, y)] + stack(net, 0.0, y, "Metal4", "TopMetal1")
+
+
+def top_plates(capacitors, pads):
+    """TopMetal2 from the pads to each bank's landing on the centre line."""
     rects = []
-    q = PAD_OFFSET
-    half_tm2 = TM2_WIDTH / 2.0
-    top = {c.top for c in capacitors.values()}
-    atop, btop = sorted(top)
-    exit_x = -q
-    exit_y = min(y - half for _, y, half in centres.values()) - 2.0
-
-    # atop: jumpers from the pads to a TopMetal1 spine in the vertical gap
-    for y in (q, -q):
-        x_pad = -q if y > 0 else q
-        rects += [box("TopMetal2", atop, min(x_pad, 0) - half_tm2, y - half_tm2,
-                      max(x_pad, 0) + half_tm2, y + half_tm2),
-                  box("TopMetal1", atop, -LANDING / 2, y - LANDING / 2, LANDING / 2,
-                      y + LANDING / 2),
-                  cut("TopVia2", atop, 0.0, y)]
-    rects.append(box("TopMetal1", atop, -TM1_WIDTH / 2, rows_a["top_plate"], TM1_WIDTH / 2,
-                     q + LANDING / 2))
-    rects += stack(atop, 0.0, rows_a["top_plate"], "Metal3", "TopMetal1")
-
-    # btop: pads joined across the horizontal gap, over the atop spine, then down
-    rects += [box("TopMetal2", btop, q - half_tm2, -half_tm2, q + half_tm2, q + half_tm2),
-              box("TopMetal2", btop, -q - half_tm2, -half_tm2, q + half_tm2, half_tm2),
-              box("TopMetal2", btop, exit_x - half_tm2, exit_y - half_tm2, exit_x + half_tm2,
-                  half_tm2),
-              box("TopMetal1", btop, exit_x - LANDING / 2, exit_y - LANDING / 2,
-                  exit_x + LANDING / 2, exit_y + LANDING / 2),
-              cut("TopVia2", btop, exit_x, exit_y),
-              box("TopMetal1", btop, exit_x - TM1_WIDTH / 2, rows_b["top_plate"],
-                  exit_x + TM1_WIDTH / 2, exit_y)]
-    rects += stack(btop, exit_x, rows_b["top_plate"], "Metal3", "TopMetal1")
-    return rects, {atop: 0.0, btop: exit_x}
+    half = TM2_WIDTH / 2.0
+    for bank in BANKS:
+        net = f"{bank}top"
+        facing = FACING[bank]
+        ends = [pads[name] for name, c in capacitors.items() if c.top == net]
+        reach = max(abs(px) for px, _ in ends) + half
+        y_track = facing * TRACK
+        if bank == "b":
+            # across the centre gap at the pads, then straight to the landing
+            py = ends[0][1]
+            rects += [box("TopMetal2", net, -reach, py - half, reach, py + half),
+                      box("TopMetal2", net, -half, py, half, y_track + facing * half)]
+        else:
+            for px, py in ends:
+                rects.append(box("TopMetal2", net, px - half, py - facing * half, px + half,
+                                 y_track))
+            rects.append(box("TopMetal2", net, -reach, y_track - half, reach, y_track + half))
+        rects += landing(net, y_track)
+    return rects
 
 
-def bottom_plates(capacitors, centres, rows):
+def shields(capacitors):
+    """Metal5 strips of bank a's bottom plates under its TopMetal2 track."""
+    rects = []
+    clear = max(plate_half(c) for c in capacitors.values() if c.top == "btop") + SHIELD_SPACE
+    for name, capacitor in capacitors.items():
+        if capacitor.top != "atop":
+            continue
+        x, half = site_x(capacitor, name), plate_half(capacitor)
+        near, end = (x + half, -SHIELD_END) if x < 0 else (x - half, SHIELD_END)
+        rects += [box("Metal5", capacitor.bottom, x - half, half, x + half, SHIELD_REACH),
+                  box("Metal5", capacitor.bottom, near, clear, end, SHIELD_REACH)]
+    return rects
+
+
+def bottom_plates(capacitors, rows):
     """Metal5 from each bottom plate to its bank's bottom-plate track.
 
-    The caps next to their group drop straight down, the far ones run down
-    the outer edges.
+    Bank a's strips already reach over its track, so only the stack is added.
     """
     rects, drops = [], {}
     for name, capacitor in capacitors.items():
-        x, y, half = centres[name]
-        column, row = SITES[name]
-        target = rows[capacitor.top]["bottom_plate"]
-        if row < 0:
-            drop = x + column * (half - 1.0)
-            top = y - half
-        else:
-            drop = x + column * (half + PLATE_WIRE / 2.0 + 0.70)
-            top = y + PLATE_WIRE / 2.0
-            rects.append(box("Metal5", capacitor.bottom, x + column * half, y - PLATE_WIRE / 2.0,
-                             drop + column * PLATE_WIRE / 2.0, top))
-        rects.append(box("Metal5", capacitor.bottom, drop - PLATE_WIRE / 2.0, target - 0.31,
-                         drop + PLATE_WIRE / 2.0, top))
-        rects += stack(capacitor.bottom, drop, target, "Metal3", "Metal5")
+        facing = FACING[capacitor.top[0]]
+        drop = -DROP_X if site_x(capacitor, name) < 0 else DROP_X
+        y = facing * -rows["bottom_plate"]
+        if capacitor.top == "btop":
+            edge = facing * plate_half(capacitor)
+            rects.append(box("Metal5", capacitor.bottom, drop - PLATE_WIRE / 2.0, edge,
+                             drop + PLATE_WIRE / 2.0, y + facing * 0.31))
+        rects += stack(capacitor.bottom, drop, y, "Metal3", "Metal5")
         drops[capacitor.bottom] = drop
     return rects, drops
 
@@ -204,9 +260,12 @@ def column_x(index):
 
 
 def switch_group(devices, bank, rows):
-    """One bank's transmission gates: PMOS row in an ntap ring over NMOS in a ptap ring."""
+    """One bank's transmission gates: PMOS row in an ntap ring over NMOS in a ptap ring.
+
+    Drawn with the capacitors above, as bank b sits.
+    """
     rects, placements = [], []
-    lines = {"drain": {}, "gate": {}}
+    lines = {"drain": {}, "gate": {}, "source": {}}
     for index, role in enumerate(COLUMNS):
         x = column_x(index)
         nmos, pmos = devices[f"x{bank}{role}_n"], devices[f"x{bank}{role}_p"]
@@ -234,16 +293,31 @@ def switch_group(devices, bank, rows):
                       cut("Via1", device.gate, xv, yc)]
             lines["gate"].setdefault(device.gate, []).append((xv, yc))
 
-        # drain line up, source line between the strips and down
+        # A top-plate drain rises on Metal4, clear of the Metal2 source and
+        # gate lines beside it; a bottom-plate drain on Metal2.
         drain = nmos.drain
         xd = x + nmos.strips()[0][0]
         lines["drain"].setdefault(drain, []).append(xd)
-        track = rows["top_plate"] if drain.endswith("top") else rows["bottom_plate"]
-        rects += [box("Metal2", drain, xd - WIRE / 2, via_n - 0.15, xd + WIRE / 2, track + 0.15),
-                  cut("Via2", drain, xd, track)]
-        source_n, source_p = (x + nmos.strips()[1][0], x + pmos.strips()[1][0])
-        rects.append(box("Metal2", nmos.source, source_p - 0.15, via_n - 0.15,
-                         source_n + 0.15, via_p + 0.15))
+        if drain.endswith("top"):
+            rects.append(box("Metal4", drain, xd - WIRE / 2, via_n - 0.15, xd + WIRE / 2,
+                             rows["top_plate"] + 0.15))
+            for via_y in (via_n, via_p):
+                rects += stack(drain, xd, via_y, "Metal2", "Metal4")
+        else:
+            track = rows["bottom_plate"]
+            rects += [box("Metal2", drain, xd - WIRE / 2, via_n - 0.15, xd + WIRE / 2,
+                          track + 0.15),
+                      cut("Via2", drain, xd, track)]
+
+        # source line between the strips, down to its bus
+        source = nmos.source
+        if pmos.source != source:
+            raise ValueError(f"column {role} of bank {bank}: NMOS and PMOS sources differ")
+        xs = x + 0.5 * sum(SOURCE_LINE)
+        bus = rows["buses"][_bus_row(source)]
+        rects.append(box("Metal2", source, x + SOURCE_LINE[0], bus - 0.15, x + SOURCE_LINE[1],
+                         via_p + 0.15))
+        lines["source"].setdefault(source, []).append(xs)
 
     # gate lines down to their clock tracks
     tracks = dict(zip(CLOCKS, rows["clocks"]))
@@ -252,7 +326,14 @@ def switch_group(devices, bank, rows):
         for xv, yc in ends:
             rects += [box("Metal2", net, xv - WIRE / 2, y - 0.15, xv + WIRE / 2, yc + 0.15),
                       cut("Via2", net, xv, y)]
-    return rects, placements, lines, tracks
+    return rects, placements, lines
+
+
+def _bus_row(net):
+    for index, nets in enumerate(BUS_ROWS):
+        if net in nets:
+            return index
+    raise ValueError(f"source net {net} has no bus row")
 
 
 def rings(rows, left, right):
@@ -279,6 +360,56 @@ def rings(rows, left, right):
     return rects, taps
 
 
+def channel_x(net):
+    for index, pair in enumerate(CHANNELS):
+        if net in pair:
+            side = -1.0 if pair.index(net) == 0 else 1.0
+            return snap(side * (CHANNEL_X + LINE_PITCH * index))
+    raise ValueError(f"{net} has no channel line")
+
+
+def group_half(devices, bank, rows, ring_left, ring_right):
+    """Switch group, rings, tracks and their ties to the channel lines, as bank b sits."""
+    rects, placements, lines = switch_group(devices, bank, rows)
+    ring_rects, taps = rings(rows, ring_left, ring_right)
+    rects += ring_rects
+
+    # top-plate track to the landing on the centre line
+    net = f"{bank}top"
+    xs = lines["drain"][net] + [0.0]
+    y = rows["top_plate"]
+    rects.append(box("Metal4", net, min(xs) - WIRE / 2, y - WIRE / 2, max(xs) + WIRE / 2,
+                     y + WIRE / 2))
+
+    # clock tracks out to their channel lines
+    for net, y in zip(CLOCKS, rows["clocks"]):
+        xs = [xv for xv, _ in lines["gate"].get(net, [])] + [channel_x(net)]
+        rects += [box("Metal3", net, min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15),
+                  cut("Via2", net, channel_x(net), y)]
+
+    # source buses out to their channel lines
+    for net, xs in lines["source"].items():
+        y = rows["buses"][_bus_row(net)]
+        ends = xs + [channel_x(net)]
+        rects += [box("Metal3", net, min(ends) - 0.15, y - 0.15, max(ends) + 0.15, y + 0.15)]
+        rects += [cut("Via2", net, x, y) for x in ends]
+
+    # ring sides out to the supply lines
+    for net, x, ring in (("vdd", ring_left + RING_WIDTH / 2, "ntap"),
+                         ("vss", ring_right - RING_WIDTH / 2, "ptap")):
+        y = 0.5 * (rows[f"{ring}_top"] + rows[f"{ring}_bottom"])
+        xc = channel_x(net)
+        rects += [cut("Via1", net, x, y), box("Metal2", net, x - WIRE / 2, y - 0.25,
+                                              x + WIRE / 2, y + 0.25),
+                  cut("Via2", net, x, y), cut("Via2", net, xc, y),
+                  box("Metal3", net, min(x, xc) - 0.15, y - 0.15, max(x, xc) + 0.15, y + 0.15)]
+
+    # thick oxide over the group
+    rects.append(box("ThickGateOx", "", ring_left - WELL_MARGIN - 0.2, rows["ptap_bottom"] - 1.0,
+                     ring_right + WELL_MARGIN + 0.2, rows["ntap_top"] + WELL_MARGIN + 0.2))
+    return rects, placements, taps
+
+
 # ---------------------------------------------------------------- whole drawing
 
 
@@ -294,90 +425,42 @@ def check_placed(devices, capacitors):
 def build(schematic=SCHEMATIC):
     devices, capacitors = read_devices(schematic, CELL)
     check_placed(devices, capacitors)
+    rows = group_rows(-TRACK)
 
-    # group heights, upper bank first
-    rows, top = {}, GROUP_TOP
-    for bank in BANKS:
-        rows[bank] = group_rows(top)
-        top = rows[bank]["bottom"] - GROUP_GAP
-    by_top = {f"{bank}top": rows[bank] for bank in BANKS}
+    # capacitor row, top plates and bottom plates
+    rects, pads = capacitor_row(capacitors)
+    rects += top_plates(capacitors, pads)
+    rects += shields(capacitors)
+    drop_rects, drops = bottom_plates(capacitors, rows)
+    rects += drop_rects
 
-    rects, centres = capacitor_block(capacitors)
-    plate_rects, stacks = top_plates(capacitors, centres, rows["a"], rows["b"])
-    drop_rects, drops = bottom_plates(capacitors, centres, by_top)
-    rects += plate_rects + drop_rects
-
-    # switch groups and their rings
+    # switch groups, bank a mirrored above the row
     ring_left = column_x(0) + GATE_P_X[COLUMNS[0]] - 0.145 - 0.60 - RING_WIDTH
     ring_right = -ring_left
-    placements, taps, clock_tracks, drains = [], [], {}, {}
+    placements, taps = [], []
     for bank in BANKS:
-        group_rects, group_placements, lines, tracks = switch_group(devices, bank, rows[bank])
-        ring_rects, ring_taps = rings(rows[bank], ring_left, ring_right)
-        rects += group_rects + ring_rects
+        group_rects, group_placements, group_taps = group_half(devices, bank, rows,
+                                                               ring_left, ring_right)
+        for net, x in drops.items():
+            if net.startswith(bank):
+                group_rects += _bottom_track(devices, bank, net, x, rows)
+        if FACING[bank] > 0:
+            group_rects = [flip_rect(r) for r in group_rects]
+            group_placements = [flip_placement(p) for p in group_placements]
+            group_taps = [flip_tap(t) for t in group_taps]
+        rects += group_rects
         placements += group_placements
-        taps += ring_taps
-        clock_tracks[bank] = tracks
-        drains[bank] = lines["drain"]
+        taps += group_taps
 
-    # drain buses, out to the plate drops and the top-plate stacks
-    for bank in BANKS:
-        for net, xs in drains[bank].items():
-            ends = xs + [drops.get(net, stacks.get(net))]
-            y = rows[bank]["top_plate" if net.endswith("top") else "bottom_plate"]
-            rects.append(box("Metal3", net, min(ends) - 0.15, y - 0.15, max(ends) + 0.15,
-                             y + 0.15))
-
-    # source lines through both groups down to the port row
-    lowest = rows[BANKS[-1]]
-    port_row = lowest["bottom"] - 1.20
-    edge = port_row - 1.00
+    # channel lines joining the banks, with the port labels at their lower ends
+    edge = rows["bottom"] - 1.00
     labels = []
-    first = BANKS[0]
-    sources = {}
-    for index, role in enumerate(COLUMNS):
-        x = column_x(index)
-        net = devices[f"x{first}{role}_n"].source
-        for bank in BANKS:
-            if devices[f"x{bank}{role}_n"].source != net:
-                raise ValueError(f"column {role}: banks differ in their source net")
-        pmos = devices[f"x{first}{role}_p"]
-        top_via = rows[first]["pmos_top"] - pmos.finger_width + 0.18
-        rects.append(box("Metal2", net, x + SOURCE_LINE[0], edge, x + SOURCE_LINE[1],
-                         top_via + 0.15))
-        sources.setdefault(net, []).append(x + 0.5 * sum(SOURCE_LINE))
-    for net, xs in sources.items():
-        if len(xs) > 1:
-            rects.append(box("Metal3", net, min(xs) - 0.15, port_row - 0.15, max(xs) + 0.15,
-                             port_row + 0.15))
-            rects += [cut("Via2", net, x, port_row) for x in xs]
-        labels.append(("Metal2", net, snap(xs[0]), snap(edge + 0.3)))
-
-    # clock, vdd and vss joiners beside the rings
-    left = ring_left - WELL_MARGIN - 0.45
-    right = ring_right + WELL_MARGIN + 0.45
-    joiners = {"p1": left - LINE_PITCH, "p1b": left, "p2": right + LINE_PITCH, "p2b": right}
-    for net, x in joiners.items():
-        ys = [clock_tracks[bank][net] for bank in BANKS]
-        for bank in BANKS:
-            y = clock_tracks[bank][net]
-            xs = [x] + [xv for xv in _gate_xs(devices, bank, net)]
-            rects += [box("Metal3", net, min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15),
-                      cut("Via2", net, x, y)]
-        rects.append(box("Metal2", net, x - WIRE / 2, edge, x + WIRE / 2, max(ys) + 0.15))
-        labels.append(("Metal2", net, snap(x), snap(edge + 0.3)))
-    for net, x, ring, low in (("vdd", ring_left + RING_WIDTH / 2, "ntap", "ntap_bottom"),
-                              ("vss", ring_right - RING_WIDTH / 2, "ptap", "ptap_bottom")):
-        ys = [rows[bank][f"{ring}_top"] - RING_WIDTH / 2 for bank in BANKS]
-        ys += [rows[bank][low] + RING_WIDTH / 2 for bank in BANKS]
-        rects.append(box("Metal2", net, x - WIRE / 2, edge, x + WIRE / 2, max(ys) + 0.15))
-        rects += [cut("Via1", net, x, y) for y in ys]
-        labels.append(("Metal2", net, snap(x), snap(edge + 0.3)))
-
-    # thick oxide over both groups
-    well_top = rows[BANKS[0]]["ntap_top"] + WELL_MARGIN
-    rects.append(box("ThickGateOx", "", ring_left - WELL_MARGIN - 0.2, lowest["ptap_bottom"] - 1.0,
-                     ring_right + WELL_MARGIN + 0.2, well_top + 0.2))
+    for net in PORTS:
+        x = channel_x(net)
+        ys = [y for y in _channel_ends(net, rows)]
+        top = -min(ys)
+        rects.append(box("Metal2", net, x - WIRE / 2, edge, x + WIRE / 2, top + 0.15))
+        labels.append(("Metal2", net, x, snap(edge + 0.3)))
 
     metal = [r for r in rects if r.layer not in ("ThickGateOx", "NWell")]
     footprint = (snap(min(r.x0 for r in metal)), snap(edge),
@@ -385,24 +468,53 @@ def build(schematic=SCHEMATIC):
     return Drawing(rects, placements, taps, labels, footprint)
 
 
-def _gate_xs(devices, bank, net):
-    xs = []
-    for index, role in enumerate(COLUMNS):
-        x = column_x(index)
-        if devices[f"x{bank}{role}_n"].gate == net:
-            xs.append(x + GATE_N_X)
-        if devices[f"x{bank}{role}_p"].gate == net:
-            xs.append(x + GATE_P_X[role])
-    return xs
+def _bottom_track(devices, bank, net, drop, rows):
+    xs = [column_x(index) + devices[f"x{bank}{role}_n"].strips()[0][0]
+          for index, role in enumerate(COLUMNS) if devices[f"x{bank}{role}_n"].drain == net]
+    y = rows["bottom_plate"]
+    ends = xs + [drop]
+    return [box("Metal3", net, min(ends) - 0.15, y - 0.15, max(ends) + 0.15, y + 0.15)]
+
+
+def _channel_ends(net, rows):
+    if net in CLOCKS:
+        return [rows["clocks"][CLOCKS.index(net)]]
+    if net in ("vdd", "vss"):
+        ring = "ntap" if net == "vdd" else "ptap"
+        return [0.5 * (rows[f"{ring}_top"] + rows[f"{ring}_bottom"])]
+    return [rows["buses"][_bus_row(net)]]
 
 
 # ---------------------------------------------------------------- KLayout
 
 
+def place(layout, top, placements):
+    """Kit PCells, one call for each set of parameters; Flipped ones mirrored about x."""
+    import klayout.db as db
+
+    metal1 = layout.layer(*GDS["Metal1"])
+    cells = {}
+    for placement in placements:
+        device = placement.device
+        key = (device.cell, tuple(sorted(device.params().items())))
+        if key not in cells:
+            cells[key] = layout.create_cell(device.cell, "SG13_dev", device.params())
+            if cells[key] is None:
+                raise RuntimeError(f"PCell {device.cell} of SG13_dev not found; "
+                                   "is KLAYOUT_PATH set?")
+        check_strips(cells[key], device, metal1)
+        mirror = isinstance(placement, Flipped)
+        top.insert(db.CellInstArray(cells[key].cell_index(),
+                                    db.Trans(0, mirror, int(round(placement.x * 1000)),
+                                             int(round(placement.y * 1000)))))
+
+
 def draw(output):
     drawing = build()
     layout, top = new_layout(CELL)
-    render(layout, top, drawing)
+    render(layout, top, Drawing(drawing.rects, [], drawing.taps, drawing.labels,
+                                drawing.footprint))
+    place(layout, top, drawing.placements)
     write(layout, output, drawing)
 
 
