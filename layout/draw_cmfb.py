@@ -49,29 +49,36 @@ BANKS = ("b", "a")
 PLATE_MARGIN = 0.60      # Metal5 bottom plate beyond the MIM (MIM.c)
 PLATE_GAP = 1.00         # between bottom plates
 PAD = (2.40, 2.00)       # TopMetal1 pad on the MIM, under a TopVia2
-PAD_INSET = 0.60         # pad edge inside the MIM edge
+PAD_INSET = 0.10         # pad edge inside the MIM edge
 LANDING = 2.00           # TopMetal1 under a TopVia2 (TV2.a + 2 TV2.c)
 TM2_WIDTH = 2.00
-TRACK = 5.80             # top-plate landing and track, from the row's centre line
-PLATE_WIRE = 1.00        # Metal5 bottom-plate drops
+# Top-plate landing and track of each bank, from the row's centre line. Bank
+# a's TopMetal2 keeps more than the 8 um side halo of the extraction from
+# bank b's, which it would otherwise face across the row.
+TRACK = {"a": 7.70, "b": 6.10}
 DROP_X = 5.00            # bottom-plate drops, from the block's centre line
 
-# Bank a's TopMetal2 runs over Metal5 strips of its own bottom plates,
-# which take its fringe off the substrate and off bank b's plates.
-SHIELD_REACH = 7.30      # far edge of the strips from the row's centre line
-SHIELD_SPACE = 0.30      # from bank b's plates (M5.e)
+# Each bank's top-plate wires between the row and its group run over Metal5
+# strips of its own bottom plates, so that below them lies their own bank's
+# bottom plate rather than a well or the other bank's plate. Magic still
+# charges most of a TopMetal2 edge to the substrate, so these wires are kept
+# short as well.
+SHIELD_BEYOND = 2.50     # far edge of the strips beyond the track
+SHIELD_SPACE = 0.30      # from the other bank's plates (M5.e)
 SHIELD_END = 0.90        # strip ends either side of the centre line
 
 COLUMN_PITCH = 2.60
 LINE_PITCH = 0.60
 RING_WIDTH = 1.00
-WELL_MARGIN = 1.00       # NWell beyond the ntap ring, and ptap ring off the NWell
+WELL_MARGIN = 0.65       # NWell beyond the ntap ring, and ptap ring off the NWell
 
 # Vertical lines of one column from the device's left edge. Both gates are
 # contacted under their actives and run down to the four clock tracks under
 # the NMOS ring. The PMOS gate line runs left of the drain line, except right
 # of the cmfb line, where it moves to the far side of its own source line to
-# keep the long PMOS gate lines off cmfb.
+# keep the long PMOS gate lines off cmfb. The cm NMOS gate line moves left of
+# the drain for the same reason, which leaves cmfb with about the same
+# coupling to each clock as to its complement.
 CLOCKS = ("p1", "p1b", "p2", "p2b")
 #              role     PMOS gate line
 GATE_P_X = {"outp":   -0.95,
@@ -80,7 +87,13 @@ GATE_P_X = {"outp":   -0.95,
             "cm":     -0.95,
             "ocn":     1.71,
             "outn":    1.71}
-GATE_N_X = 0.25
+#              role     NMOS gate line
+GATE_N_X = {"outp":    0.25,
+            "ocp":     0.25,
+            "bcm":     0.25,
+            "cm":     -0.30,
+            "ocn":     0.25,
+            "outn":    0.25}
 SOURCE_LINE = (0.83, 1.13)
 
 # Metal2 lines beside the groups that join the two banks, from the block's
@@ -121,7 +134,7 @@ def ring_side(length):
 def group_rows(top):
     """Track and row heights of one switch group from its top-plate track down."""
     rows = {"top_plate": top, "bottom_plate": top - 0.80}
-    rows["ntap_top"] = top - 2.00
+    rows["ntap_top"] = top - 1.60
     rows["pmos_top"] = rows["ntap_top"] - RING_WIDTH - 1.00
     rows["ntap_bottom"] = rows["pmos_top"] - 1.20 - 1.20 - RING_WIDTH
     side = rows["ntap_top"] - rows["ntap_bottom"] - 2.0 * RING_WIDTH
@@ -151,8 +164,7 @@ def flip_tap(tap):
 
 
 def flip_placement(placement):
-    return Flipped(placement.device, placement.x,
-                   snap(-placement.y))
+    return Flipped(placement.device, placement.x, snap(-placement.y))
 
 
 # ---------------------------------------------------------------- capacitors
@@ -203,7 +215,7 @@ def top_plates(capacitors, pads):
         facing = FACING[bank]
         ends = [pads[name] for name, c in capacitors.items() if c.top == net]
         reach = max(abs(px) for px, _ in ends) + half
-        y_track = facing * TRACK
+        y_track = facing * TRACK[bank]
         if bank == "b":
             # across the centre gap at the pads, then straight to the landing
             py = ends[0][1]
@@ -219,33 +231,34 @@ def top_plates(capacitors, pads):
 
 
 def shields(capacitors):
-    """Metal5 strips of bank a's bottom plates under its TopMetal2 track."""
+    """Metal5 strips of each bottom plate towards its group, out to the centre line."""
     rects = []
-    clear = max(plate_half(c) for c in capacitors.values() if c.top == "btop") + SHIELD_SPACE
+    clear = max(plate_half(c) for c in capacitors.values()) + SHIELD_SPACE
     for name, capacitor in capacitors.items():
-        if capacitor.top != "atop":
-            continue
+        facing = FACING[capacitor.top[0]]
         x, half = site_x(capacitor, name), plate_half(capacitor)
-        near, end = (x + half, -SHIELD_END) if x < 0 else (x - half, SHIELD_END)
-        rects += [box("Metal5", capacitor.bottom, x - half, half, x + half, SHIELD_REACH),
-                  box("Metal5", capacitor.bottom, near, clear, end, SHIELD_REACH)]
+        left, right = x - half, x + half
+        reach = facing * (TRACK[capacitor.top[0]] + SHIELD_BEYOND)
+        rects.append(box("Metal5", capacitor.bottom, max(left, SHIELD_END) if x > 0 else left,
+                         facing * half, min(right, -SHIELD_END) if x < 0 else right, reach))
+
+        # past the other bank's plates, kept clear of them
+        near, end = (right, -SHIELD_END) if x < 0 else (left, SHIELD_END)
+        if abs(end) < abs(near):
+            rects.append(box("Metal5", capacitor.bottom, near, facing * clear, end, reach))
     return rects
 
 
 def bottom_plates(capacitors, rows):
     """Metal5 from each bottom plate to its bank's bottom-plate track.
 
-    Bank a's strips already reach over its track, so only the stack is added.
+    The strips already reach over the track, so only the stack is added.
     """
     rects, drops = [], {}
     for name, capacitor in capacitors.items():
-        facing = FACING[capacitor.top[0]]
+        bank = capacitor.top[0]
         drop = -DROP_X if site_x(capacitor, name) < 0 else DROP_X
-        y = facing * -rows["bottom_plate"]
-        if capacitor.top == "btop":
-            edge = facing * plate_half(capacitor)
-            rects.append(box("Metal5", capacitor.bottom, drop - PLATE_WIRE / 2.0, edge,
-                             drop + PLATE_WIRE / 2.0, y + facing * 0.31))
+        y = FACING[bank] * -rows[bank]["bottom_plate"]
         rects += stack(capacitor.bottom, drop, y, "Metal3", "Metal5")
         drops[capacitor.bottom] = drop
     return rects, drops
@@ -282,7 +295,7 @@ def switch_group(devices, bank, rows):
                           cut("Via1", net, x + offset, via_y)]
 
         # gate contacts under the actives
-        for device, y, xv in ((pmos, y_p, x + GATE_P_X[role]), (nmos, y_n, x + GATE_N_X)):
+        for device, y, xv in ((pmos, y_p, x + GATE_P_X[role]), (nmos, y_n, x + GATE_N_X[role])):
             low, high = device.poly_span()
             xg = x + 0.5 * (low + high)
             yc = y - 0.37
@@ -425,7 +438,7 @@ def check_placed(devices, capacitors):
 def build(schematic=SCHEMATIC):
     devices, capacitors = read_devices(schematic, CELL)
     check_placed(devices, capacitors)
-    rows = group_rows(-TRACK)
+    rows = {bank: group_rows(-TRACK[bank]) for bank in BANKS}
 
     # capacitor row, top plates and bottom plates
     rects, pads = capacitor_row(capacitors)
@@ -439,11 +452,11 @@ def build(schematic=SCHEMATIC):
     ring_right = -ring_left
     placements, taps = [], []
     for bank in BANKS:
-        group_rects, group_placements, group_taps = group_half(devices, bank, rows,
+        group_rects, group_placements, group_taps = group_half(devices, bank, rows[bank],
                                                                ring_left, ring_right)
         for net, x in drops.items():
             if net.startswith(bank):
-                group_rects += _bottom_track(devices, bank, net, x, rows)
+                group_rects += _bottom_track(devices, bank, net, x, rows[bank])
         if FACING[bank] > 0:
             group_rects = [flip_rect(r) for r in group_rects]
             group_placements = [flip_placement(p) for p in group_placements]
@@ -453,12 +466,11 @@ def build(schematic=SCHEMATIC):
         taps += group_taps
 
     # channel lines joining the banks, with the port labels at their lower ends
-    edge = rows["bottom"] - 1.00
+    edge = rows["b"]["bottom"] - 1.00
     labels = []
     for net in PORTS:
         x = channel_x(net)
-        ys = [y for y in _channel_ends(net, rows)]
-        top = -min(ys)
+        top = -min(_channel_ends(net, rows["a"]))
         rects.append(box("Metal2", net, x - WIRE / 2, edge, x + WIRE / 2, top + 0.15))
         labels.append(("Metal2", net, x, snap(edge + 0.3)))
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_draw_cmfb.py           devices, labels and symmetry of the drawn CMFB
+# test_draw_cmfb.py           devices, labels, symmetry and top plates of the CMFB
 # ============================================================================
 
 from collections import Counter
@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 from layout import draw_cmfb
-from layout.drawing import read_devices
+from layout.drawing import overlap, read_devices
 
 SCHEMATIC = ROOT / "cells" / "segrid_cmfb.spice"
 
@@ -86,3 +86,28 @@ def test_unplaced_schematic_device_fails(tmp_path):
     schematic.write_text(text)
     with pytest.raises(ValueError, match="xextra_n"):
         draw_cmfb.build(schematic)
+
+
+def test_top_plates_keep_off_the_other_bank(drawing, schematic):
+    _, capacitors = schematic
+    bottoms = {c.top: set() for c in capacitors.values()}
+    for capacitor in capacitors.values():
+        bottoms[capacitor.top].add(capacitor.bottom)
+    for net, other in (("atop", "btop"), ("btop", "atop")):
+        wires = [r for r in drawing.rects if r.net == net]
+        plates = [r for r in drawing.rects
+                  if (r.layer == "MIM" and r.net == other)
+                  or (r.layer == "Metal5" and r.net in bottoms[other])]
+        assert not [(w, p) for w in wires for p in plates if overlap(w, p)]
+
+
+def test_top_plate_metal2_faces_beyond_the_side_halo(drawing):
+    # Magic couples parallel TopMetal2 edges that face each other within its 8 um side halo.
+    first, second = ([r for r in drawing.rects if r.layer == "TopMetal2" and r.net == net]
+                     for net in ("atop", "btop"))
+    for a in first:
+        for b in second:
+            if min(a.x1, b.x1) > max(a.x0, b.x0):
+                assert max(a.y0 - b.y1, b.y0 - a.y1) > 8.0
+            if min(a.y1, b.y1) > max(a.y0, b.y0):
+                assert max(a.x0 - b.x1, b.x0 - a.x1) > 8.0
