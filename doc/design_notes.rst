@@ -529,3 +529,97 @@ named, on the schematic netlist.
        stay inside phase 1 still gives 0.61 ns (``signoff sim
        signoff/segrid.toml range --corner tt``).
 
+
+1.7 Drawn OTA, boosters and CMFB
+--------------------------------
+
+Each failure below was met while drawing the block, and its check is the
+block's configuration (``signoff run signoff/segrid_ota.toml`` or
+``signoff/segrid_cmfb.toml``) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - 24 NW.e1 errors around the OTA's ntap1 rings.
+     - The NWell enclosed each N+ tie by 0.24 um, and a tie inside
+       ThickGateOx needs 0.62 um.
+     - 0.62 um of NWell beyond every ntap1 ring, and 2.6 um between NWells
+       of different nets (the pair's well on tail and the VDD wells), which
+       also keeps NBL.c and NBL.d.
+   * - 12 NBL.b errors at the corners of the OTA's ntap1 rings.
+     - The side pieces stopped 0.5 um from the top and bottom pieces, so
+       their nBuLay left a 0.02 um notch at each corner.
+     - 0.3 um between the pieces, so that the nBuLay regions overlap.
+   * - The first drawn OTA passed DRC and LVS, but its extraction gave foldp
+       81 fF and foldn 65 fF, with 40 fF between them.
+     - Adjacent p and n tracks had different neighbours.
+     - A shield track on a ring net on both sides of every differential
+       track, and equal spans for each pair: foldp 95.3 fF, foldn 94.7 fF,
+       2.6 fF between them (``signoff extract signoff/segrid_ota.toml
+       segrid_ota``).
+   * - LU.b missed in the OTA, 21.8 um against 20 um (``make rules``).
+     - The NMOS group grew taller with the shield tracks.
+     - The NMOS in two ptap1 rings.
+   * - LVS refused the OTA's second VSS ring, which reached the rest of its
+       net only through the substrate.
+     - The split left the two rings apart.
+     - Metal1 across the 0.6 um between the rings.
+   * - TGO.a at the booster's ptap1 ring.
+     - The ring sat on the cell edge, where the thick oxide ended.
+     - The ring 0.3 um inside the edge.
+   * - pSD.b in the booster's pair row.
+     - pmosHV PCells 0.6 um apart leave 0.24 um gaps in their pSD.
+     - One pSD box over the whole row.
+   * - M3.c1 at the booster's gate port and M1.b at its ring corners.
+     - A Via2 at the very end of a Metal3 line, and a Metal1 frame inset
+       0.16 um against the PCell's own Metal1 (0.08 um).
+     - Every port line runs 0.15 um past its via, and the frame follows each
+       tap PCell's inset (ptap1 0.08 um, ntap1 0.03 um).
+   * - 24 Cnt.b errors at the CMFB's ntap1 ring corners.
+     - The tap PCell centres its contacts along a side, so for some lengths
+       (3.4 um) the end contact sits 0.09 um from the end, within 0.18 um of
+       the corner piece's contacts.
+     - Each side is lengthened in 0.05 um steps until its end contact sits
+       0.13 um in, and the pieces abut.
+   * - The first drawn CMFB read 8.8 mV to 13.2 mV in its own row
+       (``cmfb_sense_error``, at most 10 mV), against 4.2 mV to 7.0 mV on
+       its schematic.
+     - A top plate moves from VBCM to cmfb with no net charge, so the sensed
+       level is the output common mode's distance from VOCM times
+       Cs/(Cs + Cp), with Cs the 150 fF bank. The first drawing crossed the
+       two top plates and ran them over the switch rows, about 13 fF of Cp
+       on atop, so the ratio was 0.91.
+     - The capacitors in a row A B B A, each bank's two plates joined on
+       TopMetal2 without crossing the other bank, and each bank's switch
+       group on its own side of the row with the top-plate switches at the
+       centre. Cp fell to about 5 fF on atop and 4 fF on btop, and the row
+       reads 5.6 mV to 8.7 mV (ff_cold). A first try of that order, with the
+       TopMetal2 bars 6.3 um apart, still coupled the two top plates by
+       0.22 fF within Magic's 8 um side halo, and read 9.2 mV at ff_cold.
+   * - LVS split btop in two in the redrawn CMFB, and NW.e1 and TM1.b failed.
+     - A TopMetal2 drop stopped short of its landing, the well margin was
+       0.60 um against 0.62 um, and bank b's landing sat 1.64 um from its pads.
+     - The drop runs past its landing, the well margin is 0.65 um, and bank
+       b's track moved to 6.1 um from the row's centre line.
+   * - The planted slow booster (a 100 um capacitor in place of 5 um) drew a
+       capacitor over the whole booster.
+     - The booster's drawing places its capacitor in a fixed slot beside the
+       mirror.
+     - The drawing refuses a capacitor that does not fit the slot, and the
+       planted fault hangs its capacitor on the booster outputs in the top
+       cell. It still passes ``settling_x16`` (0.709 us) and fails
+       ``settling_long_phase`` (+0.243 %) at ss_hot (``signoff sim
+       signoff/segrid.toml settle_long settle --corner ss_hot`` on a patched
+       copy, schematic OTA).
+   * - The device margins of the bias bench stopped with the OTA extracted.
+     - The bench probed each device by its schematic name, and an extracted
+       block's devices are renumbered and drawn in parallel pieces.
+     - The bench prints ngspice's ``show`` table and ``benches/device_op.py``
+       names each piece by the schematic device with its gate, bulk, length
+       and channel nets. ``show`` cuts names to 21 characters, which keeps
+       a top-level block and its device whole, and a cut device name stops
+       the script.

@@ -293,15 +293,15 @@ pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the array drawing, the noise summation, the GAIN and CHOP capture judge, the plain offset fit, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the booster and long-phase bench measurements on known loops and plates, the datasheet curves and the characteristics table |
+| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the drawings of the array, the OTA, the booster and the CMFB, the shared netlist reader, the noise summation, the GAIN and CHOP capture judge, the plain offset fit, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the booster and long-phase bench measurements on known loops and plates, the device table of the bias bench, the datasheet curves and the characteristics table |
 | `make model-test` | compiles the model and runs its self-checking Icarus testbench and the driver on good and garbled parameter and stimulus files |
 | `make model-records` | runs the model bench at tt, then the model's gain error against input in both ranges and spectra of 2^21 samples with two noise seeds (outside CI) |
 | `make bias-table` | runs the bias bench of `sweeps/datasheet.toml` at the four sign-off corners and writes the bias table of the datasheet, `doc/bias_table.rst` |
 | `make curves` | runs `model-records` and the settle, loop and noise benches at tt, and draws the datasheet's curves |
-| `make gds` | draws `build/gds/segrid_array.gds` with the kit's PCells in the klayout binary |
-| `make plot` | renders the drawn array to `doc/segrid_array.png` |
+| `make gds` | draws the GDS of the array, the OTA, the booster and the CMFB in `build/gds/` with the kit's PCells in the klayout binary |
+| `make plot` | renders each drawn block to its PNG in `doc/` |
 | `make compare` | compares the estimate with Magic's extraction in `build/extracted/segrid_array.spice`, net by net, pair by pair and in the effective ratios |
-| `make rules` | prints the LU.b and wide-metal spacing margins of `build/gds/segrid_array.gds` |
+| `make rules` | prints the LU.b and wide-metal spacing margins of every drawn block's GDS |
 | `make bench BENCH=settle CORNER=ss_hot` | runs one testbench at one corner |
 | `make signoff` | runs the full sign-off |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges (outside CI), three benches at once, each on `CROSSING_JOBS` cores |
