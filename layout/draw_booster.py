@@ -25,7 +25,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from layout.drawing import (WIRE, Drawing, Placement, box, cut,  # noqa: E402
-                            new_layout, read_devices, render, snap, square, stack, write)
+                            draw_block, read_devices, snap, square, stack)
 
 CELL = "segrid_booster"
 SCHEMATIC = ROOT / "cells" / "segrid_booster.spice"
@@ -356,10 +356,7 @@ def build(path=SCHEMATIC):
 
 
 def draw(output):
-    drawing = build()
-    layout, top = new_layout(CELL)
-    render(layout, top, drawing)
-    write(layout, output, drawing)
+    draw_block(CELL, build(), output)
 
 
 if __name__ == "__main__":

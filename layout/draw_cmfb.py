@@ -11,15 +11,14 @@ Everything but draw() runs without KLayout.
 """
 
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from layout.drawing import (GDS, WIRE, Drawing, Placement, box, check_strips, cut,  # noqa: E402
-                            new_layout, read_devices, render, snap, stack, write)
+from layout.drawing import (WIRE, Drawing, Placement, box, cut,  # noqa: E402
+                            draw_block, read_devices, snap, stack)
 
 CELL = "segrid_cmfb"
 SCHEMATIC = ROOT / "cells" / "segrid_cmfb.spice"
@@ -112,11 +111,6 @@ CHANNEL_X = 12.80        # innermost channel line
 BUS_ROWS = (("outp", "outn"), ("vocm",), ("vbcm", "cmfb"))
 
 
-@dataclass(frozen=True)
-class Flipped(Placement):
-    """A device mirrored about the x axis, its origin at the top of its active."""
-
-
 def ring_side(length):
     """Shortest side piece at least length long whose end contacts clear the corners.
 
@@ -164,7 +158,7 @@ def flip_tap(tap):
 
 
 def flip_placement(placement):
-    return Flipped(placement.device, placement.x, snap(-placement.y))
+    return Placement(placement.device, placement.x, snap(-placement.y), mirrored=True)
 
 
 # ---------------------------------------------------------------- capacitors
@@ -500,34 +494,8 @@ def _channel_ends(net, rows):
 # ---------------------------------------------------------------- KLayout
 
 
-def place(layout, top, placements):
-    """Kit PCells, one call for each set of parameters; Flipped ones mirrored about x."""
-    import klayout.db as db
-
-    metal1 = layout.layer(*GDS["Metal1"])
-    cells = {}
-    for placement in placements:
-        device = placement.device
-        key = (device.cell, tuple(sorted(device.params().items())))
-        if key not in cells:
-            cells[key] = layout.create_cell(device.cell, "SG13_dev", device.params())
-            if cells[key] is None:
-                raise RuntimeError(f"PCell {device.cell} of SG13_dev not found; "
-                                   "is KLAYOUT_PATH set?")
-        check_strips(cells[key], device, metal1)
-        mirror = isinstance(placement, Flipped)
-        top.insert(db.CellInstArray(cells[key].cell_index(),
-                                    db.Trans(0, mirror, int(round(placement.x * 1000)),
-                                             int(round(placement.y * 1000)))))
-
-
 def draw(output):
-    drawing = build()
-    layout, top = new_layout(CELL)
-    render(layout, top, Drawing(drawing.rects, [], drawing.taps, drawing.labels,
-                                drawing.footprint))
-    place(layout, top, drawing.placements)
-    write(layout, output, drawing)
+    draw_block(CELL, build(), output)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from layout.drawing import (WIRE, Device, Drawing, Placement, box, cut,  # noqa: E402
-                            new_layout, read_devices, render, snap, split, write)
+                            draw_block, read_devices, snap, split)
 
 CELL = "segrid_ota"
 SCHEMATIC = ROOT / "cells" / "segrid_ota.spice"
@@ -470,10 +470,7 @@ def ring_metal(plan, half):
 
 
 def draw(output):
-    drawing = build()
-    layout, top = new_layout(CELL)
-    render(layout, top, drawing)
-    write(layout, output, drawing)
+    draw_block(CELL, build(), output)
 
 
 if __name__ == "__main__":

@@ -98,9 +98,12 @@ class Device:
 
 @dataclass(frozen=True)
 class Placement:
+    """A device at (x, y); mirrored about the x axis, its origin is the top of its active."""
+
     device: Device
     x: float
     y: float
+    mirrored: bool = False
 
 
 @dataclass
@@ -265,7 +268,8 @@ def render(layout, top, drawing, extra=()):
                                    "is KLAYOUT_PATH set?")
         check_strips(cells[key], device, index["Metal1"])
         top.insert(db.CellInstArray(cells[key].cell_index(),
-                                    db.Trans(um(placement.x), um(placement.y))))
+                                    db.Trans(0, placement.mirrored, um(placement.x),
+                                             um(placement.y))))
     for cell, params, x, y in drawing.taps:
         instance = layout.create_cell(cell, "SG13_dev", params)
         if instance is None:
@@ -289,6 +293,13 @@ def new_layout(cell_name):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     return layout, layout.create_cell(cell_name)
+
+
+def draw_block(cell_name, drawing, output):
+    """A block's Drawing as the only top cell of a new GDS."""
+    layout, top = new_layout(cell_name)
+    render(layout, top, drawing)
+    write(layout, output, drawing)
 
 
 def write(layout, output, drawing):
