@@ -12,8 +12,9 @@ tied to VICM at DC, which is therefore also the level of the OTA inputs.
 
 The node levels in volts are listed below, from ``signoff sim
 sweeps/datasheet.toml bias --corner CORNER --out build/bias-table/CORNER`` at
-tt, ss_cold, ss_hot and ff_cold, on Magic's extraction of segrid_array and the
-schematics of the other blocks.
+tt, ss_cold, ss_hot and ff_cold, on Magic's extraction of segrid_array,
+segrid_booster, segrid_cmfb and segrid_ota and the schematics of the other
+blocks.
 
 .. list-table::
    :header-rows: 1
@@ -158,9 +159,10 @@ schematics of the other blocks.
 Each branch current in microamperes is read at the first device named, from
 ``signoff sim sweeps/datasheet.toml bias --corner CORNER --out
 build/bias-table/CORNER`` at tt, ss_cold, ss_hot and ff_cold, on Magic's
-extraction of segrid_array and the schematics of the other blocks.  The
-reference branch carries IREF and the bench's 10 MOhm in parallel with its
-source, and the supply total leaves it out.
+extraction of segrid_array, segrid_booster, segrid_cmfb and segrid_ota and the
+schematics of the other blocks.  The reference branch carries IREF and the
+bench's 10 MOhm in parallel with its source, and the supply total leaves it
+out.
 
 .. list-table::
    :header-rows: 1
@@ -287,11 +289,13 @@ source, and the supply total leaves it out.
 Every device that is meant to be saturated is listed with vds - vdsat in
 millivolts and vgs - vth in parentheses, from ``signoff sim
 sweeps/datasheet.toml bias --corner CORNER --out build/bias-table/CORNER`` at
-tt, ss_cold, ss_hot and ff_cold, on Magic's extraction of segrid_array and the
-schematics of the other blocks.  vdsat is PSP's vdss at the bias.  The least
-margin of each corner is set in bold.  xbias.xncset and xbias.xpcset are
-triode by design, and segrid_cmfb holds only switches, so neither carries a
-margin.
+tt, ss_cold, ss_hot and ff_cold, on Magic's extraction of segrid_array,
+segrid_booster, segrid_cmfb and segrid_ota and the schematics of the other
+blocks.  vdsat is PSP's vdss at the bias.  A device drawn as parallel pieces
+shows its worst piece, and its current is the sum of its pieces
+(benches/device_op.py).  The least margin of each corner is set in bold.
+xbias.xncset and xbias.xpcset are triode by design, and segrid_cmfb holds only
+switches, so neither carries a margin.
 
 .. list-table::
    :header-rows: 1
