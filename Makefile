@@ -169,7 +169,7 @@ model-test: model
 # error against input in both ranges, and spectra of 2^21 samples with two
 # noise seeds in each range.
 MODEL_PARAMS  := build/signoff/segrid.sim.model/spec/model/tt/model_params.txt
-MODEL_CAPTION := model/records.py on the parameters of signoff sim $(CONFIG) model --corner tt, extracted array
+MODEL_CAPTION := model/records.py on the parameters of signoff sim $(CONFIG) model --corner tt, extracted array booster cmfb ota
 
 model-records: netlist gds $(VENV)/.ready
 	signoff sim $(CONFIG) model --corner tt

@@ -54,13 +54,20 @@ LABELS = {
     "booster_above_loop":   "Booster crossover over the x4 loop crossover",
     "booster_below_fold":   "Folding-node pole over the booster crossover",
     "settling_long_phase":  "Tracked output at 1 us against 20 us of phase 2, x16",
+    "ota_dc_gain":          "OTA DC gain with both boosters",
+    "ota_area":             "Area of the drawn OTA",
+    "booster_area":         "Area of one drawn booster",
+    "cmfb_sense_error":     "CMFB sensed level at 100 mV either side of VOCM",
+    "cmfb_area":            "Area of the drawn CMFB",
 }
 
 NETLISTS = {
-    "segrid":       "extracted array, other blocks schematic",
+    "segrid":       "extracted array, OTA, boosters and CMFB, bias and clocks schematic",
     "segrid_array": "extracted array alone",
+    "segrid_ota":   "extracted OTA and boosters alone, bias schematic",
+    "segrid_cmfb":  "extracted CMFB alone, bias schematic",
 }
-MODEL_NETLIST = "model on the extracted array and schematic blocks"
+MODEL_NETLIST = "model on the extracted core, bias and clocks schematic"
 
 
 class CharacteristicsError(ValueError):

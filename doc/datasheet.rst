@@ -155,9 +155,9 @@ corners, and the corner of the figure nearest its limit. The figures come
 from ``signoff run signoff/segrid.toml`` and ``signoff run
 signoff/segrid_array.toml``, the runs that CI makes, as named in the table's
 source line. Transistor
-figures simulate the drawn array as Magic extracts it (capacitance only) with
-the schematic netlists of the OTA, the CMFB, the bias generator and the clock
-generator. The mismatch rows, the output common-mode row and the offset
+figures simulate the drawn array, OTA, boosters and CMFB as Magic extracts
+them (capacitance only) with the schematic netlists of the bias generator and
+the clock generator. The mismatch rows, the output common-mode row and the offset
 rows with draws are over 30 fixed-seed draws at tt, and the supply current is
 at tt only. The chopped rows run with CHOP toggling, every other row with
 CHOP low.
@@ -267,7 +267,7 @@ the falling CLK edge is taken at every corner.
 
 Each curve below was made by ``make curves`` (``doc/plot_curves.py``), and
 each names its run inside the figure. The transistor curves are at tt on the
-extracted array. The model curves are from ``model/records.py`` on the
+extracted array, OTA, boosters and CMFB. The model curves are from ``model/records.py`` on the
 parameters that the model bench took at tt.
 
 .. figure:: curve_settling.png
@@ -375,8 +375,46 @@ at tt and ss_hot. The boosters' own devices keep at least 241 mV.
 
 .. include:: bias_table.rst
 
-9 Array layout
-==============
+9 Layout
+========
+
+Every block of the signal path is drawn by a short script of its own with
+the kit's PCells (``make gds``), and every transistor testbench simulates
+Magic's extraction of the array, the OTA, both boosters and the CMFB
+(capacitance only). Only the bias generator and the clock generator are
+simulated from their schematics. The routes between the blocks are not drawn
+and are estimated in the top cell (4 fF on each summing node, 15 fF on each
+output, 5 fF on cmfb). The drawn blocks are listed below with their areas,
+each from its configuration's ``signoff run``, which finds no DRC violation
+and an LVS match for every one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 16 40
+
+   * - Block
+     - Size
+     - Area
+     - Configuration
+   * - segrid_array
+     - 171.11 um x 129.36 um
+     - 22135 um2
+     - ``signoff/segrid_array.toml``
+   * - segrid_ota
+     - 68.80 um x 130.82 um
+     - 9000 um2
+     - ``signoff/segrid_ota.toml``
+   * - segrid_booster, each
+     - 22.24 um x 23.81 um
+     - 530 um2
+     - ``signoff/segrid_ota.toml``
+   * - segrid_cmfb
+     - 35.80 um x 49.75 um
+     - 1781 um2
+     - ``signoff/segrid_cmfb.toml``
+
+9.1 Array
+---------
 
 The array is drawn by ``make gds`` from the routing plan that the estimator
 reads. Its 77 units (40 active, 37 dummies) sit in a 7 by 11 grid with the
@@ -428,6 +466,65 @@ on the summing nodes.
      - +0.0061 %
      - +0.0077 %
      - -0.0016 %
+
+9.2 OTA and boosters
+--------------------
+
+The OTA stands in five guard-ringed groups from VDD at the top to the tail
+at the bottom: the PMOS sources above the PMOS cascodes, the NMOS cascodes
+above the first row of folding sinks, the other two rows of sinks with the
+CMFB devices at their ends, the input pair in its own NWell on the tail, and
+the tail current source. The input pair is a common centroid, each device in
+two pieces in the order A B B A with a dummy at each end, and the sinks, the
+cascodes and the PMOS sources are interdigitated pairs in the same way. Every
+differential track runs between shield tracks on a ring net, mirrored about
+the block's centre line. In Magic's extraction (``signoff extract
+signoff/segrid_ota.toml segrid_ota``) foldp and foldn carry 95.3 fF and
+94.7 fF of wiring with 2.5 fF between them, outp and outn 28.2 fF and
+28.3 fF, and inp and inn 22.6 fF and 23.0 fF, with no capacitance from an
+input to an output. The booster holds its PMOS pair and its NMOS mirror as
+mirror-symmetric rows with dummies at both ends, the tail beside the pair in
+one ntap1 ring, and its 5 um capacitor beside the mirror.
+
+The OTA's own row, its differential DC gain with both boosters extracted and
+the bias generator's schematic (``signoff run signoff/segrid_ota.toml``,
+bench ``ota_gain``), is 108.4 dB at ss_hot and 112.5 dB at ff_cold, against
+at least 98 dB.
+
+.. figure:: segrid_ota.png
+
+   The drawn OTA, from ``make plot``, VDD at the top.
+
+.. figure:: segrid_booster.png
+
+   One drawn booster, from ``make plot``.
+
+9.3 CMFB
+--------
+
+The four 7 um capacitors stand in a row A B B A, so that each bank's
+centroid is the block's centre. Each bank's top plates join on TopMetal2
+without crossing the other bank, and each bank's switches stand on its own
+side of the row with the two top-plate switches at the centre. A top plate
+that moves from VBCM to cmfb with no net charge senses the output common
+mode's distance from VOCM times Cs/(Cs + Cp), where Cs is the 150 fF bank and
+Cp the plate's capacitance to nodes that do not follow it, so the top plates'
+wiring is kept to 7.6 fF (atop) and 5.4 fF (btop) in total, of which 2.3 fF
+and 1.7 fF go to the bank's own bottom plates (``signoff extract
+signoff/segrid_cmfb.toml segrid_cmfb``).
+
+The CMFB's own row clocks the extracted block alone with its outputs 100 mV
+above and then below VOCM and reads the settled cmfb node against VBCM plus
+that distance (``signoff run signoff/segrid_cmfb.toml``, bench
+``cmfb_sense``). It reads 5.6 mV (ss_hot) to 8.7 mV (ff_cold) against at
+most 10 mV. About 5 mV to 7 mV of it is the switches' charge injection,
+which the schematic shows alone. At ff_cold the reads at the end of P1 sit
+2 mV to 3 mV above those at the end of P2, and the top plates still couple
+about 0.08 fF to P1 and P2 against 0.17 fF to their complements.
+
+.. figure:: segrid_cmfb.png
+
+   The drawn CMFB, from ``make plot``.
 
 10 ADC interface
 ================

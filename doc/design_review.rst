@@ -13,6 +13,11 @@ the work beyond the specification, together with the plan for that work, and
 added findings 18 to 26. Every finding below changed the plan, the circuit or
 the testbenches. No limit of the specification was eased.
 
+Since the OTA, its boosters and the CMFB were drawn, every transistor test
+named below runs on Magic's extraction of the array, the OTA, both boosters
+and the CMFB, with only the bias generator and the clock generator simulated
+from their schematics.
+
 2 Findings
 ==========
 
@@ -109,8 +114,9 @@ that covers it.
        gates and an NMOS switch at a 2.0 V output had too little drive.
      - low
      - vdd is the first port of segrid_cmfb.
-     - LVS of the drawn block is pending. The sense switches at full swing are
-       shown by ``whole`` at ss_cold.
+     - LVS of the drawn CMFB matches its schematic, vdd port included
+       (``signoff run signoff/segrid_cmfb.toml``). The sense switches at full
+       swing are shown by ``whole`` at ss_cold.
    * - 9
      - The top cell had no phase-2 port, so an ADC closing its switch at the
        falling CLK edge, before P1 opens, put its previous sample on the

@@ -44,7 +44,7 @@ STEP_LINE = re.compile(
     r"^step (\d+) sampled (\S+) settle_us (\S+), held (\S+), "
     r"output (\S+) at the CLK edge settles in (\S+) us\s*$")
 RANGE_PARAM = re.compile(r"^\.param\s+range_x4\s*=\s*(\S+)", re.I | re.M)
-EXTRACTED = re.compile(r"^\* segrid_array, extracted by ", re.M)
+EXTRACTED = re.compile(r"^\* segrid_(\w+), extracted by ", re.M)
 
 RANGES = ("x16", "x4")
 COLOURS = {"x16": "tab:blue", "x4": "tab:orange"}
@@ -152,7 +152,10 @@ def netlist_of(folder):
     text = need_file(Path(folder) / RUN_CELLS).read_text()
     if not text.startswith("* The cells of bench "):
         raise CurveError("%s is not a bench's cell list" % (Path(folder) / RUN_CELLS))
-    return "extracted array" if EXTRACTED.search(text) else "schematic"
+    blocks = sorted(EXTRACTED.findall(text))
+    if not blocks:
+        return "schematic"
+    return "extracted " + " ".join(blocks)
 
 
 def run_caption(folder, config):

@@ -183,6 +183,11 @@ def test_caption_names_command_corner_and_netlist(tmp_path):
         "signoff sim signoff/segrid.toml settle --corner tt, extracted array"
     (folder / "cells.spice").write_text("* The cells of bench settle\n* segrid_array\n")
     assert plot_curves.run_caption(folder, "signoff/segrid.toml").endswith("--corner tt, schematic")
+    (folder / "cells.spice").write_text("* The cells of bench settle\n"
+                                        "* segrid_ota, extracted by Magic\n"
+                                        "* segrid_array, extracted by Magic\n")
+    assert plot_curves.run_caption(folder, "signoff/segrid.toml").endswith(
+        "--corner tt, extracted array ota")
 
 
 def test_caption_of_a_folder_from_another_configuration_fails(tmp_path):

@@ -77,9 +77,9 @@ pairs, since the offset differs between the ranges.
 ## 3 Results
 
 The table gives every row of the specification and the project's own rows.
-Every transistor figure comes from the drawn array as Magic extracts it
-(capacitance only) together with the schematic netlists of the OTA, the CMFB,
-the bias generator and the clock generator. Each figure is the worst over the
+Every transistor figure comes from the drawn array, OTA, boosters and CMFB
+as Magic extracts them (capacitance only), together with the schematic
+netlists of the bias generator and the clock generator. Each figure is the worst over the
 corners tt, ss_cold, ss_hot and ff_cold unless a corner is named, and was made
 by `signoff run signoff/segrid.toml -j 8` in the CI run recorded in section 5
 (the same benches run alone with `signoff sim signoff/segrid.toml BENCH
@@ -199,6 +199,38 @@ shields wider than 10 um the least space is 1.0 um against 0.6 um (M5.f).
 Beside wide Metal1 and Metal5 lines no neighbour comes closer than 0.44 um and
 0.48 um over a run above 1 um, and no line on Metal2 to Metal4 or TopMetal2 is
 wide enough for its rule.
+
+### Drawn OTA, boosters and CMFB
+
+The OTA, its booster and the CMFB are each drawn by a short script with the
+kit's PCells (`layout/draw_ota.py`, `layout/draw_booster.py` and
+`layout/draw_cmfb.py`), which reads the block's device sizes from its
+schematic. `signoff run signoff/segrid_ota.toml` (the OTA and the booster)
+and `signoff run signoff/segrid_cmfb.toml` find no DRC violation and an LVS
+match for each, and `make rules` finds LU.b met with at least 10.1 um of
+margin and every wide-metal spacing met. The routes between the blocks are
+not drawn and stay estimated in the top cell.
+
+| Block | Size | Area | Own row | Figure |
+|---|---|---|---|---|
+| segrid_ota | 68.80 um x 130.82 um | 9000 um2 | DC gain with both boosters, at least 98 dB | 108.4 dB (ss_hot) to 112.5 dB (ff_cold) |
+| segrid_booster, each | 22.24 um x 23.81 um | 530 um2 | (with the OTA) | |
+| segrid_cmfb | 35.80 um x 49.75 um | 1781 um2 | settled cmfb against VBCM plus the common mode's distance from VOCM at 100 mV either side, at most 10 mV | 5.6 mV (ss_hot) to 8.7 mV (ff_cold) |
+
+The OTA's input pair is a common centroid (A B B A with dummies at both
+ends), its sinks, cascodes and PMOS sources are interdigitated pairs, and
+every differential track runs between shield tracks, so that the extracted
+fold nodes carry 95.3 fF and 94.7 fF and the inputs 22.6 fF and 23.0 fF
+(`signoff extract signoff/segrid_ota.toml segrid_ota`). The CMFB's four
+capacitors stand in a row A B B A with each bank's top plates joined without
+crossing the other bank, since the top plates' parasitics set its sensing
+gain (datasheet, layout).
+
+![segrid_ota layout](doc/segrid_ota.png)
+
+![segrid_booster layout](doc/segrid_booster.png)
+
+![segrid_cmfb layout](doc/segrid_cmfb.png)
 
 ### Real-number model
 
