@@ -10,7 +10,7 @@ CONFIG  := signoff/segrid.toml
 
 ARRAY_INPUTS := layout/array_template.toml $(wildcard layout/*.py) cells/segrid_array_switches.inc
 
-.PHONY: all netlist test gds plot compare rules whole bench signoff crossings chop-midpair chop-range model model-test model-records curves bias-table clean FORCE
+.PHONY: all netlist test gds joined plot compare rules whole bench signoff crossings chop-midpair chop-range model model-test model-records curves bias-table clean FORCE
 
 all: netlist
 
@@ -67,6 +67,18 @@ test: $(VENV)/.ready netlist model-test
 compare: build/extracted/segrid_array.spice $(VENV)/.ready
 	$(PY) layout/compare_extraction.py build/extracted/segrid_array.spice
 
+# ---------------------------------------------------------------- joined fingers
+# Magic writes each finger of the drawn OTA and boosters as a device of its
+# own (98 and 9 where the schematics have 13 and 5); the netlists that
+# signoff/segrid.toml names as extracted have the parallel fingers joined.
+JOINED := build/extracted/segrid_ota_merged.spice build/extracted/segrid_booster_merged.spice
+
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py $(VENV)/.ready
+	signoff extract signoff/segrid_ota.toml $*
+	$(PY) layout/merge_fingers.py build/extracted/$*.spice --output $@
+
+joined: $(JOINED)
+
 # ---------------------------------------------------------------- layout rules
 # LU.b and the wide-metal spacing margins of every drawn block.
 
@@ -80,7 +92,7 @@ rules: $(DRAWN_GDS) $(VENV)/.ready
 # signoff prints the figures only, so the judged samples come from the log.
 WHOLE_LOG := build/signoff/segrid.sim.whole/spec/whole/tt/run.log
 
-whole: netlist gds
+whole: netlist gds joined
 	rm -f $(WHOLE_LOG)
 	signoff sim $(CONFIG) whole --corner tt
 	grep '^sample' $(WHOLE_LOG)
@@ -88,10 +100,10 @@ whole: netlist gds
 # One bench at one corner: make bench BENCH=settle CORNER=ss_hot
 BENCH  ?= whole
 CORNER ?= tt
-bench: netlist gds
+bench: netlist gds joined
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist gds
+signoff: netlist gds joined
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ---------------------------------------------------------------- crossings
@@ -109,7 +121,7 @@ build/crossings/%.log: FORCE
 	    signoff sim sweeps/crossings.toml $* --corner $$corner -j $(CROSSING_JOBS) || status=1; \
 	done > $@ 2>&1; exit $$status
 
-crossings: netlist gds
+crossings: netlist gds joined
 	status=0; $(MAKE) -k -j 3 $(CROSSING_LOGS) || status=1; \
 	grep -h "^row" $(CROSSING_LOGS); exit $$status
 
@@ -119,7 +131,7 @@ crossings: netlist gds
 # ranges' offsets, which the channel avoids by changing GAIN between pairs.
 CHOP_RECORDS := build/chop-records
 
-chop-midpair: netlist gds
+chop-midpair: netlist gds joined
 	mkdir -p build
 	status=0; signoff sim $(CONFIG) offset --corner tt --at midpair=1 -j $(JOBS) \
 	    --out $(CHOP_RECORDS)/midpair > $(CHOP_RECORDS)-midpair.log 2>&1 || status=1; \
@@ -131,7 +143,7 @@ chop-midpair: netlist gds
 CHOP_LEVEL_X16 ?= 0.0683
 CHOP_LEVEL_X4  ?= 0.2569
 
-chop-range: netlist gds
+chop-range: netlist gds joined
 	mkdir -p build
 	status=0; signoff sim $(CONFIG) gain --corner ss_cold --samples 0 -j $(JOBS) \
 	    --at d1=$(CHOP_LEVEL_X16) --at d2=-$(CHOP_LEVEL_X16) \
@@ -171,7 +183,7 @@ model-test: model
 MODEL_PARAMS  := build/signoff/segrid.sim.model/spec/model/tt/model_params.txt
 MODEL_CAPTION := model/records.py on the parameters of signoff sim $(CONFIG) model --corner tt, extracted array booster cmfb ota
 
-model-records: netlist gds $(VENV)/.ready
+model-records: netlist gds joined $(VENV)/.ready
 	signoff sim $(CONFIG) model --corner tt
 	mkdir -p $(MODEL_DIR)
 	$(PY) model/records.py $(MODEL_PARAMS) --output $(MODEL_DIR) > $(MODEL_DIR)/records.log
@@ -199,7 +211,7 @@ curves: model-records
 BIAS_CORNERS := tt ss_cold ss_hot ff_cold
 BIAS_RUNS    := build/bias-table
 
-bias-table: netlist gds $(VENV)/.ready
+bias-table: netlist gds joined $(VENV)/.ready
 	rm -rf $(BIAS_RUNS)
 	for corner in $(BIAS_CORNERS); do \
 	    signoff sim sweeps/datasheet.toml bias --corner $$corner --out $(BIAS_RUNS)/$$corner || exit 1; \

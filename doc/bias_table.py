@@ -20,7 +20,7 @@ FIGURE     = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 ERROR_LINE = re.compile(r"^\s*error\b", re.I)
 LEAST_LINE = re.compile(r"^least margin at (\S+)\s*$")
 RUN_HEADER = re.compile(r"^\* run at (\w+), (\S+) V, (\S+) C(, .*)?$")
-EXTRACTED  = re.compile(r"^\* (\w+), extracted by Magic\s*$", re.M)
+EXTRACTED  = re.compile(r"^\* (\w+), extracted by (?:Magic|the project)\s*$", re.M)
 LOGS       = ("run.log", "post.log")
 
 # ---------------------------------------------------------------- rows
@@ -281,7 +281,7 @@ def render(found, runs=RUNS, config=CONFIG):
     extracted = next(iter(found.values()))["netlist"]
     if extracted:
         names = ", ".join(extracted[:-1]) + " and " + extracted[-1] if len(extracted) > 1 else extracted[0]
-        run = ("``%s`` at %s, on Magic's extraction of %s and the schematics of the other blocks"
+        run = ("``%s`` at %s, on the extracted netlists of %s and the schematics of the other blocks"
                % (command, corners, names))
     else:
         run = "``%s`` at %s, on the schematics of every block" % (command, corners)

@@ -12,7 +12,7 @@ tied to VICM at DC, which is therefore also the level of the OTA inputs.
 
 The node levels in volts are listed below, from ``signoff sim
 sweeps/datasheet.toml bias --corner CORNER --out build/bias-table/CORNER`` at
-tt, ss_cold, ss_hot and ff_cold, on Magic's extraction of segrid_array,
+tt, ss_cold, ss_hot and ff_cold, on the extracted netlists of segrid_array,
 segrid_booster, segrid_cmfb and segrid_ota and the schematics of the other
 blocks.
 
@@ -158,8 +158,8 @@ blocks.
 
 Each branch current in microamperes is read at the first device named, from
 ``signoff sim sweeps/datasheet.toml bias --corner CORNER --out
-build/bias-table/CORNER`` at tt, ss_cold, ss_hot and ff_cold, on Magic's
-extraction of segrid_array, segrid_booster, segrid_cmfb and segrid_ota and the
+build/bias-table/CORNER`` at tt, ss_cold, ss_hot and ff_cold, on the extracted
+netlists of segrid_array, segrid_booster, segrid_cmfb and segrid_ota and the
 schematics of the other blocks.  The reference branch carries IREF and the
 bench's 10 MOhm in parallel with its source, and the supply total leaves it
 out.
@@ -289,7 +289,7 @@ out.
 Every device that is meant to be saturated is listed with vds - vdsat in
 millivolts and vgs - vth in parentheses, from ``signoff sim
 sweeps/datasheet.toml bias --corner CORNER --out build/bias-table/CORNER`` at
-tt, ss_cold, ss_hot and ff_cold, on Magic's extraction of segrid_array,
+tt, ss_cold, ss_hot and ff_cold, on the extracted netlists of segrid_array,
 segrid_booster, segrid_cmfb and segrid_ota and the schematics of the other
 blocks.  vdsat is PSP's vdss at the bias.  A device drawn as parallel pieces
 shows its worst piece, and its current is the sum of its pieces

@@ -491,6 +491,14 @@ the bias generator's schematic (``signoff run signoff/segrid_ota.toml``,
 bench ``ota_gain``), is 108.4 dB at ss_hot and 112.5 dB at ff_cold, against
 at least 98 dB.
 
+Magic writes each finger as a device of its own, 98 MOS devices in the OTA
+and 9 in each booster. The benches of ``signoff/segrid.toml`` run these two
+extractions with the parallel fingers joined by ``layout/merge_fingers.py``
+(``make joined``): one device for each schematic device, with the summed
+width, junction areas and perimeters, ng set to the finger count and the
+tied dummies dropped, and every parasitic capacitor as Magic wrote it. A
+joined device draws one mismatch sample, as on the schematic.
+
 .. figure:: segrid_ota.png
 
    The drawn OTA, from ``make plot``, VDD at the top.
@@ -751,7 +759,8 @@ A slip in a block that the model represents moves the model with the
 circuit. With the NMOS cascode gates of the OTA tied to VBN in place of their
 boosters' outputs (``tests/faults/ota_cascode_on_vbn.patch``, applied to a
 copy and run with ``signoff sim signoff/segrid.toml model --corner
-tt,ss_hot``), the OTA gain falls to 50.6 dB at tt, the switched CMFB leaves
+tt,ss_hot`` while the OTA was simulated from its schematic, before it was
+drawn), the OTA gain falls to 50.6 dB at tt, the switched CMFB leaves
 the output common mode 132 mV high, the x16 gain of the transistors falls to
 14.949 and the model's to 14.927, an agreement of -0.148 % at tt and -0.196 %
 at ss_hot. The model's THD moves from -94.2 dBc to -72.5 dBc at x16.

@@ -623,3 +623,27 @@ block's configuration (``signoff run signoff/segrid_ota.toml`` or
        and channel nets. ``show`` cuts names to 21 characters, which keeps
        a top-level block and its device whole, and a cut device name stops
        the script.
+   * - With the drawn OTA in every bench, the sign-off's spec stage took
+       1209 s against 899 s, and ``startup`` stopped at about 2.0 us at tt
+       and ff_cold with "Timestep too small" at the clock source's node
+       (CI run on the per-finger netlists).
+     - Magic writes each finger as a device of its own: 98 MOS devices in
+       the OTA where the schematic has 13, and 9 in each booster where it has
+       5. A transient costs about the same for each device, and the larger
+       matrix took a step the smaller one did not.
+     - ``layout/merge_fingers.py`` joins the fingers that share gate, bulk,
+       length and channel nets into one device with the summed width,
+       junction areas and perimeters and ng set to their count, drops the
+       tied dummies and copies every parasitic capacitor, and
+       ``signoff/segrid.toml`` names the joined netlists as the OTA's and
+       boosters' extraction. The gain bench at tt runs in 46 s against
+       73 s, and ``startup`` passes at tt and ff_cold in 12 us
+       (``signoff sim signoff/segrid.toml startup --corner tt`` and
+       ``--corner ff_cold``, extracted). The failing step was not traced
+       further than the matrix. The per-finger netlist is still the one
+       that ``signoff/segrid_ota.toml`` simulates. A joined device draws
+       one mismatch sample where its fingers drew one each, as on the
+       schematic: the offset sigma of 30 draws at tt is 1.96 mV at x16 and
+       2.40 mV at x4 on the joined netlist against 1.87 mV and 2.28 mV on
+       the per-finger one (``signoff sim signoff/segrid.toml gain --corner
+       tt``).

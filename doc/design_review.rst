@@ -330,9 +330,13 @@ real-number model, which is not built yet.
        loop (rows ``booster_margin``, ``booster_above_loop`` and
        ``booster_below_fold``), ``settle_long`` stretches phase 2 to 20 us
        at ss_hot and ss_cold (row ``settling_long_phase``), and ``gain``
-       carries ``gain_error_x16_held``. The planted fault ``booster_slow``,
-       a booster 46 times slower than the loop, passes ``settling_x16`` and
-       ``gain_error_x16_held`` and fails ``settling_long_phase``.
+       carries ``gain_error_x16_held``. The planted fault ``booster_slow``
+       hangs a 100 um capacitor on each booster output in the top cell, which
+       makes the boosters about 46 times slower than the loop. It passes
+       ``settling_x16`` (0.709 us at ss_hot) and fails
+       ``settling_long_phase`` (+0.243 % at ss_hot), in a run on a patched
+       copy with the OTA's schematic, and the sign-off's fault run fails it
+       on the extracted blocks.
    * - 24
      - Chopping removes the offset from the result but not from the ADC's
        input, and the worst draw asks for more than the 1 V of differential

@@ -97,7 +97,7 @@ def test_command_line_writes_the_table(tmp_path):
     text = output.read_text()
     assert text.startswith(".. Written by doc/bias_table.py")
     assert "signoff sim sweeps/datasheet.toml bias --corner CORNER" in text
-    assert "Magic's extraction of segrid_array and segrid_ota and the schematics" in " ".join(text.split())
+    assert "extracted netlists of segrid_array and segrid_ota and the schematics" in " ".join(text.split())
     assert text.count(".. list-table::") == 3
 
 

@@ -226,6 +226,17 @@ capacitors stand in a row A B B A with each bank's top plates joined without
 crossing the other bank, since the top plates' parasitics set its sensing
 gain (datasheet, layout).
 
+Every bench of `signoff/segrid.toml` runs the extracted array, OTA, boosters
+and CMFB. Magic writes each finger of a drawn device as a device of its own
+(98 MOS devices in the OTA, 9 in a booster), so `make joined` writes the
+OTA's and boosters' extractions with the parallel fingers joined
+(`layout/merge_fingers.py`: widths, junction areas and perimeters summed, ng
+the finger count, tied dummies dropped, parasitic capacitors unchanged), and
+`signoff/segrid.toml` names those as their extracted netlists. The block
+configurations simulate Magic's per-finger netlists. A joined device draws
+one mismatch sample, as on the schematic, where its fingers would draw one
+each.
+
 ![segrid_ota layout](doc/segrid_ota.png)
 
 ![segrid_booster layout](doc/segrid_booster.png)
@@ -250,7 +261,7 @@ to -0.133 % over the corners. The planted fault `track_from_p2_delay`, a TRACK
 that falls a few nanoseconds into phase 2, is outside the model and fails the
 agreement. A slip inside the OTA (`tests/faults/ota_cascode_on_vbn.patch`,
 the NMOS cascode gates on VBN in place of their boosters, a recorded run on a
-copy at tt and ss_hot) moves both gains by about 7 % and keeps the
+copy at tt and ss_hot with the OTA's schematic, before it was drawn) moves both gains by about 7 % and keeps the
 agreement at -0.148 % at tt and -0.196 % at ss_hot. The
 model has no chopped mode yet, and every model figure is with CHOP low.
 Section 12 of the datasheet, `doc/datasheet.rst`, gives the equations and
@@ -325,12 +336,13 @@ pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the drawings of the array, the OTA, the booster and the CMFB, the shared netlist reader, the noise summation, the GAIN and CHOP capture judge, the plain offset fit, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the layout rule margins, the model bench's measurements, the booster and long-phase bench measurements on known loops and plates, the device table of the bias bench, the datasheet curves and the characteristics table |
+| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the drawings of the array, the OTA, the booster and the CMFB, the shared netlist reader, the noise summation, the GAIN and CHOP capture judge, the plain offset fit, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the joining of extracted fingers, the layout rule margins, the model bench's measurements, the booster and long-phase bench measurements on known loops and plates, the device table of the bias bench, the datasheet curves and the characteristics table |
 | `make model-test` | compiles the model and runs its self-checking Icarus testbench and the driver on good and garbled parameter and stimulus files |
 | `make model-records` | runs the model bench at tt, then the model's gain error against input in both ranges and spectra of 2^21 samples with two noise seeds (outside CI) |
 | `make bias-table` | runs the bias bench of `sweeps/datasheet.toml` at the four sign-off corners and writes the bias table of the datasheet, `doc/bias_table.rst` |
 | `make curves` | runs `model-records` and the settle, loop and noise benches at tt, and draws the datasheet's curves |
 | `make gds` | draws the GDS of the array, the OTA, the booster and the CMFB in `build/gds/` with the kit's PCells in the klayout binary |
+| `make joined` | extracts the OTA and the booster with Magic and writes their netlists with the parallel fingers joined, which the benches of `signoff/segrid.toml` run |
 | `make plot` | renders each drawn block to its PNG in `doc/` |
 | `make compare` | compares the estimate with Magic's extraction in `build/extracted/segrid_array.spice`, net by net, pair by pair and in the effective ratios |
 | `make rules` | prints the LU.b and wide-metal spacing margins of every drawn block's GDS |
