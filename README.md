@@ -78,68 +78,75 @@ pairs, since the offset differs between the ranges.
 
 The table gives every row of the specification and the project's own rows.
 Every transistor figure comes from the drawn array, OTA, boosters and CMFB
-as Magic extracts them (capacitance only), together with the schematic
-netlists of the bias generator and the clock generator. Each figure is the worst over the
-corners tt, ss_cold, ss_hot and ff_cold unless a corner is named, and was made
-by `signoff run signoff/segrid.toml -j 8` in the CI run recorded in section 5
-(the same benches run alone with `signoff sim signoff/segrid.toml BENCH
---corner CORNER`). The two rows of the
-array alone come from `signoff run signoff/segrid_array.toml` at tt, ss_hot
-and ff_cold. Every row was run with CHOP held low except the chopped ones.
-The last column gives the figure before the gain-boosted OTA, from the
-previous version's CI run, so that each move can be seen.
+as Magic extracts them (capacitance only, the OTA's and boosters' fingers
+joined), together with the schematic netlists of the bias generator and the
+clock generator. Each figure is the worst over the corners tt, ss_cold,
+ss_hot and ff_cold unless a corner is named, and was made by `signoff run
+signoff/segrid.toml -j 8` in the CI run recorded in section 5 (the same
+benches run alone with `signoff sim signoff/segrid.toml BENCH --corner
+CORNER`). The rows of the array alone come from `signoff run
+signoff/segrid_array.toml` at tt, ss_hot and ff_cold, and those of the drawn
+OTA and CMFB from `signoff run signoff/segrid_ota.toml` and
+`signoff/segrid_cmfb.toml` at tt, ss_cold, ss_hot and ff_cold. Every row was
+run with CHOP held low except the chopped ones. The last column gives the
+figure of the previous CI run, in which the OTA, boosters and CMFB were
+simulated from their schematics, so that the cost of their layout can be
+seen.
 
 | Row | Limit | Figure | Corner | Before |
 |---|---|---|---|---|
-| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.104 %FS | tt | 0.148 %FS |
-| Sampled output error, both ranges and range changes | at most 1 %FS | 0.110 %FS | ff_cold | 0.165 %FS |
+| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.120 %FS | tt | 0.104 %FS |
+| Sampled output error, both ranges and range changes | at most 1 %FS | 0.138 %FS | ff_cold | 0.110 %FS |
 | Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 12 us | every corner | 12 us |
-| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.643 us | ss_hot | 0.642 us |
-| Phase margin, amplification loop, x16 | at least 60 deg | 90.3 deg | ff_cold | 90.7 deg |
-| Phase margin, amplification loop, x4 | at least 60 deg | 90.3 deg | ff_cold | 90.6 deg |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 74.8 deg | ss_hot | 75.5 deg |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 85.0 deg | ff_cold | 85.9 deg |
-| Untrimmed gain error, x16 | within 1 % | +0.089 % | ss_hot | -0.336 % |
-| Untrimmed gain error, x4 | within 1 % | +0.045 % | ss_hot | -0.129 % |
+| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.654 us | ss_hot | 0.643 us |
+| Phase margin, amplification loop, x16 | at least 60 deg | 90.3 deg | ff_cold | 90.3 deg |
+| Phase margin, amplification loop, x4 | at least 60 deg | 90.2 deg | ff_cold | 90.3 deg |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 74.8 deg | ss_hot | 74.8 deg |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 85.0 deg | ss_hot | 85.0 deg |
+| Untrimmed gain error, x16 | within 1 % | +0.088 % | ss_hot | +0.089 % |
+| Untrimmed gain error, x4 | within 1 % | +0.045 % | ss_hot | +0.045 % |
 | Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt | 0.097 % |
-| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 125.1 uV rms | ss_hot | 125.2 uV rms |
-| Supply current, reference excluded | at most 1.5 mA | 0.307 mA | tt, 3.3 V, 27 C | 0.287 mA |
-| Model x16 gain against the transistors | within 0.2 % | -0.133 % | ss_hot | -0.130 % |
-| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -91.2 dBc | ff_cold | -80.7 dBc |
-| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -101.7 dBc | ff_cold | -91.6 dBc |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 124.2 uV rms | ss_hot | 125.1 uV rms |
+| Supply current, reference excluded | at most 1.5 mA | 0.307 mA | tt, 3.3 V, 27 C | 0.307 mA |
+| Model x16 gain against the transistors | within 0.2 % | -0.131 % | ss_hot | -0.133 % |
+| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -91.7 dBc | ff_cold | -91.2 dBc |
+| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -101.6 dBc | ff_cold | -101.7 dBc |
 | Untrimmed x16 capacitor ratio of the array alone | within 1 % | -0.031 % | ss_hot | -0.031 % |
 | Area of the drawn array (reported) | none | 22135 um2 (171.11 um x 129.36 um) |  | 22135 um2 |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.435 ns | ff_cold | 0.435 ns |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.03 ns | ff_cold | 2.03 ns |
+| DC gain of the drawn OTA with both boosters (own row) | at least 98 dB | 108.4 dB | ss_hot | new |
+| Area of the drawn OTA and of one booster (reported) | none | 9000 um2 and 530 um2 |  | new |
+| Settled CMFB node against VBCM plus the output common mode's distance from VOCM (own row) | within 10 mV | 8.73 mV | ff_cold | new |
+| Area of the drawn CMFB (reported) | none | 1781 um2 |  | new |
+| Range edges inside phase 1 (own row) | at least 0 ns | 0.466 ns | ff_cold | 0.435 ns |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.07 ns | ff_cold | 2.03 ns |
 | GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | 0.25 ns |
-| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.497 us | ss_cold | 0.497 us |
-| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 18.8 mV (draws from -18.8 to 11.1 mV) | tt | 19.0 mV |
-| Clock generator beyond its rails (own row) | at most 400 mV | 161.4 mV | ff_cold | 161.4 mV |
-| Sampled output error, CHOP toggling every sample, range changes between pairs (own row) | at most 1 %FS | 0.110 %FS | ff_cold | 0.166 %FS |
-| Chopped residual offset, x16, input-referred (own row) | within 10 uV | 0.27 uV | ff_cold | 0.29 uV |
-| Chopped residual offset, x16, 30 mismatch draws (own row) | within 10 uV | 0.15 uV (draws from 0.05 to 0.15 uV) | tt | 0.17 uV |
-| 20 uV input read back through a chop pair (own row) | within 2 uV | 0.28 uV | ff_cold | 0.23 uV |
+| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.506 us | ss_cold | 0.497 us |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 19.6 mV (draws from -13.4 to 19.6 mV) | tt | 18.8 mV |
+| Clock generator beyond its rails (own row) | at most 400 mV | 161.3 mV | ff_cold | 161.4 mV |
+| Sampled output error, CHOP toggling every sample, range changes between pairs (own row) | at most 1 %FS | 0.144 %FS | ff_cold | 0.110 %FS |
+| Chopped residual offset, x16, input-referred (own row) | within 10 uV | 0.24 uV | ff_cold | 0.27 uV |
+| Chopped residual offset, x16, 30 mismatch draws (own row) | within 10 uV | 0.16 uV (draws from 0.05 to 0.16 uV) | tt | 0.15 uV |
+| 20 uV input read back through a chop pair (own row) | within 2 uV | 0.25 uV | ff_cold | 0.28 uV |
 | CHOP setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | 0.25 ns |
-| Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.417 ns | ff_cold | 0.417 ns |
+| Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.439 ns | ff_cold | 0.417 ns |
 | Chop selector halves apart (own row) | at least 0 ns | 3.99 ns | ff_cold | 3.99 ns |
-| Untrimmed x16 gain error of the held charge (own row) | within 0.1 % | +0.089 % (from +0.015 % at ss_cold) | ss_hot | -0.336 %, not a row |
-| Phase margin, booster loops (own row) | at least 60 deg | 79.6 deg | ff_cold | new |
-| Booster crossover over the x4 loop crossover (own row) | at least 1 | 3.74 | ff_cold | new |
-| Folding-node pole over the booster crossover (own row) | at least 1 | 4.96 | ff_cold | new |
-| Tracked output 1 us into a 20 us phase 2 against its value at 20 us, x16 (own row) | within 0.01 % | 0.0018 % | ss_hot and ss_cold only | new |
-| Plain input-referred offset sigma, x16, 30 draws (stretch) | none | 2.59 mV | tt | 2.57 mV |
-| Plain input-referred offset sigma, x4, 30 draws (stretch) | none | 3.16 mV | tt | 3.14 mV |
+| Untrimmed x16 gain error of the held charge (own row) | within 0.1 % | +0.088 % (from +0.014 % at ss_cold) | ss_hot | +0.089 % |
+| Phase margin, booster loops (own row) | at least 60 deg | 79.9 deg | ff_cold | 79.6 deg |
+| Booster crossover over the x4 loop crossover (own row) | at least 1 | 3.03 | ff_cold | 3.74 |
+| Folding-node pole over the booster crossover (own row) | at least 1 | 4.80 | ff_cold | 4.96 |
+| Tracked output 1 us into a 20 us phase 2 against its value at 20 us, x16 (own row) | within 0.01 % | 0.0015 % | ss_hot and ss_cold only | 0.0018 % |
+| Plain input-referred offset sigma, x16, 30 draws (stretch) | none | 1.96 mV | tt | 2.59 mV |
+| Plain input-referred offset sigma, x4, 30 draws (stretch) | none | 2.40 mV | tt | 3.16 mV |
 
-Most of the moves come from the OTA's gain. Its NMOS cascodes are now
-gain-boosted and its PMOS cascodes twice as long, which raises the OTA's DC
-gain from 80.5 dB to 111.2 dB at tt (design notes, OTA and bias). The output
-at the CLK edge is now within 0.004 % of the ideal x16 gain at every corner,
-so the held x16 gain error, -0.29 % to -0.34 % before, is now set by the
-ADC's own switches at +0.015 % to +0.089 %, and the x4 error moves the same
-way. The model's THD falls by about 10 dB with the OTA's nonlinearity. The
-boosters add 20 uA of supply current. Settling and the noise stay within
-0.001 us and 0.1 uV of their former figures, the loop margins within 1 deg,
-and the chopped rows move by less than 0.06 uV.
+The drawn blocks cost little. The extracted booster outputs carry more
+capacitance than the schematic's, so the slower booster loop's crossover
+falls from 3.74 to 3.03 times the x4 loop's, and the whole-circuit error
+grows from 0.110 %FS to 0.138 %FS at ff_cold. Gain, margins and noise move by
+less than 0.002 %, 0.1 deg and 1 uV. The plain offset sigmas differ by a
+quarter between the two runs. A sigma from 30 draws has a standard error of
+about 13 %, the extracted netlist lists its devices in another order, so
+each draw gives them other samples, and a joined device's mismatch is that
+of the schematic's device of the same size.
 
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
@@ -366,22 +373,25 @@ committed. Its picture, `doc/segrid_array.png`, is committed.
 
 ## 5 Continuous integration
 
-`.ci/run` builds the array netlist and the GDS, runs the model's Icarus
-testbench and the 323 pytest cases, prints the rule margins of the drawn array
-and its comparison with the estimate, and then runs `signoff run` on
-`signoff/segrid.toml` and `signoff/segrid_array.toml`. On a clean clone of
-commit 1b69baf with an empty HOME it took 20 min 50 s of wall time with
-`JOBS=8` on the 8-core machine (`signoff run signoff/segrid.toml` spent 899 s
-on the rows and 286 s on the four planted faults). It ended with SIGNOFF PASS
-for both configurations and exit status 0, and the lock check passed on both
-locked limits files. The results of section 3 are that run's, and the
-datasheet's characteristics table is written from it. Its figures equal,
-row by row, those of an earlier `signoff run signoff/segrid.toml -j 6` on
-commit 679befe, from which the datasheet's text was written, and of the CI
-run on commit de8126c (18 min 52 s). No run with `JOBS=2` was made for this
-version. The previous version took 17 min 57 s with `JOBS=8`, and before the
-array was drawn a `JOBS=2` run took 19 min 20 s against 5 min 51 s with
-`JOBS=8`.
+`.ci/run` builds the array netlist, the GDS of every drawn block and the
+OTA's and boosters' extractions with their fingers joined, runs the model's
+Icarus testbench and the 374 pytest cases, prints the rule margins of every
+drawn block and the array's comparison with the estimate, and then runs
+`signoff run` on `signoff/segrid.toml`, `signoff/segrid_array.toml`,
+`signoff/segrid_cmfb.toml` and `signoff/segrid_ota.toml`. On a clean clone of
+commit 06ed99a with an empty HOME it took 36 min 37 s of wall time with
+`JOBS=8` on the 8-core machine, which other simulations shared for the whole
+run, so the time is longer than the machine alone would take
+(`signoff run signoff/segrid.toml` spent 1605 s on the rows and 443 s on the
+four planted faults). It ended with SIGNOFF PASS for all four configurations
+and exit status 0, and the lock check passed on both locked limits files.
+The results of section 3 are that run's, and the datasheet's
+characteristics table is written from it. The previous version, with the
+OTA, boosters and CMFB simulated from their schematics, took 20 min 50 s on
+the machine alone (899 s on the rows). With Magic's per-finger netlists of
+the OTA and boosters the rows took 1209 s. The joined fingers run the gain
+bench at tt in 46 s, against 73 s per finger and 49 s on the schematics
+(design notes, drawn OTA, boosters and CMFB).
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
