@@ -110,7 +110,7 @@ signoff: netlist gds joined
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI.  Each bench runs its corners in turn in its own run folder, three
 # benches at once, each signoff sim on CROSSING_JOBS cores.
-CROSSING_BENCHES := loop_x4 loop_x16 booster noise startup range capture gain settle_long model
+CROSSING_BENCHES := loop_x4 loop_x8 loop_x16 booster noise startup range capture gain settle_x8 settle_long model
 CROSSING_CORNERS := ff_hot_low ss_hot_bcs ff_cold_wcs ff_hot_high
 CROSSING_JOBS    ?= $(JOBS)
 CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log)

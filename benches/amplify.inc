@@ -1,7 +1,7 @@
 * ============================================================================
 * amplify.inc                 segrid loop circuit with switch gates held
 * ============================================================================
-* The deck sets range_x4 (0 or 1) and cm_offset, the output common mode that
+* The deck sets gain_range (16, 8 or 4) and cm_offset, the output common mode that
 * the CMFB search aims at, in volts above VOCM.  The switch gates start in
 * phase 2.
 
@@ -29,8 +29,10 @@ vp1d   p1d    0 dc 0
 vp1db  p1db   0 dc {vdd}
 vp2    p2     0 dc {vdd}
 vp2b   p2b    0 dc 0
-vx4    x4     0 dc {vdd*range_x4}
-vx4b   x4b    0 dc {vdd*(1-range_x4)}
+vcfbon cfb_on   0 dc {gain_range < 16 ? vdd : 0}
+vcfbpk cfb_park 0 dc {gain_range < 16 ? 0 : vdd}
+vcfcon cfc_on   0 dc {gain_range < 8 ? vdd : 0}
+vcfcpk cfc_park 0 dc {gain_range < 8 ? 0 : vdd}
 vdirect direct 0 dc {vdd}
 vcross  cross  0 dc 0
 vtrack track  0 dc {vdd}
@@ -38,8 +40,8 @@ vtrackb trackb 0 dc 0
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd 0 iref vbp vbpc vbn vbnc vbcm vicm vocm vfold segrid_bias
-xarray vdd 0 inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
-+      direct cross segrid_array
+xarray vdd 0 inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b
++      cfb_on cfb_park cfc_on cfc_park direct cross segrid_array
 xota   vdd 0 sn sp ota_p ota_n cmfb vbp vbpc vbn foldp foldn gatep gaten segrid_ota
 xboostp vdd 0 foldp vfold boostp vbp segrid_booster
 xboostn vdd 0 foldn vfold boostn vbp segrid_booster

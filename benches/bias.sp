@@ -7,7 +7,7 @@
 
 .param write_spectra = 0
 .param write_loop = 0
-.param range_x4 = 0
+.param gain_range = 16
 .param cm_offset = 0
 .include benches/amplify.inc
 

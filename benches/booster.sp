@@ -10,7 +10,7 @@
 
 .param write_spectra = 0
 .param write_loop = 0
-.param range_x4 = 1
+.param gain_range = 4
 .param cm_offset = 0
 .include benches/amplify.inc
 

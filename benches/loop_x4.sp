@@ -5,7 +5,7 @@
 
 .param write_spectra = 0
 .param write_loop = 1
-.param range_x4 = 1
+.param gain_range = 4
 .param cm_offset = 0
 .include benches/amplify.inc
 .include benches/amplify_runs.inc

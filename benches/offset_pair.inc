@@ -25,7 +25,8 @@ vvref  vdd_ref 0 {vdd}
 .param midpair = 0
 .csparam gain_second = {16 - 12*midpair}
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
-vgain  gain_src 0 pwl(0 {vdd} 2.01u {vdd} 2.012u {vdd*(1 - midpair)})
+vgain1 gain1_src 0 pwl(0 {vdd} 2.01u {vdd} 2.012u {vdd*(1 - midpair)})
+vgain0 gain0_src 0 pwl(0 {vdd} 2.01u {vdd} 2.012u {vdd*(1 - midpair)})
 vchop  chop_src 0 pwl(0 0 2.01u 0 2.012u {vdd})
 
 * ---------------------------------------------------------------- input

@@ -17,7 +17,8 @@ vvref  vdd_ref 0 {vdd}
 vclk   clk_src  0 pwl(0 {vdd} 0.999u {vdd} 1.001u 0 1.999u 0 2.001u {vdd}
 +   2.999u {vdd} 3.001u 0 22.999u 0 23.001u {vdd}
 +   23.999u {vdd} 24.001u 0 43.999u 0 44.001u {vdd})
-vgain  gain_src 0 dc {vdd}
+vgain1 gain1_src 0 dc {vdd}
+vgain0 gain0_src 0 dc {vdd}
 vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input

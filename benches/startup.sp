@@ -13,14 +13,16 @@ vvref  vdd_ref 0 pwl(0 0 10u {vdd})
 
 * ---------------------------------------------------------------- clock and range
 * The clock comes from an inverter on the ramping supply, as from on-chip
-* logic, and GAIN is tied to that supply (x16).  The inverter's input swings
-* with the supply too: a full 3.3 V edge into an inverter on 0.7 V kicked its
-* output past the rails and stopped the run at the first falling edge.
+* logic, and GAIN1 and GAIN0 are tied to that supply (x16).  The inverter's
+* input swings with the supply too: a full 3.3 V edge into an inverter on
+* 0.7 V kicked its output past the rails and stopped the run at the first
+* falling edge.
 vclkid clk_ideal 0 pulse(0 1 999n 2n 2n 998n 2u)
 bclkin clk_in   0 v = v(clk_ideal)*v(vdd)
 xdrvp  clk_src  clk_in vdd vdd sg13_hv_pmos w=8u l=0.40u
 xdrvn  clk_src  clk_in 0   0   sg13_hv_nmos w=4u l=0.45u
-vgain  gain_src vdd dc 0
+vgain1 gain1_src vdd dc 0
+vgain0 gain0_src vdd dc 0
 vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input

@@ -14,7 +14,8 @@ vvref  vdd_ref 0 {vdd}
 
 * ---------------------------------------------------------------- clock, range, input
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
-vgain  gain_src 0 dc {vdd}
+vgain1 gain1_src 0 dc {vdd}
+vgain0 gain0_src 0 dc {vdd}
 vchop  chop_src 0 dc 0
 vinp   inp_src  0 dc 0.035
 vinn   inn_src  0 dc 0.005

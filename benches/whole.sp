@@ -1,4 +1,4 @@
-* segrid whole-circuit testbench: both ranges and three range changes
+* segrid whole-circuit testbench: three ranges and every range change
 * ============================================================================
 * whole.sp                    every ADC sample against G times the input
 * ============================================================================
@@ -16,20 +16,25 @@ vvref  vdd_ref 0 {vdd}
 vclk   clk_src 0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 
 * ---------------------------------------------------------------- range
-* GAIN falls at the start of phase 1 (10.01 us), rises in mid phase 2
-* (19.5 us) and falls 50 ns before a rising CLK edge (25.95 us).
-vgain  gain_src 0 pwl(0 {vdd} 10.01u {vdd} 10.012u 0 19.5u 0 19.502u {vdd}
-+                     25.95u {vdd} 25.952u 0)
+* The range walks x16, x8, x4, x16, x4, x8, x16, two periods each, so every
+* change is made once.  Both pins move together from x4 to x16 (12.01 us)
+* and back (15.95 us), which must pass through no x8 sample.  The pin edges
+* fall at the start of phase 1 (4.01 us), in mid phase 2 (7.5 us, 23.5 us)
+* and 50 ns before a rising CLK edge (15.95 us).
+vgain1 gain1_src 0 pwl(0 {vdd} 4.01u {vdd} 4.012u 0 12.01u 0 12.012u {vdd}
++                      15.95u {vdd} 15.952u 0 23.5u 0 23.502u {vdd})
+vgain0 gain0_src 0 pwl(0 {vdd} 7.5u {vdd} 7.502u 0 12.01u 0 12.012u {vdd}
++                      15.95u {vdd} 15.952u 0 20.01u 0 20.012u {vdd})
 vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input
 * One differential level a period, changed in mid phase 2 of the period
 * before, common mode 20 mV.
 .param vcm_in = 0.02
-.param d0  =  0.040  d1  =  0.060  d2  = -0.060  d3  =  0.030
-.param d4  = -0.015  d5  =  0.050  d6  =  0.240  d7  = -0.200
-.param d8  =  0.100  d9  = -0.245  d10 =  0.150  d11 = -0.055
-.param d12 =  0.045  d13 = -0.030  d14 =  0.220  d15 = -0.180
+.param d0  =  0.040  d1  =  0.060  d2  = -0.060  d3  =  0.120
+.param d4  = -0.100  d5  =  0.240  d6  = -0.200  d7  =  0.050
+.param d8  = -0.055  d9  = -0.245  d10 =  0.150  d11 =  0.110
+.param d12 = -0.120  d13 =  0.045  d14 = -0.030  d15 =  0.055
 vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
 +   1.5u {vcm_in+d0/2}   1.52u {vcm_in+d1/2}   3.5u {vcm_in+d1/2}   3.52u {vcm_in+d2/2}
 +   5.5u {vcm_in+d2/2}   5.52u {vcm_in+d3/2}   7.5u {vcm_in+d3/2}   7.52u {vcm_in+d4/2}
@@ -63,13 +68,13 @@ let held_p = v(adcp) - v(adcp_bot)
 let held_n = v(adcn) - v(adcn_bot)
 
 * ---------------------------------------------------------------- judge samples
-* The range of the amplify phase of period k is GAIN at the falling CLK edge
-* of period k-1.  Period k takes its input at 2k+0.9 us, and the ADC samples
-* its output as TRACK falls just after the rising CLK edge at 2k+2 us.  The
-* charge held on each 1 pF is read 40 ns later, with both of the ADC's
-* switches open, and judged; the output at the CLK edge is printed beside it.
-* Period 0 is not judged.
-compose expected_gain values 16 16 16 16 16 16 4 4 4 4 4 16 16 16 4 4
+* The range of the amplify phase of period k is GAIN1 and GAIN0 at the
+* falling CLK edge of period k-1.  Period k takes its input at 2k+0.9 us, and
+* the ADC samples its output as TRACK falls just after the rising CLK edge at
+* 2k+2 us.  The charge held on each 1 pF is read 40 ns later, with both of
+* the ADC's switches open, and judged; the output at the CLK edge is printed
+* beside it.  Period 0 is not judged.
+compose expected_gain values 16 16 16 8 8 4 4 16 16 4 4 8 8 16 16 16
 let k = 1
 let err_worst = 0
 let k_worst = 0

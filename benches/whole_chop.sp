@@ -18,20 +18,22 @@ vclk   clk_src 0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 * ---------------------------------------------------------------- range and chop
 * CHOP toggles at the start of every phase 1, so odd periods sample in the
 * direct state and even ones in the cross state, and periods 2j+1 and 2j+2
-* form a pair.  GAIN falls at the start of phase 1 of period 6 (12.01 us) and
-* rises at that of period 12 (24.01 us), so the range changes only between
-* pairs: periods 1 to 6 are x16, 7 to 12 x4 and 13 to 15 x16.
-vgain  gain_src 0 pwl(0 {vdd} 12.01u {vdd} 12.012u 0 24.01u 0 24.012u {vdd})
+* form a pair.  The range changes only between pairs, at the start of phase
+* 1 of every even period from 4.01 us to 24.01 us, and walks x16, x8, x4,
+* x16, x4, x8, x16, a pair each.
+vgain1 gain1_src 0 pwl(0 {vdd} 4.01u {vdd} 4.012u 0 12.01u 0 12.012u {vdd}
++                      16.01u {vdd} 16.012u 0 24.01u 0 24.012u {vdd})
+vgain0 gain0_src 0 pwl(0 {vdd} 8.01u {vdd} 8.012u 0 20.01u 0 20.012u {vdd})
 vchop  chop_src 0 pulse(0 {vdd} 2.01u 2n 2n 1.998u 4u)
 
 * ---------------------------------------------------------------- input
 * One differential level a period, changed in mid phase 2 of the period
 * before, common mode 20 mV.
 .param vcm_in = 0.02
-.param d0  =  0.040  d1  =  0.060  d2  = -0.060  d3  =  0.030
-.param d4  = -0.015  d5  =  0.050  d6  = -0.045  d7  =  0.240
-.param d8  = -0.200  d9  =  0.100  d10 = -0.245  d11 =  0.150
-.param d12 = -0.055  d13 =  0.045  d14 = -0.030  d15 =  0.055
+.param d0  =  0.040  d1  =  0.060  d2  = -0.060  d3  =  0.120
+.param d4  = -0.100  d5  =  0.240  d6  = -0.200  d7  =  0.050
+.param d8  = -0.055  d9  = -0.245  d10 =  0.150  d11 =  0.110
+.param d12 = -0.120  d13 =  0.045  d14 = -0.030  d15 =  0.055
 vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
 +   1.5u {vcm_in+d0/2}   1.52u {vcm_in+d1/2}   3.5u {vcm_in+d1/2}   3.52u {vcm_in+d2/2}
 +   5.5u {vcm_in+d2/2}   5.52u {vcm_in+d3/2}   7.5u {vcm_in+d3/2}   7.52u {vcm_in+d4/2}
@@ -65,13 +67,13 @@ let held_p = v(adcp) - v(adcp_bot)
 let held_n = v(adcn) - v(adcn_bot)
 
 * ---------------------------------------------------------------- judge samples
-* The range and the chop state of the amplify phase of period k are GAIN and
-* CHOP at the falling CLK edge of period k-1, and the ideal of a cross sample
-* is the negative of the direct one.  Period k takes its input at 2k+0.9 us,
-* and the ADC samples its output as TRACK falls just after the rising CLK
-* edge at 2k+2 us.  The charge held on each 1 pF is read 40 ns later, with
+* The range and the chop state of the amplify phase of period k are GAIN1,
+* GAIN0 and CHOP at the falling CLK edge of period k-1, and the ideal of a
+* cross sample is the negative of the direct one.  Period k takes its input
+* at 2k+0.9 us, and the ADC samples its output as TRACK falls just after the
+* rising CLK edge at 2k+2 us.  The charge held on each 1 pF is read 40 ns later, with
 * both of the ADC's switches open, and judged.  Period 0 is not judged.
-compose expected_gain values 16 16 16 16 16 16 16 4 4 4 4 4 4 16 16 16
+compose expected_gain values 16 16 16 8 8 4 4 16 16 4 4 8 8 16 16 16
 compose expected_cross values 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 let k = 1
 let err_worst = 0
