@@ -51,42 +51,72 @@ XSB_P   csp_bot p2b csn_bot vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 XSO_N   outp p1   outn vss sg13_hv_nmos w=2u l=0.45u ng=1
 XSO_P   outp p1b  outn vdd sg13_hv_pmos w=4u l=0.4u ng=2
 
-* ---- CFB top plate to summing node, X4 ----
-* In series with CFB in the x4 loop: 0.8 kohm puts its pole near 1 GHz.
-* The summing node takes the shared drain of the two fingers.
-XSXTP_N sp   x4     cfbp_top vss sg13_hv_nmos w=4u l=0.45u ng=2
-XSXTP_P sp   x4_inv cfbp_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
-XSXTN_N sn   x4     cfbn_top vss sg13_hv_nmos w=4u l=0.45u ng=2
-XSXTN_P sn   x4_inv cfbn_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+* ---- CFB top plate to summing node, CFB_ON ----
+* In series with CFB in the x8 and x4 loops: 2.3 kohm against its 62.5 fF
+* puts the pole near 1.1 GHz.
+XSBTP_N sp   cfb_on     cfbp_top vss sg13_hv_nmos w=1.4u l=0.45u ng=1
+XSBTP_P sp   cfb_on_inv cfbp_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSBTN_N sn   cfb_on     cfbn_top vss sg13_hv_nmos w=1.4u l=0.45u ng=1
+XSBTN_P sn   cfb_on_inv cfbn_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 
-* ---- CFB bottom plate to output, X4 ----
+* ---- CFB bottom plate to output, CFB_ON ----
 * Outputs swing 1.0 V to 2.3 V, NMOS at the low end and PMOS at the high
-* end; at most 1.1 kohm over the swing at ss_hot.
-XSXBP_N outp x4     cfbp_bot vss sg13_hv_nmos w=4u l=0.45u ng=2
-XSXBP_P outp x4_inv cfbp_bot vdd sg13_hv_pmos w=10u l=0.4u ng=2
-XSXBN_N outn x4     cfbn_bot vss sg13_hv_nmos w=4u l=0.45u ng=2
-XSXBN_P outn x4_inv cfbn_bot vdd sg13_hv_pmos w=10u l=0.4u ng=2
+* end.  A third of the width that three units took, at most 3.2 kohm over
+* the swing at ss_hot, so the pole stays near 0.8 GHz.
+XSBBP_N outp cfb_on     cfbp_bot vss sg13_hv_nmos w=1.4u l=0.45u ng=1
+XSBBP_P outp cfb_on_inv cfbp_bot vdd sg13_hv_pmos w=3.4u l=0.4u ng=1
+XSBBN_N outn cfb_on     cfbn_bot vss sg13_hv_nmos w=1.4u l=0.45u ng=1
+XSBBN_P outn cfb_on_inv cfbn_bot vdd sg13_hv_pmos w=3.4u l=0.4u ng=1
 
-* ---- CFB parking at x16, X4B ----
-* Only holds the parked plates and settles them within phase 1 after a
-* range change, so minimum devices keep the load on the summing node low
-* in the x4 range.
-XSPTP_N vicm x4b     cfbp_top vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-XSPTP_P vicm x4b_inv cfbp_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
-XSPTN_N vicm x4b     cfbn_top vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-XSPTN_P vicm x4b_inv cfbn_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
-XSPBP_N vocm x4b     cfbp_bot vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-XSPBP_P vocm x4b_inv cfbp_bot vdd sg13_hv_pmos w=1u l=0.4u ng=1
-XSPBN_N vocm x4b     cfbn_bot vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-XSPBN_P vocm x4b_inv cfbn_bot vdd sg13_hv_pmos w=1u l=0.4u ng=1
+* ---- CFC top plate to summing node, CFC_ON ----
+* In series with CFC in the x4 loop: 1.1 kohm against its 125 fF puts the
+* pole near 1.1 GHz.  The summing node takes the shared drain of the two
+* fingers.
+XSCTP_N sp   cfc_on     cfcp_top vss sg13_hv_nmos w=2.8u l=0.45u ng=2
+XSCTP_P sp   cfc_on_inv cfcp_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSCTN_N sn   cfc_on     cfcn_top vss sg13_hv_nmos w=2.8u l=0.45u ng=2
+XSCTN_P sn   cfc_on_inv cfcn_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 
-* ---- PMOS gate drives for X4 and X4B ----
-* The range enables are static during a conversion, so small inverters
-* suffice for the 21 um of PMOS gate on x4_inv.
-XIX4_N  x4_inv  x4  vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-XIX4_P  x4_inv  x4  vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
-XIX4B_N x4b_inv x4b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-XIX4B_P x4b_inv x4b vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
+* ---- CFC bottom plate to output, CFC_ON ----
+* Two thirds of the width that three units took, at most 1.6 kohm over the
+* output swing at ss_hot, the same pole as CFB's.
+XSCBP_N outp cfc_on     cfcp_bot vss sg13_hv_nmos w=2.8u l=0.45u ng=2
+XSCBP_P outp cfc_on_inv cfcp_bot vdd sg13_hv_pmos w=6.8u l=0.4u ng=2
+XSCBN_N outn cfc_on     cfcn_bot vss sg13_hv_nmos w=2.8u l=0.45u ng=2
+XSCBN_P outn cfc_on_inv cfcn_bot vdd sg13_hv_pmos w=6.8u l=0.4u ng=2
+
+* ---- CFB and CFC parking, CFB_PARK and CFC_PARK ----
+* Only hold the parked plates and settle them within phase 1 after a range
+* change (5 kohm against 125 fF is 0.7 ns), so minimum devices keep the load
+* on the summing node low while the capacitor is joined.
+XSBPTP_N vicm cfb_park     cfbp_top vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSBPTP_P vicm cfb_park_inv cfbp_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSBPTN_N vicm cfb_park     cfbn_top vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSBPTN_P vicm cfb_park_inv cfbn_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSBPBP_N vocm cfb_park     cfbp_bot vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSBPBP_P vocm cfb_park_inv cfbp_bot vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSBPBN_N vocm cfb_park     cfbn_bot vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSBPBN_P vocm cfb_park_inv cfbn_bot vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSCPTP_N vicm cfc_park     cfcp_top vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSCPTP_P vicm cfc_park_inv cfcp_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSCPTN_N vicm cfc_park     cfcn_top vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSCPTN_P vicm cfc_park_inv cfcn_top vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XSCPBP_N vocm cfc_park     cfcp_bot vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSCPBP_P vocm cfc_park_inv cfcp_bot vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSCPBN_N vocm cfc_park     cfcn_bot vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSCPBN_P vocm cfc_park_inv cfcn_bot vdd sg13_hv_pmos w=1u l=0.4u ng=1
+
+* ---- PMOS gate drives for the range lines ----
+* The range lines are static during a conversion, so small inverters
+* suffice for the PMOS gates (at most 14.2 um on cfc_on_inv).
+XIBO_N  cfb_on_inv   cfb_on   vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XIBO_P  cfb_on_inv   cfb_on   vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
+XIBK_N  cfb_park_inv cfb_park vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XIBK_P  cfb_park_inv cfb_park vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
+XICO_N  cfc_on_inv   cfc_on   vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XICO_P  cfc_on_inv   cfc_on   vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
+XICK_N  cfc_park_inv cfc_park vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XICK_P  cfc_park_inv cfc_park vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1
 
 * ---- PMOS gate drives for DIRECT and CROSS ----
 XIDI_N  direct_inv direct vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1

@@ -349,6 +349,7 @@ def compare(netlist_path, template_path=DEFAULT_TEMPLATE):
     check_counts(units, template)
     magic = magic_extraction(netlist)
     layout = Layout(capacitors=list(template.capacitors), sides=list(template.sides),
+                    ranges=list(template.ranges),
                     unit_capacitance=units.capacitance)
     magic_results = estimator.effective(magic, layout)
 
@@ -449,23 +450,19 @@ def report(result):
 
     # effective capacitors
     lines.append("Effective capacitors (fF) and ratios, error % against the unit ratio")
-    lines.append(f"  {'side':<6}{'source':<12}{'CS x16':>10}{'CF x16':>10}{'ratio x16':>11}"
-                 f"{'error %':>9}{'CS x4':>10}{'CF x4':>10}{'ratio x4':>10}{'error %':>9}")
+    lines.append(f"  {'side':<6}{'range':<7}{'source':<12}{'CS':>11}{'CF':>10}{'ratio':>11}"
+                 f"{'error %':>9}")
     for mine, theirs in zip(result.estimate_results, result.magic_results):
-        for source, side in (("estimate", mine), ("magic", theirs)):
-            lines.append(f"  {side.side:<6}{source:<12}{side.cs_eff_x16:>10.4f}"
-                         f"{side.cf_eff_x16:>10.4f}{side.ratio_x16:>11.6f}"
-                         f"{side.error_x16_pct:>9.4f}{side.cs_eff_x4:>10.4f}"
-                         f"{side.cf_eff_x4:>10.4f}{side.ratio_x4:>10.6f}{side.error_x4_pct:>9.4f}")
-        lines.append(f"  {mine.side:<6}{'difference':<12}"
-                     f"{mine.cs_eff_x16 - theirs.cs_eff_x16:>10.4f}"
-                     f"{mine.cf_eff_x16 - theirs.cf_eff_x16:>10.4f}"
-                     f"{mine.ratio_x16 - theirs.ratio_x16:>11.6f}"
-                     f"{mine.error_x16_pct - theirs.error_x16_pct:>9.4f}"
-                     f"{mine.cs_eff_x4 - theirs.cs_eff_x4:>10.4f}"
-                     f"{mine.cf_eff_x4 - theirs.cf_eff_x4:>10.4f}"
-                     f"{mine.ratio_x4 - theirs.ratio_x4:>10.6f}"
-                     f"{mine.error_x4_pct - theirs.error_x4_pct:>9.4f}")
+        for name in mine.ranges:
+            for source, side in (("estimate", mine), ("magic", theirs)):
+                lines.append(f"  {side.side:<6}{name:<7}{source:<12}{side.cs_eff[name]:>11.4f}"
+                             f"{side.cf_eff[name]:>10.4f}{side.ratio(name):>11.6f}"
+                             f"{side.error_pct(name):>9.4f}")
+            lines.append(f"  {mine.side:<6}{name:<7}{'difference':<12}"
+                         f"{mine.cs_eff[name] - theirs.cs_eff[name]:>11.4f}"
+                         f"{mine.cf_eff[name] - theirs.cf_eff[name]:>10.4f}"
+                         f"{mine.ratio(name) - theirs.ratio(name):>11.6f}"
+                         f"{mine.error_pct(name) - theirs.error_pct(name):>9.4f}")
     return "\n".join(lines)
 
 

@@ -40,12 +40,17 @@ OUTPUT = ROOT / "build" / "gds" / "segrid_array.gds"
 BOTTOM_COLUMNS = (("XIDI_N", "XIDI_P"), ("XICR_N", "XICR_P"),
                   ("XSXN_N", "XSXN_P"), ("XSDN_N", "XSDN_P"),
                   ("XSDP_N", "XSDP_P"), ("XSXP_N", "XSXP_P"),
-                  ("XSXBN_N", "XSXBN_P"), ("XSPBN_N", "XSPBN_P"), ("XSIN_N", "XSIN_P"),
-                  ("XSB_N", "XSB_P"), ("XSIP_N", "XSIP_P"), ("XSPBP_N", "XSPBP_P"),
-                  ("XSXBP_N", "XSXBP_P"), ("XSO_N", "XSO_P"))
-INVERTER_COLUMNS = (("XIX4_N", "XIX4_P"), ("XIX4B_N", "XIX4B_P"))
-TOP_COLUMNS = (("XSSP_N", "XSSP_P"), ("XSXTP_N", "XSXTP_P"), ("XSXTN_N", "XSXTN_P"),
-               ("XSSN_N", "XSSN_P"), ("XSPTP_N", "XSPTP_P"), ("XSPTN_N", "XSPTN_P"))
+                  ("XSCBN_N", "XSCBN_P"), ("XSBBN_N", "XSBBN_P"),
+                  ("XSCPBN_N", "XSCPBN_P"), ("XSBPBN_N", "XSBPBN_P"), ("XSIN_N", "XSIN_P"),
+                  ("XSB_N", "XSB_P"), ("XSIP_N", "XSIP_P"),
+                  ("XSBPBP_N", "XSBPBP_P"), ("XSCPBP_N", "XSCPBP_P"),
+                  ("XSBBP_N", "XSBBP_P"), ("XSCBP_N", "XSCBP_P"), ("XSO_N", "XSO_P"))
+INVERTER_COLUMNS = (("XIBO_N", "XIBO_P"), ("XIBK_N", "XIBK_P"),
+                    ("XICO_N", "XICO_P"), ("XICK_N", "XICK_P"))
+TOP_COLUMNS = (("XSSP_N", "XSSP_P"), ("XSBTP_N", "XSBTP_P"), ("XSCTP_N", "XSCTP_P"),
+               ("XSCTN_N", "XSCTN_P"), ("XSBTN_N", "XSBTN_P"), ("XSSN_N", "XSSN_P"),
+               ("XSBPTP_N", "XSBPTP_P"), ("XSBPTN_N", "XSBPTN_P"),
+               ("XSCPTP_N", "XSCPTP_P"), ("XSCPTN_N", "XSCPTN_P"))
 
 # A chop line or a selected input that couples onto a summing node differs
 # between the two chop states, so these nets keep the outputs' halo.
@@ -54,7 +59,8 @@ CHOP_NETS = ("direct", "cross", "direct_inv", "cross_inv", "selp", "seln")
 # Vertical Metal2 drops for ports and for nets that are both a drain and a gate
 LEFT_SLOTS = ("outp", "outn", "inp", "inn", "vocm", "p1d", "p1db", "p2", "p2b",
               "direct", "cross", "direct_inv", "cross_inv")
-MIDDLE_SLOTS = ("vss", "vdd", "x4_inv", "x4b_inv", "x4", "x4b", "p1", "p1b")
+MIDDLE_SLOTS = ("vss", "vdd", "cfb_on_inv", "cfb_park_inv", "cfc_on_inv", "cfc_park_inv",
+                "cfb_on", "cfb_park", "cfc_on", "cfc_park", "p1", "p1b")
 RIGHT_SLOTS = ("vicm",)
 
 #                          um
@@ -158,11 +164,13 @@ def dummy_ties(plan):
 
     TopMetal1 must keep 0.6 um from every MIM (MIM.e), so a dummy's top plate
     cannot leave its MIM on TopMetal1. TopMetal2 straps run over the ring
-    rows, the ring columns and the centre column, and land on the channel
-    rails where the bottom ring row crosses them.
+    rows, the ring columns and every column of dummies, and land on the
+    channel rails where the bottom ring row crosses them. A dummy off those
+    lines is bridged on both plates to a dummy beside it across a plain gap.
     """
     template, grid = plan.template, plan.assignment.grid
     rows, columns = grid.shape
+    ring = template.dummy_ring
     unit = template.unit
     half = unit["width"] / 2.0 + unit["plate_margin"]
     dummy = {(r, c) for r in range(rows) for c in range(columns)
@@ -170,16 +178,35 @@ def dummy_ties(plan):
     centre = plan.positions
     vss = routing.VSS
     rects = []
+    parent = {site: site for site in dummy}
+
+    def root(site):
+        while parent[site] != site:
+            site = parent[site]
+        return site
+
+    def join(first, second):
+        parent[root(first)] = root(second)
+
+    def plain_gap(c):
+        return c + 1 - ring not in template.channels["gaps"]
 
     # bottom plates
     for (r, c) in sorted(dummy):
         x, y = centre[(r, c)]
-        if r in (0, rows - 1) and (r, c + 1) in dummy:
+        across = r in (0, rows - 1) or plain_gap(c)
+        if (r, c + 1) in dummy and across:
             rects.append(box("Metal5", vss, x + half, y - half, centre[(r, c + 1)][0] - half,
                              y + half))
+            join((r, c), (r, c + 1))
         if (r + 1, c) in dummy:
             rects.append(box("Metal5", vss, x - half, centre[(r + 1, c)][1] + half,
                              x + half, y - half))
+            join((r, c), (r + 1, c))
+    anchor = root((rows - 1, 0))
+    loose = sorted(site for site in dummy if root(site) != anchor)
+    if loose:
+        raise ValueError(f"dummy bottom plates at {loose} reach no other dummy")
 
     # top plates
     pads = {s.owner: s for s in plan.layout.shapes
@@ -188,15 +215,26 @@ def dummy_ties(plan):
         pad = pads[routing.site_name(r, c)]
         rects.append(cut("TopVia2", vss, 0.5 * (pad.x0 + pad.x1), 0.5 * (pad.y0 + pad.y1)))
     lines = []
+    strapped = set()
     for r in (0, rows - 1):
         xs = [centre[(r, c)][0] for c in range(columns)]
         lines.append(box("TopMetal2", vss, min(xs) - 1.0, centre[(r, 0)][1] - 1.0,
                          max(xs) + 1.0, centre[(r, 0)][1] + 1.0))
+        strapped |= {(r, c) for c in range(columns)}
     for c in sorted({c for r, c in dummy if all((k, c) in dummy for k in range(rows))}):
         x = centre[(0, c)][0]
         lines.append(box("TopMetal2", vss, x - 1.0, centre[(rows - 1, c)][1] - 1.0,
                          x + 1.0, centre[(0, c)][1] + 1.0))
+        strapped |= {(k, c) for k in range(rows)}
     rects += lines
+    for (r, c) in sorted(dummy - strapped):
+        x, y = centre[(r, c)]
+        beside = [k for k in (c - 1, c + 1) if (r, k) in strapped and plain_gap(min(c, k))]
+        if not beside:
+            raise ValueError(f"dummy top plate at {(r, c)} has no strapped dummy beside it")
+        other = centre[(r, beside[0])][0]
+        rects.append(box("TopMetal2", vss, min(x, other) - 1.0, y - 1.0, max(x, other) + 1.0,
+                         y + 1.0))
 
     # landings on the channel rails, widened away from the tracks for TopVia2
     bottom_line = min(lines, key=lambda line: line.y0)
@@ -496,13 +534,15 @@ def tie_ring(plan, row):
     for x in (left, right - RING_WIDTH):
         rects.append(box("Metal1", vss, x + 0.08, bottom + 0.5, x + 0.92, top - 0.5))
 
-    # Metal5 header shield down to the ring at both ends
-    shield = min((s for s in plan.layout.shapes if s.kind == "shield" and s.layer == "Metal5"),
-                 key=lambda s: s.y0)
-    y = 0.5 * (shield.y0 + shield.y1)
-    for x, edge in ((shield.x0 + 0.6, left + 0.5), (shield.x1 - 0.6, right - 0.5)):
-        rects += stack(vss, x, y, "Metal1", "Metal5")
-        rects.append(box("Metal1", vss, edge, y - 0.5, x, y + 0.5))
+    # every piece of the Metal5 header shield down to the ring at both ends,
+    # through an arm that keeps the stack clear of the header's wires
+    for shield in plan.header_shields:
+        y = 0.5 * (shield.y0 + shield.y1)
+        for x, edge, arm in ((shield.x0 - 1.0, left + 0.5, shield.x0),
+                             (shield.x1 + 1.0, right - 0.5, shield.x1)):
+            rects += stack(vss, x, y, "Metal1", "Metal5")
+            rects.append(box("Metal5", vss, x, y - 0.31, arm, y + 0.31))
+            rects.append(box("Metal1", vss, edge, y - 0.5, x, y + 0.5))
     return rects, taps, (left, bottom, right, top)
 
 
@@ -539,7 +579,8 @@ def route_shapes(plan, drawing):
 
 def check_summing_node_rule(plan, drawing):
     """The plan's rule on the whole drawing, with the chop lines judged like the outputs."""
-    layout = Layout(capacitors=plan.layout.capacitors, sides=plan.layout.sides)
+    layout = Layout(capacitors=plan.layout.capacitors, sides=plan.layout.sides,
+                    ranges=plan.layout.ranges)
     layout.add(*route_shapes(plan, drawing))
     rules = dict(plan.template.rules)
     rules["forbidden"] = list(rules["forbidden"]) + list(CHOP_NETS)

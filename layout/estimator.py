@@ -265,80 +265,83 @@ def extract(shapes, halo=tech.SIDE_HALO):
 
 @dataclass
 class SideResult:
+    """Unit and effective capacitors of one side in fF, by range name."""
+
     side: str
+    ranges: list              # range names, highest gain first
     cs: float
-    cfa: float
-    cfb: float
-    cs_eff_x16: float
-    cf_eff_x16: float
-    cs_eff_x4: float
-    cf_eff_x4: float
-    wire_load_x16: float
-    wire_load_x4: float
+    cf: dict                  # unit feedback capacitance in each range
+    cs_eff: dict
+    cf_eff: dict
+    wire_load: dict           # summing node and joined top plates to everything else
 
-    @property
-    def ratio_x16(self):
-        return self.cs_eff_x16 / self.cf_eff_x16
+    def ratio(self, name):
+        return self.cs_eff[name] / self.cf_eff[name]
 
-    @property
-    def ratio_x4(self):
-        return self.cs_eff_x4 / self.cf_eff_x4
+    def ideal(self, name):
+        return self.cs / self.cf[name]
 
-    @property
-    def ideal_x16(self):
-        return self.cs / self.cfa
+    def error_pct(self, name):
+        return 100.0 * (self.ratio(name) / self.ideal(name) - 1.0)
 
-    @property
-    def ideal_x4(self):
-        return self.cs / (self.cfa + self.cfb)
 
-    @property
-    def error_x16_pct(self):
-        return 100.0 * (self.ratio_x16 / self.ideal_x16 - 1.0)
-
-    @property
-    def error_x4_pct(self):
-        return 100.0 * (self.ratio_x4 / self.ideal_x4 - 1.0)
+def _joined_nets(layout, side, name):
+    """Top and bottom nets that act as a side's summing node and output in a range."""
+    joined = layout.joined(side.name, name)
+    return [side.summing] + [c.top for c in joined], [side.output] + [c.bottom for c in joined]
 
 
 def effective(extraction, layout):
-    """Effective CS and CF of each side in fF, with couplings from the extraction."""
+    """Effective CS and CF of each side in fF, with couplings from the extraction.
+
+    In each range the summing node takes in the top plates of the range
+    capacitors that join it and the output their bottom plates, while the
+    parked plates sit on fixed levels. A coupling from the joined tops to
+    the own side's outputs adds to CF and one to the other side's subtracts,
+    and CS is found the same way from the sampling bottom plates.
+    """
     if len(layout.sides) != 2:
         raise ValueError(f"expected two sides, found {len(layout.sides)}")
+    if not layout.ranges:
+        raise ValueError("the layout names no ranges")
 
     def c(first, second):
         return extraction.between(first, second) / 1000.0
 
+    unit = layout.unit_capacitance
     results = []
     for side, other in (layout.sides, layout.sides[::-1]):
         sampling = layout.side_capacitor(side.name, "sampling")
         sampling_other = layout.side_capacitor(other.name, "sampling")
         feedback = layout.side_capacitor(side.name, "feedback")
-        range_own = layout.side_capacitor(side.name, "range")
-        range_other = layout.side_capacitor(other.name, "range")
         if feedback.bottom != side.output or feedback.top != side.summing:
             raise ValueError(f"{feedback.name} must sit between {side.summing} and {side.output}")
-        unit = layout.unit_capacitance
 
-        # x16: the range capacitors are parked on fixed levels
-        top = side.summing
-        cf16 = feedback.units * unit + c(top, side.output) - c(top, other.output)
-        cs16 = sampling.units * unit + c(top, sampling.bottom) - c(top, sampling_other.bottom)
-
-        # x4: the range top plate joins the summing node and its bottom plate the output
-        tops = (top, range_own.top)
-        cf4 = (feedback.units + range_own.units) * unit
-        cs4 = sampling.units * unit
-        for node in tops:
-            cf4 += (c(node, side.output) + c(node, range_own.bottom)
-                    - c(node, other.output) - c(node, range_other.bottom))
-            cs4 += c(node, sampling.bottom) - c(node, sampling_other.bottom)
-
-        load16 = extraction.total(top) / 1000.0
-        load4 = load16 + extraction.total(range_own.top) / 1000.0 - 2.0 * c(top, range_own.top)
-        results.append(SideResult(side.name, sampling.units * unit, feedback.units * unit,
-                                  range_own.units * unit, cs16, cf16, cs4, cf4, load16, load4))
+        names, cf, cs_eff, cf_eff, load = [], {}, {}, {}, {}
+        for range_entry in layout.ranges:
+            name = range_entry.name
+            tops, outputs = _joined_nets(layout, side, name)
+            _, outputs_other = _joined_nets(layout, other, name)
+            units = feedback.units + sum(c.units for c in layout.joined(side.name, name))
+            names.append(name)
+            cf[name] = units * unit
+            cf_eff[name] = cf[name] + sum(c(top, out) for top in tops for out in outputs) \
+                - sum(c(top, out) for top in tops for out in outputs_other)
+            cs_eff[name] = sampling.units * unit \
+                + sum(c(top, sampling.bottom) - c(top, sampling_other.bottom) for top in tops)
+            inner = sum(c(a, b) for k, a in enumerate(tops) for b in tops[k + 1:])
+            load[name] = sum(extraction.total(top) for top in tops) / 1000.0 - 2.0 * inner
+        results.append(SideResult(side.name, names, sampling.units * unit, cf, cs_eff, cf_eff,
+                                  load))
     return results
+
+
+def differential(results, name):
+    """Ratio of a range for a differential drive, the sum of both sides' CS over their CF,
+    and its error in % against the unit ratio."""
+    ratio = sum(r.cs_eff[name] for r in results) / sum(r.cf_eff[name] for r in results)
+    ideal = sum(r.cs for r in results) / sum(r.cf[name] for r in results)
+    return ratio, 100.0 * (ratio / ideal - 1.0)
 
 
 # ---------------------------------------------------------------- report
@@ -357,15 +360,13 @@ def report(extraction, layout, results, threshold=0.01):
         lines.append(f"  {first:<12}{second:<12}{value:>10.2f}")
     lines.append("")
     lines.append("Effective capacitors (fF) and ratios")
-    header = (f"  {'side':<6}{'CS_eff16':>10}{'CF_eff16':>10}{'ratio16':>10}{'err16 %':>10}"
-              f"{'CS_eff4':>10}{'CF_eff4':>10}{'ratio4':>10}{'err4 %':>10}"
-              f"{'load16':>9}{'load4':>9}")
-    lines.append(header)
+    lines.append(f"  {'side':<6}{'range':<7}{'CS_eff':>10}{'CF_eff':>10}{'ratio':>10}"
+                 f"{'error %':>10}{'load':>9}")
     for r in results:
-        lines.append(f"  {r.side:<6}{r.cs_eff_x16:>10.4f}{r.cf_eff_x16:>10.4f}{r.ratio_x16:>10.5f}"
-                     f"{r.error_x16_pct:>10.4f}{r.cs_eff_x4:>10.4f}{r.cf_eff_x4:>10.4f}"
-                     f"{r.ratio_x4:>10.5f}{r.error_x4_pct:>10.4f}"
-                     f"{r.wire_load_x16:>9.2f}{r.wire_load_x4:>9.2f}")
+        for name in r.ranges:
+            lines.append(f"  {r.side:<6}{name:<7}{r.cs_eff[name]:>10.4f}{r.cf_eff[name]:>10.4f}"
+                         f"{r.ratio(name):>10.5f}{r.error_pct(name):>10.4f}"
+                         f"{r.wire_load[name]:>9.2f}")
     return "\n".join(lines)
 
 

@@ -41,7 +41,10 @@ class Shape:
 
 @dataclass(frozen=True)
 class Capacitor:
-    """A logical capacitor: units of the array wired between two nets."""
+    """A logical capacitor: units of the array wired between two nets.
+
+    A range capacitor joins the loop in the ranges that joins names.
+    """
 
     name: str
     top: str
@@ -49,6 +52,13 @@ class Capacitor:
     units: int
     role: str
     side: str = ""
+    joins: tuple = ()
+
+
+@dataclass(frozen=True)
+class Range:
+    name: str
+    gain: int
 
 
 @dataclass(frozen=True)
@@ -63,6 +73,7 @@ class Layout:
     shapes: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
     sides: list = field(default_factory=list)
+    ranges: list = field(default_factory=list)
     unit_capacitance: float = 0.0    # fF
 
     def add(self, *shapes):
@@ -82,6 +93,11 @@ class Layout:
         if len(found) != 1:
             raise KeyError(f"side {side} has {len(found)} capacitors of role {role}, expected 1")
         return found[0]
+
+    def joined(self, side, range_name):
+        """Range capacitors of a side that join the loop in a range."""
+        return [c for c in self.capacitors
+                if c.side == side and c.role == "range" and range_name in c.joins]
 
     def bounding_box(self):
         return (min(s.x0 for s in self.shapes), min(s.y0 for s in self.shapes),
@@ -127,13 +143,17 @@ def load_layout(path):
     for entry in need(data, "side", "the file"):
         layout.sides.append(Side(need(entry, "name", "[[side]]"), need(entry, "summing", "[[side]]"),
                                  need(entry, "output", "[[side]]")))
+    for entry in data.get("range", []):
+        layout.ranges.append(Range(need(entry, "name", "[[range]]"),
+                                   int(need(entry, "gain", "[[range]]"))))
     for entry in need(data, "capacitor", "the file"):
         layout.capacitors.append(Capacitor(need(entry, "name", "[[capacitor]]"),
                                            need(entry, "top", "[[capacitor]]"),
                                            need(entry, "bottom", "[[capacitor]]"),
                                            int(need(entry, "units", "[[capacitor]]")),
                                            need(entry, "role", "[[capacitor]]"),
-                                           entry.get("side", "")))
+                                           entry.get("side", ""),
+                                           tuple(entry.get("joins", ()))))
     names = {c.name: c for c in layout.capacitors}
     for entry in data.get("site", []):
         name = need(entry, "capacitor", "[[site]]")
@@ -164,7 +184,7 @@ def swap_sites(path_or_layout, first, second):
         raise KeyError(f"no sites {first} and {second}")
     a, b = plates[first], plates[second]
     swapped = Layout(capacitors=list(layout.capacitors), sides=list(layout.sides),
-                     unit_capacitance=layout.unit_capacitance)
+                     ranges=list(layout.ranges), unit_capacitance=layout.unit_capacitance)
     for shape in layout.shapes:
         if shape is a:
             shape = Shape(a.layer, b.net, a.x0, a.y0, a.x1, a.y1, a.owner, a.kind)

@@ -80,6 +80,7 @@ class Plan:
     positions: dict
     header_tracks: dict
     footprint: tuple
+    header_shields: list = field(default_factory=list)
 
     def channel(self, gap):
         return next(c for c in self.channels if c.gap == gap)
@@ -227,6 +228,7 @@ def plan(template, assignment=None):
                  for r in range(full_rows) for c in range(full_columns)}
 
     layout = Layout(capacitors=list(template.capacitors), sides=list(template.sides),
+                    ranges=list(template.ranges),
                     unit_capacitance=template.unit_capacitance)
 
     # unit sites
@@ -375,11 +377,32 @@ def plan(template, assignment=None):
 
     # header shield under every bus and exit
     routed = [s for s in layout.shapes if s.kind in ("header", "exit", "track")]
-    layout.add(Shape(shield.layer, VSS, min(s.x0 for s in routed) - margin, header_bottom,
-                     max(s.x1 for s in routed) + margin, header_top, "", "shield"))
+    left, right = min(s.x0 for s in routed) - margin, max(s.x1 for s in routed) + margin
+    pieces = [(header_bottom, header_top)]
+
+    # A shield taller than the slit rule allows is cut in two between two
+    # top-plate buses that are not summing nodes, so that no output or range
+    # bottom plate runs beside a summing node over the cut.
+    if header_top - header_bottom > tech.SLIT_FREE_WIDTH:
+        gap = 2.0 * tech.WIDE_SPACE
+        protected = template.rules["protected"]
+        cuts = [0.5 * (header[upper].y + header[lower].y)
+                for upper, lower in zip(tops_used, tops_used[1:])
+                if upper not in protected and lower not in protected]
+        if not cuts:
+            raise RoutingRuleError("the header shield needs a cut, and no two top-plate "
+                                   "buses without a summing node lie side by side")
+        cut = min(cuts, key=lambda y: max(header_top - y, y - header_bottom))
+        if max(header_top - cut, cut - header_bottom) - gap / 2.0 > tech.SLIT_FREE_WIDTH:
+            raise RoutingRuleError(f"the header shield is {header_top - header_bottom:.1f} um "
+                                   f"tall, too tall for one cut under the slit limit")
+        pieces = [(header_bottom, cut - gap / 2.0), (cut + gap / 2.0, header_top)]
+    header_shields = [Shape(shield.layer, VSS, left, low, right, high, "", "shield")
+                      for low, high in pieces]
+    layout.add(*header_shields)
 
     plan_record = Plan(template, assignment, layout, channels, positions, header,
-                       layout.bounding_box())
+                       layout.bounding_box(), header_shields)
     check_summing_node_rule(plan_record)
     return plan_record
 

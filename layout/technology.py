@@ -43,6 +43,9 @@ RULES = {
     "TopMetal2": DesignRule(2.00,  2.00),   # TM2.a, TM2.b
 }
 
+SLIT_FREE_WIDTH = 30.0   # widest Metal1 to TopMetal2 without a slit, Slt.c
+WIDE_SPACE = 0.60        # beside a line wider than 10 um over a 10 um run, Mn.f
+
 # ---------------------------------------------------------------- GDS layers
 
 # Layer numbers of the kit's layer map and KLayout deck (layers_def.drc)

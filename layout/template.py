@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import technology
-from .geometry import Capacitor, Side
+from .geometry import Capacitor, Range, Side
 
 ROLES = ("sampling", "feedback", "range", "dummy")
 WIRE_USES = ("track", "jumper", "bus", "pad", "rail", "bottom", "stub", "shield")
@@ -42,6 +42,7 @@ class Template:
     wires: dict
     rules: dict
     sides: tuple
+    ranges: tuple
     capacitors: tuple
     mirrors: dict
 
@@ -231,6 +232,20 @@ def parse(data, path="template"):
     if len(set(side_names)) != 2:
         read.fail("the two [[side]] tables need different names")
 
+    # ranges
+    range_list = data.get("range")
+    if not isinstance(range_list, list) or not range_list:
+        read.fail("no [[range]] tables")
+    ranges = []
+    for entry in range_list:
+        if not isinstance(entry, dict):
+            read.fail("every [[range]] must be a table")
+        name = read.value(entry, "range", "name", str)
+        ranges.append(Range(name, read.value(entry, f"range {name}", "gain", int, 1)))
+    range_names = [r.name for r in ranges]
+    if len(set(range_names)) != len(range_names):
+        read.fail("range names must be unique")
+
     # capacitors
     entries = data.get("capacitor")
     if not isinstance(entries, list) or not entries:
@@ -247,7 +262,7 @@ def parse(data, path="template"):
         units = read.value(entry, where, "units", int, 1)
         top = read.value(entry, where, "top", str)
         bottom = read.value(entry, where, "bottom", str)
-        side = ""
+        side, joins = "", ()
         if role != "dummy":
             side = read.value(entry, where, "side", str)
             if side not in side_names:
@@ -255,7 +270,17 @@ def parse(data, path="template"):
             mirrors[name] = read.value(entry, where, "mirror", str)
         elif top != "vss" or bottom != "vss":
             read.fail(f"[{where}] a dummy must have both plates on vss")
-        capacitors.append(Capacitor(name, top, bottom, units, role, side))
+        if role == "range":
+            joins = entry.get("joins")
+            if not isinstance(joins, list) or not all(isinstance(r, str) for r in joins):
+                joins = []
+            joins = tuple(joins)
+            unknown = [r for r in joins if r not in range_names]
+            if not joins or unknown:
+                read.fail(f"[{where}] joins must name ranges among {', '.join(range_names)}")
+        elif "joins" in entry:
+            read.fail(f"[{where}] only a range capacitor joins ranges")
+        capacitors.append(Capacitor(name, top, bottom, units, role, side, joins))
     names = [c.name for c in capacitors]
     if len(set(names)) != len(names):
         read.fail("capacitor names must be unique")
@@ -273,9 +298,11 @@ def parse(data, path="template"):
         if first.units != second.units or first.role != second.role or first.side == second.side:
             read.fail(f"capacitors {name} and {partner} must have equal units and role "
                       f"on opposite sides")
+        if set(first.joins) != set(second.joins):
+            read.fail(f"capacitors {name} and {partner} must join the same ranges")
 
     for side in sides:
-        for role in ("sampling", "feedback", "range"):
+        for role in ("sampling", "feedback"):
             found = [c for c in capacitors if c.side == side.name and c.role == role]
             if len(found) != 1:
                 read.fail(f"side {side.name} needs exactly one {role} capacitor, found {len(found)}")
@@ -310,5 +337,18 @@ def parse(data, path="template"):
         if len(set(order)) != len(order):
             read.fail(f"[channels] {key} repeats a net")
 
+    # every range's gain is its unit ratio
+    for side in sides:
+        sampling, feedback = (next(c for c in active if c.side == side.name and c.role == role)
+                              for role in ("sampling", "feedback"))
+        for gain_range in ranges:
+            feedback_units = feedback.units + sum(
+                c.units for c in active
+                if c.side == side.name and c.role == "range" and gain_range.name in c.joins)
+            if sampling.units != gain_range.gain * feedback_units:
+                read.fail(f"range {gain_range.name} gives side {side.name} {sampling.units} "
+                          f"sampling units over {feedback_units} feedback units, not gain "
+                          f"{gain_range.gain}")
+
     return Template(path, cell, rows, columns, ring, seed, unit, channels, wires, rules,
-                    tuple(sides), tuple(capacitors), mirrors)
+                    tuple(sides), tuple(ranges), tuple(capacitors), mirrors)

@@ -53,13 +53,26 @@ def test_centre_column_holds_dummies(real_plan):
     assert set(real_plan.assignment.grid[-1]) == {"DUMMY"}
 
 
-def test_single_units_pair_on_the_centre_row(real_plan):
+@pytest.mark.parametrize("name", ["CFAP", "CFBP"])
+def test_single_units_pair_on_the_centre_row(real_plan, name):
     ring = real_plan.template.dummy_ring
-    (row_p, column_p), = real_plan.assignment.sites("CFAP")
-    (row_n, column_n), = real_plan.assignment.sites("CFAN")
+    (row_p, column_p), = real_plan.assignment.sites(name)
+    (row_n, column_n), = real_plan.assignment.sites(real_plan.template.mirror(name))
     assert row_p == row_n == ring + real_plan.template.rows // 2
     centre = ring + real_plan.template.columns // 2
     assert column_p - centre == centre - column_n
+
+
+def test_two_unit_bank_spans_the_centre(real_plan):
+    # CFC's two units lie a row pitch apart on either side of the centre row
+    # and on opposite halves, so each side's pair has its centroid on the centre.
+    ring = real_plan.template.dummy_ring
+    centre_row = ring + real_plan.template.rows // 2
+    centre_column = ring + real_plan.template.columns // 2
+    for name in ("CFCP", "CFCN"):
+        (row_a, column_a), (row_b, column_b) = real_plan.assignment.sites(name)
+        assert row_a - centre_row == centre_row - row_b != 0
+        assert column_a - centre_column == centre_column - column_b != 0
 
 
 def test_units_are_dispersed(real_plan):
@@ -106,11 +119,13 @@ def test_impossible_grid_fails(small_template):
     # Three CS units per side cannot balance: the mirror needs the P and N
     # units of every column pair to cancel, which an odd count never does.
     data = __import__("tomllib").loads(open(small_template.path).read())
+    data["range"] = [{"name": "x3", "gain": 3}]
+    data["capacitor"] = [entry for entry in data["capacitor"] if entry["role"] != "range"]
     for entry in data["capacitor"]:
         if entry["name"] in ("CSP", "CSN"):
             entry["units"] = 3
         if entry["name"] == "DUMMY":
-            entry["units"] = 25
+            entry["units"] = 27
     edited = __import__("layout.template", fromlist=["parse"]).parse(data, "edited")
     with pytest.raises(assignment.AssignmentError):
         assignment.assign(edited, steps=300, attempts=2)

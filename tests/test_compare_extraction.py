@@ -88,13 +88,13 @@ def test_unit_from_width_and_length(small):
 
 
 def test_unit_of_another_size_is_used():
-    # 6.0 um x 6.4 um: 1.5 * 38.4 + 0.04 * 24.8 = 58.592 fF. Side p at x16 is
+    # 6.0 um x 6.4 um: 1.5 * 38.4 + 0.04 * 24.8 = 58.592 fF. Side p in range x4 is
     # (4 * 58.592 + 0.46) / (58.592 + 0.08) = 234.828 / 58.672 = 4.002386.
     result = compare.compare(CASES / "extracted_resized.spice", SMALL_TEMPLATE)
     assert result.units.capacitance == pytest.approx(58.592, rel=1e-12)
     p = sides(result.magic_results)["p"]
-    assert p.cs_eff_x16 == pytest.approx(234.828, abs=1e-9)
-    assert p.ratio_x16 == pytest.approx(4.0023861, rel=1e-7)
+    assert p.cs_eff["x4"] == pytest.approx(234.828, abs=1e-9)
+    assert p.ratio("x4") == pytest.approx(4.0023861, rel=1e-7)
     assert " ".join(row(compare.report(result), "Unit")).endswith("template 6.4 um x 6.4 um")
 
 
@@ -107,32 +107,33 @@ def test_lengths_in_units_of_scale():
 def test_merged_units_count_their_multiplier():
     result = compare.compare(CASES / "extracted_merged.spice", SMALL_TEMPLATE)
     assert result.units.counts[("sp", "csp_bot")] == 4
-    assert sides(result.magic_results)["p"].ratio_x16 == pytest.approx(4.0022384, rel=1e-7)
+    assert sides(result.magic_results)["p"].ratio("x4") == pytest.approx(4.0022384, rel=1e-7)
 
 
 def test_effective_capacitors_by_hand(small):
-    # Side p at x16:
+    # Side p in range x4 (CS over CFA):
     #   CF = 62.464 + C(sp, outp) 0.12 - C(sp, outn) 0.04             = 62.544
     #   CS = 4 * 62.464 + C(sp, csp_bot) 0.55 - C(sp, csn_bot) 0.09    = 250.316
     #   ratio 4.002238, against 4.012503 with the output couplings swapped
-    # Side p at x4, with cfbp_top joined to sp:
+    # Side p in range x2, with cfbp_top joined to sp:
     #   CF = 2 * 62.464 + (0.12 + 0.025 - 0.04) + (0.3 - 0.06)        = 125.273
     #   CS = 249.856 + 0.46 + C(cfbp_top, csp_bot) 0.08                = 250.396
-    # Side n: CF16 = 62.464 + 0.15 - 0.03 = 62.584, CS16 = 249.856 + 0.45 - 0.07
-    #   = 250.236, CF4 = 124.928 + 0.12 = 125.048, CS4 = 250.236.
+    # Side n: CF = 62.464 + 0.15 - 0.03 = 62.584 and CS = 249.856 + 0.45 - 0.07
+    #   = 250.236 in range x4, CF = 124.928 + 0.12 = 125.048 and CS = 250.236
+    #   in range x2.
     p, n = sides(small.magic_results)["p"], sides(small.magic_results)["n"]
-    assert p.cf_eff_x16 == pytest.approx(62.544, abs=1e-9)
-    assert p.cs_eff_x16 == pytest.approx(250.316, abs=1e-9)
-    assert p.ratio_x16 == pytest.approx(4.0022384, rel=1e-7)
-    assert p.error_x16_pct == pytest.approx(0.0559606, abs=1e-6)
-    assert p.cf_eff_x4 == pytest.approx(125.273, abs=1e-9)
-    assert p.cs_eff_x4 == pytest.approx(250.396, abs=1e-9)
-    assert p.ratio_x4 == pytest.approx(1.9988026, rel=1e-7)
-    assert n.cf_eff_x16 == pytest.approx(62.584, abs=1e-9)
-    assert n.cs_eff_x16 == pytest.approx(250.236, abs=1e-9)
-    assert n.ratio_x16 == pytest.approx(3.9984021, rel=1e-7)
-    assert n.cf_eff_x4 == pytest.approx(125.048, abs=1e-9)
-    assert n.ratio_x4 == pytest.approx(2.0011196, rel=1e-7)
+    assert p.cf_eff["x4"] == pytest.approx(62.544, abs=1e-9)
+    assert p.cs_eff["x4"] == pytest.approx(250.316, abs=1e-9)
+    assert p.ratio("x4") == pytest.approx(4.0022384, rel=1e-7)
+    assert p.error_pct("x4") == pytest.approx(0.0559606, abs=1e-6)
+    assert p.cf_eff["x2"] == pytest.approx(125.273, abs=1e-9)
+    assert p.cs_eff["x2"] == pytest.approx(250.396, abs=1e-9)
+    assert p.ratio("x2") == pytest.approx(1.9988026, rel=1e-7)
+    assert n.cf_eff["x4"] == pytest.approx(62.584, abs=1e-9)
+    assert n.cs_eff["x4"] == pytest.approx(250.236, abs=1e-9)
+    assert n.ratio("x4") == pytest.approx(3.9984021, rel=1e-7)
+    assert n.cf_eff["x2"] == pytest.approx(125.048, abs=1e-9)
+    assert n.ratio("x2") == pytest.approx(2.0011196, rel=1e-7)
 
 
 def test_estimate_is_the_estimator_on_the_plan(small):
@@ -140,7 +141,7 @@ def test_estimate_is_the_estimator_on_the_plan(small):
     extraction = estimator.extract(plan.layout.shapes)
     mine = sides(estimator.effective(extraction, plan.layout))
     for side, result in sides(small.estimate_results).items():
-        assert result.ratio_x16 == pytest.approx(mine[side].ratio_x16, rel=1e-12)
+        assert result.ratio("x4") == pytest.approx(mine[side].ratio("x4"), rel=1e-12)
     assert small.estimate.to_ground("sp") == pytest.approx(extraction.to_ground("sp"), rel=1e-12)
 
 
@@ -164,8 +165,10 @@ def test_report_rows(small):
     assert row(text, "csp_bot", "sp")[3] == "0.5500"
     assert row(text, "cfbp_top", "outn")[3] == "0.0600"
     assert not [line for line in text.splitlines() if line.split()[:2] == ["p1", "sp"]]
-    assert row(text, "p", "magic")[2:5] == ["250.3160", "62.5440", "4.002238"]
-    assert row(text, "n", "magic")[8] == "2.001120"
+    assert row(text, "p", "x4", "magic")[3:6] == ["250.3160", "62.5440", "4.002238"]
+    assert row(text, "n", "x2", "magic")[5] == "2.001120"
+    assert row(text, "p", "x4", "difference")[5] == "{:.6f}".format(
+        small.estimate_results[0].ratio("x4") - 4.002238)
     assert " ".join(row(text, "Ground")[1:]) == "vss (the substrate has no node of its own)"
 
 
@@ -177,19 +180,30 @@ def test_report_of_the_schematic_against_the_real_template(capsys):
     assert code == 0
     assert row(text, "Ports")[1:] == ["as", "in", "the", "schematic"]
     for side in ("p", "n"):
-        magic = row(text, side, "magic")
-        assert magic[4] == "16.000000" and magic[8] == "4.000000"
+        for name in ("x16", "x8", "x4"):
+            assert row(text, side, name, "magic")[5] == f"{int(name[1:]):.6f}"
     assert row(text, "CSP")[3:] == ["16", "16"]
-    assert row(text, "DUMMY")[3:] == ["37", "37"]
+    assert row(text, "CFCN")[3:] == ["2", "2"]
+    assert row(text, "DUMMY")[3:] == ["41", "41"]
 
 
 def test_ports_without_the_chop_lines_are_reported(tmp_path):
-    text = SMALL.read_text().replace(" x4b direct cross\n", " x4b\n")
+    text = SMALL.read_text().replace(" cfc_park direct cross\n", " cfc_park\n")
     assert text != SMALL.read_text()
     older = tmp_path / "extracted_small.spice"
     older.write_text(text)
     ports = row(compare.report(compare.compare(older, SMALL_TEMPLATE)), "Ports")
     assert " ".join(ports[1:]) == "differ from the schematic: missing direct cross, extra none"
+
+
+def test_ports_of_the_two_range_array_are_reported(tmp_path):
+    text = SMALL.read_text().replace(" cfb_on cfb_park cfc_on cfc_park ", " x4 x4b ")
+    assert text != SMALL.read_text()
+    older = tmp_path / "extracted_small.spice"
+    older.write_text(text)
+    ports = row(compare.report(compare.compare(older, SMALL_TEMPLATE)), "Ports")
+    assert " ".join(ports[1:]) == ("differ from the schematic: missing cfb_on cfb_park cfc_on "
+                                   "cfc_park, extra x4 x4b")
 
 
 # ---------------------------------------------------------------- substrate

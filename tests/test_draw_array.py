@@ -33,9 +33,11 @@ def _inside(cut, shape):
 
 def test_fragment_gives_every_switch_device():
     devices = draw_array.read_switches(SWITCHES)
-    assert len(devices) == 44
-    assert devices["XSXTP_N"] == draw_array.Device("XSXTP_N", "sp", "x4", "cfbp_top", "vss",
-                                                   "nmosHV", 4.0, 0.45, 2)
+    assert len(devices) == 64
+    assert devices["XSCTP_N"] == draw_array.Device("XSCTP_N", "sp", "cfc_on", "cfcp_top", "vss",
+                                                   "nmosHV", 2.8, 0.45, 2)
+    assert devices["XSBPTN_P"] == draw_array.Device("XSBPTN_P", "vicm", "cfb_park_inv",
+                                                    "cfbn_top", "vdd", "pmosHV", 0.3, 0.4, 1)
     assert devices["XSXN_P"] == draw_array.Device("XSXN_P", "inp", "cross_inv", "seln", "vdd",
                                                   "pmosHV", 0.3, 0.4, 1)
     assert devices["XIDI_N"].drain == "direct_inv" and devices["XIDI_N"].gate == "direct"
@@ -80,7 +82,7 @@ def test_each_unit_gets_its_top_and_bottom_plate_cuts(built):
     plan, drawing = built
     pads = [s for s in plan.layout.shapes if s.layer == "TopMetal1" and s.kind == "plate"]
     vmim = [r for r in drawing.rects if r.layer == "Vmim"]
-    assert len(pads) == 77
+    assert len(pads) == 81
     for pad in pads:
         assert sum(_inside(c, pad) for c in vmim) == 2
     for tab in (s for s in plan.layout.shapes if s.kind == "tab"):
@@ -113,6 +115,85 @@ def test_no_two_nets_overlap_on_one_layer(built):
                     break
                 if first.net != second.net:
                     assert draw_array.overlap(first, second) is None, (first, second)
+
+
+# ---------------------------------------------------------------- dummies and shields
+
+
+def _touching(first, second, slack=1e-6):
+    return (first.x0 <= second.x1 + slack and second.x0 <= first.x1 + slack
+            and first.y0 <= second.y1 + slack and second.y0 <= first.y1 + slack)
+
+
+def _reached(shapes, seed):
+    """Shapes joined to the seed, on one layer by touching and across a cut by lying round it."""
+    reached, front = [seed], [seed]
+    while front:
+        shape = front.pop()
+        for other in shapes:
+            if other in reached:
+                continue
+            if shape.layer == other.layer:
+                joined = _touching(shape, other)
+            elif shape.layer in JOINS and other.layer in JOINS[shape.layer]:
+                joined = _inside(shape, other)
+            elif other.layer in JOINS and shape.layer in JOINS[other.layer]:
+                joined = _inside(other, shape)
+            else:
+                joined = False
+            if joined:
+                reached.append(other)
+                front.append(other)
+    return reached
+
+
+@pytest.mark.parametrize("layer, layers", [
+    ("Metal5", ("Metal5",)),
+    ("TopMetal1", ("TopMetal1", "TopVia2", "TopMetal2")),
+])
+def test_every_dummy_reaches_the_ring_on_both_plates(built, layer, layers):
+    # The bottom plates join the bottom ring row's on Metal5, and the top
+    # plates' pads reach the TopMetal2 strap over that row through TopVia2.
+    plan, drawing = built
+    shapes = [s for s in plan.layout.shapes + drawing.rects
+              if s.net == "vss" and s.layer in layers]
+    rows = plan.assignment.grid.shape[0]
+    corner = routing.site_name(rows - 1, 0)
+    seed = next(s for s in plan.layout.shapes
+                if s.layer == layer and s.owner == corner and s.kind == "plate")
+    reached = _reached(shapes, seed)
+    for site in plan.assignment.sites("DUMMY"):
+        name = routing.site_name(*site)
+        plate = next(s for s in plan.layout.shapes
+                     if s.layer == layer and s.owner == name and s.kind == "plate")
+        assert plate in reached, site
+
+
+def test_lone_dummy_without_a_neighbour_fails(built):
+    plan, _ = built
+    grid = plan.assignment.grid.copy()
+    (row, column), = [s for s in plan.assignment.sites("DUMMY")
+                      if s[0] not in (0, grid.shape[0] - 1) and s[1] not in (0, grid.shape[1] - 1)
+                      and s[1] != grid.shape[1] // 2 and s[1] < grid.shape[1] // 2]
+    grid[row, column - 1] = "DUMMY"
+    grid[row, column] = plan.assignment.grid[row, column - 1]
+    moved = routing.plan(plan.template, plan.assignment.__class__(plan.template, grid))
+    with pytest.raises(ValueError, match="has no strapped dummy beside it|reach no other dummy"):
+        draw_array.dummy_ties(moved)
+
+
+def test_each_header_shield_is_tied_to_the_ring_at_both_ends(built):
+    plan, drawing = built
+    for shield in plan.header_shields:
+        y = 0.5 * (shield.y0 + shield.y1)
+        arms = [r for r in drawing.rects if r.layer == "Metal5" and r.net == "vss"
+                and r.y0 < y < r.y1 and (r.x1 == pytest.approx(shield.x0)
+                                         or r.x0 == pytest.approx(shield.x1))]
+        assert len(arms) == 2, shield
+        for arm in arms:
+            x = arm.x0 if arm.x1 == pytest.approx(shield.x0) else arm.x1
+            assert any(r.layer == "Via4" and r.x0 < x < r.x1 and r.y0 < y < r.y1
+                       for r in drawing.rects)
 
 
 # ---------------------------------------------------------------- summing-node rule

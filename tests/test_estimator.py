@@ -4,6 +4,7 @@
 
 import math
 import tomllib
+from dataclasses import replace
 
 import pytest
 
@@ -33,20 +34,21 @@ def test_small_array_by_hand():
     #                     (cut at the 8 um halo, fraction 0.90746)
     #   C(sp, csp_bot)                                              = 1403.06 aF
     # CS_eff = 2 * 62.464 + 1.40306 = 126.331 fF, CF_eff = 62.464 fF, so the
-    # x16-style ratio CS/CFA is 2.02246 (+1.123 % from 2). At x4 the CFB unit
-    # joins CFA: 126.331 / 124.928 = 1.01123. Magic 8.3.629 gives 1403.06 aF
-    # for the same crossing.
+    # high range's ratio CS/CFA is 2.02246 (+1.123 % from 2). In range x1 the
+    # CFB unit joins CFA: 126.331 / 124.928 = 1.01123. Magic 8.3.629 gives
+    # 1403.06 aF for the same crossing.
     layout = geometry.load_layout(CASES / "hand_array.toml")
     extraction = estimator.extract(layout.shapes)
     assert extraction.between("sp", "csp_bot") == pytest.approx(1403.06, rel=2e-3)
     assert extraction.between("sp", "outp") == 0.0
     sides = effective_of(layout)
     for side in ("p", "n"):
-        assert sides[side].cs_eff_x16 == pytest.approx(126.331, rel=1e-4)
-        assert sides[side].cf_eff_x16 == pytest.approx(62.464, rel=1e-6)
-        assert sides[side].ratio_x16 == pytest.approx(2.02246, rel=1e-4)
-        assert sides[side].error_x16_pct == pytest.approx(1.123, abs=0.005)
-        assert sides[side].ratio_x4 == pytest.approx(1.01123, rel=1e-4)
+        assert sides[side].cs_eff["x2"] == pytest.approx(126.331, rel=1e-4)
+        assert sides[side].cf_eff["x2"] == pytest.approx(62.464, rel=1e-6)
+        assert sides[side].ratio("x2") == pytest.approx(2.02246, rel=1e-4)
+        assert sides[side].error_pct("x2") == pytest.approx(1.123, abs=0.005)
+        assert sides[side].ratio("x1") == pytest.approx(1.01123, rel=1e-4)
+        assert sides[side].error_pct("x1") == pytest.approx(1.123, abs=0.005)
 
 
 def test_unit_capacitance_from_area_and_edge():
@@ -62,21 +64,21 @@ def test_swapped_sites_move_the_ratio_down():
     # CS to CF: 124.928 / (62.464 + 1.40306) = 1.95606, below 2.02246.
     before = effective_of(geometry.load_layout(CASES / "hand_array.toml"))["p"]
     after = effective_of(geometry.swap_sites(CASES / "hand_array.toml", "p_a", "p_c"))["p"]
-    assert after.ratio_x16 < before.ratio_x16
-    assert after.ratio_x16 == pytest.approx(1.95606, rel=1e-4)
-    assert after.cf_eff_x16 == pytest.approx(63.867, rel=1e-4)
+    assert after.ratio("x2") < before.ratio("x2")
+    assert after.ratio("x2") == pytest.approx(1.95606, rel=1e-4)
+    assert after.cf_eff["x2"] == pytest.approx(63.867, rel=1e-4)
 
 
 def test_swapping_back_restores_the_ratio():
     path = CASES / "hand_array.toml"
     twice = geometry.swap_sites(geometry.swap_sites(path, "p_a", "p_c"), "p_a", "p_c")
-    assert effective_of(twice)["p"].ratio_x16 == pytest.approx(
-        effective_of(geometry.load_layout(path))["p"].ratio_x16, rel=1e-12)
+    assert effective_of(twice)["p"].ratio("x2") == pytest.approx(
+        effective_of(geometry.load_layout(path))["p"].ratio("x2"), rel=1e-12)
 
 
 def test_swap_leaves_the_other_side_alone():
     after = effective_of(geometry.swap_sites(CASES / "hand_array.toml", "p_a", "p_c"))
-    assert after["n"].ratio_x16 == pytest.approx(2.02246, rel=1e-4)
+    assert after["n"].ratio("x2") == pytest.approx(2.02246, rel=1e-4)
 
 
 # ---------------------------------------------------------------- (c) malformed inputs
@@ -179,9 +181,9 @@ def test_crossing_own_output_lowers_the_ratio():
     # 126.331 / (62.464 + 0.14619) = 2.01774, down from 2.02246.
     base = effective_of(_plain_with_wire())["p"]
     own = effective_of(_with_crossing("outp"))["p"]
-    assert own.cf_eff_x16 - base.cf_eff_x16 == pytest.approx(0.14619, rel=2e-3)
-    assert own.ratio_x16 == pytest.approx(2.01774, rel=1e-4)
-    assert own.ratio_x16 < base.ratio_x16
+    assert own.cf_eff["x2"] - base.cf_eff["x2"] == pytest.approx(0.14619, rel=2e-3)
+    assert own.ratio("x2") == pytest.approx(2.01774, rel=1e-4)
+    assert own.ratio("x2") < base.ratio("x2")
 
 
 def test_crossing_other_output_raises_the_ratio():
@@ -190,23 +192,77 @@ def test_crossing_other_output_raises_the_ratio():
     base = effective_of(_plain_with_wire())["p"]
     own = effective_of(_with_crossing("outp"))["p"]
     other = effective_of(_with_crossing("outn"))["p"]
-    assert other.cf_eff_x16 - base.cf_eff_x16 == pytest.approx(-0.14619, rel=2e-3)
-    assert other.ratio_x16 == pytest.approx(2.02720, rel=1e-4)
-    assert other.ratio_x16 > base.ratio_x16 > own.ratio_x16
+    assert other.cf_eff["x2"] - base.cf_eff["x2"] == pytest.approx(-0.14619, rel=2e-3)
+    assert other.ratio("x2") == pytest.approx(2.02720, rel=1e-4)
+    assert other.ratio("x2") > base.ratio("x2") > own.ratio("x2")
 
 
 def test_crossing_other_sampling_plate_lowers_cs():
     base = effective_of(_plain_with_wire())["p"]
     other = effective_of(_with_crossing("csn_bot"))["p"]
-    assert other.cs_eff_x16 - base.cs_eff_x16 == pytest.approx(-0.14619, rel=2e-3)
-    assert other.ratio_x16 < base.ratio_x16
+    assert other.cs_eff["x2"] - base.cs_eff["x2"] == pytest.approx(-0.14619, rel=2e-3)
+    assert other.ratio("x2") < base.ratio("x2")
 
 
-def test_range_bottom_plate_counts_only_at_x4():
+def test_range_bottom_plate_counts_only_where_it_joins():
     base = effective_of(_plain_with_wire())["p"]
     crossed = effective_of(_with_crossing("cfbp_bot"))["p"]
-    assert crossed.cf_eff_x16 == pytest.approx(base.cf_eff_x16, rel=1e-9)
-    assert crossed.cf_eff_x4 - base.cf_eff_x4 == pytest.approx(0.14619, rel=2e-3)
+    assert crossed.cf_eff["x2"] == pytest.approx(base.cf_eff["x2"], rel=1e-9)
+    assert crossed.cf_eff["x1"] - base.cf_eff["x1"] == pytest.approx(0.14619, rel=2e-3)
+
+
+def _three_ranges(*extra):
+    """The hand array with a one-unit CFC on each side that joins a third range only.
+
+    CS is two units, so the ranges are CS over CFA (x2), over CFA and CFB
+    (x1) and over all three (low, 2/3). CFC's plates sit 40 um from
+    everything else.
+    """
+    layout = geometry.load_layout(CASES / "hand_array.toml")
+    layout.ranges.append(geometry.Range("low", 0))
+    layout.capacitors = [replace(c, joins=("x1", "low")) if c.role == "range" else c
+                         for c in layout.capacitors]
+    for side, x in (("p", 200.0), ("n", 260.0)):
+        layout.capacitors.append(geometry.Capacitor(f"CFC{side.upper()}", f"cfc{side}_top",
+                                                    f"cfc{side}_bot", 1, "range", side, ("low",)))
+        layout.add(Shape("Metal5", f"cfc{side}_bot", x, 0.0, x + 7.6, 7.6, f"{side}_f", "plate"))
+    layout.add(Shape("TopMetal1", "sp", 100.0, 40.0, 120.0, 41.64), *extra)
+    return layout
+
+
+def test_third_range_joins_its_own_capacitor_only():
+    base = effective_of(_three_ranges())["p"]
+    assert base.ranges == ["x2", "x1", "low"]
+    assert base.cf["low"] == pytest.approx(3 * UNIT, rel=1e-12)
+    assert base.ideal("low") == pytest.approx(2.0 / 3.0, rel=1e-12)
+
+    # sp crossing cfcp_bot: part of the output only where CFC joins
+    crossed = effective_of(_three_ranges(Shape("Metal5", "cfcp_bot", 109.9, 30.0, 110.1,
+                                               51.64)))["p"]
+    assert crossed.cf_eff["x2"] == pytest.approx(base.cf_eff["x2"], rel=1e-12)
+    assert crossed.cf_eff["x1"] == pytest.approx(base.cf_eff["x1"], rel=1e-12)
+    assert crossed.cf_eff["low"] - base.cf_eff["low"] == pytest.approx(0.14619, rel=2e-3)
+
+
+def test_joined_top_plate_crossing_the_other_output_lowers_cf():
+    # cfcp_top is part of sp in range low only, so its crossing onto outn
+    # comes off CF there, and the same crossing from cfcn_top does on side n
+    wire = Shape("TopMetal1", "cfcp_top", 300.0, 40.0, 320.0, 41.64)
+    output = Shape("Metal5", "outn", 309.9, 30.0, 310.1, 51.64)
+    base = effective_of(_three_ranges())
+    crossed = effective_of(_three_ranges(wire, output))
+    assert crossed["p"].cf_eff["low"] - base["p"].cf_eff["low"] == pytest.approx(-0.14619,
+                                                                                rel=2e-3)
+    assert crossed["p"].cf_eff["x1"] == pytest.approx(base["p"].cf_eff["x1"], rel=1e-12)
+    assert crossed["n"].cf_eff["low"] == pytest.approx(base["n"].cf_eff["low"], rel=1e-12)
+    assert crossed["p"].wire_load["low"] > base["p"].wire_load["low"]
+    assert crossed["p"].wire_load["x1"] == pytest.approx(base["p"].wire_load["x1"], rel=1e-12)
+
+
+def test_layout_without_ranges_is_refused():
+    layout = geometry.load_layout(CASES / "crossing_m5.toml")
+    with pytest.raises(ValueError, match="no ranges"):
+        estimator.effective(estimator.extract(layout.shapes), layout)
 
 
 # ---------------------------------------------------------------- against Magic
@@ -231,15 +287,22 @@ def test_matches_magic(case):
 
 
 def test_real_array_is_symmetric(real_extraction):
-    # Couplings that set the ratio mirror exactly. Couplings among the top
-    # plates differ because the header buses lie at different depths.
+    # Couplings that set the ratios mirror within 8 aF, 0.013 % of CFA. Under
+    # the cut in the header shield the bottom-plate tracks see the buses on
+    # either side of it, which belong to one side's range capacitors, and
+    # couplings among the top plates differ because their buses lie at
+    # different depths.
     pairs = [(("sp", "outp"), ("sn", "outn")), (("sp", "outn"), ("sn", "outp")),
              (("sp", "csp_bot"), ("sn", "csn_bot")), (("sp", "csn_bot"), ("sn", "csp_bot")),
              (("sp", "cfbp_bot"), ("sn", "cfbn_bot")), (("sp", "cfbn_bot"), ("sn", "cfbp_bot")),
-             (("cfbp_top", "cfbp_bot"), ("cfbn_top", "cfbn_bot"))]
+             (("sp", "cfcp_bot"), ("sn", "cfcn_bot")), (("sp", "cfcn_bot"), ("sn", "cfcp_bot")),
+             (("cfbp_top", "cfbp_bot"), ("cfbn_top", "cfbn_bot")),
+             (("cfcp_top", "cfcp_bot"), ("cfcn_top", "cfcn_bot")),
+             (("cfbp_top", "outp"), ("cfbn_top", "outn")),
+             (("cfcp_top", "outn"), ("cfcn_top", "outp"))]
     for (a, b), (c, d) in pairs:
         assert real_extraction.between(a, b) == pytest.approx(real_extraction.between(c, d),
-                                                              rel=1e-6, abs=1e-6)
+                                                              abs=8.0), (a, b)
 
 
 def test_real_array_common_mode_loads_match(real_extraction):
@@ -253,8 +316,9 @@ def test_real_array_common_mode_loads_match(real_extraction):
 
 def test_real_array_ratio_within_budget(real_plan, real_extraction):
     for result in estimator.effective(real_extraction, real_plan.layout):
-        assert abs(result.error_x16_pct) < 0.25
-        assert abs(result.error_x4_pct) < 0.25
+        assert result.ranges == ["x16", "x8", "x4"]
+        for name in result.ranges:
+            assert abs(result.error_pct(name)) < 0.25, name
 
 
 def test_real_array_net_coupling_within_budget(real_plan, real_extraction):
@@ -269,3 +333,26 @@ def test_extraction_lists_ground_folded():
     extraction = estimator.extract(shapes)
     assert extraction.nets == ["a"]
     assert extraction.total("a") == extraction.to_ground("a")
+
+
+# ---------------------------------------------------------------- differential ratio
+
+
+def _side(name, cs_eff, cf_eff):
+    return estimator.SideResult(name, ["x16"], 1000.0, {"x16": 62.5}, {"x16": cs_eff},
+                                {"x16": cf_eff}, {"x16": 0.0})
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["heavy_p", "heavy_n"])
+def test_differential_ratio_sums_both_sides(order):
+    # (1001 + 999) / (62.6 + 62.4) = 16.0 exactly, while the sides read
+    # 15.990 and 16.010; then 2001 / 125.1 = 15.99520 is -0.03 %.
+    sides = [_side("p", 1001.0, 62.6), _side("n", 999.0, 62.4)]
+    if order:
+        sides.reverse()
+    assert estimator.differential(sides, "x16") == pytest.approx((16.0, 0.0), abs=1e-9)
+    sides = [_side("p", 1001.0, 62.6), _side("n", 1000.0, 62.5)][::1 - 2 * order]
+    ratio, error = estimator.differential(sides, "x16")
+    assert ratio == pytest.approx(2001.0 / 125.1, rel=1e-12)
+    assert error == pytest.approx(100.0 * (2001.0 / 125.1 / 16.0 - 1.0), rel=1e-9)
+    assert error < 0

@@ -11,7 +11,8 @@ from layout import make_array_netlist as generator
 
 NETLIST = ROOT / "cells" / "segrid_array.spice"
 SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
-PORTS = "vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b direct cross"
+PORTS = ("vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b cfb_on cfb_park cfc_on "
+         "cfc_park direct cross")
 
 
 @pytest.fixture(scope="module")
@@ -58,15 +59,63 @@ def test_only_subcircuit_instances(built):
 
 def test_unit_capacitors(built):
     units = [e for e in _elements(built[0]) if "cap_cmim" in e]
-    assert len(units) == 40 + 37
+    assert len(units) == 40 + 41
     for e in units:
         assert e[4:6] == ["w=6.4u", "l=6.4u"]
     pairs = {}
     for e in units:
         pairs[(e[1], e[2])] = pairs.get((e[1], e[2]), 0) + 1
     assert pairs == {("sp", "csp_bot"): 16, ("sn", "csn_bot"): 16, ("sp", "outp"): 1,
-                     ("sn", "outn"): 1, ("cfbp_top", "cfbp_bot"): 3,
-                     ("cfbn_top", "cfbn_bot"): 3, ("vss", "vss"): 37}
+                     ("sn", "outn"): 1, ("cfbp_top", "cfbp_bot"): 1,
+                     ("cfbn_top", "cfbn_bot"): 1, ("cfcp_top", "cfcp_bot"): 2,
+                     ("cfcn_top", "cfcn_bot"): 2, ("vss", "vss"): 41}
+
+
+def test_header_prints_every_range(built):
+    line = next(line for line in built[0].splitlines()[:8] if "Estimated" in line)
+    found = re.findall(r"(x\d+) (\d+\.\d+) \(([+-]\d+\.\d+) %\)", line)
+    assert [name for name, _, _ in found] == ["x16", "x8", "x4"]
+    p, n = built[3]
+    for name, ratio, error in found:
+        assert p.ratio(name) != n.ratio(name)
+        assert min(p.ratio(name), n.ratio(name)) < float(ratio) < max(p.ratio(name), n.ratio(name))
+        assert float(error) == pytest.approx(100.0 * (float(ratio) / int(name[1:]) - 1.0), abs=2e-4)
+        assert abs(float(error)) < 0.25
+
+
+def test_range_switches_follow_their_lines():
+    # Each range capacitor has its own connect and parking switches on both
+    # plates and both sides, driven by its own lines and their inverters.
+    devices = [e for e in _elements(SWITCHES.read_text())]
+    for bank in ("cfb", "cfc"):
+        plates = {f"{bank}{side}_{plate}" for side in "pn" for plate in ("top", "bot")}
+        for line in ("on", "park"):
+            gate = f"{bank}_{line}"
+            nmos = [e for e in devices
+                    if e[2] == gate and e[5] == "sg13_hv_nmos" and e[3] in plates]
+            pmos = [e for e in devices if e[2] == gate + "_inv" and e[5] == "sg13_hv_pmos"]
+            assert {e[3] for e in nmos} == plates and {e[3] for e in pmos} == plates
+            assert len(nmos) == len(pmos) == 4
+            inverter = [e for e in devices if e[1] == gate + "_inv" and e[2] == gate]
+            assert sorted(e[5] for e in inverter) == ["sg13_hv_nmos", "sg13_hv_pmos"]
+        ends = {e[1] for e in devices if e[2] == f"{bank}_on" and e[3] in plates}
+        assert ends == {"sp", "sn", "outp", "outn"}
+        ends = {e[1] for e in devices if e[2] == f"{bank}_park" and e[3] in plates}
+        assert ends == {"vicm", "vocm"}
+
+
+def test_connect_switches_scale_with_their_bank():
+    # CFC has twice CFB's units, so its connect switches have twice the width
+    widths = {}
+    for e in _elements(SWITCHES.read_text()):
+        if e[2] in ("cfb_on", "cfc_on", "cfb_on_inv", "cfc_on_inv") \
+                and e[3].endswith(("_top", "_bot")):
+            widths[(e[2][:3], e[3].split("_")[1], e[5])] = float(e[6].split("=")[1][:-1])
+    for plate in ("top", "bot"):
+        assert widths[("cfc", plate, "sg13_hv_nmos")] == pytest.approx(
+            2.0 * widths[("cfb", plate, "sg13_hv_nmos")])
+    assert widths[("cfc", "bot", "sg13_hv_pmos")] == pytest.approx(
+        2.0 * widths[("cfb", "bot", "sg13_hv_pmos")])
 
 
 def test_switches_inserted_verbatim(built):

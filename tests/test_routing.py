@@ -29,7 +29,10 @@ def test_channels_carry_their_units_nets(real_plan):
         assert [t.net for t in channel.bottom_tracks] == channel.bottom_nets
         assert {"sp", "sn"} <= set(channel.top_nets)
     every = {net for c in real_plan.channels for net in c.bottom_nets}
-    assert every == {"outp", "outn", "csp_bot", "csn_bot", "cfbp_bot", "cfbn_bot"}
+    assert every == {"outp", "outn", "csp_bot", "csn_bot", "cfbp_bot", "cfbn_bot",
+                     "cfcp_bot", "cfcn_bot"}
+    tops = {net for c in real_plan.channels for net in c.top_nets}
+    assert tops == {"sp", "sn", "cfbp_top", "cfbn_top", "cfcp_top", "cfcn_top"}
 
 
 def test_channel_is_as_wide_as_the_top_tracks(real_plan):
@@ -67,6 +70,32 @@ def test_tracks_sit_between_rails_over_the_shield(real_plan):
             assert floor[0].x0 < track.x - track.width / 2 < track.x + track.width / 2 < floor[0].x1
         for track in channel.tracks:
             assert min(r.x1 for r in rails) < track.x < max(r.x0 for r in rails)
+
+
+def test_tall_header_shield_is_cut_between_range_buses(real_plan):
+    # Six top-plate buses and eight bottom-plate buses make the header taller
+    # than the 30 um that Slt.c allows a Metal5 plate without slits.
+    pieces = real_plan.header_shields
+    assert len(pieces) == 2
+    low, high = sorted(pieces, key=lambda s: s.y0)
+    assert high.y0 - low.y1 >= 0.6
+    for piece in pieces:
+        assert piece.height < 30.0
+    cut = 0.5 * (low.y1 + high.y0)
+    above = min((b for b in real_plan.header_tracks.values() if b.y > cut), key=lambda b: b.y)
+    below = max((b for b in real_plan.header_tracks.values() if b.y < cut), key=lambda b: b.y)
+    assert {above.net, below.net}.isdisjoint({"sp", "sn"})
+
+
+def test_short_header_keeps_one_shield(small_plan):
+    assert len(small_plan.header_shields) == 1
+
+
+def test_header_too_tall_for_one_cut_fails(real_template):
+    data = tomllib.loads(open(real_template.path).read())
+    data["wires"]["bus"] = {"layer": "TopMetal2", "width": 6.0, "space": 6.0}
+    with pytest.raises(routing.RoutingRuleError, match="too tall for one cut"):
+        routing.plan(template.parse(data, "edited"))
 
 
 def test_footprint_is_reported(real_plan):

@@ -3,7 +3,7 @@
 * ============================================================================
 .option scale=1u
 
-.subckt segrid_array vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b direct cross
+.subckt segrid_array vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b cfb_on cfb_park cfc_on cfc_park direct cross
 X0 sp csp_bot cap_cmim l=6.4 w=6.4
 X1 sp csp_bot cap_cmim w=6.4 l=6.4
 X2 sp csp_bot cap_cmim l=6.4 w=6.4

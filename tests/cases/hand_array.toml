@@ -14,6 +14,15 @@ area_cap = 1.5
 edge_cap = 0.04
 plate    = 7.6
 
+# CS over CFA, then CS over CFA and CFB
+[[range]]
+name = "x2"
+gain = 2
+
+[[range]]
+name = "x1"
+gain = 1
+
 [[side]]
 name    = "p"
 summing = "sp"
@@ -63,6 +72,7 @@ bottom = "cfbp_bot"
 units  = 1
 role   = "range"
 side   = "p"
+joins  = ["x1"]
 
 [[capacitor]]
 name   = "CFBN"
@@ -71,6 +81,7 @@ bottom = "cfbn_bot"
 units  = 1
 role   = "range"
 side   = "n"
+joins  = ["x1"]
 
 # sites: plates 7.6 um square, 40 um apart
 [[site]]

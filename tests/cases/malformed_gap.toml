@@ -51,13 +51,22 @@ bottom = { layer = "Metal4",    width = 0.30, space = 0.30 }
 stub   = { layer = "Metal3",    width = 0.30, space = 0.30 }
 shield = { layer = "Metal5",    width = 0.30, space = 0.60 }
 
-# The CFB top plates sit at VICM or on their summing node, so only the nets
-# that move with the outputs are kept away from sp and sn.
+# The range capacitors' top plates sit at VICM or on their summing node, so
+# only the nets that move with the outputs are kept away from sp and sn.
 [rules]
 protected  = ["sp", "sn"]
 forbidden  = ["outp", "outn", "cfbp_bot", "cfbn_bot"]
 beside_gap = 8.0          # Magic's side halo
 beside_run = 2.0
+
+# Gains from the highest down. CFB joins CFA in the low range.
+[[range]]
+name = "x4"
+gain = 4
+
+[[range]]
+name = "x2"
+gain = 2
 
 [[side]]
 name    = "p"
@@ -113,6 +122,7 @@ units  = 1
 role   = "range"
 side   = "p"
 mirror = "CFBN"
+joins  = ["x2"]
 
 [[capacitor]]
 name   = "CFBN"
@@ -122,6 +132,7 @@ units  = 1
 role   = "range"
 side   = "n"
 mirror = "CFBP"
+joins  = ["x2"]
 
 [[capacitor]]
 name   = "DUMMY"
