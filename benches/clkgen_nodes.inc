@@ -7,7 +7,8 @@
 .control
 set clkgen_nodes = (
 + clk
-+ gain
++ gain1
++ gain0
 + chop
 + xdut.p1
 + xdut.p1b
@@ -15,8 +16,10 @@ set clkgen_nodes = (
 + xdut.p1db
 + xdut.p2
 + xdut.p2b
-+ xdut.x4
-+ xdut.x4b
++ xdut.cfb_on
++ xdut.cfb_park
++ xdut.cfc_on
++ xdut.cfc_park
 + xdut.direct
 + xdut.cross
 + track
@@ -51,22 +54,39 @@ set clkgen_nodes = (
 + xdut.xclk.track_stack
 + xdut.xclk.track_inv
 + xdut.xclk.track_pass
-+ xdut.xclk.gain_held
-+ xdut.xclk.gain_held_b
-+ xdut.xclk.range
-+ xdut.xclk.range_b
-+ xdut.xclk.x4_nand
-+ xdut.xclk.x4b_late
-+ xdut.xclk.x4_stack
-+ xdut.xclk.x4b_nand
-+ xdut.xclk.x4_late
-+ xdut.xclk.x4b_stack
-+ xdut.xclk.x4_d1
-+ xdut.xclk.x4_d2
-+ xdut.xclk.x4_d3
-+ xdut.xclk.x4b_d1
-+ xdut.xclk.x4b_d2
-+ xdut.xclk.x4b_d3
++ xdut.xclk.gain1_held
++ xdut.xclk.gain1_held_b
++ xdut.xclk.gain0_held
++ xdut.xclk.gain0_held_b
++ xdut.xclk.cfc_park_next
++ xdut.xclk.cfb_park_sel
++ xdut.xclk.cfb_on_sel
++ xdut.xclk.cfc_park_sel
++ xdut.xclk.cfc_on_sel
++ xdut.xclk.cfb_on_nand
++ xdut.xclk.cfb_park_late
++ xdut.xclk.cfb_on_stack
++ xdut.xclk.cfb_park_nand
++ xdut.xclk.cfb_on_late
++ xdut.xclk.cfb_park_stack
++ xdut.xclk.cfb_on_d1
++ xdut.xclk.cfb_on_d2
++ xdut.xclk.cfb_on_d3
++ xdut.xclk.cfb_park_d1
++ xdut.xclk.cfb_park_d2
++ xdut.xclk.cfb_park_d3
++ xdut.xclk.cfc_on_nand
++ xdut.xclk.cfc_park_late
++ xdut.xclk.cfc_on_stack
++ xdut.xclk.cfc_park_nand
++ xdut.xclk.cfc_on_late
++ xdut.xclk.cfc_park_stack
++ xdut.xclk.cfc_on_d1
++ xdut.xclk.cfc_on_d2
++ xdut.xclk.cfc_on_d3
++ xdut.xclk.cfc_park_d1
++ xdut.xclk.cfc_park_d2
++ xdut.xclk.cfc_park_d3
 + xdut.xclk.chop_held
 + xdut.xclk.chop_held_b
 + xdut.xclk.swap
@@ -83,14 +103,22 @@ set clkgen_nodes = (
 + xdut.xclk.cross_d1
 + xdut.xclk.cross_d2
 + xdut.xclk.cross_d3
-+ xdut.xclk.xcapture.master
-+ xdut.xclk.xcapture.master_out
-+ xdut.xclk.xcapture.master_fb
-+ xdut.xclk.xcapture.slave
-+ xdut.xclk.xrange.master
-+ xdut.xclk.xrange.master_out
-+ xdut.xclk.xrange.master_fb
-+ xdut.xclk.xrange.slave
++ xdut.xclk.xcapture1.master
++ xdut.xclk.xcapture1.master_out
++ xdut.xclk.xcapture1.master_fb
++ xdut.xclk.xcapture1.slave
++ xdut.xclk.xcapture0.master
++ xdut.xclk.xcapture0.master_out
++ xdut.xclk.xcapture0.master_fb
++ xdut.xclk.xcapture0.slave
++ xdut.xclk.xrangecfb.master
++ xdut.xclk.xrangecfb.master_out
++ xdut.xclk.xrangecfb.master_fb
++ xdut.xclk.xrangecfb.slave
++ xdut.xclk.xrangecfc.master
++ xdut.xclk.xrangecfc.master_out
++ xdut.xclk.xrangecfc.master_fb
++ xdut.xclk.xrangecfc.slave
 + xdut.xclk.xcapchop.master
 + xdut.xclk.xcapchop.master_out
 + xdut.xclk.xcapchop.master_fb

@@ -4,10 +4,10 @@
 * The switched CMFB has no DC path, so its sense node and the refresh plate
 * joined to it in phase 1 start at the bias's VBCM (cmfb_start).  Outputs and
 * the ADC's top plates start at VOCM, its bottom plates at VSS, summing nodes
-* at VICM (vicm_start), both range flip-flops hold x16 and both chop
-* flip-flops hold the direct state.  Plates that a
-* phase-1 switch ties to VBCM, VOCM or an output are left to the operating
-* point, since forcing them pulls the bias.
+* at VICM (vicm_start), the capture and range flip-flops hold x16 (GAIN1
+* high, GAIN0 low) and both chop flip-flops hold the direct state.  Plates
+* that a phase-1 switch ties to VBCM, VOCM or an output are left to the
+* operating point, since forcing them pulls the bias.
 
 .param cmfb_start = 1.0
 .param vicm_start = 0.9
@@ -17,8 +17,10 @@
 .ic v(adcp_bot)=0 v(adcn_bot)=0
 .ic v(xdut.sp)={vicm_start} v(xdut.sn)={vicm_start}
 .ic v(xdut.cmfb)={cmfb_start} v(xdut.xcmfb.btop)={cmfb_start}
-.ic v(xdut.xclk.xcapture.master)={vdd} v(xdut.xclk.xcapture.slave)=0
-.ic v(xdut.xclk.xrange.master)={vdd} v(xdut.xclk.xrange.slave)=0
+.ic v(xdut.xclk.xcapture1.master)={vdd} v(xdut.xclk.xcapture1.slave)=0
+.ic v(xdut.xclk.xcapture0.master)=0 v(xdut.xclk.xcapture0.slave)={vdd}
+.ic v(xdut.xclk.xrangecfb.master)={vdd} v(xdut.xclk.xrangecfb.slave)=0
+.ic v(xdut.xclk.xrangecfc.master)={vdd} v(xdut.xclk.xrangecfc.slave)=0
 .ic v(xdut.xclk.xcapchop.master)=0 v(xdut.xclk.xcapchop.slave)={vdd}
 .ic v(xdut.xclk.xchop.master)=0 v(xdut.xclk.xchop.slave)={vdd}
 
@@ -45,11 +47,17 @@
 .nodeset v(xdut.xclk.p1d_d1)=0 v(xdut.xclk.p1d_d2)={vdd} v(xdut.xclk.p1d_d3)=0
 .nodeset v(xdut.xclk.p1d_fast)={vdd}
 .nodeset v(xdut.xclk.p1d_l1)={vdd} v(xdut.xclk.p1d_l2)=0 v(xdut.xclk.p1d_late)={vdd}
-.nodeset v(xdut.x4)=0 v(xdut.x4b)={vdd} v(xdut.xclk.x4_nand)={vdd} v(xdut.xclk.x4b_nand)=0
-.nodeset v(xdut.xclk.x4_d1)=0 v(xdut.xclk.x4_d2)={vdd} v(xdut.xclk.x4_d3)=0
-.nodeset v(xdut.xclk.x4_late)={vdd}
-.nodeset v(xdut.xclk.x4b_d1)={vdd} v(xdut.xclk.x4b_d2)=0 v(xdut.xclk.x4b_d3)={vdd}
-.nodeset v(xdut.xclk.x4b_late)=0
+.nodeset v(xdut.xclk.cfc_park_next)={vdd}
+.nodeset v(xdut.cfb_on)=0 v(xdut.cfb_park)={vdd} v(xdut.xclk.cfb_on_nand)={vdd} v(xdut.xclk.cfb_park_nand)=0
+.nodeset v(xdut.xclk.cfb_on_d1)=0 v(xdut.xclk.cfb_on_d2)={vdd} v(xdut.xclk.cfb_on_d3)=0
+.nodeset v(xdut.xclk.cfb_on_late)={vdd}
+.nodeset v(xdut.xclk.cfb_park_d1)={vdd} v(xdut.xclk.cfb_park_d2)=0 v(xdut.xclk.cfb_park_d3)={vdd}
+.nodeset v(xdut.xclk.cfb_park_late)=0
+.nodeset v(xdut.cfc_on)=0 v(xdut.cfc_park)={vdd} v(xdut.xclk.cfc_on_nand)={vdd} v(xdut.xclk.cfc_park_nand)=0
+.nodeset v(xdut.xclk.cfc_on_d1)=0 v(xdut.xclk.cfc_on_d2)={vdd} v(xdut.xclk.cfc_on_d3)=0
+.nodeset v(xdut.xclk.cfc_on_late)={vdd}
+.nodeset v(xdut.xclk.cfc_park_d1)={vdd} v(xdut.xclk.cfc_park_d2)=0 v(xdut.xclk.cfc_park_d3)={vdd}
+.nodeset v(xdut.xclk.cfc_park_late)=0
 .nodeset v(xdut.direct)={vdd} v(xdut.cross)=0
 .nodeset v(xdut.xclk.direct_nand)=0 v(xdut.xclk.cross_nand)={vdd}
 .nodeset v(xdut.xclk.direct_d1)={vdd} v(xdut.xclk.direct_d2)=0 v(xdut.xclk.direct_d3)={vdd}

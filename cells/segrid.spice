@@ -1,15 +1,15 @@
 * ============================================================================
-* segrid.spice                x4/x16 switched-capacitor PGA, top cell
+* segrid.spice                x4/x8/x16 switched-capacitor PGA, top cell
 * ============================================================================
 
-.subckt segrid vdd vss inp inn outp outn clk gain chop iref track trackb
+.subckt segrid vdd vss inp inn outp outn clk gain1 gain0 chop iref track trackb
 
 * ---------------------------------------------------------------- blocks
 xbias  vdd vss iref vbp vbpc vbn vbnc vbcm vicm vocm vfold segrid_bias
-xclk   vdd vss clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross track trackb
-+      segrid_clkgen
-xarray vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b x4 x4b
-+      direct cross segrid_array
+xclk   vdd vss clk gain1 gain0 chop p1 p1b p1d p1db p2 p2b
++      cfb_on cfb_park cfc_on cfc_park direct cross track trackb segrid_clkgen
+xarray vdd vss inp inn sp sn outp outn vicm vocm p1 p1b p1d p1db p2 p2b
++      cfb_on cfb_park cfc_on cfc_park direct cross segrid_array
 
 * The summing node SP takes the samples of INP and closes the loop through
 * the OTA's inverting input, so the OTA sees SN on inp and SP on inn.

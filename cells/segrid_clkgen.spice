@@ -29,8 +29,8 @@ xshold_p  qb          ck          slave       vdd  sg13_hv_pmos  w=0.6u  l=0.40u
 .ends segrid_clkgen_flop
 
 * ---------------------------------------------------------------- clock generator
-.subckt segrid_clkgen vdd vss clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross
-+                     track trackb
+.subckt segrid_clkgen vdd vss clk gain1 gain0 chop p1 p1b p1d p1db p2 p2b
++                     cfb_on cfb_park cfc_on cfc_park direct cross track trackb
 
 * ---------------------------------------------------------------- clock input
 xclkb_n   clkb        clk         vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ fast, drives nor and flip-flop gates
@@ -141,54 +141,107 @@ xtrkb_n   trackb      track_inv   vss         vss  sg13_hv_nmos  w=1.2u  l=0.45u
 xtrkb_p   trackb      track_inv   vdd         vdd  sg13_hv_pmos  w=2.6u  l=0.40u ng=1  $ 0.15 pF in about 1 ns
 
 * ---------------------------------------------------------------- range flip-flops
-* GAIN is taken at falling CLK, half a period after a register on rising CLK
-* launches it.  The range then changes at rising P1, while the summing nodes
-* are reset and the outputs are shorted.
-xcapture  vdd  vss  gain       clkb  clk   gain_held  gain_held_b  segrid_clkgen_flop
-xrange    vdd  vss  gain_held  p1    p1b   range      range_b      segrid_clkgen_flop
+* GAIN1 and GAIN0 are taken at falling CLK, half a period after a register on
+* rising CLK launches them.  The range then changes at rising P1, while the
+* summing nodes are reset and the outputs are shorted.
+xcapture1 vdd  vss  gain1      clkb  clk   gain1_held  gain1_held_b  segrid_clkgen_flop
+xcapture0 vdd  vss  gain0      clkb  clk   gain0_held  gain0_held_b  segrid_clkgen_flop
 
-* ---------------------------------------------------------------- break-before-make
+* The decode sits ahead of the range register, which holds one bit for each
+* bank.  Both bits then load at the same P1 edge, so a change that flips both
+* GAIN pins (x16 to x8) passes no state between, and no gate after the
+* register can glitch a bank line.
+*
+* CFC parks unless both pins are low: a pull-up while GAIN1 is high, else
+* GAIN0 through a transmission gate.  No NAND is used here, because its
+* stack node floats and was kicked 0.44 V below VSS when both captured bits
+* fell at one CLK edge (x4 to x16 as 11).
+xdec_pu   cfc_park_next gain1_held_b vdd           vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, half a period to settle
+xdec_tn   gain0_held    gain1_held_b cfc_park_next vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, half a period to settle
+xdec_tp   gain0_held    gain1_held   cfc_park_next vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, half a period to settle
+
+xrangecfb vdd  vss  gain1_held    p1    p1b   cfb_park_sel  cfb_on_sel  segrid_clkgen_flop
+xrangecfc vdd  vss  cfc_park_next p1    p1b   cfc_park_sel  cfc_on_sel  segrid_clkgen_flop
+
+* ---------------------------------------------------------------- CFB break-before-make
 * Each output waits for the other's nand, delayed by three short inverters
 * into MIM loads and a restoring inverter, which set the gap.
-xx4nd_na  x4_nand     x4b_late    x4_stack    vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, on top: it turns off last
-xx4nd_nb  x4_stack    range_b     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
-xx4nd_pa  x4_nand     range_b     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4nd_pb  x4_nand     x4b_late    vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4bnd_na x4b_nand    x4_late     x4b_stack   vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, on top: it turns off last
-xx4bnd_nb x4b_stack   range       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
-xx4bnd_pa x4b_nand    range       vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4bnd_pb x4b_nand    x4_late     vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
-xx4d1_n   x4_d1       x4_nand     vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
-xx4d1_p   x4_d1       x4_nand     vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xx4d1_c   x4_d1       vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
-xx4d2_n   x4_d2       x4_d1       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
-xx4d2_p   x4_d2       x4_d1       vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xx4d2_c   x4_d2       vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
-xx4d3_n   x4_d3       x4_d2       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
-xx4d3_p   x4_d3       x4_d2       vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xx4d3_c   x4_d3       vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
-xx4dr_n   x4_late     x4_d3       vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
-xx4dr_p   x4_late     x4_d3       vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
-xx4bd1_n  x4b_d1      x4b_nand    vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
-xx4bd1_p  x4b_d1      x4b_nand    vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xx4bd1_c  x4b_d1      vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
-xx4bd2_n  x4b_d2      x4b_d1      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
-xx4bd2_p  x4b_d2      x4b_d1      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xx4bd2_c  x4b_d2      vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
-xx4bd3_n  x4b_d3      x4b_d2      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
-xx4bd3_p  x4b_d3      x4b_d2      vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
-xx4bd3_c  x4b_d3      vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
-xx4bdr_n  x4b_late    x4b_d3      vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
-xx4bdr_p  x4b_late    x4b_d3      vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
-xx4_n     x4          x4_nand     vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
-xx4_p     x4          x4_nand     vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ 0.1 pF, settles well inside phase 1
-xx4b_n    x4b         x4b_nand    vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
-xx4b_p    x4b         x4b_nand    vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ 0.1 pF, settles well inside phase 1
+xbonnd_na cfb_on_nand cfb_park_late cfb_on_stack vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, on top: it turns off last
+xbonnd_nb cfb_on_stack cfb_on_sel vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
+xbonnd_pa cfb_on_nand cfb_on_sel  vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xbonnd_pb cfb_on_nand cfb_park_late vdd       vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xbpknd_na cfb_park_nand cfb_on_late cfb_park_stack vss sg13_hv_nmos w=0.6u l=0.45u ng=1  $ minimum, on top: it turns off last
+xbpknd_nb cfb_park_stack cfb_park_sel vss     vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
+xbpknd_pa cfb_park_nand cfb_park_sel vdd      vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xbpknd_pb cfb_park_nand cfb_on_late vdd       vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xbond1_n  cfb_on_d1   cfb_on_nand vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xbond1_p  cfb_on_d1   cfb_on_nand vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xbond1_c  cfb_on_d1   vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xbond2_n  cfb_on_d2   cfb_on_d1   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xbond2_p  cfb_on_d2   cfb_on_d1   vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xbond2_c  cfb_on_d2   vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xbond3_n  cfb_on_d3   cfb_on_d2   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xbond3_p  cfb_on_d3   cfb_on_d2   vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xbond3_c  cfb_on_d3   vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xbondr_n  cfb_on_late cfb_on_d3   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xbondr_p  cfb_on_late cfb_on_d3   vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
+xbpkd1_n  cfb_park_d1 cfb_park_nand vss       vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xbpkd1_p  cfb_park_d1 cfb_park_nand vdd       vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xbpkd1_c  cfb_park_d1 vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xbpkd2_n  cfb_park_d2 cfb_park_d1 vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xbpkd2_p  cfb_park_d2 cfb_park_d1 vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xbpkd2_c  cfb_park_d2 vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xbpkd3_n  cfb_park_d3 cfb_park_d2 vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xbpkd3_p  cfb_park_d3 cfb_park_d2 vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xbpkd3_c  cfb_park_d3 vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xbpkdr_n  cfb_park_late cfb_park_d3 vss       vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xbpkdr_p  cfb_park_late cfb_park_d3 vdd       vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
+xcfbon_n  cfb_on      cfb_on_nand vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
+xcfbon_p  cfb_on      cfb_on_nand vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ 0.1 pF, settles well inside phase 1
+xcfbpk_n  cfb_park    cfb_park_nand vss       vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
+xcfbpk_p  cfb_park    cfb_park_nand vdd       vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ 0.1 pF, settles well inside phase 1
+
+* ---------------------------------------------------------------- CFC break-before-make
+* The same stage as for CFB, with its own gap.
+xconnd_na cfc_on_nand cfc_park_late cfc_on_stack vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, on top: it turns off last
+xconnd_nb cfc_on_stack cfc_on_sel vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
+xconnd_pa cfc_on_nand cfc_on_sel  vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xconnd_pb cfc_on_nand cfc_park_late vdd       vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xcpknd_na cfc_park_nand cfc_on_late cfc_park_stack vss sg13_hv_nmos w=0.6u l=0.45u ng=1  $ minimum, on top: it turns off last
+xcpknd_nb cfc_park_stack cfc_park_sel vss     vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, below: it turns off first
+xcpknd_pa cfc_park_nand cfc_park_sel vdd      vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xcpknd_pb cfc_park_nand cfc_on_late vdd       vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ fast, opens the other switch first
+xcond1_n  cfc_on_d1   cfc_on_nand vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcond1_p  cfc_on_d1   cfc_on_nand vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcond1_c  cfc_on_d1   vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xcond2_n  cfc_on_d2   cfc_on_d1   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcond2_p  cfc_on_d2   cfc_on_d1   vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcond2_c  cfc_on_d2   vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xcond3_n  cfc_on_d3   cfc_on_d2   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcond3_p  cfc_on_d3   cfc_on_d2   vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcond3_c  cfc_on_d3   vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xcondr_n  cfc_on_late cfc_on_d3   vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xcondr_p  cfc_on_late cfc_on_d3   vdd         vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
+xcpkd1_n  cfc_park_d1 cfc_park_nand vss       vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcpkd1_p  cfc_park_d1 cfc_park_nand vdd       vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcpkd1_c  cfc_park_d1 vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xcpkd2_n  cfc_park_d2 cfc_park_d1 vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcpkd2_p  cfc_park_d2 cfc_park_d1 vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcpkd2_c  cfc_park_d2 vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xcpkd3_n  cfc_park_d3 cfc_park_d2 vss         vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ minimum, weak into its MIM load
+xcpkd3_p  cfc_park_d3 cfc_park_d2 vdd         vdd  sg13_hv_pmos  w=0.6u  l=0.40u ng=1  $ minimum, weak into its MIM load
+xcpkd3_c  cfc_park_d3 vss                          cap_cmim      w=7.2u  l=7.2u        $ 79 fF with 3 stages, 1.8 ns gap at ff_cold
+xcpkdr_n  cfc_park_late cfc_park_d3 vss       vss  sg13_hv_nmos  w=0.6u  l=0.45u ng=1  $ restores the slow edge
+xcpkdr_p  cfc_park_late cfc_park_d3 vdd       vdd  sg13_hv_pmos  w=1.2u  l=0.40u ng=1  $ restores the slow edge
+xcfcon_n  cfc_on      cfc_on_nand vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
+xcfcon_p  cfc_on      cfc_on_nand vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ 0.1 pF, settles well inside phase 1
+xcfcpk_n  cfc_park    cfc_park_nand vss       vss  sg13_hv_nmos  w=1.0u  l=0.45u ng=1  $ 0.1 pF, settles well inside phase 1
+xcfcpk_p  cfc_park    cfc_park_nand vdd       vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ 0.1 pF, settles well inside phase 1
 
 * ---------------------------------------------------------------- chop flip-flops
-* CHOP is taken like GAIN and moves the selectors at rising P1 with the
-* range, so a chop level applies to the same sample as a GAIN level taken at
-* the same edge.
+* CHOP is taken like GAIN1 and GAIN0 and moves the selectors at rising P1
+* with the range, so a chop level applies to the same sample as GAIN levels
+* taken at the same edge.
 xcapchop  vdd  vss  chop       clkb  clk   chop_held  chop_held_b  segrid_clkgen_flop
 xchop     vdd  vss  chop_held  p1    p1b   swap       swap_b       segrid_clkgen_flop
 
@@ -232,17 +285,19 @@ xcross_n  cross       cross_nand  vss         vss  sg13_hv_nmos  w=1.0u  l=0.45u
 xcross_p  cross       cross_nand  vdd         vdd  sg13_hv_pmos  w=2.0u  l=0.40u ng=1  $ two selector gates and an inverter
 
 * ---------------------------------------------------------------- wire loads
-xw_p1     p1          vss         cparasitic    c=50f
-xw_p1b    p1b         vss         cparasitic    c=50f
-xw_p1d    p1d         vss         cparasitic    c=50f
-xw_p1db   p1db        vss         cparasitic    c=50f
-xw_p2     p2          vss         cparasitic    c=50f
-xw_p2b    p2b         vss         cparasitic    c=50f
-xw_x4     x4          vss         cparasitic    c=50f
-xw_x4b    x4b         vss         cparasitic    c=50f
-xw_direct direct      vss         cparasitic    c=50f
-xw_cross  cross       vss         cparasitic    c=50f
-xw_track  track       vss         cparasitic    c=50f
-xw_trackb trackb      vss         cparasitic    c=50f
+xw_p1       p1          vss         cparasitic    c=50f
+xw_p1b      p1b         vss         cparasitic    c=50f
+xw_p1d      p1d         vss         cparasitic    c=50f
+xw_p1db     p1db        vss         cparasitic    c=50f
+xw_p2       p2          vss         cparasitic    c=50f
+xw_p2b      p2b         vss         cparasitic    c=50f
+xw_cfb_on   cfb_on      vss         cparasitic    c=50f
+xw_cfb_park cfb_park    vss         cparasitic    c=50f
+xw_cfc_on   cfc_on      vss         cparasitic    c=50f
+xw_cfc_park cfc_park    vss         cparasitic    c=50f
+xw_direct   direct      vss         cparasitic    c=50f
+xw_cross    cross       vss         cparasitic    c=50f
+xw_track    track       vss         cparasitic    c=50f
+xw_trackb   trackb      vss         cparasitic    c=50f
 
 .ends segrid_clkgen
