@@ -1,31 +1,42 @@
-* segrid GAIN and CHOP capture testbench: setup and hold window to falling CLK
+* segrid GAIN1, GAIN0 and CHOP capture testbench: setup and hold to falling CLK
 * ============================================================================
-* capture.sp                  least GAIN and CHOP windows around falling CLK
+* capture.sp                  least GAIN1, GAIN0 and CHOP windows at falling CLK
 * ============================================================================
-* GAIN and CHOP are taken at the falling CLK edge.  CHOP carries the same
-* pulses as GAIN through its own source resistance and pin load, and is read
-* on CROSS where GAIN is read on X4.  In period k GAIN sits at one level
-* and carries a pulse of the other level from tf - w to tf + w around the
-* falling edge tf = 1 + 2k us, so the pulse is captured only if GAIN meets
-* setup w and hold w.  The pulse is high in even periods and low in odd ones,
-* and each half width is used for both: 4, 3, 2, 1.5, 1, 0.75, 0.5, 0.25 ns.
-* The block runs alone: the capture flip-flop sees only CLK, which comes
-* through the fixture's source impedance and pin load.
+* GAIN1, GAIN0 and CHOP are taken at the falling CLK edge.  Each carries the
+* same pulses through its own source resistance and pin load: GAIN1 is read
+* on CFB_ON and CHOP on CROSS of one clock generator, whose GAIN0 is held
+* low, and GAIN0 on CFC_ON of a second one, whose GAIN1 is held low, so that
+* every pin is read on a line that follows it alone.  In period k each pin
+* sits at one level and carries a pulse of the other level from tf - w to
+* tf + w around the falling edge tf = 1 + 2k us, so the pulse is captured
+* only if the pin meets setup w and hold w.  The pulse is high in even
+* periods and low in odd ones, and each half width is used for both: 4, 3,
+* 2, 1.5, 1, 0.75, 0.5, 0.25 ns.  The blocks run alone: the capture
+* flip-flops see only CLK, which comes through the fixture's source
+* impedance and pin load.
 
 * ---------------------------------------------------------------- supplies and pins
 vvdd   vdd      0 {vdd}
-rclk   clk_src  clk   100
-rgain  gain_src gain  100
-rchop  gain_src chop  100
-xpclk  clk  0 cparasitic c=200f
-xpgain gain 0 cparasitic c=200f
-xpchop chop 0 cparasitic c=200f
+rclk   clk_src  clk     100
+rclk0  clk_src  clk0    100
+rgain1 gain_src gain1   100
+rgain0 gain_src gain0   100
+rchop  gain_src chop    100
+rlow   0        low     100
+rlow0  0        low0    100
+xpclk   clk   0 cparasitic c=200f
+xpclk0  clk0  0 cparasitic c=200f
+xpgain1 gain1 0 cparasitic c=200f
+xpgain0 gain0 0 cparasitic c=200f
+xpchop  chop  0 cparasitic c=200f
+xplow   low   0 cparasitic c=200f
+xplow0  low0  0 cparasitic c=400f
 
 * ---------------------------------------------------------------- clock
 * CLK high is phase 1; its falling edge crosses VDD/2 at 1 + 2k us.
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 
-* ---------------------------------------------------------------- GAIN
+* ---------------------------------------------------------------- pulses
 * Level changes in mid phase 1 (tf - 500 ns); pulse edges take 0.2 ns.
 vgain  gain_src 0 pwl(
 + 0n 0 995.9n 0 996.1n {vdd} 1003.9n {vdd} 1004.1n 0 2499.9n 0
@@ -48,32 +59,54 @@ vgain  gain_src 0 pwl(
 + 30500.1n {vdd} 30999.65n {vdd} 30999.85n 0 31000.15n 0 31000.35n {vdd}
 + )
 
-* ---------------------------------------------------------------- block
+* ---------------------------------------------------------------- blocks
 * The array's switch gates load the phases in the product; here only the
-* block's own wire loads do, which leaves the capture flip-flop unchanged.
-xclk   vdd 0 clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross track trackb
-+      segrid_clkgen
+* block's own wire loads do, which leaves the capture flip-flops unchanged.
+* The second block holds GAIN1 and CHOP low on one net, whose pin load
+* counts both pins.
+xclk   vdd 0 clk gain1 low chop p1 p1b p1d p1db p2 p2b
++      cfb_on cfb_park cfc_on cfc_park direct cross track trackb segrid_clkgen
+xclk0  vdd 0 clk0 low0 gain0 low0 p1_0 p1b_0 p1d_0 p1db_0 p2_0 p2b_0
++      cfb_on_0 cfb_park_0 cfc_on_0 cfc_park_0 direct_0 cross_0 track_0 trackb_0 segrid_clkgen
 
-.ic v(xclk.xcapture.master)={vdd} v(xclk.xcapture.slave)=0
-.ic v(xclk.xrange.master)={vdd} v(xclk.xrange.slave)=0
+* The first block starts at x16 (GAIN1 high, GAIN0 low), the second at x8
+* (GAIN1 low, GAIN0 high), each as the pulse of period 0 sets it.
+.ic v(xclk.xcapture1.master)={vdd} v(xclk.xcapture1.slave)=0
+.ic v(xclk.xcapture0.master)=0 v(xclk.xcapture0.slave)={vdd}
+.ic v(xclk.xrangecfb.master)={vdd} v(xclk.xrangecfb.slave)=0
+.ic v(xclk.xrangecfc.master)={vdd} v(xclk.xrangecfc.slave)=0
 .ic v(xclk.xcapchop.master)=0 v(xclk.xcapchop.slave)={vdd}
 .ic v(xclk.xchop.master)=0 v(xclk.xchop.slave)={vdd}
+.ic v(xclk0.xcapture1.master)=0 v(xclk0.xcapture1.slave)={vdd}
+.ic v(xclk0.xcapture0.master)={vdd} v(xclk0.xcapture0.slave)=0
+.ic v(xclk0.xrangecfb.master)=0 v(xclk0.xrangecfb.slave)={vdd}
+.ic v(xclk0.xrangecfc.master)={vdd} v(xclk0.xrangecfc.slave)=0
+.ic v(xclk0.xcapchop.master)=0 v(xclk0.xcapchop.slave)={vdd}
+.ic v(xclk0.xchop.master)=0 v(xclk0.xchop.slave)={vdd}
 
-* Guesses for the clock generator in phase 1 at x16, as in initial_state.inc:
-* with its delay chains the operating point finds no solution from no guess.
+* Guesses for the clock generators in phase 1, as in initial_state.inc:
+* with their delay chains the operating point finds no solution from no
+* guess.
 .nodeset v(xclk.clkb)=0 v(xclk.p1_nor)={vdd} v(xclk.p2_nor)=0
-.nodeset v(p1)={vdd} v(p1b)=0 v(p1d)={vdd} v(p1db)=0 v(p2)=0 v(p2b)={vdd}
+.nodeset v(p1)={vdd} v(p1b)=0 v(p1d)={vdd} v(p1db)=0
+.nodeset v(p2)=0 v(p2b)={vdd}
 .nodeset v(xclk.clkd_1)={vdd} v(xclk.clkd_2)=0 v(xclk.clkd)={vdd}
 .nodeset v(xclk.p2_d1)=0 v(xclk.p2_d2)={vdd} v(xclk.p2_d3)=0
 .nodeset v(xclk.p2_d4)={vdd} v(xclk.p2_late)=0
 .nodeset v(xclk.p1d_d1)=0 v(xclk.p1d_d2)={vdd} v(xclk.p1d_d3)=0
 .nodeset v(xclk.p1d_fast)={vdd}
 .nodeset v(xclk.p1d_l1)={vdd} v(xclk.p1d_l2)=0 v(xclk.p1d_late)={vdd}
-.nodeset v(x4)=0 v(x4b)={vdd} v(xclk.x4_nand)={vdd} v(xclk.x4b_nand)=0
-.nodeset v(xclk.x4_d1)=0 v(xclk.x4_d2)={vdd} v(xclk.x4_d3)=0
-.nodeset v(xclk.x4_late)={vdd}
-.nodeset v(xclk.x4b_d1)={vdd} v(xclk.x4b_d2)=0 v(xclk.x4b_d3)={vdd}
-.nodeset v(xclk.x4b_late)=0
+.nodeset v(xclk.cfc_park_next)={vdd}
+.nodeset v(cfb_on)=0 v(cfb_park)={vdd} v(xclk.cfb_on_nand)={vdd} v(xclk.cfb_park_nand)=0
+.nodeset v(xclk.cfb_on_d1)=0 v(xclk.cfb_on_d2)={vdd} v(xclk.cfb_on_d3)=0
+.nodeset v(xclk.cfb_on_late)={vdd}
+.nodeset v(xclk.cfb_park_d1)={vdd} v(xclk.cfb_park_d2)=0 v(xclk.cfb_park_d3)={vdd}
+.nodeset v(xclk.cfb_park_late)=0
+.nodeset v(cfc_on)=0 v(cfc_park)={vdd} v(xclk.cfc_on_nand)={vdd} v(xclk.cfc_park_nand)=0
+.nodeset v(xclk.cfc_on_d1)=0 v(xclk.cfc_on_d2)={vdd} v(xclk.cfc_on_d3)=0
+.nodeset v(xclk.cfc_on_late)={vdd}
+.nodeset v(xclk.cfc_park_d1)={vdd} v(xclk.cfc_park_d2)=0 v(xclk.cfc_park_d3)={vdd}
+.nodeset v(xclk.cfc_park_late)=0
 .nodeset v(direct)={vdd} v(cross)=0
 .nodeset v(xclk.direct_nand)=0 v(xclk.cross_nand)={vdd}
 .nodeset v(xclk.direct_d1)={vdd} v(xclk.direct_d2)=0 v(xclk.direct_d3)={vdd}
@@ -81,19 +114,53 @@ xclk   vdd 0 clk gain chop p1 p1b p1d p1db p2 p2b x4 x4b direct cross track trac
 .nodeset v(xclk.cross_d1)=0 v(xclk.cross_d2)={vdd} v(xclk.cross_d3)=0
 .nodeset v(xclk.cross_late)={vdd}
 
+.nodeset v(xclk0.clkb)=0 v(xclk0.p1_nor)={vdd} v(xclk0.p2_nor)=0
+.nodeset v(p1_0)={vdd} v(p1b_0)=0 v(p1d_0)={vdd} v(p1db_0)=0
+.nodeset v(p2_0)=0 v(p2b_0)={vdd}
+.nodeset v(xclk0.clkd_1)={vdd} v(xclk0.clkd_2)=0 v(xclk0.clkd)={vdd}
+.nodeset v(xclk0.p2_d1)=0 v(xclk0.p2_d2)={vdd} v(xclk0.p2_d3)=0
+.nodeset v(xclk0.p2_d4)={vdd} v(xclk0.p2_late)=0
+.nodeset v(xclk0.p1d_d1)=0 v(xclk0.p1d_d2)={vdd} v(xclk0.p1d_d3)=0
+.nodeset v(xclk0.p1d_fast)={vdd}
+.nodeset v(xclk0.p1d_l1)={vdd} v(xclk0.p1d_l2)=0 v(xclk0.p1d_late)={vdd}
+.nodeset v(xclk0.cfc_park_next)={vdd}
+.nodeset v(cfb_on_0)={vdd} v(cfb_park_0)=0 v(xclk0.cfb_on_nand)=0 v(xclk0.cfb_park_nand)={vdd}
+.nodeset v(xclk0.cfb_on_d1)={vdd} v(xclk0.cfb_on_d2)=0 v(xclk0.cfb_on_d3)={vdd}
+.nodeset v(xclk0.cfb_on_late)=0
+.nodeset v(xclk0.cfb_park_d1)=0 v(xclk0.cfb_park_d2)={vdd} v(xclk0.cfb_park_d3)=0
+.nodeset v(xclk0.cfb_park_late)={vdd}
+.nodeset v(cfc_on_0)=0 v(cfc_park_0)={vdd} v(xclk0.cfc_on_nand)={vdd} v(xclk0.cfc_park_nand)=0
+.nodeset v(xclk0.cfc_on_d1)=0 v(xclk0.cfc_on_d2)={vdd} v(xclk0.cfc_on_d3)=0
+.nodeset v(xclk0.cfc_on_late)={vdd}
+.nodeset v(xclk0.cfc_park_d1)={vdd} v(xclk0.cfc_park_d2)=0 v(xclk0.cfc_park_d3)={vdd}
+.nodeset v(xclk0.cfc_park_late)=0
+.nodeset v(direct_0)={vdd} v(cross_0)=0
+.nodeset v(xclk0.direct_nand)=0 v(xclk0.cross_nand)={vdd}
+.nodeset v(xclk0.direct_d1)={vdd} v(xclk0.direct_d2)=0 v(xclk0.direct_d3)={vdd}
+.nodeset v(xclk0.direct_late)=0
+.nodeset v(xclk0.cross_d1)=0 v(xclk0.cross_d2)={vdd} v(xclk0.cross_d3)=0
+.nodeset v(xclk0.cross_late)={vdd}
+
 .csparam vhalf = {vdd/2}
 .tran 0.5n 32.6u 0 0.5n
 
 .control
-save v(x4) v(cross) v(clk) v(gain)
+save v(cfb_on) v(cfc_on_0) v(cross) v(clk) v(gain1)
 run
 if $sim_status <> 0
   echo "Error: transient failed"
   quit 1
 end
-set judge_line = x4
+set judge_line = cfb_on
 set judge_odd_high = 1
-set judge_figure = window_ns
+set judge_figure = gain1_window_ns
+.endc
+.include benches/capture_judge.inc
+
+.control
+set judge_line = cfc_on_0
+set judge_odd_high = 1
+set judge_figure = gain0_window_ns
 .endc
 .include benches/capture_judge.inc
 

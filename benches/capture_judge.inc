@@ -2,8 +2,9 @@
 * capture_judge.inc           capture window from a range or chop line
 * ============================================================================
 * The deck sets vhalf and, before each include, the variables judge_line (a
-* saved node, x4 or cross), judge_odd_high (1 where a low pulse drives the
-* line high, as X4; 0 where a high pulse does, as CROSS) and judge_figure.
+* saved node, such as cfb_on or cross), judge_odd_high (1 where a low pulse
+* drives the line high, as CFB_ON; 0 where a high pulse does, as CROSS) and
+* judge_figure.
 * Pulse k is high for even k and low for odd k, and periods 2j and 2j + 1
 * carry the j-th half width.  Pulse k is read on the line in mid phase 1 of
 * period k + 1.  The window is the least half width at which both pulses,

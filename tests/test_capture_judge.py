@@ -14,11 +14,11 @@ VDD = 3.3
 
 # ---------------------------------------------------------------- helpers
 def x4_levels(missed=()):
-    """X4 read after each pulse: high after odd pulses, flipped where missed."""
+    """A connect line read after each pulse: high after odd pulses, flipped where missed."""
     return [(k % 2 == 1) != (k in missed) for k in range(16)]
 
 
-def run_judge(tmp_path, levels, node="x4", line="x4", odd_high=1, figure="window_ns",
+def run_judge(tmp_path, levels, node="cfb_on", line="cfb_on", odd_high=1, figure="gain1_window_ns",
               settings=True):
     points = ["0 0"]
     for k, high in enumerate(levels):
@@ -28,9 +28,9 @@ def run_judge(tmp_path, levels, node="x4", line="x4", odd_high=1, figure="window
         points.append(f"{start + 0.01:.2f}u {value}")
     deck = tmp_path / "judge.sp"
     deck.write_text(
-        "* capture judge on a known X4\n"
-        f"vx4 {node} 0 pwl({' '.join(points)})\n"
-        f"rx4 {node} 0 1k\n"
+        "* capture judge on a known line\n"
+        f"vline {node} 0 pwl({' '.join(points)})\n"
+        f"rline {node} 0 1k\n"
         f".csparam vhalf = {VDD / 2}\n"
         ".tran 10n 34u\n"
         ".control\nsave all\nrun\n"
@@ -44,7 +44,7 @@ def run_judge(tmp_path, levels, node="x4", line="x4", odd_high=1, figure="window
     return result.stdout + result.stderr
 
 
-def window(output, figure="window_ns"):
+def window(output, figure="gain1_window_ns"):
     lines = [line for line in output.splitlines() if line.startswith(figure + " =")]
     assert len(lines) == 1, output
     return float(lines[0].split("=")[1])
@@ -80,10 +80,10 @@ def test_inverted_range_output(tmp_path):
 
 
 # ---------------------------------------------------------------- bad input
-def test_missing_x4_fails(tmp_path):
-    output = run_judge(tmp_path, x4_levels(), node="x4_elsewhere")
+def test_missing_line_fails(tmp_path):
+    output = run_judge(tmp_path, x4_levels(), node="cfb_on_elsewhere")
     assert "Error" in output
-    lines = [line for line in output.splitlines() if line.startswith("window_ns =")]
+    lines = [line for line in output.splitlines() if line.startswith("gain1_window_ns =")]
     assert not lines or float(lines[0].split("=")[1]) >= 1000
 
 
@@ -114,5 +114,25 @@ def test_chop_line_judged_with_the_range_sense(tmp_path):
 
 def test_missing_settings_fail(tmp_path):
     output = run_judge(tmp_path, x4_levels(), settings=False)
-    lines = [line for line in output.splitlines() if line.startswith("window_ns =")]
+    lines = [line for line in output.splitlines() if line.startswith("gain1_window_ns =")]
     assert not lines or float(lines[0].split("=")[1]) >= 1000
+
+
+# ---------------------------------------------------------------- GAIN0 line
+def test_gain0_every_pulse_taken(tmp_path):
+    output = run_judge(tmp_path, x4_levels(), node="cfc_on_0", line="cfc_on_0",
+                       figure="gain0_window_ns")
+    assert window(output, "gain0_window_ns") == 0.25
+
+
+def test_gain0_low_pulse_missed_at_half_ns(tmp_path):
+    output = run_judge(tmp_path, x4_levels(missed={13}), node="cfc_on_0", line="cfc_on_0",
+                       figure="gain0_window_ns")
+    assert window(output, "gain0_window_ns") == 0.75
+
+
+def test_gain0_figure_apart_from_gain1(tmp_path):
+    # one judge's figure is never printed under the other's name
+    output = run_judge(tmp_path, x4_levels(), node="cfc_on_0", line="cfc_on_0",
+                       figure="gain0_window_ns")
+    assert not [line for line in output.splitlines() if line.startswith("gain1_window_ns =")]
