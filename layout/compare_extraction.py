@@ -20,11 +20,14 @@ if str(ROOT) not in sys.path:
 from layout import estimator, routing, template as templates   # noqa: E402
 from layout.geometry import Layout   # noqa: E402
 from layout.make_array_netlist import PORTS   # noqa: E402
+from layout.switch_row import RowTableError   # noqa: E402
 
 DEFAULT_TEMPLATE = ROOT / "layout" / "array_template.toml"
+DEFAULT_SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
 CELL = "segrid_array"
 GROUND = "vss"
 THRESHOLD = 10.0          # aF, pairs listed above this in either source
+AGREEMENT = 2.0           # %, loads to vss beyond this are listed under the table
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -339,9 +342,27 @@ class Comparison:
     magic_results: list
     estimate: estimator.Extraction
     estimate_results: list
+    estimate_note: str
 
 
-def compare(netlist_path, template_path=DEFAULT_TEMPLATE):
+def estimate_of(template_path, switches_path=None):
+    """The estimator's extraction of the drawn array, its plan and a note of what it covers.
+
+    With a switch fragment it covers the whole drawing: the array, the switch
+    row of the template's [row] tables with its devices, the dummy ties and
+    the ring. Without one it covers the array and its header alone.
+    """
+    if switches_path is None:
+        plan = routing.plan(templates.load(template_path))
+        return (estimator.extract(plan.layout.shapes), plan,
+                "array and header alone, no switch row")
+    from layout import draw_array
+    plan, drawing = draw_array.build(template_path, switches_path)
+    return (estimator.extract(draw_array.extraction_shapes(drawing)), plan,
+            f"array, switch row and ring, with {_shown(switches_path)}")
+
+
+def compare(netlist_path, template_path=DEFAULT_TEMPLATE, switches_path=DEFAULT_SWITCHES):
     netlist = read_netlist(netlist_path)
     template = templates.load(template_path)
     note = tie_substrate(netlist)
@@ -353,11 +374,25 @@ def compare(netlist_path, template_path=DEFAULT_TEMPLATE):
                     unit_capacitance=units.capacitance)
     magic_results = estimator.effective(magic, layout)
 
-    plan = routing.plan(template)
-    estimate = estimator.extract(plan.layout.shapes)
+    estimate, plan, estimate_note = estimate_of(template_path, switches_path)
     estimate_results = estimator.effective(estimate, plan.layout)
     return Comparison(netlist, template, note, units, magic, magic_results,
-                      estimate, estimate_results)
+                      estimate, estimate_results, estimate_note)
+
+
+def beyond(result, limit=AGREEMENT):
+    """Nets whose estimated load to vss differs from Magic's by more than limit %,
+    with the difference, worst first, and then the nets that only one side has."""
+    found = []
+    for net in sorted(set(result.estimate.nets) | set(result.magic.nets)):
+        if net not in result.estimate.nets or net not in result.magic.nets:
+            found.append((net, None))
+            continue
+        mine, theirs = result.estimate.to_ground(net), result.magic.to_ground(net)
+        percent = 100.0 * (mine - theirs) / theirs if theirs else float("inf")
+        if abs(percent) > limit:
+            found.append((net, percent))
+    return sorted(found, key=lambda item: (item[1] is None, -abs(item[1] or 0.0)))
 
 
 # ---------------------------------------------------------------- report
@@ -388,6 +423,7 @@ def report(result):
     units = result.units
     lines = [f"Extraction  {_shown(netlist.path)}",
              f"Template    {_shown(template.path)}",
+             f"Estimate    {result.estimate_note}",
              f"Ground      {result.ground_note}"]
 
     # ports and devices
@@ -430,6 +466,13 @@ def report(result):
                 else "   not in the extraction" if theirs is None else "")
         lines.append(f"  {net:<{width}}{_cell(mine, 10, 3)}{_cell(theirs, 10, 3)}"
                      f"{_cell(change, 12, 3)}{_cell(percent, 9, 2)}{note}")
+    far = beyond(result)
+    if far:
+        lines.append(f"Loads to vss beyond {AGREEMENT:g} %: " + ", ".join(
+            f"{net} ({'missing' if percent is None else f'{percent:+.2f} %'})"
+            for net, percent in far))
+    else:
+        lines.append(f"Loads to vss beyond {AGREEMENT:g} %: none")
     lines.append("")
 
     # pairs
@@ -470,10 +513,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help=f"Magic's flat extraction of {CELL}")
     parser.add_argument("--template", default=DEFAULT_TEMPLATE)
+    parser.add_argument("--switches", default=DEFAULT_SWITCHES)
+    parser.add_argument("--array-alone", action="store_true",
+                        help="estimate the array and header without the switch row")
     args = parser.parse_args(argv)
     try:
-        result = compare(args.netlist, args.template)
-    except (NetlistError, templates.TemplateError) as error:
+        result = compare(args.netlist, args.template,
+                         None if args.array_alone else args.switches)
+    except (NetlistError, templates.TemplateError, RowTableError) as error:
         print(f"compare_extraction: {error}", file=sys.stderr)
         return 1
     print(report(result))

@@ -10,7 +10,6 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
 Everything but draw() runs without KLayout.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -18,82 +17,16 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from layout import routing, template as templates  # noqa: E402
-from layout.drawing import (CUT, GDS, TM1_WIDTH, WIRE, Device, Drawing,  # noqa: E402,F401
-                            Placement, Rect, box, cut, new_layout, overlap, render, snap,
-                            square, stack, write)
+from layout import routing, switch_row, technology, template as templates  # noqa: E402
+from layout.drawing import (CUT, Device, Drawing, Placement, Rect, box, cut,  # noqa: E402,F401
+                            new_layout, overlap, render, snap, stack, tap_body, write)
 from layout.geometry import Layout, Shape            # noqa: E402
 from layout.make_array_netlist import PORTS          # noqa: E402
+from layout.switch_row import read_switches          # noqa: E402,F401
 
 TEMPLATE = ROOT / "layout" / "array_template.toml"
 SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
 OUTPUT = ROOT / "build" / "gds" / "segrid_array.gds"
-
-# ---------------------------------------------------------------- switch row
-
-# Columns from left to right. Each column holds one NMOS and the PMOS to its
-# right, a row higher in the shared NWell. The bottom-plate switches carry
-# the outputs and CFB bottom plates, so they sit well left of the summing-node
-# switches, with the gate inverters and the link drops between the two. The
-# chop selectors and their inverters take the far left end, so that their
-# lines keep the same halo from the summing nodes as the outputs.
-BOTTOM_COLUMNS = (("XIDI_N", "XIDI_P"), ("XICR_N", "XICR_P"),
-                  ("XSXN_N", "XSXN_P"), ("XSDN_N", "XSDN_P"),
-                  ("XSDP_N", "XSDP_P"), ("XSXP_N", "XSXP_P"),
-                  ("XSCBN_N", "XSCBN_P"), ("XSBBN_N", "XSBBN_P"),
-                  ("XSCPBN_N", "XSCPBN_P"), ("XSBPBN_N", "XSBPBN_P"), ("XSIN_N", "XSIN_P"),
-                  ("XSB_N", "XSB_P"), ("XSIP_N", "XSIP_P"),
-                  ("XSBPBP_N", "XSBPBP_P"), ("XSCPBP_N", "XSCPBP_P"),
-                  ("XSBBP_N", "XSBBP_P"), ("XSCBP_N", "XSCBP_P"), ("XSO_N", "XSO_P"))
-INVERTER_COLUMNS = (("XIBO_N", "XIBO_P"), ("XIBK_N", "XIBK_P"),
-                    ("XICO_N", "XICO_P"), ("XICK_N", "XICK_P"))
-TOP_COLUMNS = (("XSSP_N", "XSSP_P"), ("XSBTP_N", "XSBTP_P"), ("XSCTP_N", "XSCTP_P"),
-               ("XSCTN_N", "XSCTN_P"), ("XSBTN_N", "XSBTN_P"), ("XSSN_N", "XSSN_P"),
-               ("XSBPTP_N", "XSBPTP_P"), ("XSBPTN_N", "XSBPTN_P"),
-               ("XSCPTP_N", "XSCPTP_P"), ("XSCPTN_N", "XSCPTN_P"))
-
-# A chop line or a selected input that couples onto a summing node differs
-# between the two chop states, so these nets keep the outputs' halo.
-CHOP_NETS = ("direct", "cross", "direct_inv", "cross_inv", "selp", "seln")
-
-# Vertical Metal2 drops for ports and for nets that are both a drain and a gate
-LEFT_SLOTS = ("outp", "outn", "inp", "inn", "vocm", "p1d", "p1db", "p2", "p2b",
-              "direct", "cross", "direct_inv", "cross_inv")
-MIDDLE_SLOTS = ("vss", "vdd", "cfb_on_inv", "cfb_park_inv", "cfc_on_inv", "cfc_park_inv",
-                "cfb_on", "cfb_park", "cfc_on", "cfc_park", "p1", "p1b")
-RIGHT_SLOTS = ("vicm",)
-
-#                          um
-LINE_PITCH = 0.60        # Metal2 and Metal3 lines of the switch row, WIRE wide
-TM1_PITCH = 3.28
-COLUMN_GAP = 1.20        # between columns
-PAIR_GAP = 1.00          # NMOS to PMOS inside a column
-HALO = 8.50              # summing-node wires to output and CFB bottom-plate wires
-SHIELD_REACH = 1.72      # zone shield beyond the rightmost top-plate exit
-ROW_GAP = 2.00           # NWell edge to NMOS active
-RING_CLEARANCE = 2.00    # array or switch row to the substrate-tie ring
-RING_WIDTH = 1.00
-
-
-def read_switches(path=SWITCHES):
-    """MOS devices of the hand-written switch fragment, by instance name."""
-    devices = {}
-    pattern = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+"
-                         r"w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)\s*$")
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        match = pattern.match(text)
-        if not match:
-            raise ValueError(f"{path}:{number}: not a switch device line: {text}")
-        name, drain, gate, source, bulk, model, width, length, fingers = match.groups()
-        cell = "nmosHV" if model == "sg13_hv_nmos" else "pmosHV"
-        devices[name] = Device(name, drain, gate, source, bulk, cell, float(width),
-                               float(length), int(fingers))
-    if not devices:
-        raise ValueError(f"{path}: no switch devices")
-    return devices
 
 
 # ---------------------------------------------------------------- vias of the plan
@@ -251,287 +184,26 @@ def dummy_ties(plan):
     return rects
 
 
-# ---------------------------------------------------------------- switch row wiring
-
-
-def _pack(intervals, order=lambda net: None):
-    """Greedy track assignment of (net, low, high) intervals in their order.
-
-    order(net) may give the track indices to try first, or None for top down.
-    """
-    tracks, placed = [], {}
-
-    def free(index, low, high):
-        while index >= len(tracks):
-            tracks.append([])
-        return all(high + LINE_PITCH <= a or b + LINE_PITCH <= low for a, b in tracks[index])
-
-    for net, low, high in intervals:
-        preferred = order(net)
-        index = next((k for k in (preferred or []) if free(k, low, high)), None)
-        if index is None:
-            index = 0
-            while not free(index, low, high):
-                index += 1
-        tracks[index].append((low, high))
-        placed[net] = index
-    return placed, max(placed.values()) + 1
-
-
-def _column_width(devices, column):
-    nmos, pmos = (devices[name] for name in column)
-    return nmos.active_width + PAIR_GAP + pmos.active_width
-
-
-def _place_columns(devices, columns, x_start):
-    placed, x = [], x_start
-    for column in columns:
-        nmos = devices[column[0]]
-        placed.append((column, x, x + nmos.active_width + PAIR_GAP))
-        x += _column_width(devices, column) + COLUMN_GAP
-    return placed, x - COLUMN_GAP
-
-
-def switch_row(plan, devices):
-    """Devices, wires, ties and port positions of the switch row below the header."""
-    layout = plan.layout
-    vss, vdd = routing.VSS, "vdd"
-    exits_top = sorted((s for s in layout.shapes if s.kind == "exit" and s.layer == "TopMetal1"),
-                       key=lambda s: -s.x0)
-    exits_bottom = [s for s in layout.shapes if s.kind == "exit" and s.layer == "Metal4"]
-    header_bottom = min(s.y0 for s in layout.shapes if s.kind == "exit")
-    staircase = {s.net: k for k, s in enumerate(exits_top)}
-    bottom_nets = {s.net for s in exits_bottom}
-    rects, placements = [], []
-
-    # columns along x
-    shield_right = max(s.x1 for s in exits_top) + SHIELD_REACH
-    top_start = shield_right + 2.0
-    top, top_end = _place_columns(devices, TOP_COLUMNS, top_start)
-    inverter_width = sum(_column_width(devices, c) + COLUMN_GAP for c in INVERTER_COLUMNS)
-    inverter_start = top_start - 1.5 - inverter_width + COLUMN_GAP
-    inverters, _ = _place_columns(devices, INVERTER_COLUMNS, inverter_start)
-    middle_x = [inverter_start - 1.5 - k * LINE_PITCH for k in range(len(MIDDLE_SLOTS))]
-    summing_left = min([x + offset for column, x_nmos, x_pmos in top
-                        for name, x in zip(column, (x_nmos, x_pmos))
-                        for offset, net in devices[name].strips() if net in ("sp", "sn")]
-                       + [s.x0 for s in exits_top if s.net in ("sp", "sn")])
-    bottom_width = sum(_column_width(devices, c) + COLUMN_GAP for c in BOTTOM_COLUMNS)
-    bottom_end = min(middle_x[-1] - 1.5, summing_left - HALO)
-    bottom, _ = _place_columns(devices, BOTTOM_COLUMNS, bottom_end - bottom_width + COLUMN_GAP)
-    left_x = [bottom[0][1] - 1.5 - k * LINE_PITCH for k in range(len(LEFT_SLOTS))]
-    right_x = [top_end + 1.5 + k * LINE_PITCH for k in range(len(RIGHT_SLOTS))]
-    slot_x = dict(zip(LEFT_SLOTS, left_x)) | dict(zip(MIDDLE_SLOTS, middle_x)) \
-        | dict(zip(RIGHT_SLOTS, right_x))
-    tall, short = bottom, inverters + top
-    columns = tall + short
-    x_first = min(slot_x.values()) - 1.0
-    x_last = max(max(slot_x.values()), top[-1][2] + devices[top[-1][0][1]].active_width) + 1.0
-
-    # terminals: source and drain go up, gates go down
-    up, down = [], []
-    for column, x_nmos, x_pmos in columns:
-        for name, x in zip(column, (x_nmos, x_pmos)):
-            device = devices[name]
-            for offset, net in device.strips():
-                up.append((device, net, x + offset))
-            low, high = device.poly_span()
-            down.append((device, device.gate, x + 0.5 * (low + high)))
-
-    # top-plate staircase on TopMetal1, a halo below the header's output buses
-    forbidden = plan.template.rules["forbidden"]
-    stair_top = min([header_bottom] + [s.y0 - HALO for s in layout.shapes
-                                       if s.kind == "header" and s.net in forbidden])
-    y_stair = {net: stair_top - k * TM1_PITCH - TM1_WIDTH / 2.0 for net, k in staircase.items()}
-    stair_bottom = stair_top - (len(staircase) - 1) * TM1_PITCH - TM1_WIDTH
-
-    # Metal3 tracks from just under the header down. A track that reaches the
-    # summing-node switches keeps clear of the staircase stacks there.
-    spans = {}
-    for device, net, x in up:
-        if net not in staircase:
-            spans.setdefault(net, []).append(x)
-    for exit_shape in exits_bottom:
-        spans.setdefault(exit_shape.net, []).append(0.5 * (exit_shape.x0 + exit_shape.x1))
-    for net in spans:
-        if net in slot_x:
-            spans[net].append(slot_x[net])
-    y_tracks_top = header_bottom - LINE_PITCH
-    track_y = lambda index: y_tracks_top - index * LINE_PITCH
-    reaches = {net for net, xs in spans.items() if max(xs) > top_start - LINE_PITCH}
-    lowest = int((y_tracks_top - stair_bottom - 0.15) / LINE_PITCH + 1e-9)
-    clear = [k for k in range(lowest, -1, -1)
-             if all(abs(track_y(k) - y) >= 0.7 for y in y_stair.values())]
-
-    def preferred(net):
-        return clear if net in reaches else None
-
-    order = sorted(spans, key=lambda net: (net not in bottom_nets, net in reaches, net))
-    track_of, _ = _pack([(net, min(spans[net]) - 0.3, max(spans[net]) + 0.3) for net in order],
-                        preferred)
-    if any(track_of[net] not in clear for net in reaches):
-        raise ValueError("no track clear of the staircase stacks for "
-                         + ", ".join(sorted(reaches)))
-    y_upper = {net: track_y(track_of[net]) for net in spans}
-    for net, xs in spans.items():
-        rects.append(box("Metal3", net, min(xs) - 0.15, y_upper[net] - 0.15,
-                         max(xs) + 0.15, y_upper[net] + 0.15))
-    y_upper_bottom = min(y_upper.values()) - 0.15
-
-    # bottom-plate exits down to their tracks
-    for exit_shape in exits_bottom:
-        x = 0.5 * (exit_shape.x0 + exit_shape.x1)
-        y = y_upper[exit_shape.net]
-        rects.append(box("Metal4", exit_shape.net, exit_shape.x0, y - 0.15, exit_shape.x1,
-                         header_bottom))
-        rects.append(cut("Via3", exit_shape.net, x, y))
-
-    # top-plate exits down to their staircase lines, which run right
-    ends = {}
-    for device, net, x in up:
-        if net in staircase:
-            ends[net] = max(ends.get(net, x), x)
-    for exit_shape in exits_top:
-        net = exit_shape.net
-        y = y_stair[net]
-        rects.append(box("TopMetal1", net, exit_shape.x0, y - TM1_WIDTH / 2.0, exit_shape.x1,
-                         header_bottom))
-        rects.append(box("TopMetal1", net, exit_shape.x0, y - TM1_WIDTH / 2.0,
-                         ends[net] + 0.85, y + TM1_WIDTH / 2.0))
-
-    # zone shield between the top-plate and the bottom-plate wires near the exits,
-    # narrow so that with the header shield it stays under the slit limit (Slt.c).
-    # Below the bottom-plate tracks the staircase runs over bare substrate.
-    shield_left = min(s.x0 for s in exits_top) - 1.0
-    shield_bottom = min(y_upper[net] for net in bottom_nets) - 0.15 - LINE_PITCH
-    rects.append(box("Metal5", vss, shield_left, shield_bottom, shield_right, header_bottom))
-
-    # rows along y: one NWell tie on top, PMOS hung from it, NMOS under each group.
-    # The short group holds the summing-node switches, so its risers stay short.
-    ntap_top = min(y_upper_bottom, stair_bottom) - 1.2
-    pmos_top = ntap_top - 1.0 - 1.2
-    groups = []
-    for group in (tall, short):
-        pmos_height = max(devices[c[1]].finger_width for c, _, _ in group)
-        nwell_bottom = pmos_top - pmos_height - 1.0
-        nmos_top = nwell_bottom - ROW_GAP
-        groups.append((group, nwell_bottom, nmos_top))
-    gate_y = -0.37
-
-    # devices, strip pads and gate contacts
-    for group, nwell_bottom, nmos_top in groups:
-        for column, x_nmos, x_pmos in group:
-            for name, x, row_top in zip(column, (x_nmos, x_pmos), (nmos_top, pmos_top)):
-                device = devices[name]
-                y = row_top - device.finger_width
-                placements.append(Placement(device, snap(x), snap(y)))
-                for offset, net in device.strips():
-                    via_y = (row_top - 0.18 if device.finger_width >= 0.36
-                             else y + device.finger_width / 2)
-                    rects += [box("Metal1", net, x + offset - 0.145, via_y - 0.18,
-                                  x + offset + 0.145, via_y + 0.18),
-                              cut("Via1", net, x + offset, via_y)]
-                low, high = device.poly_span()
-                xg = x + 0.5 * (low + high)
-                rects += [box("GatPoly", device.gate, x + low, y - 0.56, x + high, y - 0.18),
-                          cut("Cont", device.gate, xg, y + gate_y),
-                          box("Metal1", device.gate, xg - 0.18, y + gate_y - 0.145, xg + 0.18,
-                              y + gate_y + 0.145),
-                          cut("Via1", device.gate, xg, y + gate_y)]
-    nmos_bottom = min(p.y for p in placements)
-
-    # lower buses for the gates
-    gate_spans = {}
-    for device, net, x in down:
-        gate_spans.setdefault(net, []).append(x)
-    for net in gate_spans:
-        if net in slot_x:
-            gate_spans[net].append(slot_x[net])
-    gate_order = sorted(gate_spans)
-    bus_of, bus_count = _pack([(net, min(gate_spans[net]) - 0.3, max(gate_spans[net]) + 0.3)
-                               for net in gate_order])
-    y_lower_top = nmos_bottom + gate_y - 1.5
-    y_lower = {net: y_lower_top - bus_of[net] * LINE_PITCH for net in gate_spans}
-    for net, xs in gate_spans.items():
-        rects.append(box("Metal3", net, min(xs) - 0.15, y_lower[net] - 0.15,
-                         max(xs) + 0.15, y_lower[net] + 0.15))
-    y_lower_bottom = y_lower_top - (bus_count - 1) * LINE_PITCH - 0.15
-
-    # drain and source wires up to their lines, gate wires down to their buses
-    for placement in placements:
-        device, x, y = placement.device, placement.x, placement.y
-        top_y = y + device.finger_width
-        for offset, net in device.strips():
-            via_y = (top_y - 0.18 if device.finger_width >= 0.36
-                     else y + device.finger_width / 2)
-            if net in staircase:
-                target = y_stair[net]
-                rects += stack(net, x + offset, target, "Metal2", "TopMetal1")
-            else:
-                target = y_upper[net]
-                rects.append(cut("Via2", net, x + offset, target))
-            rects.append(box("Metal2", net, x + offset - WIRE / 2, via_y - 0.15,
-                             x + offset + WIRE / 2, target + 0.15))
-        low, high = device.poly_span()
-        xg = x + 0.5 * (low + high)
-        target = y_lower[device.gate]
-        rects += [box("Metal2", device.gate, xg - WIRE / 2, target - 0.15, xg + WIRE / 2,
-                      y + gate_y + 0.15),
-                  cut("Via2", device.gate, xg, target)]
-
-    # wells, thick oxide and the NWell tie
-    tall_right = tall[-1][2] + devices[tall[-1][0][1]].active_width + 1.0
-    row_left = columns[0][1] - 1.0
-    row_right = short[-1][2] + devices[short[-1][0][1]].active_width + 1.0
-    rects += [box("NWell", vdd, x_first, groups[1][1], x_last, ntap_top + 1.0),
-              box("NWell", vdd, x_first, groups[0][1], tall_right, ntap_top + 1.0),
-              box("ThickGateOx", "", row_left, nmos_bottom - 0.9, row_right, ntap_top + 1.0)]
-    taps = [("ntap1", {"w": f"{snap(x_last - x_first - 2.0):g}u", "l": "1u"},
-             snap(x_first + 1.0), snap(ntap_top - 1.0))]
-
-    # slot drops for ports and links
-    ring_bottom = y_lower_bottom - RING_CLEARANCE - RING_WIDTH
-    edge = ring_bottom
-    labels = []
-    for net, x in slot_x.items():
-        lines = [y for y in (y_upper.get(net), y_lower.get(net)) if y is not None]
-        if not lines:
-            raise ValueError(f"slot net {net} has no line to drop from")
-        rects += [cut("Via2", net, x, y) for y in lines]
-        low = min(lines) - 0.15 if net not in PORTS else edge
-        rects.append(box("Metal2", net, x - WIRE / 2, low, x + WIRE / 2, max(lines) + 0.15))
-        if net == vdd:
-            rects.append(cut("Via1", net, x, ntap_top - 0.5))
-        if net == vss:
-            rects += [cut("Via1", net, x, ring_bottom + 0.5)]
-        if net in PORTS:
-            labels.append(("Metal2", net, x, edge + 0.3))
-    for net in ("sp", "sn"):
-        labels.append(("TopMetal1", net, ends[net], y_stair[net]))
-
-    footprint = (x_first, ring_bottom, x_last, header_bottom)
-    return rects, placements, taps, labels, footprint
-
-
 # ---------------------------------------------------------------- ring and vss
 
 
-def tie_ring(plan, row):
+def tie_ring(plan, row, spacing):
     """Substrate-tie ring around array and switch row, and its stacks to the Metal5 VSS."""
     x0, _, x1, y1 = plan.footprint
     x0, x1, bottom = min(x0, row[0]), max(x1, row[2]), row[1]
-    left, right = x0 - RING_CLEARANCE - RING_WIDTH, x1 + RING_CLEARANCE + RING_WIDTH
-    top = y1 + RING_CLEARANCE + RING_WIDTH
+    clearance, width = spacing["ring_clearance"], spacing["ring_width"]
+    left, right = x0 - clearance - width, x1 + clearance + width
+    top = y1 + clearance + width
     vss = routing.VSS
     length = snap(right - left)
-    side = snap(top - bottom - 2.0 * RING_WIDTH - 1.0)
+    side = snap(top - bottom - 2.0 * width - 1.0)
     taps = [("ptap1", {"w": f"{length:g}u", "l": "1u"}, snap(left), snap(bottom)),
-            ("ptap1", {"w": f"{length:g}u", "l": "1u"}, snap(left), snap(top - RING_WIDTH)),
-            ("ptap1", {"w": "1u", "l": f"{side:g}u"}, snap(left), snap(bottom + RING_WIDTH + 0.5)),
-            ("ptap1", {"w": "1u", "l": f"{side:g}u"}, snap(right - RING_WIDTH),
-             snap(bottom + RING_WIDTH + 0.5))]
+            ("ptap1", {"w": f"{length:g}u", "l": "1u"}, snap(left), snap(top - width)),
+            ("ptap1", {"w": "1u", "l": f"{side:g}u"}, snap(left), snap(bottom + width + 0.5)),
+            ("ptap1", {"w": "1u", "l": f"{side:g}u"}, snap(right - width),
+             snap(bottom + width + 0.5))]
     rects = []
-    for x in (left, right - RING_WIDTH):
+    for x in (left, right - width):
         rects.append(box("Metal1", vss, x + 0.08, bottom + 0.5, x + 0.92, top - 0.5))
 
     # every piece of the Metal5 header shield down to the ring at both ends,
@@ -550,22 +222,25 @@ def tie_ring(plan, row):
 
 
 def build(template_path=TEMPLATE, switches_path=SWITCHES):
+    """The routing plan and the drawing: the plan's shapes and the switch row's, the
+    cuts, the dummy ties and the ring."""
     template = templates.load(template_path)
     plan = routing.plan(template)
     devices = read_switches(switches_path)
-    rects = plan_vias(plan) + dummy_ties(plan)
-    row_rects, placements, row_taps, labels, row_box = switch_row(plan, devices)
-    ring_rects, ring_taps, footprint = tie_ring(plan, row_box)
-    drawing = Drawing(rects + row_rects + ring_rects, placements, row_taps + ring_taps, labels,
-                      footprint)
-    check_summing_node_rule(plan, drawing)
+    table = switch_row.load_table(template_path, devices)
+    row = switch_row.plan_row(plan, devices, table, PORTS)
+    ring_rects, ring_taps, footprint = tie_ring(plan, row.footprint, table.spacing)
+    drawing = Drawing(plan_vias(plan) + dummy_ties(plan) + row.cuts + ring_rects,
+                      row.placements, row.taps + ring_taps, row.labels, footprint,
+                      list(plan.layout.shapes) + row.shapes)
+    check_summing_node_rule(plan, drawing, table.like_outputs)
     return plan, drawing
 
 
 def route_shapes(plan, drawing):
-    """Plan shapes and every added metal rectangle, device strips included, as Shapes."""
+    """Every metal shape of the drawing, device strips included, as Shapes."""
     metals = {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"}
-    shapes = list(plan.layout.shapes)
+    shapes = [s for s in drawing.shapes if s.layer in metals]
     shapes += [Shape(r.layer, r.net, r.x0, r.y0, r.x1, r.y1) for r in drawing.rects
                if r.layer in metals]
     for placement in drawing.placements:
@@ -577,13 +252,30 @@ def route_shapes(plan, drawing):
     return shapes
 
 
-def check_summing_node_rule(plan, drawing):
-    """The plan's rule on the whole drawing, with the chop lines judged like the outputs."""
+def extraction_shapes(drawing):
+    """Every conductor of the drawn array as the estimator takes it.
+
+    The kit's devices and taps are added as the conductors that their PCells
+    draw; contacts, vias and markers carry no capacitance of their own.
+    """
+    shapes = [s for s in drawing.shapes if s.layer in technology.LEVEL]
+    rects = [r for r in drawing.rects if r.layer in technology.LEVEL and r.net]
+    for placement in drawing.placements:
+        if placement.mirrored:
+            raise ValueError(f"{placement.device.name}: mirrored devices are not estimated")
+        rects += placement.device.body(placement.x, placement.y)
+    for cell, params, x, y in drawing.taps:
+        rects += tap_body(cell, params, x, y, "vdd" if cell == "ntap1" else routing.VSS)
+    return shapes + [Shape(r.layer, r.net, r.x0, r.y0, r.x1, r.y1) for r in rects]
+
+
+def check_summing_node_rule(plan, drawing, like_outputs):
+    """The plan's rule on the whole drawing, with like_outputs judged as the outputs are."""
     layout = Layout(capacitors=plan.layout.capacitors, sides=plan.layout.sides,
                     ranges=plan.layout.ranges)
     layout.add(*route_shapes(plan, drawing))
     rules = dict(plan.template.rules)
-    rules["forbidden"] = list(rules["forbidden"]) + list(CHOP_NETS)
+    rules["forbidden"] = list(rules["forbidden"]) + list(like_outputs)
     found = routing.violations(layout, rules)
     if found:
         lines = [f"{kind}: {w.net} on {w.layer} at ({w.x0:.2f}, {w.y0:.2f}) and {o.net} on "
@@ -598,7 +290,7 @@ def check_summing_node_rule(plan, drawing):
 def draw(output):
     plan, drawing = build()
     layout, top = new_layout(plan.template.cell)
-    render(layout, top, drawing, extra=plan.layout.shapes)
+    render(layout, top, drawing)
     write(layout, output, drawing)
 
 

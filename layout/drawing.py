@@ -10,7 +10,7 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r SCRIPT
 """
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from layout import technology
@@ -95,6 +95,29 @@ class Device:
     def params(self):
         return {"w": f"{self.width:g}u", "l": f"{self.length:g}u", "ng": str(self.fingers)}
 
+    def body(self, x, y):
+        """The PCell's conductors at (x, y) as the extraction sees them.
+
+        Source and drain diffusion lie between the gates, each gate is poly
+        0.18 um beyond the active at both ends, and each strip is Metal1 over
+        the full finger. A PMOS carries its own NWell 0.62 um beyond the
+        active.
+        """
+        height = self.finger_width
+        gates = [(0.34 + k * self.pitch, 0.34 + k * self.pitch + self.length)
+                 for k in range(self.fingers)]
+        edges = [0.0] + [edge for gate in gates for edge in gate] + [self.active_width]
+        rects = [box("Activ", net, x + edges[2 * k], y, x + edges[2 * k + 1], y + height)
+                 for k, (_, net) in enumerate(self.strips())]
+        rects += [box("GatPoly", self.gate, x + low, y - 0.18, x + high, y + height + 0.18)
+                  for low, high in gates]
+        rects += [box("Metal1", net, x + offset - 0.08, y, x + offset + 0.08, y + height)
+                  for offset, net in self.strips()]
+        if self.cell == "pmosHV":
+            rects.append(box("NWell", self.bulk, x - 0.62, y - 0.62, x + self.active_width + 0.62,
+                             y + height + 0.62))
+        return rects
+
 
 @dataclass(frozen=True)
 class Placement:
@@ -113,6 +136,19 @@ class Drawing:
     taps: list          # (cell, params, x, y)
     labels: list        # (layer, net, x, y)
     footprint: tuple
+    shapes: list = field(default_factory=list)   # planned shapes drawn with the rects
+
+
+def tap_body(cell, params, x, y, net):
+    """An ntap1 or ptap1 PCell's conductors: its active, its Metal1 and an ntap's NWell."""
+    width, length = (float(params[key].rstrip("u")) for key in ("w", "l"))
+    rects = [box("Activ", net, x, y, x + width, y + length),
+             box("Metal1", net, x + 0.16, y + 0.03, x + width - 0.16, y + length - 0.03)]
+    if cell == "ntap1":
+        rects.append(box("NWell", net, x - 0.24, y - 0.24, x + width + 0.24, y + length + 0.24))
+    elif cell != "ptap1":
+        raise ValueError(f"no body for tap cell {cell}")
+    return rects
 
 
 # ---------------------------------------------------------------- helpers
@@ -252,7 +288,7 @@ def render(layout, top, drawing, extra=()):
     def um(value):
         return int(round(value * 1000))
 
-    for rect in list(extra) + list(drawing.rects):
+    for rect in list(extra) + list(drawing.shapes) + list(drawing.rects):
         top.shapes(index[rect.layer]).insert(
             db.Box(um(snap(rect.x0)), um(snap(rect.y0)), um(snap(rect.x1)), um(snap(rect.y1))))
 
@@ -267,6 +303,7 @@ def render(layout, top, drawing, extra=()):
                 raise RuntimeError(f"PCell {device.cell} of SG13_dev not found; "
                                    "is KLAYOUT_PATH set?")
         check_strips(cells[key], device, index["Metal1"])
+        check_body(cells[key], device, index)
         top.insert(db.CellInstArray(cells[key].cell_index(),
                                     db.Trans(0, placement.mirrored, um(placement.x),
                                              um(placement.y))))
@@ -310,6 +347,26 @@ def write(layout, output, drawing):
     height = drawing.footprint[3] - drawing.footprint[1]
     print(f"{output}: {width:.2f} um x {height:.2f} um = {width * height:.0f} um2, "
           f"{len(drawing.placements)} devices")
+
+
+def check_body(cell, device, index):
+    """The PCell's active and gate poly must be where Device.body puts them."""
+    import klayout.db as db
+
+    def region(rects):
+        return db.Region([db.Box(*(int(round(v * 1000)) for v in (r.x0, r.y0, r.x1, r.y1)))
+                          for r in rects])
+
+    body = device.body(0.0, 0.0)
+    poly = region(r for r in body if r.layer == "GatPoly")
+    channel = poly & region([box("Activ", "", 0.0, 0.0, device.active_width,
+                                 device.finger_width)])
+    for layer, expected in (("Activ", region(r for r in body if r.layer == "Activ") + channel),
+                            ("GatPoly", poly)):
+        drawn = db.Region(cell.begin_shapes_rec(index[layer]))
+        if not (drawn.merged() ^ expected.merged()).is_empty():
+            raise RuntimeError(f"{device.name}: the PCell's {layer} differs from the body "
+                               f"that the extraction estimate takes")
 
 
 def check_strips(cell, device, metal1):

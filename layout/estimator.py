@@ -145,6 +145,11 @@ def _edge_terms(occupancy, position, length, ground, pairs, halo):
         ahead = np.full_like(plane, -1)
         ahead[:, :-1] = plane[:, 1:]
         is_edge = (plane >= 0) & (ahead != plane)
+        for other in tech.SAME_PLANE.get(layer, ()):
+            if other in occupancy:
+                beside = np.full_like(plane, -1)
+                beside[:, :-1] = occupancy[other][:, 1:]
+                is_edge &= beside < 0
         touching = is_edge & (ahead >= 0)
         if touching.any():
             j, i = np.argwhere(touching)[0]
@@ -162,7 +167,12 @@ def _edge_terms(occupancy, position, length, ground, pairs, halo):
         substrate_keep = np.ones(net.size)
         side_cap, side_offset = tech.SIDEWALL[layer]
         others = [name for name in present if name != layer and tech.fringe(layer, name)]
-        lower_layers = [name for name in present if tech.LEVEL[name] < tech.LEVEL[layer]]
+        # Layers below, the nearest first. Only a visible one that takes fringe
+        # from this layer draws it from the substrate: the MIM shields the plate
+        # under it and takes none.
+        lower_layers = [name for name in reversed(present)
+                        if tech.LEVEL[name] < tech.LEVEL[layer]
+                        and name not in tech.SAME_PLANE.get(layer, ())]
 
         step = 1
         while alive.any():
@@ -204,8 +214,12 @@ def _edge_terms(occupancy, position, length, ground, pairs, halo):
 
             # substrate fringe taken by shapes below
             covered = np.zeros(net.size, dtype=bool)
+            shielded = np.zeros(net.size, dtype=bool)
             for lower in lower_layers:
-                covered |= occupancy[lower][rows_e, cell] >= 0
+                here = occupancy[lower][rows_e, cell] >= 0
+                if tech.fringe(layer, lower):
+                    covered |= here & ~shielded
+                shielded |= here
             covered &= alive
             if covered.any():
                 substrate_keep[covered] -= tech.FRINGE_SCALE * (
@@ -322,7 +336,7 @@ def effective(extraction, layout):
             name = range_entry.name
             tops, outputs = _joined_nets(layout, side, name)
             _, outputs_other = _joined_nets(layout, other, name)
-            units = feedback.units + sum(c.units for c in layout.joined(side.name, name))
+            units = feedback.units + sum(joined.units for joined in layout.joined(side.name, name))
             names.append(name)
             cf[name] = units * unit
             cf_eff[name] = cf[name] + sum(c(top, out) for top in tops for out in outputs) \

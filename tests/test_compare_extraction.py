@@ -5,6 +5,7 @@
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
@@ -16,9 +17,14 @@ SMALL_TEMPLATE = CASES / "small_template.toml"
 UNIT = 1.5 * 6.4 * 6.4 + 0.04 * 2 * (6.4 + 6.4)      # fF, 62.464
 
 
+def small_compare(path):
+    """The comparison on the small template, whose estimate has no switch row."""
+    return compare.compare(path, SMALL_TEMPLATE, None)
+
+
 @pytest.fixture(scope="module")
 def small():
-    return compare.compare(SMALL, SMALL_TEMPLATE)
+    return small_compare(SMALL)
 
 
 def sides(results):
@@ -26,7 +32,7 @@ def sides(results):
 
 
 def failure(path, capsys, template=SMALL_TEMPLATE):
-    code = compare.main([str(path), "--template", str(template)])
+    code = compare.main([str(path), "--template", str(template), "--array-alone"])
     captured = capsys.readouterr()
     return code, captured.out, captured.err.strip()
 
@@ -90,7 +96,7 @@ def test_unit_from_width_and_length(small):
 def test_unit_of_another_size_is_used():
     # 6.0 um x 6.4 um: 1.5 * 38.4 + 0.04 * 24.8 = 58.592 fF. Side p in range x4 is
     # (4 * 58.592 + 0.46) / (58.592 + 0.08) = 234.828 / 58.672 = 4.002386.
-    result = compare.compare(CASES / "extracted_resized.spice", SMALL_TEMPLATE)
+    result = small_compare(CASES / "extracted_resized.spice")
     assert result.units.capacitance == pytest.approx(58.592, rel=1e-12)
     p = sides(result.magic_results)["p"]
     assert p.cs_eff["x4"] == pytest.approx(234.828, abs=1e-9)
@@ -99,13 +105,13 @@ def test_unit_of_another_size_is_used():
 
 
 def test_lengths_in_units_of_scale():
-    result = compare.compare(CASES / "extracted_scaled.spice", SMALL_TEMPLATE)
+    result = small_compare(CASES / "extracted_scaled.spice")
     assert (result.units.width, result.units.length) == (6.4, 6.4)
     assert result.units.capacitance == pytest.approx(UNIT, rel=1e-12)
 
 
 def test_merged_units_count_their_multiplier():
-    result = compare.compare(CASES / "extracted_merged.spice", SMALL_TEMPLATE)
+    result = small_compare(CASES / "extracted_merged.spice")
     assert result.units.counts[("sp", "csp_bot")] == 4
     assert sides(result.magic_results)["p"].ratio("x4") == pytest.approx(4.0022384, rel=1e-7)
 
@@ -172,6 +178,47 @@ def test_report_rows(small):
     assert " ".join(row(text, "Ground")[1:]) == "vss (the substrate has no node of its own)"
 
 
+def test_report_says_what_the_estimate_covers(small):
+    text = compare.report(small)
+    assert " ".join(row(text, "Estimate")[1:]) == "array and header alone, no switch row"
+
+
+def _with_loads(estimate, magic):
+    """A comparison that holds only the two extractions' loads to vss, in aF."""
+    def extraction(loads):
+        nets = sorted(loads)
+        return estimator.Extraction(nets, np.array([loads[n] for n in nets], dtype=float),
+                                    np.zeros((len(nets), len(nets))))
+    return compare.Comparison(None, None, "", None, extraction(magic), [],
+                              extraction(estimate), [], "")
+
+
+def test_loads_beyond_the_agreement_are_listed_worst_first():
+    # a: +1.99 % stays, b: -2.5 %, c: +3.0 %, d: only in Magic
+    result = _with_loads({"a": 1019.9, "b": 975.0, "c": 1030.0},
+                         {"a": 1000.0, "b": 1000.0, "c": 1000.0, "d": 5.0})
+    found = compare.beyond(result)
+    assert [net for net, _ in found] == ["c", "b", "d"]
+    assert found[0][1] == pytest.approx(3.0, abs=1e-9)
+    assert found[1][1] == pytest.approx(-2.5, abs=1e-9)
+    assert found[2][1] is None
+
+
+def test_loads_beyond_the_agreement_in_either_order():
+    first = compare.beyond(_with_loads({"a": 1030.0, "b": 970.0}, {"a": 1000.0, "b": 1000.0}))
+    second = compare.beyond(_with_loads({"a": 970.0, "b": 1030.0}, {"a": 1000.0, "b": 1000.0}))
+    assert [percent for _, percent in first] == pytest.approx([3.0, -3.0])
+    assert [percent for _, percent in second] == pytest.approx([-3.0, 3.0])
+    assert compare.beyond(_with_loads({"a": 1019.0}, {"a": 1000.0})) == []
+
+
+def test_report_lists_the_loads_beyond_the_agreement(small):
+    # The small estimate has no switch row, so its switch nets are missing
+    line = " ".join(row(compare.report(small), "Loads", "to", "vss", "beyond"))
+    assert line.startswith("Loads to vss beyond 2 %:")
+    assert "inp (missing)" in line and "p1 (missing)" in line
+
+
 def test_report_of_the_schematic_against_the_real_template(capsys):
     # The schematic holds the same units and no parasitics, so Magic's side
     # of the report gives the unit ratios exactly.
@@ -192,7 +239,7 @@ def test_ports_without_the_chop_lines_are_reported(tmp_path):
     assert text != SMALL.read_text()
     older = tmp_path / "extracted_small.spice"
     older.write_text(text)
-    ports = row(compare.report(compare.compare(older, SMALL_TEMPLATE)), "Ports")
+    ports = row(compare.report(small_compare(older)), "Ports")
     assert " ".join(ports[1:]) == "differ from the schematic: missing direct cross, extra none"
 
 
@@ -201,7 +248,7 @@ def test_ports_of_the_two_range_array_are_reported(tmp_path):
     assert text != SMALL.read_text()
     older = tmp_path / "extracted_small.spice"
     older.write_text(text)
-    ports = row(compare.report(compare.compare(older, SMALL_TEMPLATE)), "Ports")
+    ports = row(compare.report(small_compare(older)), "Ports")
     assert " ".join(ports[1:]) == ("differ from the schematic: missing cfb_on cfb_park cfc_on "
                                    "cfc_park, extra x4 x4b")
 
@@ -210,7 +257,7 @@ def test_ports_of_the_two_range_array_are_reported(tmp_path):
 
 
 def test_untied_substrate_is_a_net():
-    result = compare.compare(CASES / "extracted_substrate.spice", SMALL_TEMPLATE)
+    result = small_compare(CASES / "extracted_substrate.spice")
     assert "not tied" in result.ground_note
     assert result.magic.to_ground("sp") / 1000.0 == pytest.approx(1.5, abs=1e-9)
     assert result.magic.between("sp", "vsubs") / 1000.0 == pytest.approx(0.9, abs=1e-9)
@@ -218,7 +265,7 @@ def test_untied_substrate_is_a_net():
 
 
 def test_substrate_in_the_vss_port_is_ground():
-    result = compare.compare(CASES / "extracted_substrate_tied.spice", SMALL_TEMPLATE)
+    result = small_compare(CASES / "extracted_substrate_tied.spice")
     assert "tied" in result.ground_note and "not tied" not in result.ground_note
     assert result.netlist.ports == list(compare.PORTS)
     assert result.magic.to_ground("sp") / 1000.0 == pytest.approx(2.4, abs=1e-9)
@@ -275,6 +322,7 @@ def test_command_line(tmp_path):
     assert run.returncode == 1 and run.stdout == ""
     assert run.stderr.startswith("compare_extraction: extracted netlist not found")
     run = subprocess.run([sys.executable, str(script), str(SMALL), "--template",
-                          str(SMALL_TEMPLATE)], capture_output=True, text=True, timeout=60)
+                          str(SMALL_TEMPLATE), "--array-alone"], capture_output=True, text=True,
+                         timeout=60)
     assert run.returncode == 0, run.stderr
     assert "Effective capacitors" in run.stdout

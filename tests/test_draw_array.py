@@ -2,12 +2,15 @@
 # test_draw_array.py          vias, ties and switch row of the drawn array
 # ============================================================================
 
+from dataclasses import replace
+
 import pytest
 
 from conftest import CASES, ROOT
-from layout import draw_array, routing
+from layout import draw_array, routing, switch_row
 
 SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
+TEMPLATE = ROOT / "layout" / "array_template.toml"
 
 #            cut          lower        upper
 JOINS = {"Vmim":    ("MIM",       "TopMetal1"),
@@ -23,6 +26,11 @@ def built():
     return draw_array.build()
 
 
+@pytest.fixture(scope="module")
+def table():
+    return switch_row.load_table(TEMPLATE, draw_array.read_switches(SWITCHES))
+
+
 def _inside(cut, shape):
     return (shape.x0 <= cut.x0 and cut.x1 <= shape.x1
             and shape.y0 <= cut.y0 and cut.y1 <= shape.y1)
@@ -31,7 +39,7 @@ def _inside(cut, shape):
 # ---------------------------------------------------------------- switch fragment
 
 
-def test_fragment_gives_every_switch_device():
+def test_fragment_gives_every_switch_device(table):
     devices = draw_array.read_switches(SWITCHES)
     assert len(devices) == 64
     assert devices["XSCTP_N"] == draw_array.Device("XSCTP_N", "sp", "cfc_on", "cfcp_top", "vss",
@@ -41,8 +49,7 @@ def test_fragment_gives_every_switch_device():
     assert devices["XSXN_P"] == draw_array.Device("XSXN_P", "inp", "cross_inv", "seln", "vdd",
                                                   "pmosHV", 0.3, 0.4, 1)
     assert devices["XIDI_N"].drain == "direct_inv" and devices["XIDI_N"].gate == "direct"
-    placed = {name for group in (draw_array.BOTTOM_COLUMNS, draw_array.INVERTER_COLUMNS,
-                                 draw_array.TOP_COLUMNS) for column in group for name in column}
+    placed = {name for group in table.columns.values() for column in group for name in column}
     assert placed == set(devices)
 
 
@@ -71,7 +78,7 @@ def test_two_fingers_put_the_drain_on_the_middle_strip():
 
 def test_every_cut_sits_in_metal_of_its_own_net(built):
     plan, drawing = built
-    metal = plan.layout.shapes + [r for r in drawing.rects if r.layer not in draw_array.CUT]
+    metal = drawing.shapes + [r for r in drawing.rects if r.layer not in draw_array.CUT]
     for cut in (r for r in drawing.rects if r.layer in JOINS):
         for layer in JOINS[cut.layer]:
             assert any(s.layer == layer and s.net == cut.net and _inside(cut, s)
@@ -199,42 +206,45 @@ def test_each_header_shield_is_tied_to_the_ring_at_both_ends(built):
 # ---------------------------------------------------------------- summing-node rule
 
 
-def test_switch_row_keeps_the_summing_node_rule(built):
+def test_switch_row_keeps_the_summing_node_rule(built, table):
     plan, drawing = built
-    draw_array.check_summing_node_rule(plan, drawing)
+    draw_array.check_summing_node_rule(plan, drawing, table.like_outputs)
 
 
 def with_stray(drawing, rect):
     """The drawing with one more rectangle."""
-    return draw_array.Drawing(drawing.rects + [rect], drawing.placements, drawing.taps,
-                              drawing.labels, drawing.footprint)
+    return replace(drawing, rects=drawing.rects + [rect])
 
 
-def test_output_wire_beside_a_summing_riser_is_caught(built):
+def _risers(drawing, net):
+    return [s for s in drawing.shapes if s.layer == "Metal2" and s.net == net
+            and s.kind == "riser"]
+
+
+def test_output_wire_beside_a_summing_riser_is_caught(built, table):
     plan, drawing = built
-    riser = max((r for r in drawing.rects if r.layer == "Metal2" and r.net == "sp"),
-                key=lambda r: r.y1 - r.y0)
+    riser = max(_risers(drawing, "sp"), key=lambda r: r.y1 - r.y0)
     stray = draw_array.Rect("Metal2", "outp", riser.x1 + 1.0, riser.y0, riser.x1 + 1.3, riser.y1)
     with pytest.raises(routing.RoutingRuleError, match="runs beside: sp on Metal2"):
-        draw_array.check_summing_node_rule(plan, with_stray(drawing, stray))
+        draw_array.check_summing_node_rule(plan, with_stray(drawing, stray), table.like_outputs)
 
 
-def test_chop_line_beside_a_summing_riser_is_caught(built):
+def test_chop_line_beside_a_summing_riser_is_caught(built, table):
     plan, drawing = built
-    riser = max((r for r in drawing.rects if r.layer == "Metal2" and r.net == "sn"),
-                key=lambda r: r.y1 - r.y0)
+    riser = max(_risers(drawing, "sn"), key=lambda r: r.y1 - r.y0)
     stray = draw_array.Rect("Metal3", "cross_inv", riser.x0 - 2.3, riser.y0, riser.x0 - 2.0,
                             riser.y1)
     with pytest.raises(routing.RoutingRuleError, match="cross_inv on Metal3"):
-        draw_array.check_summing_node_rule(plan, with_stray(drawing, stray))
+        draw_array.check_summing_node_rule(plan, with_stray(drawing, stray), table.like_outputs)
+    draw_array.check_summing_node_rule(plan, with_stray(drawing, stray), ())
 
 
-def test_chop_lines_keep_the_halo_from_the_summing_nodes(built):
+def test_chop_lines_keep_the_halo_from_the_summing_nodes(built, table):
     plan, drawing = built
     shapes = draw_array.route_shapes(plan, drawing)
     summing = [s for s in shapes if s.net in ("sp", "sn") and s.is_route]
-    chop = [s for s in shapes if s.net in draw_array.CHOP_NETS]
-    assert {s.net for s in chop} == set(draw_array.CHOP_NETS)
+    chop = [s for s in shapes if s.net in table.like_outputs]
+    assert {s.net for s in chop} == set(table.like_outputs)
     gap = min(max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1)
               for a in summing for b in chop)
     assert gap >= plan.template.rules["beside_gap"]

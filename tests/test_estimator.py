@@ -270,17 +270,22 @@ def test_layout_without_ranges_is_refused():
 
 def _magic_cases():
     data = tomllib.loads((CASES / "magic_reference.toml").read_text())
-    return [pytest.param(case, id=case["name"]) for case in data["case"]]
+    return [pytest.param(case, id=case["name"],
+                         marks=[pytest.mark.xfail(reason=case["miss"], strict=True)]
+                         if "miss" in case else [])
+            for case in data["case"]]
 
 
 @pytest.mark.parametrize("case", _magic_cases())
 def test_matches_magic(case):
     shapes = [Shape(layer, net, x0, y0, x1, y1) for layer, net, x0, y0, x1, y1 in case["shapes"]]
     extraction = estimator.extract(shapes)
+    tolerance = case.get("tolerance", 0.01)
     for first, second, value in case["coupling"]:
-        assert extraction.between(first, second) == pytest.approx(value, rel=0.01)
+        assert extraction.between(first, second) == pytest.approx(value, rel=tolerance), \
+            (first, second)
     for net, value in case["ground"]:
-        assert extraction.to_ground(net) == pytest.approx(value, rel=0.01)
+        assert extraction.to_ground(net) == pytest.approx(value, rel=tolerance), net
 
 
 # ---------------------------------------------------------------- real array

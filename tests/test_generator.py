@@ -72,7 +72,9 @@ def test_unit_capacitors(built):
 
 
 def test_header_prints_every_range(built):
-    line = next(line for line in built[0].splitlines()[:8] if "Estimated" in line)
+    head = built[0].splitlines()[:9]
+    assert "Differential ratios estimated on the drawn array with its switch row:" in "\n".join(head)
+    line = next(line for line in head if line.startswith("* x16 "))
     found = re.findall(r"(x\d+) (\d+\.\d+) \(([+-]\d+\.\d+) %\)", line)
     assert [name for name, _, _ in found] == ["x16", "x8", "x4"]
     p, n = built[3]
@@ -142,7 +144,8 @@ def test_no_ideal_wire_loads(built):
 
 
 def test_small_template_builds(tmp_path):
-    text = generator.build(CASES / "small_template.toml")[0]
+    text = generator.build(CASES / "small_template.toml", row=False)[0]
+    assert "Differential ratios estimated on the drawn array without its switch row:" in text
     assert len([line for line in text.splitlines() if "cap_cmim" in line and "X" in line]) == 35
 
 
