@@ -9,8 +9,9 @@ same layer as cap * length / (space + offset), and edge fringe onto other
 layers as coefficient * length * (2/pi) * (atan(m * far) - atan(m * near))
 inside the side halo, where m is FRINGE_MULT times the area coefficient of
 the layer pair. A shape on a layer between the two blocks the fringe where it
-covers the path. The layout is cut into a grid at every rectangle edge, so
-areas and distances are exact for Manhattan geometry.
+covers the path. A metal over the NWell couples to the well's net and not to
+the substrate, as Magic has it. The layout is cut into a grid at every
+rectangle edge, so areas and distances are exact for Manhattan geometry.
 """
 
 from dataclasses import dataclass

@@ -1,7 +1,8 @@
 # ============================================================================
-# technology.py               SG13G2 metal stack and parasitic coefficients
+# technology.py               SG13G2 layer stack and parasitic coefficients
 # ============================================================================
-"""Metal stack of IHP SG13G2 as seen by the array estimator.
+"""Wells, diffusion, gate poly and metal stack of IHP SG13G2 as seen by the
+array estimator.
 
 The capacitance coefficients are the nominal set of the PDK's Magic
 extraction rules (ihp-sg13g2-extract.tech, extract style ngspice, variant

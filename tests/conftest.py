@@ -38,3 +38,11 @@ def small_template():
 @pytest.fixture(scope="session")
 def small_plan(small_template):
     return routing.plan(small_template, assignment.assign(small_template))
+
+
+@pytest.fixture(scope="session")
+def drawn():
+    """Plan, drawing and the estimator's extraction of the whole drawn array."""
+    from layout import draw_array
+    plan, drawing = draw_array.build()
+    return plan, drawing, estimator.extract(draw_array.extraction_shapes(drawing))

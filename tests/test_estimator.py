@@ -319,6 +319,29 @@ def test_real_array_common_mode_loads_match(real_extraction):
     assert abs(load_p - load_n) < 1000.0
 
 
+@pytest.mark.parametrize("name, joined", [("x16", ()), ("x8", ("cfb",)), ("x4", ("cfb", "cfc"))])
+def test_drawn_common_mode_loads_match_in_every_range(drawn, name, joined):
+    # With the switch row, the loads of the two summing nodes and the top
+    # plates that join them stay within 0.4 fF for each feedback unit.
+    _, _, extraction = drawn
+    units = {"x16": 1, "x8": 2, "x4": 4}[name]
+
+    def load(tops):
+        inner = sum(extraction.between(a, b) for k, a in enumerate(tops) for b in tops[k + 1:])
+        return sum(extraction.total(t) for t in tops) - 2.0 * inner
+
+    p = ["sp"] + [f"{bank}p_top" for bank in joined]
+    n = ["sn"] + [f"{bank}n_top" for bank in joined]
+    assert abs(load(p) - load(n)) < 400.0 * units
+
+
+def test_drawn_ratios_within_budget(drawn):
+    plan, _, extraction = drawn
+    for name in ("x16", "x8", "x4"):
+        _, error = estimator.differential(estimator.effective(extraction, plan.layout), name)
+        assert abs(error) < 0.25, name
+
+
 def test_real_array_ratio_within_budget(real_plan, real_extraction):
     for result in estimator.effective(real_extraction, real_plan.layout):
         assert result.ranges == ["x16", "x8", "x4"]
