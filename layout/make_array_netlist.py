@@ -116,7 +116,8 @@ def report(plan, extraction, results):
         net = (extraction.between(side.summing, side.output) - own
                - extraction.between(side.summing, other.output))
         lines.append(f"Side {side.name}: {feedback.name} cell's own top-to-bottom wire coupling "
-                     f"{own:.1f} aF, routing net coupling at x16 {net:.1f} aF")
+                     f"{own:.1f} aF, routing net coupling in range {result.ranges[0]} "
+                     f"{net:.1f} aF")
     errors = placement.centroid_errors(plan.assignment, plan.positions)
     name, value = placement.worst(errors)
     spread, neighbours = placement.dispersion(plan.assignment, plan.positions)

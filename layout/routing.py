@@ -26,7 +26,7 @@ def site_name(row, column):
 
 
 class RoutingRuleError(RuntimeError):
-    """A summing-node wire crosses or runs beside an unshielded output or CFB net."""
+    """A summing-node wire crosses or runs beside an unshielded output or bottom-plate net."""
 
 
 # ---------------------------------------------------------------- plan records
@@ -119,7 +119,7 @@ def _order_choices(order, mirror):
     """The template order and its reverse, where each keeps a channel pair symmetric.
 
     An order suits both channels of a mirror pair when reversing it and
-    exchanging the sides gives it back, as for sp cfbp_top cfbn_top sn.
+    exchanging the sides gives it back, as for sp cfbp_top cfcp_top cfcn_top cfbn_top sn.
     """
     def symmetric(candidate):
         return [mirror.get(net, net) for net in reversed(candidate)] == candidate
@@ -461,7 +461,7 @@ def _facing(first, second):
 
 
 def violations(layout, rules):
-    """Summing-node wires that cross or run beside an output or CFB net without a shield.
+    """Summing-node wires that cross or run beside a forbidden net without a shield.
 
     Only wires outside the unit cells are judged. A crossing is shielded when
     VSS shapes on layers between the two cover the whole overlap. A parallel
