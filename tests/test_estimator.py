@@ -270,17 +270,22 @@ def test_layout_without_ranges_is_refused():
 
 def _magic_cases():
     data = tomllib.loads((CASES / "magic_reference.toml").read_text())
-    return [pytest.param(case, id=case["name"]) for case in data["case"]]
+    return [pytest.param(case, id=case["name"],
+                         marks=[pytest.mark.xfail(reason=case["miss"], strict=True)]
+                         if "miss" in case else [])
+            for case in data["case"]]
 
 
 @pytest.mark.parametrize("case", _magic_cases())
 def test_matches_magic(case):
     shapes = [Shape(layer, net, x0, y0, x1, y1) for layer, net, x0, y0, x1, y1 in case["shapes"]]
     extraction = estimator.extract(shapes)
+    tolerance = case.get("tolerance", 0.01)
     for first, second, value in case["coupling"]:
-        assert extraction.between(first, second) == pytest.approx(value, rel=0.01)
+        assert extraction.between(first, second) == pytest.approx(value, rel=tolerance), \
+            (first, second)
     for net, value in case["ground"]:
-        assert extraction.to_ground(net) == pytest.approx(value, rel=0.01)
+        assert extraction.to_ground(net) == pytest.approx(value, rel=tolerance), net
 
 
 # ---------------------------------------------------------------- real array
@@ -312,6 +317,29 @@ def test_real_array_common_mode_loads_match(real_extraction):
     load_p = real_extraction.total("sp") - mutual
     load_n = real_extraction.total("sn") - mutual
     assert abs(load_p - load_n) < 1000.0
+
+
+@pytest.mark.parametrize("name, joined", [("x16", ()), ("x8", ("cfb",)), ("x4", ("cfb", "cfc"))])
+def test_drawn_common_mode_loads_match_in_every_range(drawn, name, joined):
+    # With the switch row, the loads of the two summing nodes and the top
+    # plates that join them stay within 0.4 fF for each feedback unit.
+    _, _, extraction = drawn
+    units = {"x16": 1, "x8": 2, "x4": 4}[name]
+
+    def load(tops):
+        inner = sum(extraction.between(a, b) for k, a in enumerate(tops) for b in tops[k + 1:])
+        return sum(extraction.total(t) for t in tops) - 2.0 * inner
+
+    p = ["sp"] + [f"{bank}p_top" for bank in joined]
+    n = ["sn"] + [f"{bank}n_top" for bank in joined]
+    assert abs(load(p) - load(n)) < 400.0 * units
+
+
+def test_drawn_ratios_within_budget(drawn):
+    plan, _, extraction = drawn
+    for name in ("x16", "x8", "x4"):
+        _, error = estimator.differential(estimator.effective(extraction, plan.layout), name)
+        assert abs(error) < 0.25, name
 
 
 def test_real_array_ratio_within_budget(real_plan, real_extraction):
