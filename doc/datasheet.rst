@@ -1,20 +1,22 @@
-===================================================
-segrid: x4 and x16 switched-capacitor PGA, SG13G2
-===================================================
+=========================================================
+segrid: x4, x8 and x16 switched-capacitor PGA, SG13G2
+=========================================================
 
 1 Description
 =============
 
 segrid is a fully differential switched-capacitor programmable-gain amplifier
 for the coulomb-counting current-sense channel of a battery power-management
-chip. It amplifies the voltage across a low-side shunt by 4 or 16, selected by
-the GAIN pin, and drives the 1 pF sampling capacitor of the channel's ADC on
+chip. It amplifies the voltage across a low-side shunt by 4, 8 or 16, selected
+by the GAIN1 and GAIN0 pins, and drives the 1 pF sampling capacitor of the channel's ADC on
 each output. It is built on the IHP SG13G2 sg13_hv devices, runs from 3.0 V
 to 3.6 V over -40 C to 85 C, and takes a 500 kHz clock and a 10 uA reference
 current.
 
 The gain is a ratio of cap_cmim units, 16 sampling units per side against one
-(x16) or four (x4) feedback units of 62.5 fF. The units sit in a dispersed
+(x16), two (x8) or four (x4) feedback units of 62.5 fF. With ranges a factor
+of two apart, an auto-ranging channel keeps the ADC above half scale and
+loses at most one bit when it changes range. The units sit in a dispersed
 common-centroid array whose routing capacitance is estimated from the same
 template that draws it, so the untrimmed ratio of the drawn and extracted
 array is within 0.031 % of 16 at every corner. Bottom-plate sampling, a
@@ -44,14 +46,14 @@ and the two segrid_booster cells that drive its NMOS cascode gates.
 
 .. code-block:: text
 
-              CLK  GAIN CHOP                    IREF
+              CLK GAIN1/0 CHOP                  IREF
                |    |    |                       |
         +------v----v----v-+              +------v------+
         |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VFOLD VBCM
         | phases, range and|              |  from IREF  |--- VICM VOCM
         | chop flip-flops  |              +------+------+
         +--+-----+---------+                     |
-           |     | P1 P1D P2 X4 X4B DIRECT CROSS and complements
+           |     | P1 P1D P2 CFB_ON/PARK CFC_ON/PARK DIRECT CROSS
            |  +--v-------------+  SP SN   +------v------+  OUTP --> ADC 1 pF
      TRACK |  |  segrid_array  |--------->| segrid_ota, |  OUTN --> ADC 1 pF
      <-----+  | CS CF, TG      |<---------+ boosters    |
@@ -77,8 +79,8 @@ The top cell segrid has the pins below. Logic levels are 0 V and VDD.
      - 3.0 V to 3.6 V, ground
    * - INP, INN
      - input
-     - shunt voltage, common mode 0 V within 100 mV, full scale 125 mV (x16)
-       or 500 mV (x4) peak-to-peak differential
+     - shunt voltage, common mode 0 V within 100 mV, full scale 125 mV (x16),
+       250 mV (x8) or 500 mV (x4) peak-to-peak differential
    * - OUTP, OUTN
      - output
      - common mode VDD/2, 2 V peak-to-peak differential full scale, each
@@ -86,9 +88,9 @@ The top cell segrid has the pins below. Logic levels are 0 V and VDD.
    * - CLK
      - input
      - 500 kHz, 50 % duty, high is phase 1 (reset and sampling)
-   * - GAIN
+   * - GAIN1, GAIN0
      - input
-     - high selects x16, low selects x4, taken at the falling CLK edge
+     - range select (table below), taken at the falling CLK edge
    * - CHOP
      - input
      - low: each sampling bank tracks its own input, high: each tracks the
@@ -100,6 +102,31 @@ The top cell segrid has the pins below. Logic levels are 0 V and VDD.
    * - TRACK, TRACKB
      - output
      - ADC sampling switch control and its complement, 0.15 pF each
+
+The two GAIN pins select the range as below. Each range joins a set of
+feedback units to the summing nodes, and the units that are not joined are
+parked with their plates at VICM and VOCM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - GAIN1 GAIN0
+     - Range
+     - Feedback units a side
+     - Full-scale input, peak-to-peak differential
+   * - 1 0, 1 1
+     - x16
+     - CFA (1)
+     - 125 mV
+   * - 0 1
+     - x8
+     - CFA and CFB (2)
+     - 250 mV
+   * - 0 0
+     - x4
+     - CFA, CFB and CFC (4)
+     - 500 mV
 
 4 Operating conditions
 ======================
@@ -142,9 +169,9 @@ sign-off corners bound.
 
 The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, worst-case
 passives), ss_hot (3.0 V, 85 C, worst-case passives) and ff_cold (3.6 V,
--40 C, best-case passives). The testbenches drive CLK and GAIN through 100 ohm
-with 2 ns edges, INP and INN through 50 ohm each, and IREF from a current
-source with 10 MOhm in parallel.
+-40 C, best-case passives). The testbenches drive CLK, GAIN1, GAIN0 and
+CHOP through 100 ohm with 2 ns edges, INP and INN through 50 ohm each, and
+IREF from a current source with 10 MOhm in parallel.
 
 5 Electrical characteristics
 ============================
@@ -624,8 +651,8 @@ swings from 0.95 V to 2.04 V at 3.0 V of supply.
 
 The offset depends on the range, since it scales with 1/beta over G, so a
 pair whose samples use different ranges demodulates to half the difference
-of the two offsets. While chopping, GAIN must change only at a pair boundary, which
-the ``whole_chop`` bench does at every corner with every sample within
+of the two offsets. While chopping, the range must change only at a pair
+boundary, which the ``whole_chop`` bench does at every corner with every sample within
 0.17 %FS of its signed ideal (row ``function_chopped``). A range change
 inside a pair was recorded by ``make chop-midpair`` (the ``offset`` bench
 with its second sample at x4, 30 draws at tt, extracted array): the

@@ -10,8 +10,10 @@ started, by readers who had no part in the plan and who worked concrete cases
 through it by hand. A second reading of the plan added two cases on the ADC
 interface and the range input. The signed-off design was read again before
 the work beyond the specification, together with the plan for that work, and
-added findings 18 to 26. Every finding below changed the plan, the circuit or
-the testbenches. No limit of the specification was eased.
+added findings 18 to 26. The third range was worked through the same way,
+with its logic's sequences, its loads and its CI time, and added findings
+27 to 30. Every finding below changed the plan, the circuit or the
+testbenches. No limit of the specification was eased.
 
 Since the OTA, its boosters and the CMFB were drawn, every transistor test
 named below runs on Magic's extraction of the array, the OTA, both boosters
@@ -366,3 +368,48 @@ real-number model, which is not built yet.
      - low
      - Belongs to the model's chopped mode, which is not built yet.
      - Pending with the model's chopped mode.
+   * - 27
+     - GAIN1 and GAIN0 are captured by two flip-flops. A change from x16
+       (11) to x4 (00) whose pins reach the capture edge a few nanoseconds
+       apart is taken as 01 or 10, and an 01 gives one x8 sample between
+       the two ranges.
+     - medium
+     - x16 is coded 1x, so a late GAIN0 on the way from x16 to x8 or from
+       x4 to x16 is harmless. For the change between x16 and x4 the port
+       table asks for both pins from the same register edge, with 2 ns
+       setup and hold about the falling CLK edge.
+     - ``capture`` judges each pin's window (rows ``gain_capture_window``
+       and ``gain0_capture_window``), and ``whole`` moves both pins
+       together from x4 to x16 and back, the second time 50 ns before a
+       rising CLK edge, with every sample judged against its own range
+       (rows ``function`` and ``function_typical``).
+   * - 28
+     - A two-bit range register decoded after its outputs sees a false x4
+       for the flip-flops' skew when the range moves from 10 (x16) to 01
+       (x8), and a pulse reaches CFC's connect switches.
+     - medium
+     - The decode sits ahead of the register, which holds one bit for each
+       bank (CFB joined, CFC joined), and each bank's lines pass through
+       their own break-before-make stage.
+     - ``range`` makes each of the six range changes and judges every edge
+       of both banks against P1 (row ``range_in_phase1``) and the gap
+       between each bank's connect and parking lines (row
+       ``range_break_before_make``).
+   * - 29
+     - The new connect switches hang their junctions on the summing nodes
+       in every range, so beta at x16 falls and the x16 settling, noise and
+       gain move.
+     - low
+     - The connect switches of CFB and CFC are sized for their own plates
+       (one and two units), 4.2 um of NMOS on each summing node against
+       4 um for the former three-unit CFB.
+     - The x16 rows run on the drawn array with the split banks
+       (``settling_x16``, ``noise_x16``, ``gain_error_x16``,
+       ``gain_error_x16_held``).
+   * - 30
+     - Three ranges add a loop bench, a settling bench and two gain
+       samples at every corner to every sign-off run.
+     - low
+     - The x8 rows run without mismatch draws, and the mismatch rows stay
+       at x16 and at tt.
+     - The CI time in the README.

@@ -2,14 +2,14 @@
 
 segrid is a fully differential switched-capacitor programmable-gain amplifier
 for the coulomb-counting current-sense channel of a battery power-management
-chip. It amplifies the voltage across a low-side shunt by 4 or 16, selected by
-the GAIN pin, and drives the 1 pF sampling capacitor of the channel's ADC on
+chip. It amplifies the voltage across a low-side shunt by 4, 8 or 16, selected
+by the GAIN1 and GAIN0 pins, and drives the 1 pF sampling capacitor of the channel's ADC on
 each output. It is built on the IHP SG13G2 sg13_hv devices and runs from
 3.0 V to 3.6 V over -40 C to 85 C with a 500 kHz clock and a 10 uA reference
 current.
 
 The gain is a ratio of cap_cmim units: 16 sampling units per side against one
-(x16) or four (x4) feedback units. The units are placed by a declarative grid
+(x16), two (x8) or four (x4) feedback units. The units are placed by a declarative grid
 template in a dispersed common-centroid pattern, and the routing capacitance of
 every logical capacitor is estimated from the same template. The array is drawn
 from that template, its Magic extraction agrees with the estimate on every
@@ -28,14 +28,14 @@ The blocks and their signals are shown below. The OTA box holds segrid_ota
 and the two segrid_booster cells that drive its NMOS cascode gates.
 
 ```
-           CLK  GAIN CHOP                    IREF
+           CLK GAIN1/0 CHOP                  IREF
             |    |    |                       |
      +------v----v----v-+              +------v------+
      |  segrid_clkgen   |              | segrid_bias |--- VBP VBPC VBN VFOLD VBCM
      | phases, range and|              |  from IREF  |--- VICM VOCM
      | chop flip-flops  |              +------+------+
      +--+-----+---------+                     |
-        |     | P1 P1D P2 X4 X4B DIRECT CROSS and complements
+        |     | P1 P1D P2 CFB_ON/PARK CFC_ON/PARK DIRECT CROSS
         |  +--v-------------+  SP SN   +------v------+  OUTP --> ADC 1 pF
   TRACK |  |  segrid_array  |--------->| segrid_ota, |  OUTN --> ADC 1 pF
   <-----+  | CS CF, TG      |<---------+ boosters    |
@@ -52,10 +52,10 @@ The top cell segrid has the ports below. All logic levels are 0 V and VDD.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 V to 3.6 V, ground |
-| INP, INN | input | shunt voltage, common mode 0 V (within 100 mV), full scale 125 mV (x16) or 500 mV (x4) peak-to-peak differential |
+| INP, INN | input | shunt voltage, common mode 0 V (within 100 mV), full scale 125 mV (x16), 250 mV (x8) or 500 mV (x4) peak-to-peak differential |
 | OUTP, OUTN | output | common mode VDD/2, 2 V peak-to-peak differential full scale, each loaded by the ADC's 1 pF through its sampling switch |
 | CLK | input | 500 kHz, 50% duty, high is phase 1 (reset and sampling), low is phase 2 (amplification) |
-| GAIN | input | high selects x16, low selects x4, taken at the falling CLK edge with 2 ns setup and 2 ns hold |
+| GAIN1, GAIN0 | input | range: 10 and 11 select x16, 01 selects x8, 00 selects x4. Both are taken at the falling CLK edge with 2 ns setup and 2 ns hold |
 | CHOP | input | low: each sampling bank tracks its own input; high: each tracks the other input, so the held output changes sign. Taken at the falling CLK edge with 2 ns setup and 2 ns hold |
 | IREF | input | 10 uA sunk by a diode-connected sg13_hv NMOS |
 | TRACK, TRACKB | output | ADC sampling switch control and its complement, 0.15 pF each |
@@ -63,11 +63,13 @@ The top cell segrid has the ports below. All logic levels are 0 V and VDD.
 The ADC must track while TRACK is high and hold while it is low. TRACK rises
 after the internal phase 1 has ended and falls at the rising CLK edge, before
 the amplification phase ends, so the ADC holds a settled output and never meets
-the shorted outputs of phase 1. A GAIN change launched by a register on the
+the shorted outputs of phase 1. A range change launched by a register on the
 rising CLK edge is taken at the next falling edge and applies from the
 following phase 1, so the sample judged at the next rising CLK edge still uses
-the old range and every later sample the new one. CHOP is taken the same way
-and sets the sign of the same samples.
+the old range and every later sample the new one. GAIN1 and GAIN0 must come
+from the same register edge, because a change from x16 (11) to x4 (00) whose
+two pins straddle the capture edge gives one x8 sample. CHOP is taken the
+same way and sets the sign of the same samples.
 
 In the chopped mode the channel's digital filter multiplies each ADC result
 by the sign of its sample and averages pairs of opposite sign, which removes
