@@ -647,3 +647,60 @@ block's configuration (``signoff run signoff/segrid_ota.toml`` or
        2.40 mV at x4 on the joined netlist against 1.87 mV and 2.28 mV on
        the per-finger one (``signoff sim signoff/segrid.toml gain --corner
        tt``).
+
+1.8 Third range
+---------------
+
+Each failure below was met while building the x8 range. The array's checks
+are ``signoff run signoff/segrid_array.toml``, ``make rules`` and ``make
+compare`` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The assignment found no placement of the split banks on the 5 by 9
+       core.
+     - With the single units of CFA and CFB both on the centre row, two of
+       the four column pairs held an odd count of sampling units, which no
+       placement with exact centroids on four channels can absorb.
+     - A 7 by 7 core with the channels at gaps 1, 2, 5 and 6 and one spare
+       dummy in each half. The array and its header grow from 14.0k um2 to
+       17.3k um2, where a 5 by 9 core would have needed six channels of
+       equal width (about 21k um2).
+   * - Slt.c.M5 in the header, a Metal5 shield wider than 30 um without a
+       slit.
+     - Six top-plate and eight bottom-plate buses under one shield.
+     - The shield is cut in two between two range buses, and each piece is
+       tied to the ring at both ends.
+   * - The summing-node rule of the drawing failed at the first cut.
+     - The cut lay under the buses and let sp and sn run beside the
+       bottom-plate buses.
+     - The cut moved between two buses that are not summing nodes.
+   * - The comparison found dummies on a net of no name, while LVS passed.
+     - The upper shield piece, the channel floors and the rails floated, and
+       LVS drops the tied dummies and ignores a floating net without
+       devices.
+     - Each shield piece is tied to the ring at both ends.
+   * - LVS mismatch and a singular operating point in the ratio bench.
+     - The spare core dummies were not connected.
+     - They are bridged on Metal5 and TopMetal2 to the centre column.
+   * - A TopVia2 outside its strap, found by a pytest case of the drawing
+       and not by DRC.
+     - The first strap was too short.
+     - The strap reaches past the via.
+   * - The estimate read about 2 % low on the summing nodes and up to 5 %
+       off on the gate lines once it covered the switch row.
+     - Magic rounds sidewall distances to 0.01 um, counts the gate over the
+       channel as capacitance to the substrate, puts no fringe on a poly
+       edge against diffusion, and lets the MIM shield fringe.
+     - The estimator follows all four, checked against new reference cases
+       extracted by Magic. Every net's load to VSS is within 0.26 % of
+       Magic except vdd (+2.03 %, a contacted tap strip reads 1.06 aF/um
+       less in Magic).
+   * - The ratio bench's own test circuit showed no range change.
+     - ngspice's ``sw`` switches stayed open in .ac after ``alter``.
+     - Conductance switches in the test case.

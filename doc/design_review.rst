@@ -232,9 +232,12 @@ real-number model, which is not built yet.
      - On a grid with an even count along an axis, three units per side can
        never have their centroid on the centre.
      - medium
-     - The core grid is 5 by 9 with dummies in its centre column. CS and CFB
-       of each side have their centroid on the centre, and CFA sits on a
-       mirror pair about it.
+     - The core grid was 5 by 9 with dummies in its centre column, CS and
+       CFB of each side with their centroid on the centre and CFA on a
+       mirror pair about it. With the third range's single-unit CFB beside
+       CFA on the centre row, two column pairs of that grid held an odd
+       count of sampling units, and the core grid is now 7 by 7 with one
+       spare dummy in each half.
      - The assignment's pytest cases check every capacitor's centroid against
        the template. ``tests/test_draw_array.py`` checks that every cut of the
        drawing sits in metal of its own net and that every stub lands on its
