@@ -30,8 +30,7 @@ vchop  chop_src  0 pwl(0 0 10n 0 12n {vdd} 2010n {vdd} 2012n 0
 +   10010n {vdd} 10012n 0)
 
 * ---------------------------------------------------------------- input
-* Each period's level keeps the output near 0.8 V for its range and chop
-* state.
+* Each period's level keeps the output within 0.8 V of VOCM in its range.
 .param vcm_in = 0.02
 .param d0 = 0.020 d1 = 0.100 d2 = -0.200 d3 = 0.050 d4 = 0.150 d5 = -0.090 d6 = 0.040
 vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
