@@ -12,8 +12,8 @@
 * In a period whose state changes, every edge of the four lines must fall
 * between P1 rising and P1 falling, the outgoing half must have stopped
 * conducting before the incoming one starts (an NMOS gate conducts above
-* VDD/10, a PMOS gate below 0.9 VDD), and from the last edge to 200 ns into
-* phase 2 each line stays on its side of VDD/2.  Edges are looked for from
+* VDD/10, a PMOS gate below 0.9 VDD), and from 0.1 ns after the last edge
+* to 200 ns into phase 2 each line stays on its side of VDD/2.  Edges are looked for from
 * the phase 1 before, so a line that moves in the amplify phase gives a
 * negative margin.  In a period whose state holds, no line may cross VDD/2.
 * A missing edge or a line off its level sets both figures to -1000 ns.
@@ -79,7 +79,10 @@ while k < periods
       let gap_ns = 1e9*(min(in_n_on, in_p_on) - max(out_n_off, out_p_off))
       echo "$pair_name, period $&k, to state $&state_now: first edge $&lead_ns ns after P1 rises, halves apart for $&gap_ns ns, last edge $&tail_ns ns before P1 falls"
       let margin = min(lead_ns, tail_ns)
-      let level_from = last
+* A measure keeps seven digits, 10 ps at 14 us, so the window of the
+* levels opens 0.1 ns after the last edge rather than on a time point
+* still short of it.
+      let level_from = last + 0.1e-9
     end
     if margin < $pair_margin
       let $pair_margin = margin

@@ -38,12 +38,13 @@ def p1_steps(periods, rise=10e-9, fall=1000e-9):
     return steps
 
 
-def pair_sources(states, moves=None, extra=None):
+def pair_sources(states, moves=None, extra=None, raw=None):
     """Sources of the four lines of a pair that walks through states.
 
     moves[k] gives the start times, from the start of period k, of the
     outgoing line, the outgoing gate, the incoming line and the incoming
-    gate; a period missing from it takes the default.  extra adds steps.
+    gate; a period missing from it takes the default.  extra adds steps,
+    and raw replaces a line's points.
     """
     moves = moves or {}
     extra = extra or {}
@@ -70,10 +71,11 @@ def pair_sources(states, moves=None, extra=None):
         "xdut.park": (VDD * (1 - first), low),
         "xdut.xarray.park_inv": (VDD * first, low_gate),
     }
+    raw = raw or {}
     text = ""
     for index, (node, (start, steps)) in enumerate(lines.items()):
-        steps = steps + extra.get(node, [])
-        text += f"vline{index} {node} 0 pwl({pwl(start, steps)})\nrline{index} {node} 0 1meg\n"
+        points = raw.get(node) or pwl(start, steps + extra.get(node, []))
+        text += f"vline{index} {node} 0 pwl({points})\nrline{index} {node} 0 1meg\n"
     return text
 
 
@@ -97,10 +99,11 @@ def figure(output, name):
 
 
 # ---------------------------------------------------------------- pair judge
-def run_pair(tmp_path, states, moves=None, extra=None, judged=None, p1=None, node="xdut.on"):
+def run_pair(tmp_path, states, moves=None, extra=None, judged=None, p1=None, node="xdut.on",
+             raw=None):
     judged = states if judged is None else judged
     body = (f"vp1 xdut.p1 0 pwl({pwl(0.0, p1 or p1_steps(len(states)))})\nrp1 xdut.p1 0 1meg\n"
-            + pair_sources(states, moves, extra))
+            + pair_sources(states, moves, extra, raw))
     control = (".control\n"
                f"compose walk values {' '.join(str(state) for state in judged)}\n"
                "let worst_margin = 1e3\nlet worst_gap = 1e3\n"
@@ -157,6 +160,21 @@ def test_overlap_is_a_negative_gap(tmp_path):
     moves = {1: (14e-9, 14.5e-9, 12.5e-9, 13e-9)}
     _, gap, output = run_pair(tmp_path, [0, 1, 1], moves=moves)
     assert gap == pytest.approx(12.52 - 14.68, abs=1e-3), output
+
+
+def test_last_edge_read_to_seven_digits(tmp_path):
+    # The incoming gate crosses VDD/2 at 2.01560044 us, which a measure keeps
+    # as 2.015600 us, and a time point 0.3 ps before the crossing still sits
+    # 5 mV above VDD/2.  The level window must not start on that point.
+    crossing = 2.01560044e-6
+    slope = VDD / EDGE
+    points = [(0.0, VDD), (crossing - EDGE / 2, VDD),
+              (crossing - 0.3e-12, VDD / 2 + slope * 0.3e-12), (crossing + EDGE / 2, 0.0)]
+    gate = " ".join(f"{time:.10e} {value:.6g}" for time, value in points)
+    margin, gap, output = run_pair(tmp_path, [0, 1], raw={"xdut.xarray.on_inv": gate})
+    assert "leaves its level" not in output
+    assert margin == pytest.approx(2.0, abs=1e-3), output
+    assert gap == pytest.approx(2.34, abs=1e-3), output
 
 
 def test_held_pair_that_glitches_fails(tmp_path):
