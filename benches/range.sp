@@ -15,8 +15,9 @@ vvref  vdd_ref 0 {vdd}
 * ---------------------------------------------------------------- clock and range
 * The range walks x16, x8, x4, x16, x4, x8, x16 over periods 0 to 6, which
 * makes each of the six changes once.  GAIN1 and GAIN0 move at the start of
-* phase 1 and act from P1 of the next period.  x16 is set once as 11 and
-* once as 10, and the changes x16 to x8 and x8 to x16 flip both pins.
+* phase 1 and act from P1 of the next period.  x16 is 10 in periods 0 and 6
+* and 11 in period 3, so every change but x8 to x4 and x4 to x8 flips both
+* pins.
 vclk   clk_src   0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 vgain1 gain1_src 0 pwl(0 {vdd} 10n {vdd} 12n 0 4010n 0 4012n {vdd}
 +   6010n {vdd} 6012n 0 10010n 0 10012n {vdd})
