@@ -15,8 +15,9 @@ vvref  vdd_ref 0 {vdd}
 * ---------------------------------------------------------------- clock and range
 * The range walks x16, x8, x4, x16, x4, x8, x16 over periods 0 to 6, which
 * makes each of the six changes once.  GAIN1 and GAIN0 move at the start of
-* phase 1 and act from P1 of the next period.  x16 is set once as 11 and
-* once as 10, and the changes x16 to x8 and x8 to x16 flip both pins.
+* phase 1 and act from P1 of the next period.  x16 is 10 in periods 0 and 6
+* and 11 in period 3, so every change but x8 to x4 and x4 to x8 flips both
+* pins.
 vclk   clk_src   0 pulse({vdd} 0 999n 2n 2n 998n 2u)
 vgain1 gain1_src 0 pwl(0 {vdd} 10n {vdd} 12n 0 4010n 0 4012n {vdd}
 +   6010n {vdd} 6012n 0 10010n 0 10012n {vdd})
@@ -30,8 +31,7 @@ vchop  chop_src  0 pwl(0 0 10n 0 12n {vdd} 2010n {vdd} 2012n 0
 +   10010n {vdd} 10012n 0)
 
 * ---------------------------------------------------------------- input
-* Each period's level keeps the output near 0.8 V for its range and chop
-* state.
+* Each period's level keeps the output within 0.8 V of VOCM in its range.
 .param vcm_in = 0.02
 .param d0 = 0.020 d1 = 0.100 d2 = -0.200 d3 = 0.050 d4 = 0.150 d5 = -0.090 d6 = 0.040
 vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
