@@ -142,7 +142,7 @@ xclk0  vdd 0 clk0 low0 gain0 low0 p1_0 p1b_0 p1d_0 p1db_0 p2_0 p2b_0
 .nodeset v(xclk0.cross_late)={vdd}
 
 .csparam vhalf = {vdd/2}
-.tran 0.5n 32.6u 0 0.5n
+.tran 0.5n 32.6u 0 2n
 
 .control
 save v(cfb_on) v(cfc_on_0) v(cross) v(clk) v(gain1)

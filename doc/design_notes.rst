@@ -704,3 +704,19 @@ compare`` unless another run is named.
    * - The ratio bench's own test circuit showed no range change.
      - ngspice's ``sw`` switches stayed open in .ac after ``alter``.
      - Conductance switches in the test case.
+   * - The clock generator went 0.44 V below VSS in the range bench at tt
+       (``clkgen_excursion`` 437 mV against 400 mV), at the stack node of a
+       NAND that decoded CFC's bit.
+     - Both captured bits fell within about 80 ps at one CLK edge (x4 as 00
+       to x16 as 11), and the NAND's series node floats on a few
+       femtofarads. 5 fF on both nodes still left 352 mV.
+     - CFC's bit is a pull-up while GAIN1 is high and GAIN0 through a
+       transmission gate otherwise, which has no stack node. The excursion
+       is 168 mV at tt.
+   * - ``range_in_phase1`` read -1000 ns at ff_hot_high, on a line whose
+       waveform stayed within 0.12 mV of its level.
+     - A measure keeps seven digits, about 10 ps at 12 us, and the window
+       that checks a line's level after its last edge started on a time
+       point just short of the crossing.
+     - The window opens 0.1 ns after the last edge, with a test case of a
+       crossing read to seven digits.

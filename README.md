@@ -345,7 +345,7 @@ pytest, klayout and matplotlib from PyPI into `build/venv` on first use.
 | Command | Action |
 |---|---|
 | `make whole` | builds the array netlist and runs the whole-circuit testbench at tt, printing every sample and its error |
-| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the drawings of the array, the OTA, the booster and the CMFB, the shared netlist reader, the noise summation, the GAIN and CHOP capture judge, the plain offset fit, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the joining of extracted fingers, the layout rule margins, the model bench's measurements, the booster and long-phase bench measurements on known loops and plates, the device table of the bias bench, the datasheet curves and the characteristics table |
+| `make test` | builds the array netlist, runs `model-test` and then the pytest cases of the estimator, the template, the channel plan and its shielding rule, the assignment, the array netlist generator, the switch row's tables, the drawings of the array, the OTA, the booster and the CMFB, the shared netlist reader, the noise summation, the GAIN1, GAIN0 and CHOP capture judge, the range bench's edge, break-before-make and TRACK judges, the ratio bench, the plain offset fit for three ranges, the noise bench's low-frequency figures, the ngspice failure checks, the clock generator excursion measurement, the extraction comparison, the joining of extracted fingers, the layout rule margins, the model bench's measurements, the booster and long-phase bench measurements on known loops and plates, the device table of the bias bench, the datasheet curves and the characteristics table |
 | `make model-test` | compiles the model and runs its self-checking Icarus testbench and the driver on good and garbled parameter and stimulus files |
 | `make model-records` | runs the model bench at tt, then the model's gain error against input in both ranges and spectra of 2^21 samples with two noise seeds (outside CI) |
 | `make bias-table` | runs the bias bench of `sweeps/datasheet.toml` at the four sign-off corners and writes the bias table of the datasheet, `doc/bias_table.rst` |
