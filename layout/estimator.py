@@ -359,6 +359,31 @@ def differential(results, name):
     return ratio, 100.0 * (ratio / ideal - 1.0)
 
 
+# ---------------------------------------------------------------- clocked lines
+
+
+def summing_couplings(extraction, nets, summing):
+    """Coupling in aF of each net onto the two summing nodes, as (net, first, second).
+
+    A net that the extraction does not hold is an error rather than a zero.
+    """
+    if len(summing) != 2:
+        raise ValueError(f"expected two summing nodes, got {len(summing)}")
+    missing = [net for net in list(summing) + list(nets) if extraction.index(net) is None]
+    if missing:
+        raise ValueError(f"not in the extraction: {', '.join(missing)}")
+    first, second = summing
+    return [(net, extraction.between(net, first), extraction.between(net, second))
+            for net in nets]
+
+
+def unbalanced(couplings, limit):
+    """The rows of summing_couplings whose two couplings differ by more than limit aF,
+    worst first."""
+    found = [row for row in couplings if abs(row[1] - row[2]) > limit]
+    return sorted(found, key=lambda row: -abs(row[1] - row[2]))
+
+
 # ---------------------------------------------------------------- report
 
 

@@ -67,6 +67,8 @@ class Table:
     like_outputs: tuple
     columns: dict        # group name to a tuple of (NMOS, PMOS) name pairs
     slots: dict          # slot group to a tuple of nets
+    clocked: tuple       # nets that switch during a conversion
+    balance: float       # aF, the most by which their couplings to the summing nodes differ
 
 
 def load_table(path, devices):
@@ -103,7 +105,18 @@ def load_table(path, devices):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             fail(f"[row.spacing] {key} must be a positive length, got {value!r}")
         spacing[key] = float(value)
-    like_outputs = names("rules", "like_outputs", table("rules").get("like_outputs"))
+    rules = table("rules")
+    like_outputs = names("rules", "like_outputs", rules.get("like_outputs"))
+    clocked = names("rules", "clocked", rules.get("clocked"))
+    if not clocked:
+        fail("[row.rules] clocked must name at least one net")
+    balance = rules.get("balance")
+    if isinstance(balance, bool) or not isinstance(balance, (int, float)) or balance <= 0:
+        fail(f"[row.rules] balance must be a positive capacitance in aF, got {balance!r}")
+    gates = {device.gate for device in devices.values()}
+    for net in clocked:
+        if net not in gates:
+            fail(f"[row.rules] clocked net {net} drives no gate of the switch fragment")
 
     columns, placed = {}, []
     for group in GROUPS:
@@ -135,7 +148,7 @@ def load_table(path, devices):
     every = [net for group in SLOT_GROUPS for net in slots[group]]
     if len(set(every)) != len(every):
         fail("[row.slots] a net drops twice")
-    return Table(str(path), spacing, like_outputs, columns, slots)
+    return Table(str(path), spacing, like_outputs, columns, slots, clocked, float(balance))
 
 
 # ---------------------------------------------------------------- result

@@ -3,13 +3,15 @@
 # ============================================================================
 
 import math
+import re
 import tomllib
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
-from conftest import CASES
-from layout import estimator, geometry, routing
+from conftest import CASES, ROOT
+from layout import draw_array, estimator, geometry, routing, switch_row
 from layout.geometry import Shape
 
 UNIT = 1.5 * 6.4 * 6.4 + 0.04 * 4 * 6.4      # fF, 62.464
@@ -354,6 +356,77 @@ def test_real_array_net_coupling_within_budget(real_plan, real_extraction):
               for r, c in real_plan.assignment.sites("CFAP"))
     net = (real_extraction.between("sp", "outp") - own - real_extraction.between("sp", "outn"))
     assert abs(net) < 156.0
+
+
+# ---------------------------------------------------------------- clocked lines
+
+
+TEMPLATE = ROOT / "layout" / "array_template.toml"
+SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
+
+
+def _coupled(values):
+    """An extraction that holds only the given couplings, in aF."""
+    nets = sorted({net for pair in values for net in pair})
+    coupling = np.zeros((len(nets), len(nets)))
+    for (a, b), value in values.items():
+        coupling[nets.index(a), nets.index(b)] = coupling[nets.index(b), nets.index(a)] = value
+    return estimator.Extraction(nets, np.zeros(len(nets)), coupling)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["heavy_sp", "heavy_sn"])
+def test_unequal_clocked_lines_are_listed_worst_first(order):
+    # p1b 120.8 against 9.9 aF differs by 110.9, p1 16.4 against 13.8 by 2.6,
+    # and p2 1.0 against 2.9 by 1.9, which stays within 2 aF.
+    sides = ("sp", "sn")[::1 - 2 * order]
+    values = {}
+    for net, pair in {"p1": (16.4, 13.8), "p1b": (120.8, 9.9), "p2": (1.0, 2.9)}.items():
+        values.update({(net, side): value for side, value in zip(sides, pair)})
+    values[("vicm", "sp")] = 50.0
+    rows = estimator.summing_couplings(_coupled(values), ["p1", "p1b", "p2"], ("sp", "sn"))
+    assert rows[1] == ("p1b", *(pytest.approx(v) for v in (120.8, 9.9)[::1 - 2 * order]))
+    found = estimator.unbalanced(rows, 2.0)
+    sign = 1.0 - 2.0 * order
+    assert [net for net, _, _ in found] == ["p1b", "p1"]
+    assert [a - b for _, a, b in found] == pytest.approx([110.9 * sign, 2.6 * sign])
+
+
+def test_clocked_net_missing_from_the_extraction_fails():
+    extraction = _coupled({("p1", "sp"): 16.4, ("p1", "sn"): 16.4})
+    with pytest.raises(ValueError, match="not in the extraction: p1d"):
+        estimator.summing_couplings(extraction, ["p1", "p1d"], ("sp", "sn"))
+    with pytest.raises(ValueError, match="expected two summing nodes"):
+        estimator.summing_couplings(extraction, ["p1"], ("sp",))
+
+
+def _unbalanced(template_path, plan, extraction):
+    """Clocked nets of the template's row rules that couple unequally onto sp and sn."""
+    table = switch_row.load_table(template_path, switch_row.read_switches(SWITCHES))
+    summing = [side.summing for side in plan.layout.sides]
+    rows = estimator.summing_couplings(extraction, table.clocked, summing)
+    return estimator.unbalanced(rows, table.balance)
+
+
+def test_drawn_clocked_lines_couple_alike_onto_the_summing_nodes(drawn):
+    # The estimate meets Magic's extraction of the drawn array on these
+    # couplings within 0.01 aF, so the balance is judged on the estimate.
+    plan, _, extraction = drawn
+    assert _unbalanced(TEMPLATE, plan, extraction) == []
+
+
+def test_mirrored_top_columns_are_caught(tmp_path):
+    # About 121 aF of p1b on sp against 10 aF on sn, and 2.6 aF more of p1 on sp
+    case = tomllib.loads((CASES / "row_unbalanced_top.toml").read_text())
+    lines = "".join(f'    ["{n}", "{p}"],\n' for n, p in case["row"]["columns"]["top"])
+    text = TEMPLATE.read_text()
+    block = re.search(r"^top = \[\n.*?^\]\n", text, re.MULTILINE | re.DOTALL)
+    assert block is not None
+    path = tmp_path / "nokit_template.toml"
+    path.write_text(text[:block.start()] + "top = [\n" + lines + "]\n" + text[block.end():])
+    plan, drawing = draw_array.build(path, SWITCHES)
+    found = _unbalanced(path, plan, estimator.extract(draw_array.extraction_shapes(drawing)))
+    assert [net for net, _, _ in found] == ["p1b", "p1"]
+    assert found[0][1] - found[0][2] > 100.0
 
 
 def test_extraction_lists_ground_folded():

@@ -38,10 +38,12 @@ def test_table_places_every_switch_once(devices):
     placed = [name for group in table.columns.values() for column in group for name in column]
     assert sorted(placed) == sorted(devices)
     assert [len(table.columns[g]) for g in switch_row.GROUPS] == [10, 4, 18]
-    assert table.columns["top"][0] == ("XSSP_N", "XSSP_P")
+    assert table.columns["top"][0] == ("XSSN_N", "XSSN_P")
     assert table.slots["right"] == ("vicm",)
     assert table.spacing["halo"] == 8.5
     assert "selp" in table.like_outputs
+    assert table.clocked == ("p1", "p1b", "p1d", "p1db", "p2", "p2b")
+    assert table.balance == 2.0
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -58,6 +60,12 @@ def test_table_places_every_switch_once(devices):
     (lambda t: t.replace("halo           = 8.50", "halo           = -8.5"),
      r"\[row.spacing\] halo must be a positive length"),
     (lambda t: t.replace("[row.slots]", "[row.drops]"), r"missing \[row.slots\] table"),
+    (lambda t: t.replace("balance = 2.0", "balance = -2.0"),
+     r"\[row.rules\] balance must be a positive capacitance in aF, got -2.0"),
+    (lambda t: t.replace('clocked = ["p1",', 'clocked = ["p9", "p1",'),
+     "clocked net p9 drives no gate of the switch fragment"),
+    (lambda t: t.replace('clocked = ["p1", "p1b", "p1d", "p1db", "p2", "p2b"]', "clocked = []"),
+     "clocked must name at least one net"),
     (lambda t: t[:t.index("# ---------------------------------------------------------------- "
                           "switch row")], r"missing \[row\] tables"),
     (lambda t: t.replace("[row.columns]", "[row.columns"), "not valid TOML"),
@@ -113,7 +121,7 @@ def test_a_new_switch_is_a_table_entry(tmp_path):
         "XSNEW_N sp p1  vicm vss sg13_hv_nmos w=0.6u l=0.45u ng=1",
         "XSNEW_P sp p1b vicm vdd sg13_hv_pmos w=0.3u l=0.4u ng=1", ""]))
     template = _edited(tmp_path, lambda t: t.replace(
-        '    ["XSCPTN_N", "XSCPTN_P"],\n]', '    ["XSCPTN_N", "XSCPTN_P"],\n'
+        '    ["XSCPTP_N", "XSCPTP_P"],\n]', '    ["XSCPTP_N", "XSCPTP_P"],\n'
         '    ["XSNEW_N",  "XSNEW_P"],\n]'))
     plan, drawing = draw_array.build(template, switches)
     new = {p.device.name: p for p in drawing.placements if p.device.name.startswith("XSNEW")}
