@@ -20,7 +20,7 @@ if str(ROOT) not in sys.path:
 from layout import estimator, routing, template as templates   # noqa: E402
 from layout.geometry import Layout   # noqa: E402
 from layout.make_array_netlist import PORTS   # noqa: E402
-from layout.switch_row import RowTableError   # noqa: E402
+from layout.switch_row import RowTableError, load_table, read_switches   # noqa: E402
 
 DEFAULT_TEMPLATE = ROOT / "layout" / "array_template.toml"
 DEFAULT_SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
@@ -343,6 +343,8 @@ class Comparison:
     estimate: estimator.Extraction
     estimate_results: list
     estimate_note: str
+    clocked: tuple = ()       # nets judged against the summing nodes, none without a switch row
+    balance: float = None     # aF
 
 
 def estimate_of(template_path, switches_path=None):
@@ -376,8 +378,12 @@ def compare(netlist_path, template_path=DEFAULT_TEMPLATE, switches_path=DEFAULT_
 
     estimate, plan, estimate_note = estimate_of(template_path, switches_path)
     estimate_results = estimator.effective(estimate, plan.layout)
+    clocked, balance = (), None
+    if switches_path is not None:
+        table = load_table(template_path, read_switches(switches_path))
+        clocked, balance = table.clocked, table.balance
     return Comparison(netlist, template, note, units, magic, magic_results,
-                      estimate, estimate_results, estimate_note)
+                      estimate, estimate_results, estimate_note, clocked, balance)
 
 
 def beyond(result, limit=AGREEMENT):
@@ -393,6 +399,27 @@ def beyond(result, limit=AGREEMENT):
         if abs(percent) > limit:
             found.append((net, percent))
     return sorted(found, key=lambda item: (item[1] is None, -abs(item[1] or 0.0)))
+
+
+def clocked_couplings(extraction, nets, summing):
+    """(net, onto the first summing node, onto the second) in aF, None where a net is missing."""
+    rows = []
+    for net in nets:
+        if all(extraction.index(name) is not None for name in (net, *summing)):
+            rows.append(estimator.summing_couplings(extraction, [net], summing)[0])
+        else:
+            rows.append((net, None, None))
+    return rows
+
+
+def clocked_beyond(result):
+    """Clocked nets whose couplings to the summing nodes in Magic's extraction differ by more
+    than the balance, with the difference, worst first, and then the nets it lacks."""
+    summing = [side.summing for side in result.template.sides]
+    rows = clocked_couplings(result.magic, result.clocked, summing)
+    found = [(net, first - second) for net, first, second in
+             estimator.unbalanced([r for r in rows if r[1] is not None], result.balance)]
+    return found + [(net, None) for net, first, _ in rows if first is None]
 
 
 # ---------------------------------------------------------------- report
@@ -490,6 +517,26 @@ def report(result):
         lines.append(f"  {first:<{width}}{second:<{width}}{_cell(mine, 10, 4)}"
                      f"{_cell(theirs, 10, 4)}{_cell(change, 12, 4)}{_cell(percent, 9, 2)}")
     lines.append("")
+
+    # clocked lines
+    if result.clocked:
+        first, second = (side.summing for side in template.sides)
+        lines.append(f"Clocked lines onto {first} and {second} (aF), difference is {first} "
+                     f"less {second}")
+        lines.append(f"  {'net':<{width}}{'source':<12}{first:>10}{second:>10}{'difference':>12}")
+        sources = [("estimate", clocked_couplings(estimate, result.clocked, (first, second))),
+                   ("magic", clocked_couplings(magic, result.clocked, (first, second)))]
+        for k, net in enumerate(result.clocked):
+            for source, rows in sources:
+                _, a, b = rows[k]
+                change = None if a is None else a - b
+                lines.append(f"  {net:<{width}}{source:<12}{_cell(a, 10, 2)}{_cell(b, 10, 2)}"
+                             f"{_cell(change, 12, 2)}")
+        far = clocked_beyond(result)
+        lines.append(f"Clocked lines beyond {result.balance:g} aF in Magic's extraction: " + (
+            ", ".join(f"{net} ({'missing' if change is None else f'{change:+.2f} aF'})"
+                      for net, change in far) or "none"))
+        lines.append("")
 
     # effective capacitors
     lines.append("Effective capacitors (fF) and ratios, error % against the unit ratio")

@@ -4,6 +4,7 @@
 
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -217,6 +218,46 @@ def test_report_lists_the_loads_beyond_the_agreement(small):
     line = " ".join(row(compare.report(small), "Loads", "to", "vss", "beyond"))
     assert line.startswith("Loads to vss beyond 2 %:")
     assert "inp (missing)" in line and "p1 (missing)" in line
+
+
+def _coupled(values):
+    """An extraction that holds only the given couplings, in aF."""
+    nets = sorted({net for pair in values for net in pair})
+    coupling = np.zeros((len(nets), len(nets)))
+    for (a, b), value in values.items():
+        coupling[nets.index(a), nets.index(b)] = coupling[nets.index(b), nets.index(a)] = value
+    return estimator.Extraction(nets, np.zeros(len(nets)), coupling)
+
+
+def test_report_lists_the_clocked_lines(small):
+    # Magic's C7 puts 8 aF of p1 on sp and none on sn. The estimate of the
+    # array alone holds no clock line, and no extraction holds p9.
+    text = compare.report(replace(small, clocked=("p1", "p1b", "p9"), balance=2.0))
+    assert row(text, "p1", "magic")[2:] == ["8.00", "0.00", "8.00"]
+    assert row(text, "p1b", "magic")[2:] == ["0.00", "0.00", "0.00"]
+    assert row(text, "p1", "estimate")[2:] == ["-", "-", "-"]
+    assert row(text, "p9", "magic")[2:] == ["-", "-", "-"]
+    assert " ".join(row(text, "Clocked", "lines", "beyond")) == (
+        "Clocked lines beyond 2 aF in Magic's extraction: p1 (+8.00 aF), p9 (missing)")
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["heavy_sp", "heavy_sn"])
+def test_clocked_lines_beyond_the_balance_worst_first(small, order):
+    sides = ("sp", "sn")[::1 - 2 * order]
+    values = {}
+    for net, pair in {"p1": (16.4, 13.8), "p1b": (120.8, 9.9), "p2": (1.0, 2.9)}.items():
+        values.update({(net, side): value for side, value in zip(sides, pair)})
+    result = replace(small, magic=_coupled(values), clocked=("p1", "p1b", "p2"), balance=2.0)
+    sign = 1 - 2 * order
+    assert compare.clocked_beyond(result) == [("p1b", pytest.approx(110.9 * sign)),
+                                              ("p1", pytest.approx(2.6 * sign))]
+    line = " ".join(row(compare.report(result), "Clocked", "lines", "beyond"))
+    assert line.endswith(f"p1b ({'+-'[order]}110.90 aF), p1 ({'+-'[order]}2.60 aF)")
+
+
+def test_array_alone_reports_no_clocked_lines(small):
+    assert small.clocked == ()
+    assert "Clocked lines" not in compare.report(small)
 
 
 def test_report_of_the_schematic_against_the_real_template(capsys):
