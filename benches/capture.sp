@@ -142,6 +142,8 @@ xclk0  vdd 0 clk0 low0 gain0 low0 p1_0 p1b_0 p1d_0 p1db_0 p2_0 p2b_0
 .nodeset v(xclk0.cross_late)={vdd}
 
 .csparam vhalf = {vdd/2}
+* Every pulse edge is a breakpoint of its source, and a 2 ns step limit gave
+* the same windows as 0.5 ns at every sign-off corner in half the time.
 .tran 0.5n 32.6u 0 2n
 
 .control

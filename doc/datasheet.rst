@@ -18,8 +18,8 @@ The gain is a ratio of cap_cmim units, 16 sampling units per side against one
 of two apart, an auto-ranging channel keeps the ADC above half scale and
 loses at most one bit when it changes range. The units sit in a dispersed
 common-centroid array whose routing capacitance is estimated from the same
-template that draws it, so the untrimmed ratio of the drawn and extracted
-array is within 0.031 % of 16 at every corner. Bottom-plate sampling, a
+template that draws it, so the untrimmed ratios of the drawn and extracted
+array are within 0.11 % of 16, 8 and 4 at every corner. Bottom-plate sampling, a
 folded-cascode OTA with a PMOS input pair and gain-boosted NMOS cascodes,
 and a switched-capacitor common-mode feedback keep the untrimmed gain error
 within 0.09 % and the sampled input noise at 125 uV rms at x16.
@@ -424,8 +424,8 @@ and an LVS match for every one.
      - Area
      - Configuration
    * - segrid_array
-     - 171.11 um x 129.36 um
-     - 22135 um2
+     - 190.13 um x 161.86 um
+     - 30774 um2
      - ``signoff/segrid_array.toml``
    * - segrid_ota
      - 68.80 um x 130.82 um
@@ -444,22 +444,27 @@ and an LVS match for every one.
 ---------
 
 The array is drawn by ``make gds`` from the routing plan that the estimator
-reads. Its 77 units (40 active, 37 dummies) sit in a 7 by 11 grid with the
-channels between columns and the header under them, and the 44 switch and
-inverter devices stand in a row below the header, inside a substrate-tie
-ring. Its area is 22135 um2 (171.11 um x 129.36 um). ``signoff run
-signoff/segrid_array.toml`` finds no DRC violation, matches LVS with 121
-devices and 20 ports, and catches the planted layout fault.
+reads. Its 81 units (40 active, 41 dummies) sit in a 9 by 9 grid, a 7 by 7
+core inside a ring of dummies, with the channels between columns and the
+header under them. The 64 switch and inverter devices stand in a row below
+the header, inside a substrate-tie ring, placed from the tables of the
+template. The chop selectors and their inverters sit at the left end of the
+row, away from the summing-node switches. Its area is 30774 um2 (190.13 um x
+161.86 um). ``signoff run signoff/segrid_array.toml`` finds no DRC violation,
+matches LVS with 145 devices and 22 ports, and catches the planted layout
+fault.
 
 .. figure:: segrid_array.png
 
    The drawn array, from ``make plot``.
 
-The table below compares the estimate with Magic 8.3.629's extraction of the
-drawn array (``signoff extract signoff/segrid_array.toml segrid_array``, then
-``make compare``). The estimate covers the plan's shapes only, so a net's load
-to VSS, which also takes the switch row and the vias, reads 6 fF to 8 fF low
-on the summing nodes.
+The estimate covers the capacitors, the routing and the switch row with its
+devices' diffusion, gates, wells and taps. The table below compares it with
+Magic 8.3.629's extraction of the drawn array (``signoff extract
+signoff/segrid_array.toml segrid_array``, then ``make compare``). Every
+net's load to VSS agrees within 0.26 % except that of VDD, which reads 0.62 fF
+(2.04 %) high, because Magic gives a Metal1 strip contacted to its tap about
+1 aF/um less to the substrate.
 
 .. list-table::
    :header-rows: 1
@@ -470,29 +475,42 @@ on the summing nodes.
      - Magic
      - Difference
    * - sp to VSS
-     - 79.32 fF
-     - 85.84 fF
-     - -6.52 fF
+     - 111.58 fF
+     - 111.30 fF
+     - +0.28 fF
+   * - sn to VSS
+     - 120.80 fF
+     - 120.51 fF
+     - +0.29 fF
+   * - sp to sn
+     - 24.04 fF
+     - 24.04 fF
+     - 0.00 fF
    * - sp to outp
-     - 113.3 aF
-     - 113.8 aF
-     - -0.4 aF
-   * - sp to outn
-     - 31.9 aF
-     - 33.0 aF
-     - -1.1 aF
+     - 136.6 aF
+     - 136.6 aF
+     - 0.0 aF
+   * - P1B to sp and to sn
+     - 12.0 aF, 12.0 aF
+     - 12.0 aF, 12.0 aF
+     - 0.0 aF
    * - CF at x16, side p
-     - 62.5455 fF
-     - 62.5447 fF
-     - +0.0007 fF
+     - 62.5927 fF
+     - 62.5927 fF
+     - 0.0000 fF
    * - CS at x16, side p
-     - 1000.789 fF
-     - 1000.793 fF
-     - -0.004 fF
-   * - x16 ratio error, side p
-     - +0.0061 %
-     - +0.0077 %
-     - -0.0016 %
+     - 1000.782 fF
+     - 1000.782 fF
+     - 0.000 fF
+   * - x16, x8 and x4 ratio error, side p
+     - -0.0700 %, -0.0135 %, -0.0329 %
+     - -0.0700 %, -0.0135 %, -0.0329 %
+     - 0.0000 %
+
+Every line that moves during a conversion couples equally onto sp and sn,
+within 2 aF, which the switch row's tables require and the estimator checks.
+A line that reaches one summing node alone puts its charge step on one side
+only: 0.12 fF of P1B onto sp gave 0.4 mV of offset at the input.
 
 9.2 OTA and boosters
 --------------------

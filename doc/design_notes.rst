@@ -720,3 +720,24 @@ compare`` unless another run is named.
        point just short of the crossing.
      - The window opens 0.1 ns after the last edge, with a test case of a
        crossing read to seven digits.
+   * - The whole-circuit bench read 0.31 %FS in every x16 sample at tt
+       (0.10 %FS before the split banks), and the gain bench's x16 offset
+       moved from -0.06 mV to -0.39 mV.
+     - P1B coupled 121 aF onto sp and 10 aF onto sn. The switch row's top
+       columns were listed in mirrored order while the devices are not
+       mirrored, so the sp drain riser of CFB's top switch ran 4 um beside
+       the P1B gate riser of sp's reset switch. P1B's 3.3 V step then put
+       0.4 fC on sp alone, 0.4 mV at the input.
+     - A column order that puts a CFC top-plate switch right of each
+       summing-node reset switch, found by a search on the estimator that
+       also keeps the summing nodes' common-mode loads balanced. Every
+       clocked line (P1, P1B, P1D, P1DB, P2, P2B) now couples equally onto
+       sp and sn in Magic's extraction, the row's tables carry that as a
+       rule of at most 2 aF that the estimator checks, and the x16 offset is
+       -0.03 mV and the whole-circuit error 0.049 %FS at tt (``signoff sim
+       signoff/segrid.toml gain whole --corner tt``, extracted array).
+   * - Two halves of the row drawn as copies of each other balanced the
+       clocked lines but left sn's common-mode load 2 fF to 5.5 fF above
+       sp's at x8 and x4.
+     - The sn side's staircase lines ran about 20 um longer.
+     - Set aside for the searched order above.

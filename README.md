@@ -165,49 +165,55 @@ ADC converts. The output at the TRACK edge is printed beside it and not judged
 ### Drawn array
 
 The array below is drawn by `make gds` from the routing plan that the
-estimator reads. Its 77 units (40 active, 37 dummies) sit in a 7 by 11 grid
-with the channels between columns and the header under them, and the 44 switch
-and inverter devices stand in a row below the header, inside a substrate-tie
-ring. The chop selectors and their two inverters sit at the left end of the
-row, away from the summing-node switches. `signoff run
+estimator reads. Its 81 units (40 active, 41 dummies) sit in a 9 by 9 grid,
+a 7 by 7 core inside a ring of dummies, with the channels between columns and
+the header under them. The 64 switch and inverter devices stand in a row
+below the header, inside a substrate-tie ring, placed from the `[row]` tables
+of `layout/array_template.toml`, so a new switch is its device line and a
+table entry. The chop selectors and their inverters sit at the left end of
+the row, away from the summing-node switches. `signoff run
 signoff/segrid_array.toml` ends in SIGNOFF PASS with no DRC violation, an LVS
-match of 121 devices and 20 ports, and the planted layout fault caught by
-LVS.
+match of 145 devices and 22 ports, and the planted layout fault caught by
+LVS. The third range split the four feedback units of each side into CFA,
+CFB and CFC, which the 5 by 9 core of the two-range array could not place
+with exact centroids, so the array grew from 22135 um2 to 30774 um2 (design
+notes, third range).
 
 ![segrid_array layout](doc/segrid_array.png)
 
-The table below compares the estimate with Magic 8.3.629's extraction of the
-drawn array (`signoff extract signoff/segrid_array.toml segrid_array`, then
-`make compare`, which prints every net and every pair above 0.01 fF). The
-estimate covers the plan's shapes only, so a net's load to VSS, which also
-takes the switch row and the vias, reads 6 fF to 8 fF low on the summing nodes.
-Every coupling from a summing node to an output or a bottom plate agrees within
-8 aF, and the effective ratios agree within 0.002 %.
+The estimate covers the capacitors, the routing and the switch row with its
+devices' diffusion, gates, wells and taps. The table below compares it with
+Magic 8.3.629's extraction of the drawn array (`signoff extract
+signoff/segrid_array.toml segrid_array`, then `make compare`, which prints
+every net and every pair above 0.01 fF). Every net's load to VSS agrees
+within 0.26 % except VDD's (+2.04 %, since Magic gives a Metal1 strip
+contacted to its tap about 1 aF/um less to the substrate), and every line
+that moves during a conversion couples equally onto sp and sn within 2 aF,
+which the switch row's tables require.
 
 | Quantity | Estimate | Magic | Difference |
 |---|---|---|---|
-| sp to VSS | 79.32 fF | 85.84 fF | -6.52 fF |
-| sn to VSS | 86.12 fF | 93.99 fF | -7.87 fF |
-| sp to sn | 21.54 fF | 23.29 fF | -1.75 fF |
-| sp to outp | 113.3 aF | 113.8 aF | -0.4 aF |
-| sp to outn | 31.9 aF | 33.0 aF | -1.1 aF |
-| sp to csp_bot | 1724.6 aF | 1732.2 aF | -7.6 aF |
-| sp to csn_bot | 360.1 aF | 363.3 aF | -3.2 aF |
-| CF at x16, side p | 62.5455 fF | 62.5447 fF | +0.0007 fF |
-| CS at x16, side p | 1000.789 fF | 1000.793 fF | -0.004 fF |
-| x16 ratio error, sides p and n | +0.0061 %, +0.0061 % | +0.0077 %, +0.0067 % | -0.0016 %, -0.0005 % |
-| x4 ratio error, sides p and n | -0.0553 %, -0.0553 % | -0.0418 %, -0.0541 % | -0.0135 %, -0.0011 % |
+| sp to VSS | 111.58 fF | 111.30 fF | +0.28 fF |
+| sn to VSS | 120.80 fF | 120.51 fF | +0.29 fF |
+| sp to sn | 24.04 fF | 24.04 fF | 0.00 fF |
+| sp to outp | 136.6 aF | 136.6 aF | 0.0 aF |
+| sp to csp_bot | 1713.2 aF | 1713.2 aF | 0.0 aF |
+| sp to csn_bot | 354.9 aF | 354.9 aF | 0.0 aF |
+| P1B to sp, to sn | 12.0 aF, 12.0 aF | 12.0 aF, 12.0 aF | 0.0 aF |
+| CF at x16, side p | 62.5927 fF | 62.5927 fF | 0.0000 fF |
+| x16 ratio error, sides p and n | -0.0700 %, -0.0704 % | -0.0700 %, -0.0704 % | 0.0000 % |
+| x8 ratio error, sides p and n | -0.0135 %, -0.0377 % | -0.0135 %, -0.0370 % | 0.0000 %, -0.0007 % |
+| x4 ratio error, sides p and n | -0.0329 %, -0.0530 % | -0.0329 %, -0.0527 % | 0.0000 %, -0.0003 % |
 
 The `ratio` bench drives the extracted array alone with its switches held and
-reads the charge into the held summing nodes. Its x16 ratio error is -0.011 %
-at tt, -0.031 % at ss_hot and -0.00001 % at ff_cold, and its x4 ratio error is
--0.064 % at tt. The project's rule script (`make rules`) measured on the same
-GDS the largest distance from N+ active to a substrate tie, 15.22 um against
-the 20 um of LU.b, and found every wide-metal spacing met. Beside the Metal5
-shields wider than 10 um the least space is 1.0 um against 0.6 um (M5.f).
-Beside wide Metal1 and Metal5 lines no neighbour comes closer than 0.44 um and
-0.48 um over a run above 1 um, and no line on Metal2 to Metal4 or TopMetal2 is
-wide enough for its rule.
+reads the charge into the held summing nodes. Its ratio errors at x16, x8 and
+x4 are -0.089 %, -0.044 % and -0.061 % at tt and -0.103 %, -0.061 % and
+-0.076 % at ss_hot (`signoff run signoff/segrid_array.toml`). The x16 error
+was -0.011 % at tt before the split, and the difference is the 128 aF that
+CFA's cell and routing now add to CF against 81 aF before. `make rules` finds
+LU.b (at most 20 um from N+ active to a substrate tie) met with 5.18 um of
+margin and every wide-metal spacing met, the least margin being 0.40 um
+beside the wide Metal5 shields (M5.f).
 
 ### Drawn OTA, boosters and CMFB
 
