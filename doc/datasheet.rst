@@ -267,16 +267,21 @@ generator).
      - 16.64 ns
      - 6.74 ns
 
-GAIN is taken at the falling CLK edge by a capture flip-flop and passed to the
-range flip-flop at the rising edge of P1, after the amplification phase has
-ended. The range switches move break-before-make inside phase 1, at least
-0.44 ns after P1 rises (row ``range_in_phase1``). A GAIN change launched by a
-register on the rising CLK edge is taken at the next falling edge and applies
-from the following phase 1, so the sample held at the next rising CLK edge
-still uses the old range and every later sample the new one. GAIN needs 2 ns
-of setup and 2 ns of hold about the falling CLK edge, and the ``capture``
-bench shows a pulse of 0.25 ns about the edge is already taken at every
-corner.
+GAIN1 and GAIN0 are taken at the falling CLK edge by two capture flip-flops.
+Their decode, one bit for each bank (CFB joined unless GAIN1 is high, CFC
+joined only when both pins are low), is loaded into the range register at
+the rising edge of P1, after the amplification phase has ended, so a change
+that moves both pins passes through no other range. Each bank's connect and
+parking lines move break-before-make inside phase 1, at least RANGE_EDGE ns
+after P1 rises (row ``range_in_phase1``), and a bank's outgoing switches stop
+conducting at least RANGE_GAP ns before its incoming ones start (row
+``range_break_before_make``), both at ff_cold over the six range changes. A
+range change launched by a register on the rising CLK edge is taken at the
+next falling edge and applies from the following phase 1, so the sample held
+at the next rising CLK edge still uses the old range and every later sample
+the new one. Each pin needs 2 ns of setup and 2 ns of hold about the falling
+CLK edge, and the ``capture`` bench shows a pulse of 0.25 ns about the edge
+is already taken on either pin at every corner.
 
 CHOP is taken the same way by a capture flip-flop of its own and passed to
 the chop flip-flop at the rising edge of P1, so a CHOP level sets the state

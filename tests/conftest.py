@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,3 +47,17 @@ def drawn():
     from layout import draw_array
     plan, drawing = draw_array.build()
     return plan, drawing, estimator.extract(draw_array.extraction_shapes(drawing))
+
+
+def coupled_extraction(values):
+    """An extraction that holds only the given couplings, in aF."""
+    nets = sorted({net for pair in values for net in pair})
+    coupling = np.zeros((len(nets), len(nets)))
+    for (a, b), value in values.items():
+        coupling[nets.index(a), nets.index(b)] = coupling[nets.index(b), nets.index(a)] = value
+    return estimator.Extraction(nets, np.zeros(len(nets)), coupling)
+
+
+@pytest.fixture
+def coupled():
+    return coupled_extraction

@@ -220,15 +220,6 @@ def test_report_lists_the_loads_beyond_the_agreement(small):
     assert "inp (missing)" in line and "p1 (missing)" in line
 
 
-def _coupled(values):
-    """An extraction that holds only the given couplings, in aF."""
-    nets = sorted({net for pair in values for net in pair})
-    coupling = np.zeros((len(nets), len(nets)))
-    for (a, b), value in values.items():
-        coupling[nets.index(a), nets.index(b)] = coupling[nets.index(b), nets.index(a)] = value
-    return estimator.Extraction(nets, np.zeros(len(nets)), coupling)
-
-
 def test_report_lists_the_clocked_lines(small):
     # Magic's C7 puts 8 aF of p1 on sp and none on sn. The estimate of the
     # array alone holds no clock line, and no extraction holds p9.
@@ -242,12 +233,12 @@ def test_report_lists_the_clocked_lines(small):
 
 
 @pytest.mark.parametrize("order", [0, 1], ids=["heavy_sp", "heavy_sn"])
-def test_clocked_lines_beyond_the_balance_worst_first(small, order):
+def test_clocked_lines_beyond_the_balance_worst_first(small, coupled, order):
     sides = ("sp", "sn")[::1 - 2 * order]
     values = {}
     for net, pair in {"p1": (16.4, 13.8), "p1b": (120.8, 9.9), "p2": (1.0, 2.9)}.items():
         values.update({(net, side): value for side, value in zip(sides, pair)})
-    result = replace(small, magic=_coupled(values), clocked=("p1", "p1b", "p2"), balance=2.0)
+    result = replace(small, magic=coupled(values), clocked=("p1", "p1b", "p2"), balance=2.0)
     sign = 1 - 2 * order
     assert compare.clocked_beyond(result) == [("p1b", pytest.approx(110.9 * sign)),
                                               ("p1", pytest.approx(2.6 * sign))]
@@ -275,23 +266,18 @@ def test_report_of_the_schematic_against_the_real_template(capsys):
     assert row(text, "DUMMY")[3:] == ["41", "41"]
 
 
-def test_ports_without_the_chop_lines_are_reported(tmp_path):
-    text = SMALL.read_text().replace(" cfc_park direct cross\n", " cfc_park\n")
+@pytest.mark.parametrize("old, new, expected", [
+    (" cfc_park direct cross\n", " cfc_park\n", "missing direct cross, extra none"),
+    (" cfb_on cfb_park cfc_on cfc_park ", " x4 x4b ",
+     "missing cfb_on cfb_park cfc_on cfc_park, extra x4 x4b"),
+], ids=["without_chop_lines", "two_range_array"])
+def test_ports_that_differ_are_reported(tmp_path, old, new, expected):
+    text = SMALL.read_text().replace(old, new)
     assert text != SMALL.read_text()
     older = tmp_path / "extracted_small.spice"
     older.write_text(text)
     ports = row(compare.report(small_compare(older)), "Ports")
-    assert " ".join(ports[1:]) == "differ from the schematic: missing direct cross, extra none"
-
-
-def test_ports_of_the_two_range_array_are_reported(tmp_path):
-    text = SMALL.read_text().replace(" cfb_on cfb_park cfc_on cfc_park ", " x4 x4b ")
-    assert text != SMALL.read_text()
-    older = tmp_path / "extracted_small.spice"
-    older.write_text(text)
-    ports = row(compare.report(small_compare(older)), "Ports")
-    assert " ".join(ports[1:]) == ("differ from the schematic: missing cfb_on cfb_park cfc_on "
-                                   "cfc_park, extra x4 x4b")
+    assert " ".join(ports[1:]) == "differ from the schematic: " + expected
 
 
 # ---------------------------------------------------------------- substrate

@@ -365,17 +365,8 @@ TEMPLATE = ROOT / "layout" / "array_template.toml"
 SWITCHES = ROOT / "cells" / "segrid_array_switches.inc"
 
 
-def _coupled(values):
-    """An extraction that holds only the given couplings, in aF."""
-    nets = sorted({net for pair in values for net in pair})
-    coupling = np.zeros((len(nets), len(nets)))
-    for (a, b), value in values.items():
-        coupling[nets.index(a), nets.index(b)] = coupling[nets.index(b), nets.index(a)] = value
-    return estimator.Extraction(nets, np.zeros(len(nets)), coupling)
-
-
 @pytest.mark.parametrize("order", [0, 1], ids=["heavy_sp", "heavy_sn"])
-def test_unequal_clocked_lines_are_listed_worst_first(order):
+def test_unequal_clocked_lines_are_listed_worst_first(coupled, order):
     # p1b 120.8 against 9.9 aF differs by 110.9, p1 16.4 against 13.8 by 2.6,
     # and p2 1.0 against 2.9 by 1.9, which stays within 2 aF.
     sides = ("sp", "sn")[::1 - 2 * order]
@@ -383,7 +374,7 @@ def test_unequal_clocked_lines_are_listed_worst_first(order):
     for net, pair in {"p1": (16.4, 13.8), "p1b": (120.8, 9.9), "p2": (1.0, 2.9)}.items():
         values.update({(net, side): value for side, value in zip(sides, pair)})
     values[("vicm", "sp")] = 50.0
-    rows = estimator.summing_couplings(_coupled(values), ["p1", "p1b", "p2"], ("sp", "sn"))
+    rows = estimator.summing_couplings(coupled(values), ["p1", "p1b", "p2"], ("sp", "sn"))
     assert rows[1] == ("p1b", *(pytest.approx(v) for v in (120.8, 9.9)[::1 - 2 * order]))
     found = estimator.unbalanced(rows, 2.0)
     sign = 1.0 - 2.0 * order
@@ -391,8 +382,8 @@ def test_unequal_clocked_lines_are_listed_worst_first(order):
     assert [a - b for _, a, b in found] == pytest.approx([110.9 * sign, 2.6 * sign])
 
 
-def test_clocked_net_missing_from_the_extraction_fails():
-    extraction = _coupled({("p1", "sp"): 16.4, ("p1", "sn"): 16.4})
+def test_clocked_net_missing_from_the_extraction_fails(coupled):
+    extraction = coupled({("p1", "sp"): 16.4, ("p1", "sn"): 16.4})
     with pytest.raises(ValueError, match="not in the extraction: p1d"):
         estimator.summing_couplings(extraction, ["p1", "p1d"], ("sp", "sn"))
     with pytest.raises(ValueError, match="expected two summing nodes"):

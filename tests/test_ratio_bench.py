@@ -72,17 +72,14 @@ def test_unequal_sides_give_the_differential_ratio_in_either_order(tmp_path, val
     assert figures["ratio_x8"] == pytest.approx(8.0, rel=1e-5)
 
 
-def test_missing_summing_node_hold_stops_the_run(tmp_path):
-    code, log, figures = run(tmp_path, edit=lambda deck: deck.replace(
-        "vsn      sn       vicm dc 0 ac 0\n", "rsn      sn       vicm 1g\n"))
+@pytest.mark.parametrize("old, new, message", [
+    ("vsn      sn       vicm dc 0 ac 0\n", "rsn      sn       vicm 1g\n",
+     "Error: no x16 ratio from the charges"),
+    ("vsp      sp       vicm dc 0 ac 0\n", "vsp      sp       vicm dc 0 ac 0\nvloop sp 0 0\n",
+     "Error: operating point failed"),
+], ids=["missing_summing_node_hold", "failed_operating_point"])
+def test_broken_deck_stops_the_run(tmp_path, old, new, message):
+    code, log, figures = run(tmp_path, edit=lambda deck: deck.replace(old, new))
     assert code == 1
-    assert "Error: no x16 ratio from the charges" in log
-    assert not set(NAMES) & set(figures)
-
-
-def test_failed_operating_point_stops_the_run(tmp_path):
-    code, log, figures = run(tmp_path, edit=lambda deck: deck.replace(
-        "vsp      sp       vicm dc 0 ac 0\n", "vsp      sp       vicm dc 0 ac 0\nvloop sp 0 0\n"))
-    assert code == 1
-    assert "Error: operating point failed" in log
+    assert message in log
     assert not set(NAMES) & set(figures)
