@@ -1,6 +1,6 @@
 * segrid gain testbench: gain error and offset from two input levels per range
 * ============================================================================
-* gain.sp                     untrimmed gain error and offset, three ranges
+* gain.sp                     untrimmed gain error and offset at x16 and x4
 * ============================================================================
 
 .include cells/segrid.spice
@@ -13,28 +13,25 @@ vvref  vdd_ref 0 {vdd}
 
 * ---------------------------------------------------------------- clock and range
 vclk   clk_src  0 pulse({vdd} 0 999n 2n 2n 998n 2u)
-* GAIN1 falls at the start of phase 1 of period 2 and GAIN0 at the start of
-* phase 1 of period 4, so periods 3 and 4 are x8 and periods 5 and 6 are x4.
+* GAIN1 and GAIN0 fall at the start of phase 1 of period 2, so periods 3 and
+* 4 are x4.  The x8 range has its own bench, gain_x8.
 vgain1 gain1_src 0 pwl(0 {vdd} 4.01u {vdd} 4.012u 0)
-vgain0 gain0_src 0 pwl(0 {vdd} 8.01u {vdd} 8.012u 0)
+vgain0 gain0_src 0 pwl(0 {vdd} 4.01u {vdd} 4.012u 0)
 vchop  chop_src 0 dc 0
 
 * ---------------------------------------------------------------- input
-* Periods 1 and 2 at x16, 3 and 4 at x8, 5 and 6 at x4, each at +-0.8 V of
-* output.
+* Periods 1 and 2 at x16, 3 and 4 at x4, each at +-0.8 V of output.
 .param vcm_in = 0.02
-.param d0 = 0.020 d1 = 0.050 d2 = -0.050 d3 = 0.100 d4 = -0.100 d5 = 0.200 d6 = -0.200
+.param d0 = 0.020 d1 = 0.050 d2 = -0.050 d3 = 0.200 d4 = -0.200
 vinp   inp_src 0 pwl(0 {vcm_in+d0/2}
 +   1.5u {vcm_in+d0/2} 1.52u {vcm_in+d1/2} 3.5u {vcm_in+d1/2} 3.52u {vcm_in+d2/2}
-+   5.5u {vcm_in+d2/2} 5.52u {vcm_in+d3/2} 7.5u {vcm_in+d3/2} 7.52u {vcm_in+d4/2}
-+   9.5u {vcm_in+d4/2} 9.52u {vcm_in+d5/2} 11.5u {vcm_in+d5/2} 11.52u {vcm_in+d6/2})
++   5.5u {vcm_in+d2/2} 5.52u {vcm_in+d3/2} 7.5u {vcm_in+d3/2} 7.52u {vcm_in+d4/2})
 vinn   inn_src 0 pwl(0 {vcm_in-d0/2}
 +   1.5u {vcm_in-d0/2} 1.52u {vcm_in-d1/2} 3.5u {vcm_in-d1/2} 3.52u {vcm_in-d2/2}
-+   5.5u {vcm_in-d2/2} 5.52u {vcm_in-d3/2} 7.5u {vcm_in-d3/2} 7.52u {vcm_in-d4/2}
-+   9.5u {vcm_in-d4/2} 9.52u {vcm_in-d5/2} 11.5u {vcm_in-d5/2} 11.52u {vcm_in-d6/2})
++   5.5u {vcm_in-d2/2} 5.52u {vcm_in-d3/2} 7.5u {vcm_in-d3/2} 7.52u {vcm_in-d4/2})
 
 .csparam vocm_ideal = {vdd/2}
-.tran 2n 14.05u 0 10n
+.tran 2n 10.05u 0 10n
 
 .control
 save v(outp) v(outn) v(adcp) v(adcn) v(adcp_bot) v(adcn_bot) v(inp) v(inn)
@@ -51,12 +48,12 @@ let held_n = v(adcn) - v(adcn_bot)
 * TRACK falls just after the rising CLK edge at 2k+2 us, and the charge held
 * on each 1 pF is read 40 ns later.  The output common mode is read at the
 * CLK edge, and the one furthest from VDD/2 is kept with its sign.
-let vin  = vector(7)
-let vout = vector(7)
-let vedge = vector(7)
+let vin  = vector(5)
+let vout = vector(5)
+let vedge = vector(5)
 let cm_err_mv = 0
 let k = 1
-while k < 7
+while k < 5
   let t_in  = 2e-6*k + 0.9e-6
   let t_edge = 2e-6*(k+1)
   let t_held = 2e-6*(k+1) + 40e-9
@@ -85,25 +82,20 @@ end
 
 * ---------------------------------------------------------------- gain error
 let g16 = (vout[2] - vout[1])/(vin[2] - vin[1])
-let g8  = (vout[4] - vout[3])/(vin[4] - vin[3])
-let g4  = (vout[6] - vout[5])/(vin[6] - vin[5])
+let g4  = (vout[4] - vout[3])/(vin[4] - vin[3])
 let err_x16 = 100*(g16/16 - 1)
-let err_x8  = 100*(g8/8 - 1)
 let err_x4  = 100*(g4/4 - 1)
 let edge_x16 = 100*((vedge[2] - vedge[1])/(vin[2] - vin[1])/16 - 1)
-let edge_x8  = 100*((vedge[4] - vedge[3])/(vin[4] - vin[3])/8 - 1)
-let edge_x4  = 100*((vedge[6] - vedge[5])/(vin[6] - vin[5])/4 - 1)
+let edge_x4  = 100*((vedge[4] - vedge[3])/(vin[4] - vin[3])/4 - 1)
 echo "cm_err_first_mv = $&cm_err_first_mv"
 echo "cm_err_mv = $&cm_err_mv"
 echo "gain_x16 = $&g16"
-echo "gain_x8 = $&g8"
 echo "gain_x4 = $&g4"
 echo "edge_err_x16_pct = $&edge_x16"
-echo "edge_err_x8_pct = $&edge_x8"
 echo "edge_err_x4_pct = $&edge_x4"
 echo "err_x16_pct = $&err_x16"
-echo "err_x8_pct = $&err_x8"
 echo "err_x4_pct = $&err_x4"
+compose range_gain values 16 4
 .endc
 
 .include benches/gain_offset.inc

@@ -12,15 +12,14 @@ vvdd   vdd     0 pwl(0 0 10u {vdd})
 vvref  vdd_ref 0 pwl(0 0 10u {vdd})
 
 * ---------------------------------------------------------------- clock and range
-* The clock comes from an inverter on the ramping supply, as from on-chip
-* logic, and GAIN1 and GAIN0 are tied to that supply (x16).  The inverter's
-* input swings with the supply too: a full 3.3 V edge into an inverter on
-* 0.7 V kicked its output past the rails and stopped the run at the first
-* falling edge.
+* The clock swings with the ramping supply, as from on-chip logic, and GAIN1
+* and GAIN0 are tied to that supply (x16).  It comes from a source through
+* the fixture's 100 ohm: with the third range, an inverter of kit devices on
+* the ramp stopped the run at tt and ff_cold with the time step at 1e-20 s
+* on its output near 2.0 us (VDD about 0.66 V), with 2 ns or 20 ns input
+* edges and with 50 fF on its output.
 vclkid clk_ideal 0 pulse(0 1 999n 2n 2n 998n 2u)
-bclkin clk_in   0 v = v(clk_ideal)*v(vdd)
-xdrvp  clk_src  clk_in vdd vdd sg13_hv_pmos w=8u l=0.40u
-xdrvn  clk_src  clk_in 0   0   sg13_hv_nmos w=4u l=0.45u
+bclk   clk_src  0 v = (1 - v(clk_ideal))*v(vdd)
 vgain1 gain1_src vdd dc 0
 vgain0 gain0_src vdd dc 0
 vchop  chop_src 0 dc 0
@@ -31,7 +30,7 @@ vinp   inp_src  0 dc 0.040
 vinn   inn_src  0 dc 0.000
 
 .csparam vocm_ideal = {vdd/2}
-.tran 5n 60.05u 0 10n uic
+.tran 5n 50.05u 0 10n uic
 * From 0 V every device is deep in subthreshold and each node hangs on
 * junction leakage, so the matrix is near singular along the ramp: at ff_cold
 * the time step fell to 1e-20 s at 2.385 us (VDD 0.86 V) while every node
@@ -52,11 +51,11 @@ end
 
 * ---------------------------------------------------------------- first good sample
 * Period k's output is taken at the rising CLK edge at 2k+2 us, where the
-* ADC samples it.  It is good within 1% of full scale with the output common
-* mode within 50 mV.
+* ADC samples it, up to the 50 us that the row allows.  It is good within
+* 1% of full scale with the output common mode within 50 mV.
 let t_ready = 0
 let k = 1
-while k < 30
+while k < 25
   let t_in  = 2e-6*k + 0.9e-6
   let t_out = 2e-6*(k+1)
   let t_held = 2e-6*(k+1) + 40e-9
@@ -81,7 +80,7 @@ end
 
 * No good sample within the run is reported beyond the run's end.
 if t_ready = 0
-  echo "no good sample within 60 us"
+  echo "no good sample within 50 us"
   let t_ready = 1000
 end
 echo "t_ready_us = $&t_ready"

@@ -662,12 +662,14 @@ this reason (section 8.1).
 Chopping removes the offset from the result, not from the ADC's input. The
 worst plain draw adds 92 mV at x16 and 28 mV at x4 to the differential
 output, so the ADC must convert +-1.09 V of differential output at x16 and
-+-1.03 V at x4 for full scale in both chop states. At ss_cold with each range driven to full scale
-plus that offset (``make chop-range``, the ``gain`` bench with inputs of
++-1.03 V at x4 for full scale in both chop states. At ss_cold with each
+range driven to full scale plus that offset (``make chop-range``, the ``gain`` bench with inputs of
 +-68.3 mV at x16 and +-256.9 mV at x4), the gain error is +0.026 % at x16
 and -0.024 % at x4, against +0.015 % and -0.033 % at +-0.8 V of output in
 the sign-off, so the stage stays linear over that range. Each output then
-swings from 0.95 V to 2.04 V at 3.0 V of supply.
+swings from 0.95 V to 2.04 V at 3.0 V of supply. These figures were
+recorded on the array of two ranges, before the third range was added, and
+the x8 range has not been run this way.
 
 11.3 Range changes
 ------------------

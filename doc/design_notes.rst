@@ -741,3 +741,26 @@ compare`` unless another run is named.
        sp's at x8 and x4.
      - The sn side's staircase lines ran about 20 um longer.
      - Set aside for the searched order above.
+   * - The first sign-off with three ranges took 31 min 24 s of CI on 8
+       cores, over the 30 minutes that CI is held to.
+     - The x8 periods made every run of the gain bench 40 % longer, and the
+       bench runs 30 mismatch draws at tt besides the four corners, so they
+       cost about 730 CPU seconds, and the model bench repeats the gain
+       bench at every corner and under a planted fault.
+     - The x8 gain error has its own bench, ``gain_x8``, at the four
+       corners without draws, and the gain bench is back to x16 and x4. The
+       x8 offset is printed without draws. The start-up bench stops at the
+       50 us that its row allows, where it ran to 60 us.
+   * - ``startup`` stopped at tt and ff_cold near 2.0 us with the time step
+       at 1e-20 s on the clock driver's output, in the CI run with three
+       ranges. It had passed at tt on the same blocks an hour before, with
+       the array's earlier switch-row order.
+     - The bench drove CLK from an inverter of kit devices on the ramping
+       supply, whose output is nearly undefined at 0.66 V of supply. The
+       matrix took a step it could not recover from, as with the per-finger
+       OTA. 50 fF on the driver's output and 20 ns input edges each left
+       ff_cold failing.
+     - CLK comes from a source that follows the supply, through the
+       fixture's 100 ohm and pin load. ``startup`` gives 12 us at every
+       corner (``signoff sim signoff/segrid.toml startup --corner
+       tt,ff_cold`` and ``ss_cold,ss_hot`` on a copy, extracted blocks).

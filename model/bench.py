@@ -154,15 +154,15 @@ def array_ratios(folder, header, netlist):
 
 def transistor_gain(folder, header, netlist):
     """Inputs, held outputs and common modes of the gain bench: samples 1
-    and 2 at x16, 3 and 4 at x8, 5 and 6 at x4."""
+    and 2 at x16, 3 and 4 at x4."""
     deck = wrap_deck("segrid gain for the model", deck_body("benches/gain.sp"), header, netlist)
     text, figures = run_ngspice(folder, "gain", deck, ["gain_x16", "gain_x4"])
     try:
         samples = measure.read_samples(text)
     except measure.MeasureError as error:
         raise BenchError("gain: %s" % error) from None
-    if sorted(samples) != [1, 2, 3, 4, 5, 6]:
-        raise BenchError("gain: expected samples 1 to 6, got %s" % sorted(samples))
+    if sorted(samples) != [1, 2, 3, 4]:
+        raise BenchError("gain: expected samples 1 to 4, got %s" % sorted(samples))
     return samples, figures
 
 
@@ -228,11 +228,10 @@ def run_model(binary, folder, name, parameters_path, stimulus, noise, seed):
 
 
 def agreement_stimulus(samples):
-    """The transistor bench's x16 and x4 inputs (samples 1, 2, 5 and 6),
-    with the model's range low one period early so that the last two are
-    taken at x4."""
+    """The transistor bench's four inputs, with the model's range low one
+    period early so that samples 3 and 4 are taken at x4."""
     v = {index: samples[index][0] for index in samples}
-    return [(1, v[1]), (1, v[2]), (0, v[2]), (0, v[5]), (0, v[6])]
+    return [(1, v[1]), (1, v[2]), (0, v[2]), (0, v[3]), (0, v[4])]
 
 
 def sine_stimulus(range_name, points, cycles):
@@ -281,7 +280,7 @@ def main():
     }
     gain_transistor = {
         "x16": measure.gain_from_two((samples[1][0], samples[2][0]), (samples[1][1], samples[2][1])),
-        "x4": measure.gain_from_two((samples[5][0], samples[6][0]), (samples[5][1], samples[6][1])),
+        "x4": measure.gain_from_two((samples[3][0], samples[4][0]), (samples[3][1], samples[4][1])),
     }
     # The gain bench prints six digits, so its own gain and the one from its
     # sample lines agree to about 1e-5 of full scale.

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import subprocess
+
+import pytest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,8 +16,10 @@ def held(gain, offset, inputs):
     return [gain * (vin + offset) for vin in inputs]
 
 
-def run_fit(tmp_path, vin, vout, names=("vin", "vout")):
+def run_fit(tmp_path, vin, vout, names=("vin", "vout"), ranges=(16, 8, 4)):
     lines = ["* offset fit on known samples", ".control", "setplot new"]
+    if ranges:
+        lines.append("compose range_gain values " + " ".join(str(gain) for gain in ranges))
     for name, values in zip(names, (vin, vout)):
         lines.append(f"let {name} = vector(7)")
         lines += [f"let {name}[{k + 1}] = {value!r}" for k, value in enumerate(values)]
@@ -88,3 +92,21 @@ def test_missing_samples_fail(tmp_path):
     vin, vout = samples((16, 0.002), (8, 0.001), (4, -0.003))
     output = run_fit(tmp_path, vin, vout, names=("vin", "held_out"))
     assert figures(output) == {}
+
+
+def test_two_ranges_in_the_deck_order(tmp_path):
+    vin = [0.05, -0.05, 0.2, -0.2]
+    vout = held(16, 0.002, vin[:2]) + held(4, -0.003, vin[2:])
+    found = figures(run_fit(tmp_path, vin, vout, ranges=(16, 4)))
+    assert found == pytest.approx({"offset_x16_mv": 2, "offset_x4_mv": -3}, abs=1e-6)
+
+
+def test_single_range(tmp_path):
+    vin = [0.1, -0.1]
+    found = figures(run_fit(tmp_path, vin, held(8, 0.0007, vin), ranges=(8,)))
+    assert found == pytest.approx({"offset_x8_mv": 0.7}, abs=1e-6)
+
+
+def test_missing_range_list_fails(tmp_path):
+    vin, vout = samples((16, 0.002), (8, 0.001), (4, -0.003))
+    assert figures(run_fit(tmp_path, vin, vout, ranges=())) == {}

@@ -172,8 +172,7 @@ def test_deck_includes_become_absolute():
 
 
 def test_agreement_stimulus_takes_x4_one_period_early():
-    samples = {1: (0.05, 0.8, 0.1), 2: (-0.05, -0.8, 0.1), 3: (0.1, 0.8, 0.1), 4: (-0.1, -0.8, 0.1),
-               5: (0.2, 0.8, 0.1), 6: (-0.2, -0.8, 0.1)}
+    samples = {1: (0.05, 0.8, 0.1), 2: (-0.05, -0.8, 0.1), 3: (0.2, 0.8, 0.1), 4: (-0.2, -0.8, 0.1)}
     assert bench.agreement_stimulus(samples) == [(1, 0.05), (1, -0.05), (0, -0.05), (0, 0.2), (0, -0.2)]
 
 
