@@ -22,7 +22,8 @@ template that draws it, so the untrimmed ratios of the drawn and extracted
 array are within 0.11 % of 16, 8 and 4 at every corner. Bottom-plate sampling, a
 folded-cascode OTA with a PMOS input pair and gain-boosted NMOS cascodes,
 and a switched-capacitor common-mode feedback keep the untrimmed gain error
-within 0.09 % and the sampled input noise at 125 uV rms at x16.
+within 0.07 % in every range and the sampled input noise at 126 uV rms at
+x16.
 
 The CHOP pin swaps the inputs of the two sampling banks for a sample, which
 changes the sign of the held output and not that of the offset. The channel
@@ -179,14 +180,14 @@ IREF from a current source with 10 MOhm in parallel.
 The table below gives every row of the specification and the project's own
 rows with its limit, its least, typical and greatest figure over the sign-off
 corners, and the corner of the figure nearest its limit. The figures come
-from ``signoff run signoff/segrid.toml`` and ``signoff run
-signoff/segrid_array.toml``, the runs that CI makes, as named in the table's
-source line. Transistor
-figures simulate the drawn array, OTA, boosters and CMFB as Magic extracts
-them (capacitance only) with the schematic netlists of the bias generator and
-the clock generator. The mismatch rows, the output common-mode row and the offset
-rows with draws are over 30 fixed-seed draws at tt, and the supply current is
-at tt only. The chopped rows run with CHOP toggling, every other row with
+from ``signoff run`` on ``signoff/segrid.toml``, ``segrid_array.toml``,
+``segrid_ota.toml`` and ``segrid_cmfb.toml``, the runs that CI makes, as
+named in the table's source line. Transistor figures simulate the drawn
+array, OTA, boosters and CMFB as Magic extracts them (capacitance only, the
+OTA's and boosters' fingers joined) with the schematic netlists of the bias
+generator and the clock generator. The mismatch rows, the output
+common-mode row and the offset rows with draws are over 30 fixed-seed draws
+at tt, and the supply current is at tt only. The chopped rows run with CHOP toggling, every other row with
 CHOP low.
 
 .. include:: characteristics.rst
@@ -198,17 +199,16 @@ bench at ss_hot its parts are 114.2 uV of sampled noise and 51.1 uV from the
 amplification phase.
 
 The gain error is judged on the charge that the ADC holds, read 40 ns after
-TRACK falls. The output itself at the rising CLK edge reads 0.001 % from the
-ideal x16 gain at tt (``edge_err_x16_pct`` of the gain bench), and the held
-charge 0.07 % above it, because the ADC's own switches move the held charge
-as they open. That part is 0.015 % at ss_cold and 0.09 % at ss_hot, and it
-sets the x16 gain error now that the loop gain at low frequency is 77.9 dB
-to 81.0 dB over the corners (model bench), a finite-gain error below
-0.013 %. Before the boosters the loop gain was 48.4 dB to 49.1 dB and the
-x16 gain error -0.29 % to -0.34 %. The ADC's part grows at the hot crossings of
-the ranges outside the sign-off corners, to +0.11 % to +0.18 % at 85 C, so
-the held x16 gain error misses 0.1 % there (README, crossings of the
-ranges).
+TRACK falls. The output itself at the rising CLK edge reads -0.079 % from
+the ideal x16 gain at tt (``edge_err_x16_pct`` of the gain bench), nearly
+all of it the drawn array's own x16 ratio (-0.070 % in Magic's extraction),
+and the held charge 0.065 % above it, because the ADC's own switches move the
+held charge as they open. The loop gain at low frequency is 77.9 dB to
+81.0 dB over the corners (model bench), a finite-gain error below 0.013 %.
+Before the boosters the loop gain was 48.4 dB to 49.1 dB and the x16 gain
+error -0.29 % to -0.34 %. The ADC's part grows at the hot crossings of the
+ranges outside the sign-off corners, and the held x8 gain error misses
+0.1 % at ff_hot_low (README, crossings of the ranges).
 
 The settling row bands the output about its value as TRACK falls, so it
 cannot see a slow tail from the boosters' pole-zero doublet. The long-phase
@@ -272,9 +272,9 @@ Their decode, one bit for each bank (CFB joined unless GAIN1 is high, CFC
 joined only when both pins are low), is loaded into the range register at
 the rising edge of P1, after the amplification phase has ended, so a change
 that moves both pins passes through no other range. Each bank's connect and
-parking lines move break-before-make inside phase 1, at least RANGE_EDGE ns
+parking lines move break-before-make inside phase 1, at least 0.47 ns
 after P1 rises (row ``range_in_phase1``), and a bank's outgoing switches stop
-conducting at least RANGE_GAP ns before its incoming ones start (row
+conducting at least 0.77 ns before its incoming ones start (row
 ``range_break_before_make``), both at ff_cold over the six range changes. A
 range change launched by a register on the rising CLK edge is taken at the
 next falling edge and applies from the following phase 1, so the sample held
@@ -285,10 +285,10 @@ is already taken on either pin at every corner.
 
 CHOP is taken the same way by a capture flip-flop of its own and passed to
 the chop flip-flop at the rising edge of P1, so a CHOP level sets the state
-of the same sample as a GAIN level taken at the same edge. The chop
+of the same sample as a range taken at the same edge. The chop
 flip-flop drives the selector lines DIRECT and CROSS through a
 break-before-make stage. The lines and the PMOS gates that the array's
-inverters derive from them move at least 0.42 ns after P1 rises and long
+inverters derive from them move at least 0.44 ns after P1 rises and long
 before P1 falls (row ``chop_in_phase1``), and the outgoing half of each
 selector stops conducting at least 4.0 ns before the other starts (row
 ``chop_break_before_make``), both at ff_cold. A CHOP pulse of 0.25 ns about
@@ -429,8 +429,8 @@ and an LVS match for every one.
      - Area
      - Configuration
    * - segrid_array
-     - 190.13 um x 161.86 um
-     - 30774 um2
+     - 190 um x 162 um
+     - 30796 um2
      - ``signoff/segrid_array.toml``
    * - segrid_ota
      - 68.80 um x 130.82 um
@@ -454,8 +454,8 @@ core inside a ring of dummies, with the channels between columns and the
 header under them. The 64 switch and inverter devices stand in a row below
 the header, inside a substrate-tie ring, placed from the tables of the
 template. The chop selectors and their inverters sit at the left end of the
-row, away from the summing-node switches. Its area is 30774 um2 (190.13 um x
-161.86 um). ``signoff run signoff/segrid_array.toml`` finds no DRC violation,
+row, away from the summing-node switches. Its area is 30796 um2, about
+190 um x 162 um. ``signoff run signoff/segrid_array.toml`` finds no DRC violation,
 matches LVS with 145 devices and 22 ports, and catches the planted layout
 fault.
 

@@ -411,8 +411,12 @@ real-number model, which is not built yet.
        ``gain_error_x16_held``).
    * - 30
      - Three ranges add a loop bench, a settling bench and two gain
-       samples at every corner to every sign-off run.
+       samples at every corner to every sign-off run, and the gain bench
+       runs 30 draws at tt and again inside the model bench. With the x8
+       samples in the gain bench the first sign-off with three ranges took
+       31 min 24 s of CI on 8 cores.
      - low
-     - The x8 rows run without mismatch draws, and the mismatch rows stay
-       at x16 and at tt.
+     - The x8 gain error has a bench of its own at the four corners without
+       draws, so the mismatch rows stay at x16 and at tt, and the start-up
+       bench stops at the 50 us that its row allows.
      - The CI time in the README.

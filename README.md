@@ -15,9 +15,9 @@ every logical capacitor is estimated from the same template. The array is drawn
 from that template, its Magic extraction agrees with the estimate on every
 summing-node coupling, and every transistor testbench simulates the extracted
 array. A folded-cascode OTA whose NMOS cascodes are gain-boosted has about 110
-dB of DC gain, so that the untrimmed x16 gain error of the charge that the ADC
-holds stays within 0.09 % at every corner. A real-number model of the sampled
-stage takes its parameters from the same netlists and matches the transistors'
+dB of DC gain, so that the untrimmed gain error of the charge that the ADC
+holds stays within 0.07 % in every range at every corner. A real-number model
+of the sampled stage takes its parameters from the same netlists and matches the transistors'
 x16 gain within 0.14 % at every corner. A CHOP pin swaps the inputs of the two
 sampling banks, so that a channel that demodulates pairs of samples removes the
 stage's offset and its flicker noise. The datasheet is `doc/datasheet.rst`.
@@ -91,64 +91,74 @@ signoff/segrid_array.toml` at tt, ss_hot and ff_cold, and those of the drawn
 OTA and CMFB from `signoff run signoff/segrid_ota.toml` and
 `signoff/segrid_cmfb.toml` at tt, ss_cold, ss_hot and ff_cold. Every row was
 run with CHOP held low except the chopped ones. The last column gives the
-figure of the previous CI run, in which the OTA, boosters and CMFB were
-simulated from their schematics, so that the cost of their layout can be
-seen.
+figure of the previous CI run, with two ranges and the drawn OTA, boosters
+and CMFB, so that the cost of the third range can be seen.
 
 | Row | Limit | Figure | Corner | Before |
 |---|---|---|---|---|
-| Sampled output error, both ranges and range changes, typical | at most 1 %FS | 0.120 %FS | tt | 0.104 %FS |
-| Sampled output error, both ranges and range changes | at most 1 %FS | 0.138 %FS | ff_cold | 0.110 %FS |
+| Sampled output error, three ranges and every range change, typical | at most 1 %FS | 0.049 %FS | tt | 0.120 %FS (two ranges) |
+| Sampled output error, three ranges and every range change | at most 1 %FS | 0.068 %FS | ff_cold | 0.138 %FS (two ranges) |
 | Start-up from a 10 us supply ramp to the first good sample | at most 50 us | 12 us | every corner | 12 us |
-| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.654 us | ss_hot | 0.643 us |
+| Settling to 0.1% of a 1 V output step, x16 | at most 0.8 us | 0.679 us | ss_hot | 0.654 us |
 | Phase margin, amplification loop, x16 | at least 60 deg | 90.3 deg | ff_cold | 90.3 deg |
-| Phase margin, amplification loop, x4 | at least 60 deg | 90.2 deg | ff_cold | 90.3 deg |
-| Phase margin, common-mode loop, x16 | at least 55 deg | 74.8 deg | ss_hot | 74.8 deg |
-| Phase margin, common-mode loop, x4 | at least 55 deg | 85.0 deg | ss_hot | 85.0 deg |
-| Untrimmed gain error, x16 | within 1 % | +0.088 % | ss_hot | +0.089 % |
-| Untrimmed gain error, x4 | within 1 % | +0.045 % | ss_hot | +0.045 % |
-| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.097 % | tt | 0.097 % |
-| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 124.2 uV rms | ss_hot | 125.1 uV rms |
+| Phase margin, amplification loop, x4 | at least 60 deg | 90.1 deg | ff_cold | 90.2 deg |
+| Phase margin, common-mode loop, x16 | at least 55 deg | 75.5 deg | ss_hot | 74.8 deg |
+| Phase margin, common-mode loop, x4 | at least 55 deg | 85.3 deg | ss_hot | 85.0 deg |
+| Untrimmed gain error, x16 | within 1 % | -0.060 % | ss_cold | +0.088 % |
+| Untrimmed gain error, x4 | within 1 % | +0.047 % | ss_hot | +0.045 % |
+| Gain error sigma from mismatch, x16, 30 samples | at most 0.167 % | 0.130 % | tt | 0.097 % |
+| Sampled input-referred noise, x16, estimate | at most 150 uV rms | 125.5 uV rms | ss_hot | 124.2 uV rms |
 | Supply current, reference excluded | at most 1.5 mA | 0.307 mA | tt, 3.3 V, 27 C | 0.307 mA |
-| Model x16 gain against the transistors | within 0.2 % | -0.131 % | ss_hot | -0.133 % |
-| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -91.7 dBc | ff_cold | -91.2 dBc |
-| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -101.6 dBc | ff_cold | -101.7 dBc |
-| Untrimmed x16 capacitor ratio of the array alone | within 1 % | -0.031 % | ss_hot | -0.031 % |
-| Area of the drawn array (reported) | none | 22135 um2 (171.11 um x 129.36 um) |  | 22135 um2 |
-| DC gain of the drawn OTA with both boosters (own row) | at least 98 dB | 108.4 dB | ss_hot | new |
-| Area of the drawn OTA and of one booster (reported) | none | 9000 um2 and 530 um2 |  | new |
-| Settled CMFB node against VBCM plus the output common mode's distance from VOCM (own row) | within 10 mV | 8.73 mV | ff_cold | new |
-| Area of the drawn CMFB (reported) | none | 1781 um2 |  | new |
-| Range edges inside phase 1 (own row) | at least 0 ns | 0.466 ns | ff_cold | 0.435 ns |
-| TRACK inside phase 2 (own row) | at least 0 ns | 2.07 ns | ff_cold | 2.03 ns |
-| GAIN setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | 0.25 ns |
-| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.506 us | ss_cold | 0.497 us |
-| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 19.6 mV (draws from -13.4 to 19.6 mV) | tt | 18.8 mV |
-| Clock generator beyond its rails (own row) | at most 400 mV | 161.3 mV | ff_cold | 161.4 mV |
-| Sampled output error, CHOP toggling every sample, range changes between pairs (own row) | at most 1 %FS | 0.144 %FS | ff_cold | 0.110 %FS |
-| Chopped residual offset, x16, input-referred (own row) | within 10 uV | 0.24 uV | ff_cold | 0.27 uV |
-| Chopped residual offset, x16, 30 mismatch draws (own row) | within 10 uV | 0.16 uV (draws from 0.05 to 0.16 uV) | tt | 0.15 uV |
-| 20 uV input read back through a chop pair (own row) | within 2 uV | 0.25 uV | ff_cold | 0.28 uV |
+| Model x16 gain against the transistors | within 0.2 % | -0.130 % | ss_hot | -0.131 % |
+| THD at 2 V peak-to-peak, x16, model with noise (stretch) | at most -70 dBc | -91.6 dBc | ff_cold | -91.7 dBc |
+| THD at 2 V peak-to-peak, x4, model with noise (stretch) | at most -70 dBc | -101.6 dBc | ff_cold | -101.6 dBc |
+| Untrimmed x16 capacitor ratio of the array alone | within 1 % | -0.103 % | ss_hot | -0.031 % |
+| Area of the drawn array (reported) | none | 30796 um2 |  | 22135 um2 |
+| Untrimmed x8 gain error (own row) | within 1 % | +0.062 % | ss_hot | new |
+| Untrimmed x8 gain error of the held charge (own row) | within 0.1 % | +0.062 % (from -0.018 % at ss_cold) | ss_hot | new |
+| Phase margin, amplification loop, x8 (own row) | at least 60 deg | 90.2 deg | ff_cold | new |
+| Phase margin, common-mode loop, x8 (own row) | at least 55 deg | 81.0 deg | ss_hot | new |
+| Settling to 0.1% of a 1 V output step, x8 (own row) | at most 0.8 us | 0.407 us | ss_hot | new |
+| Untrimmed x8 capacitor ratio of the array alone (own row) | within 1 % | -0.061 % | ss_hot | new |
+| Range bank switches apart, connect against park (own row) | at least 0 ns | 0.77 ns | ff_cold | new |
+| GAIN0 setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | new |
+| Plain input-referred offset, x8, no draws (stretch) | none | -0.096 mV to -0.040 mV | over the corners | new |
+| DC gain of the drawn OTA with both boosters (own row) | at least 98 dB | 108.4 dB | ss_hot | 108.4 dB |
+| Area of the drawn OTA and of one booster (reported) | none | 9000 um2 and 530 um2 |  | 9000 um2 and 530 um2 |
+| Settled CMFB node against VBCM plus the output common mode's distance from VOCM (own row) | within 10 mV | 8.73 mV | ff_cold | 8.73 mV |
+| Area of the drawn CMFB (reported) | none | 1781 um2 |  | 1781 um2 |
+| Range edges inside phase 1, every range change (own row) | at least 0 ns | 0.474 ns | ff_cold | 0.466 ns (two ranges) |
+| TRACK inside phase 2 (own row) | at least 0 ns | 2.07 ns | ff_cold | 2.07 ns |
+| GAIN1 setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | 0.25 ns |
+| Settling with the CMFB node started at 0 V and at VDD (own row) | at most 0.8 us | 0.526 us | ss_cold | 0.506 us |
+| Output common mode, every judged sample of 30 mismatch draws (own row) | within 50 mV of VDD/2 | 15.5 mV (draws from -14.1 to 15.5 mV) | tt | 19.6 mV |
+| Clock generator beyond its rails (own row) | at most 400 mV | 201.7 mV | ss_cold | 161.3 mV |
+| Sampled output error, CHOP toggling every sample, range changes between pairs (own row) | at most 1 %FS | 0.068 %FS | ff_cold | 0.144 %FS (two ranges) |
+| Chopped residual offset, x16, input-referred (own row) | within 10 uV | 0.20 uV | ff_cold | 0.24 uV |
+| Chopped residual offset, x16, 30 mismatch draws (own row) | within 10 uV | 0.16 uV (draws from 0.06 to 0.16 uV) | tt | 0.16 uV |
+| 20 uV input read back through a chop pair (own row) | within 2 uV | 0.20 uV | ff_cold | 0.25 uV |
 | CHOP setup and hold to falling CLK (own row) | at most 2 ns | 0.25 ns or less | every corner | 0.25 ns |
-| Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.439 ns | ff_cold | 0.417 ns |
-| Chop selector halves apart (own row) | at least 0 ns | 3.99 ns | ff_cold | 3.99 ns |
-| Untrimmed x16 gain error of the held charge (own row) | within 0.1 % | +0.088 % (from +0.014 % at ss_cold) | ss_hot | +0.089 % |
-| Phase margin, booster loops (own row) | at least 60 deg | 79.9 deg | ff_cold | 79.6 deg |
-| Booster crossover over the x4 loop crossover (own row) | at least 1 | 3.03 | ff_cold | 3.74 |
-| Folding-node pole over the booster crossover (own row) | at least 1 | 4.80 | ff_cold | 4.96 |
-| Tracked output 1 us into a 20 us phase 2 against its value at 20 us, x16 (own row) | within 0.01 % | 0.0015 % | ss_hot and ss_cold only | 0.0018 % |
-| Plain input-referred offset sigma, x16, 30 draws (stretch) | none | 1.96 mV | tt | 2.59 mV |
-| Plain input-referred offset sigma, x4, 30 draws (stretch) | none | 2.40 mV | tt | 3.16 mV |
+| Chop selector lines inside phase 1 (own row) | at least 0 ns | 0.440 ns | ff_cold | 0.439 ns |
+| Chop selector halves apart (own row) | at least 0 ns | 3.98 ns | ff_cold | 3.99 ns |
+| Untrimmed x16 gain error of the held charge (own row) | within 0.1 % | -0.060 % (to +0.015 % at ss_hot) | ss_cold | +0.088 % |
+| Phase margin, booster loops (own row) | at least 60 deg | 79.9 deg | ff_cold | 79.9 deg |
+| Booster crossover over the x4 loop crossover (own row) | at least 1 | 3.32 | ff_cold | 3.03 |
+| Folding-node pole over the booster crossover (own row) | at least 1 | 4.80 | ff_cold | 4.80 |
+| Tracked output 1 us into a 20 us phase 2 against its value at 20 us, x16 (own row) | within 0.01 % | 0.0020 % | ss_hot and ss_cold only | 0.0015 % |
+| Plain input-referred offset sigma, x16, 30 draws (stretch) | none | 2.38 mV | tt | 1.96 mV |
+| Plain input-referred offset sigma, x4, 30 draws (stretch) | none | 2.94 mV | tt | 2.40 mV |
 
-The drawn blocks cost little. The extracted booster outputs carry more
-capacitance than the schematic's, so the slower booster loop's crossover
-falls from 3.74 to 3.03 times the x4 loop's, and the whole-circuit error
-grows from 0.110 %FS to 0.138 %FS at ff_cold. Gain, margins and noise move by
-less than 0.002 %, 0.1 deg and 1 uV. The plain offset sigmas differ by a
-quarter between the two runs. A sigma from 30 draws has a standard error of
-about 13 %, the extracted netlist lists its devices in another order, so
-each draw gives them other samples, and a joined device's mismatch is that
-of the schematic's device of the same size.
+The third range moves the x16 figures through the array. Its split banks
+needed a 7 by 7 core (drawn array, below), whose x16 ratio reads -0.070 % in
+Magic's extraction against +0.008 % before, so the x16 gain error moves by
+about -0.075 % at every corner and the held x16 error is now -0.060 % to
++0.015 %. The whole-circuit error falls from 0.138 %FS to 0.068 %FS, with
+the x16 gain error nearer zero and the clocked lines of the redrawn switch
+row coupling equally onto both summing nodes (design notes, third range).
+The nominal x16 offset at tt is -0.03 mV, against -0.06 mV before. The gain sigma from mismatch and the plain offset
+sigmas read about a quarter higher than before. A sigma from 30 draws has a
+standard error of about 13 %, and the redrawn array lists its devices in
+another order, so each draw gives them other samples.
 
 The noise figure is an estimate from .noise in the amplification phase plus
 the sampled thermal noise 2kT(CS + CF + Cp)/CS^2, since ngspice has no
@@ -176,8 +186,8 @@ signoff/segrid_array.toml` ends in SIGNOFF PASS with no DRC violation, an LVS
 match of 145 devices and 22 ports, and the planted layout fault caught by
 LVS. The third range split the four feedback units of each side into CFA,
 CFB and CFC, which the 5 by 9 core of the two-range array could not place
-with exact centroids, so the array grew from 22135 um2 to 30774 um2 (design
-notes, third range).
+with exact centroids, so the array grew from 22135 um2 to 30796 um2, about
+190 um x 162 um (design notes, third range).
 
 ![segrid_array layout](doc/segrid_array.png)
 
@@ -337,6 +347,19 @@ its agreement is short by the same amount, -0.204 % at ff_hot_low, on top
 of its feedback factor (design review, finding 26). The crossings are
 outside CI, and both misses are listed in `signoff/pending`.
 
+The table above was made before the OTA, boosters and CMFB were drawn and
+before the third range. With three ranges the x8 loop and settling benches
+and the gain bench, which then held the x8 samples as well, ran at the four
+crossings without draws (`signoff sim sweeps/crossings.toml loop_x8 settle_x8
+gain --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_high --samples 0`,
+extracted blocks, before the switch row's clocked lines were balanced). The
+x8 phase margins are at least 90.4 deg and 81.2 deg and its settling at most
+0.363 us. The held gain errors at ff_hot_low are +0.086 % at x16, +0.141 %
+at x8 and +0.123 % at x4, so the held x16 error now meets 0.1 % at every
+crossing, because the split banks moved the x16 ratio by -0.075 %, and the
+held x8 error misses there for the reason above (`signoff/pending`). It is
++0.080 %, +0.002 % and +0.092 % at the other three crossings.
+
 ## 4 Use
 
 segrid needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, the KLayout
@@ -383,28 +406,27 @@ committed. Its picture, `doc/segrid_array.png`, is committed.
 
 `.ci/run` builds the array netlist, the GDS of every drawn block and the
 OTA's and boosters' extractions with their fingers joined, runs the model's
-Icarus testbench and the 374 pytest cases, prints the rule margins of every
-drawn block and the array's comparison with the estimate, and then runs
-`signoff run` on `signoff/segrid.toml`, `signoff/segrid_array.toml`,
+Icarus testbench and the pytest cases (489 passed and 2 listed misses of the
+estimator against Magic, each with its reason in
+`tests/cases/magic_reference.toml`), prints the rule margins of every drawn
+block and the array's comparison with the estimate, and then runs `signoff
+run` on `signoff/segrid.toml`, `signoff/segrid_array.toml`,
 `signoff/segrid_cmfb.toml` and `signoff/segrid_ota.toml`. On a clean clone of
-commit 06ed99a with an empty HOME it took 36 min 37 s of wall time with
-`JOBS=8` on the 8-core machine, which other simulations shared for the whole
-run, so the time is longer than the machine alone would take
-(`signoff run signoff/segrid.toml` spent 1605 s on the rows and 443 s on the
-four planted faults). It ended with SIGNOFF PASS for all four configurations
-and exit status 0, and the lock check passed on both locked limits files.
-The results of section 3 are that run's, and the datasheet's
-characteristics table is written from it. The previous version, with the
-OTA, boosters and CMFB simulated from their schematics, took 20 min 50 s on
-the machine alone (899 s on the rows). With Magic's per-finger netlists of
-the OTA and boosters the rows took 1209 s. The joined fingers run the gain
-bench at tt in 46 s, against 73 s per finger and 49 s on the schematics
-(design notes, drawn OTA, boosters and CMFB).
+commit e782916 with an empty HOME and no other job on the 8-core machine it
+took 30 min 18 s of wall time with `JOBS=8`, 18 s over the 30 minutes that
+CI is held to (`signoff run signoff/segrid.toml` spent 1332 s on the rows
+and 320 s on the four planted faults). It ended with SIGNOFF PASS for all
+four configurations and exit status 0, and the lock check passed on both
+locked limits files. The results of section 3 are that run's, and the
+datasheet's characteristics table is written from it. The run before it,
+with the x8 samples inside the gain bench and the start-up bench failing
+at two corners, took 31 min 24 s, and the version with two ranges took
+36 min 37 s on a machine that other simulations shared.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
 sign-off corner. The list holds three items of the work beyond the
 specification, none of which gates CI: the model's record of the
 demodulated noise in both modes with its own row, the model's agreement at
-the crossing ff_hot_low, and the held x16 gain error within 0.1 % at the
-three hot crossings.
+the crossing ff_hot_low, and the held x8 gain error within 0.1 % at the hot
+crossing ff_hot_low.
