@@ -308,7 +308,7 @@ parameters that the model bench took at tt.
 
 .. figure:: curve_loop_gain.png
 
-   Loop gain of the amplification phase in both ranges.
+   Loop gain of the amplification phase at x16 and x4.
 
 .. figure:: curve_noise.png
 
@@ -316,11 +316,11 @@ parameters that the model bench took at tt.
 
 .. figure:: curve_gain_error.png
 
-   Gain error against differential input in both ranges, model, noise off.
+   Gain error against differential input at x16 and x4, model, noise off.
 
 .. figure:: curve_spectrum.png
 
-   Output spectrum at 2 V peak-to-peak in both ranges, model with noise,
+   Output spectrum at 2 V peak-to-peak at x16 and x4, model with noise,
    2^21 samples.
 
 8 Design
@@ -728,9 +728,10 @@ demodulated density in both modes is not built yet.
 ====================
 
 model/segrid_stage.sv is a real-number SystemVerilog model of one sampled
-stage for Icarus Verilog. It has no chopped mode yet, and every figure below
-is with CHOP low. At each falling CLK edge it samples the input with
-the range in use and captures GAIN, and at each rising CLK edge it holds the
+stage for Icarus Verilog. It has no chopped mode and no x8 range yet, so
+every figure below is at x16 or x4 with CHOP low. At each falling CLK edge
+it samples the input with the range in use and captures its one range bit
+(x16 or x4), and at each rising CLK edge it holds the
 output that phase 2 has settled to and moves the range flip-flop. The held
 output solves the charge balance
 

@@ -288,7 +288,8 @@ agreement. A slip inside the OTA (`tests/faults/ota_cascode_on_vbn.patch`,
 the NMOS cascode gates on VBN in place of their boosters, a recorded run on a
 copy at tt and ss_hot with the OTA's schematic, before it was drawn) moves both gains by about 7 % and keeps the
 agreement at -0.148 % at tt and -0.196 % at ss_hot. The
-model has no chopped mode yet, and every model figure is with CHOP low.
+model has no chopped mode and no x8 range yet, so every model figure is at
+x16 or x4 with CHOP low.
 Section 12 of the datasheet, `doc/datasheet.rst`, gives the equations and
 every figure by corner.
 
