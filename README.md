@@ -426,8 +426,9 @@ at two corners, took 31 min 24 s, and the version with two ranges took
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
-sign-off corner. The list holds three items of the work beyond the
+sign-off corner. The list holds four items of the work beyond the
 specification, none of which gates CI: the model's record of the
 demodulated noise in both modes with its own row, the model's agreement at
-the crossing ff_hot_low, and the held x8 gain error within 0.1 % at the hot
-crossing ff_hot_low.
+the crossing ff_hot_low, the held x8 gain error within 0.1 % at the hot
+crossing ff_hot_low, and the drawn array's VDD load in the estimate, 2.04 %
+above Magic's where every other net agrees within 0.26 %.
