@@ -142,9 +142,10 @@ xclk0  vdd 0 clk0 low0 gain0 low0 p1_0 p1b_0 p1d_0 p1db_0 p2_0 p2b_0
 .nodeset v(xclk0.cross_late)={vdd}
 
 .csparam vhalf = {vdd/2}
-* Every pulse edge is a breakpoint of its source, and a 2 ns step limit gave
-* the same windows as 0.5 ns at every sign-off corner in half the time.
-.tran 0.5n 32.6u 0 2n
+* Every pulse edge is a breakpoint of its source, and a 4 ns step limit gave
+* the same windows as 0.5 ns at every sign-off corner in well under half the
+* time.
+.tran 1n 32.6u 0 4n
 
 .control
 save v(cfb_on) v(cfc_on_0) v(cross) v(clk) v(gain1)
