@@ -750,7 +750,9 @@ compare`` unless another run is named.
      - The x8 gain error has its own bench, ``gain_x8``, at the four
        corners without draws, and the gain bench is back to x16 and x4. The
        x8 offset is printed without draws. The start-up bench stops at the
-       50 us that its row allows, where it ran to 60 us.
+       50 us that its row allows, where it ran to 60 us, and the capture
+       bench, which runs two clock generators, takes a 4 ns step limit in
+       place of 0.5 ns, with the same windows at every sign-off corner.
    * - ``startup`` stopped at tt and ff_cold near 2.0 us with the time step
        at 1e-20 s on the clock driver's output, in the CI run with three
        ranges. It had passed at tt on the same blocks an hour before, with

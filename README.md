@@ -413,16 +413,18 @@ estimator against Magic, each with its reason in
 block and the array's comparison with the estimate, and then runs `signoff
 run` on `signoff/segrid.toml`, `signoff/segrid_array.toml`,
 `signoff/segrid_cmfb.toml` and `signoff/segrid_ota.toml`. On a clean clone of
-commit e782916 with an empty HOME and no other job on the 8-core machine it
-took 30 min 18 s of wall time with `JOBS=8`, 18 s over the 30 minutes that
-CI is held to (`signoff run signoff/segrid.toml` spent 1332 s on the rows
-and 320 s on the four planted faults). It ended with SIGNOFF PASS for all
+commit ea92783 with an empty HOME and no other job on the 8-core machine it
+took 29 min 19 s of wall time with `JOBS=8`, within the 30 minutes that CI
+is held to (`signoff run signoff/segrid.toml` spent 1283 s on the rows and
+324 s on the four planted faults). It ended with SIGNOFF PASS for all
 four configurations and exit status 0, and the lock check passed on both
 locked limits files. The results of section 3 are that run's, and the
-datasheet's characteristics table is written from it. The run before it,
-with the x8 samples inside the gain bench and the start-up bench failing
-at two corners, took 31 min 24 s, and the version with two ranges took
-36 min 37 s on a machine that other simulations shared.
+datasheet's characteristics table is written from it. Its figures equal,
+row by row, those of the run on commit e782916, whose capture bench took a
+2 ns step limit in place of 4 ns and which took 30 min 18 s. The run before
+that, with the x8 samples inside the gain bench and the start-up bench
+failing at two corners, took 31 min 24 s, and the version with two ranges
+took 36 min 37 s on a machine that other simulations shared.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
