@@ -23,7 +23,9 @@ array are within 0.11 % of 16, 8 and 4 at every corner. Bottom-plate sampling, a
 folded-cascode OTA with a PMOS input pair and gain-boosted NMOS cascodes,
 and a switched-capacitor common-mode feedback keep the untrimmed gain error
 within 0.07 % in every range and the sampled input noise at 126 uV rms at
-x16.
+x16 at the sign-off corners. At 85 C with best-case passives, outside them,
+the held gain error reaches +0.141 % (x8) and the noise 140.8 uV rms, both
+within the specification (section 4).
 
 The CHOP pin swaps the inputs of the two sampling banks for a sample, which
 changes the sign of the held output and not that of the offset. The channel
@@ -132,8 +134,18 @@ parked with their plates at VICM and VOCM.
 4 Operating conditions
 ======================
 
-Every figure of this datasheet holds over the conditions below, which the
-sign-off corners bound.
+The figures of this datasheet are the worst over the sign-off corners named
+below the table. At 85 C with best-case passives, which no sign-off corner
+covers, the held gain error reaches +0.141 % (x8, fast transistors at
+3.0 V, crossing ff_hot_low) and the sampled input noise 140.8 uV rms (x16,
+slow transistors at 3.0 V, crossing ss_hot_bcs), both within the
+specification. Both come from the extracted array in the README's section
+Crossings of the ranges: the gain error from ``signoff sim
+sweeps/crossings.toml loop_x8 settle_x8 gain --corner
+ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_high --samples 0`` with the drawn
+blocks, and the noise from ``make crossings CROSSING_JOBS=3``, run while the
+OTA, boosters and CMFB were still simulated from their schematics and
+before the third range.
 
 .. list-table::
    :header-rows: 1

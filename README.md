@@ -16,7 +16,9 @@ from that template, its Magic extraction agrees with the estimate on every
 summing-node coupling, and every transistor testbench simulates the extracted
 array. A folded-cascode OTA whose NMOS cascodes are gain-boosted has about 110
 dB of DC gain, so that the untrimmed gain error of the charge that the ADC
-holds stays within 0.07 % in every range at every corner. A real-number model
+holds stays within 0.07 % in every range at every sign-off corner (+0.141 %
+at x8 at 85 C with fast transistors and best-case passives, which no sign-off
+corner covers; Crossings of the ranges below). A real-number model
 of the sampled stage takes its parameters from the same netlists and matches the transistors'
 x16 gain within 0.14 % at every corner. A CHOP pin swaps the inputs of the two
 sampling banks, so that a channel that demodulates pairs of samples removes the
