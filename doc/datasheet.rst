@@ -23,9 +23,8 @@ array are within 0.11 % of 16, 8 and 4 at every corner. Bottom-plate sampling, a
 folded-cascode OTA with a PMOS input pair and gain-boosted NMOS cascodes,
 and a switched-capacitor common-mode feedback keep the untrimmed gain error
 within 0.07 % in every range and the sampled input noise at 126 uV rms at
-x16 at the sign-off corners. At 85 C with best-case passives, outside them,
-the held gain error reaches +0.141 % (x8) and the noise 140.8 uV rms, both
-within the specification (section 4).
+x16 at the sign-off corners. Section 4 gives both at 85 C with best-case
+passives, which no sign-off corner covers.
 
 The CHOP pin swaps the inputs of the two sampling banks for a sample, which
 changes the sign of the held output and not that of the offset. The channel
