@@ -30,7 +30,6 @@ vinp   inp_src  0 dc 0.040
 vinn   inn_src  0 dc 0.000
 
 .csparam vocm_ideal = {vdd/2}
-.tran 5n 50.05u 0 10n uic
 * From 0 V every device is deep in subthreshold and each node hangs on
 * junction leakage, so the matrix is near singular along the ramp: at ff_cold
 * the time step fell to 1e-20 s at 2.385 us (VDD 0.86 V) while every node
@@ -42,47 +41,53 @@ vinn   inn_src  0 dc 0.000
 .option rshunt=1e10
 
 .control
-save v(outp) v(outn) v(adcp) v(adcn) v(inp) v(inn)
-run
-if $sim_status <> 0
-  echo "Error: transient failed"
-  quit 1
-end
+save v(outp) v(outn) v(inp) v(inn)
 
 * ---------------------------------------------------------------- first good sample
 * Period k's output is taken at the rising CLK edge at 2k+2 us, where the
-* ADC samples it, up to the 50 us that the row allows.  It is good within
-* 1% of full scale with the output common mode within 50 mV.
-let t_ready = 0
-let k = 1
-while k < 25
-  let t_in  = 2e-6*k + 0.9e-6
-  let t_out = 2e-6*(k+1)
-  let t_held = 2e-6*(k+1) + 40e-9
-  meas tran vi_p find v(inp)  at=$&t_in
-  meas tran vi_n find v(inn)  at=$&t_in
-  meas tran vo_p find v(outp) at=$&t_out
-  meas tran vo_n find v(outn) at=$&t_out
-  meas tran va_p find v(adcp) at=$&t_held
-  meas tran va_n find v(adcn) at=$&t_held
-  let err = 100*abs((vo_p - vo_n) - 16*(vi_p - vi_n))/2.0
-  let cm  = 1000*abs((vo_p + vo_n)/2 - vocm_ideal)
-  if t_ready = 0
-    if err < 1
-      if cm < 50
-        let t_ready = 2*(k+1)
-        echo "first good sample $&k err_pct $&err cm_mv $&cm"
+* ADC samples it.  It is good within 1% of full scale with the output common
+* mode within 50 mV.  The run first stops at 20 us, four periods after the
+* first good sample at every sign-off corner, and only if no sample was good
+* by then does it run again from 0 V to the 50 us that the row allows: the
+* time after 20 us is over half the cost of a 50 us run and judges nothing.
+set t_ready = 0
+foreach t_stop 20.05u 50.05u
+  if $t_ready = 0
+    tran 5n $t_stop 0 10n uic
+    if $sim_status <> 0
+      echo "Error: transient failed"
+      quit 1
+    end
+    let k_end = floor($t_stop/2u)
+    let k = 1
+    while k < k_end
+      let t_in  = 2e-6*k + 0.9e-6
+      let t_out = 2e-6*(k+1)
+      meas tran vi_p find v(inp)  at=$&t_in
+      meas tran vi_n find v(inn)  at=$&t_in
+      meas tran vo_p find v(outp) at=$&t_out
+      meas tran vo_n find v(outn) at=$&t_out
+      let err = 100*abs((vo_p - vo_n) - 16*(vi_p - vi_n))/2.0
+      let cm  = 1000*abs((vo_p + vo_n)/2 - vocm_ideal)
+      if $t_ready = 0
+        if err < 1
+          if cm < 50
+            let ready = 2*(k+1)
+            set t_ready = "$&ready"
+            echo "first good sample $&k err_pct $&err cm_mv $&cm"
+          end
+        end
       end
+      let k = k + 1
     end
   end
-  let k = k + 1
 end
 
 * No good sample within the run is reported beyond the run's end.
-if t_ready = 0
+if $t_ready = 0
   echo "no good sample within 50 us"
-  let t_ready = 1000
+  set t_ready = 1000
 end
-echo "t_ready_us = $&t_ready"
+echo "t_ready_us = $t_ready"
 .endc
 .end

@@ -418,5 +418,6 @@ real-number model, which is not built yet.
      - low
      - The x8 gain error has a bench of its own at the four corners without
        draws, so the mismatch rows stay at x16 and at tt, and the start-up
-       bench stops at the 50 us that its row allows.
+       bench stops at 20 us once a sample is good, and never runs beyond
+       the 50 us that its row allows.
      - The CI time in the README.
