@@ -142,7 +142,7 @@ specification. Both come from the extracted array in the README's section
 Crossings of the ranges: the gain error from ``signoff sim
 sweeps/crossings.toml loop_x8 settle_x8 gain --corner
 ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_high --samples 0`` with the drawn
-blocks, and the noise from ``make crossings CROSSING_JOBS=3``, run while the
+blocks, before the switch row's clocked lines were balanced, and the noise from ``make crossings CROSSING_JOBS=3``, run while the
 OTA, boosters and CMFB were still simulated from their schematics and
 before the third range.
 
