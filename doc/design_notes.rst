@@ -766,3 +766,36 @@ compare`` unless another run is named.
        fixture's 100 ohm and pin load. ``startup`` gives 12 us at every
        corner (``signoff sim signoff/segrid.toml startup --corner
        tt,ff_cold`` and ``ss_cold,ss_hot`` on a copy, extracted blocks).
+
+1.9 Continuous integration
+--------------------------
+
+The times below are those of ``.ci/run`` on a clean clone with an empty
+HOME, 8 jobs, on the 8-core machine with no other job, and of single runs
+of ``signoff sim signoff/segrid.toml BENCH --corner tt`` on copies, with the
+extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - CI took 32 min 53 s and 37 min 18 s on commit c43477f, which changed
+       documents only after the 29 min 19 s run of ea92783, over the 30
+       minutes that CI is held to, with every figure unchanged.
+     - The machine ran the same decks slower from run to run (rows 1399 s
+       and 1641 s). The start-up bench ran on to 50 us after its first
+       good sample at 12 us, and the 30 us after 20 us cost about two
+       thirds of it: 98 s to 20 us at tt beside one other run, against
+       275 s to 302 s to 50 us in CI.
+     - ``startup`` stops at 20 us once a sample is good and runs again to
+       50 us only if none is; with the first stop at 6 us on a copy it ran
+       on and gave the same 12 us at tt. Its four runs fell from 1157 s to
+       402 s, but CI on dc6793c took 39 min 25 s, because the other jobs
+       ran 10 % longer again, so CI time stays unmet (README, continuous
+       integration). Two other cuts were tried at tt and set aside: the
+       offset pair at reltol 1e-4 took about 48 s against 75 s and moved
+       the residual of two mismatch draws by 0.16 uV and 0.19 uV, and
+       ``capture`` with no step limit took 385 s against 313 s with 4 ns.

@@ -415,18 +415,26 @@ estimator against Magic, each with its reason in
 block and the array's comparison with the estimate, and then runs `signoff
 run` on `signoff/segrid.toml`, `signoff/segrid_array.toml`,
 `signoff/segrid_cmfb.toml` and `signoff/segrid_ota.toml`. On a clean clone of
-commit ea92783 with an empty HOME and no other job on the 8-core machine it
-took 29 min 19 s of wall time with `JOBS=8`, within the 30 minutes that CI
-is held to (`signoff run signoff/segrid.toml` spent 1283 s on the rows and
-324 s on the four planted faults). It ended with SIGNOFF PASS for all
-four configurations and exit status 0, and the lock check passed on both
+commit dc6793c with an empty HOME and no other job on the 8-core machine it
+took 39 min 25 s of wall time with `JOBS` unset (8 jobs), over the 30 minutes
+that CI is held to (`signoff run signoff/segrid.toml` spent 1703 s on the
+rows and 447 s on the four planted faults). It ended with SIGNOFF PASS for
+all four configurations and exit status 0, and the lock check passed on both
 locked limits files. The results of section 3 are that run's, and the
-datasheet's characteristics table is written from it. Its figures equal,
-row by row, those of the run on commit e782916, whose capture bench took a
-2 ns step limit in place of 4 ns and which took 30 min 18 s. The run before
-that, with the x8 samples inside the gain bench and the start-up bench
-failing at two corners, took 31 min 24 s, and the version with two ranges
-took 36 min 37 s on a machine that other simulations shared.
+datasheet's characteristics table is written from it; its figures equal,
+row by row, those of the runs on commits ea92783 and c43477f.
+
+CI time is not met on this machine. Commit ea92783 took 29 min 19 s with
+`JOBS=8`. Commit c43477f, which changed documents only, took 32 min 53 s and
+37 min 18 s in two runs on the same idle machine on one day (rows 1399 s and
+1641 s, faults 394 s in both). Between the second of them and the run on
+dc6793c, the ngspice jobs of the rows other than start-up took 10 % longer in
+all on the same decks (12,571 s against 11,387 s, summed over jobs, each timed
+from its log's creation to its last write), from 14 % less for the range bench
+to 31 % more for the offset bench's draws. Commit dc6793c stops the start-up
+bench at 20 us once a sample is good, which cut its four runs from 1157 s to
+402 s (design notes, continuous integration). The version with two ranges took
+36 min 37 s on a machine that other simulations shared.
 
 Rows and parts that are not finished are listed in `signoff/pending`, which CI
 prints. Every row of the specification and every own row is met at every
