@@ -796,6 +796,7 @@ extracted blocks.
        402 s, but CI on dc6793c took 39 min 25 s, because the other jobs
        ran 10 % longer again, so CI time stays unmet (README, continuous
        integration). Two other cuts were tried at tt and set aside: the
-       offset pair at reltol 1e-4 took about 48 s against 75 s and moved
-       the residual of two mismatch draws by 0.16 uV and 0.19 uV, and
-       ``capture`` with no step limit took 385 s against 313 s with 4 ns.
+       offset pair at reltol 1e-4 took about 45 s beside two other runs,
+       against 60 s to 94 s for the offset runs in CI, and moved the
+       residual of two mismatch draws by 0.16 uV and 0.19 uV; ``capture``
+       with no step limit took 385 s, against 313 s with 4 ns at tt in CI.
